@@ -1,0 +1,53 @@
+# TONMIR: build the primitives, test them and sign them off
+
+CARGO ?= cargo
+TONMIR := target/release/tonmir
+
+.PHONY: all bias test tonmir cells pair_n pair_p pair_n_abab signoff pending review-mws lock clean
+
+all: cells
+
+# The main job: sizes, assembles and signs off the bias block
+bias:
+	@echo "make bias: the bias block is not built yet, so there is nothing to size, assemble or sign off."
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test:
+	$(CARGO) test --locked --release
+
+tonmir:
+	$(CARGO) build --locked --release --quiet
+
+# Cells of signoff/prims.toml; a fault's build remakes only its own cell
+pair_n: tonmir
+	$(TONMIR) pair --dev nfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABBA --dummies 1 --out build/pair_n
+
+pair_p: tonmir
+	$(TONMIR) pair --dev pfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABBA --dummies 1 --out build/pair_p
+
+# The interdigitated pattern, so LVS sees both one-row patterns
+pair_n_abab: tonmir
+	$(TONMIR) pair --dev nfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABAB --dummies 1 --out build/pair_n_abab
+
+cells: pair_n pair_p pair_n_abab
+
+signoff: cells
+	signoff run signoff/prims.toml
+	signoff run signoff/bias.toml
+
+pending:
+	@cat signoff/pending
+
+# Review case 3: MWS overdrive at ib = iref/4 and at ib = iref, one device at tt
+review-mws:
+	mkdir -p build/review
+	sed "s|@PDK_ROOT@|$(PDK_ROOT)|" tests/cases/review/mws_overdrive.sp > build/review/mws_overdrive.sp
+	cd build/review && ngspice -b mws_overdrive.sp
+
+# Copies of the locked specification (never run in CI)
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+use clap::{Parser, Subcommand};
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+use tonmir::units::parse_length;
+use tonmir::{Dev, Error, Pair};
+
+#[derive(Parser)]
+#[command(name = "tonmir", version, about = "Analog layout primitives for SKY130")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// A matched pair on one MOS row (ABAB or ABBA)
+    Pair {
+        /// Kit device, such as nfet_01v8 or pfet_01v8
+        #[arg(long)]
+        dev: String,
+        /// Finger width in um
+        #[arg(long)]
+        w: f64,
+        /// Gate length in um
+        #[arg(long)]
+        l: f64,
+        /// Fingers of each device, a multiple of two
+        #[arg(long)]
+        fingers: usize,
+        /// Unit order, one letter a unit of two fingers
+        #[arg(long)]
+        pattern: String,
+        /// Dummy fingers at each row end
+        #[arg(long, default_value_t = 1)]
+        dummies: usize,
+        /// Output folder; its last part names the cell
+        #[arg(long)]
+        out: PathBuf,
+    },
+}
+
+fn cell_name(out: &Path) -> String {
+    out.file_name()
+        .map(|name| name.to_string_lossy().to_string())
+        .unwrap_or_default()
+}
+
+fn run(cli: Cli) -> Result<(), Error> {
+    match cli.command {
+        Command::Pair { dev, w, l, fingers, pattern, dummies, out } => {
+            let dev: Dev = dev.parse()?;
+            let pair = Pair::new(dev, parse_length("w", w)?, parse_length("l", l)?, fingers, &pattern)
+                .with_dummies(dummies);
+            let drawn = pair.draw(&cell_name(&out))?;
+            tonmir::write::write_views(&drawn, &out)
+        }
+    }
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    match run(cli) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(err) => {
+            eprintln!("tonmir: {err}");
+            ExitCode::from(err.exit_code() as u8)
+        }
+    }
+}

@@ -1,0 +1,26 @@
+//! TONMIR: analog layout primitives for SKY130, each written as GDS, LEF and SPICE.
+//!
+//! ```
+//! use tonmir::{um, Dev, Pair};
+//!
+//! let drawn = Pair::new(Dev::Nfet01v8, um(2.0), um(1.0), 4, "ABBA")
+//!     .with_dummies(1)
+//!     .draw("pair_n")?;
+//! assert_eq!(drawn.netlist.ports, ["DA", "DB", "GA", "GB", "S", "B"]);
+//! # Ok::<(), tonmir::Error>(())
+//! ```
+
+pub mod device;
+pub mod error;
+pub mod geom;
+pub mod netlist;
+pub mod prim;
+pub mod tech;
+pub mod units;
+pub mod write;
+
+pub use device::Dev;
+pub use error::Error;
+pub use prim::pair::Pair;
+pub use prim::Drawn;
+pub use units::{um, Nm};

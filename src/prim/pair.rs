@@ -1,0 +1,227 @@
+//! Interdigitated and common-centroid pairs on one MOS row.
+
+use super::mos::{plan_units, MosRow, Unit};
+use super::{check_cell_name, Drawn};
+use crate::device::{check_fingers, Dev};
+use crate::error::Error;
+use crate::netlist::Subckt;
+use crate::units::{fmt_um, Nm};
+use serde_json::json;
+
+/// Largest dummy count at each row end.
+pub const MAX_DUMMIES: usize = 4;
+
+/// Port order of every pair cell.
+pub const PORTS: [&str; 6] = ["DA", "DB", "GA", "GB", "S", "B"];
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pair {
+    pub dev: Dev,
+    pub w: Nm,
+    pub l: Nm,
+    /// Fingers of each device.
+    pub fingers: usize,
+    pub pattern: String,
+    pub dummies: usize,
+}
+
+impl Pair {
+    pub fn new(dev: Dev, w: Nm, l: Nm, fingers: usize, pattern: &str) -> Self {
+        Pair {
+            dev,
+            w,
+            l,
+            fingers,
+            pattern: pattern.to_string(),
+            dummies: 1,
+        }
+    }
+
+    pub fn with_dummies(mut self, dummies: usize) -> Self {
+        self.dummies = dummies;
+        self
+    }
+
+    /// Checks every parameter, in the order the command line takes them.
+    pub fn check(&self) -> Result<(), Error> {
+        self.dev.check_mos(self.w, self.l)?;
+        check_fingers(self.fingers)?;
+        check_pattern(&self.pattern, self.fingers)?;
+        if self.dummies > MAX_DUMMIES {
+            return Err(Error::param(
+                "dummies",
+                self.dummies,
+                format!("from 0 to {MAX_DUMMIES} dummies at each row end"),
+            ));
+        }
+        Ok(())
+    }
+
+    fn units(&self) -> Vec<Unit> {
+        self.pattern
+            .chars()
+            .map(|letter| Unit {
+                device: letter.to_string(),
+                gate: format!("G{letter}"),
+                source: "S".into(),
+                drain: format!("D{letter}"),
+            })
+            .collect()
+    }
+
+    pub fn draw(&self, name: &str) -> Result<Drawn, Error> {
+        check_cell_name(name)?;
+        self.check()?;
+        let row = MosRow::new(self.dev, self.w, self.l, "B", plan_units(&self.units(), self.dummies, "B"));
+        let mut drawn = row.draw(name)?;
+        drawn.cell.to_origin();
+
+        let mut netlist = Subckt::new(name, &PORTS);
+        netlist.notes.push(format!(
+            "{} pair, W = {} um, L = {} um, {} fingers a device, pattern {}, {} dummies at each end",
+            self.dev,
+            fmt_um(self.w),
+            fmt_um(self.l),
+            self.fingers,
+            self.pattern,
+            self.dummies
+        ));
+        netlist.notes.push("Dummies (XDUM) have the gate on B and both diffusions on S.".into());
+        netlist.instances = drawn.devices.clone();
+
+        let order: Vec<String> = row
+            .fingers
+            .iter()
+            .map(|f| f.device.clone().unwrap_or_else(|| "dummy".into()))
+            .collect();
+        let intent = json!({
+            "cell": name,
+            "kind": "pair",
+            "device": self.dev.name(),
+            "w_um": crate::units::to_um(self.w),
+            "l_um": crate::units::to_um(self.l),
+            "bulk": "B",
+            "groups": [{
+                "name": "pair",
+                "pattern": self.pattern,
+                "devices": [
+                    {"name": "A", "drain": "DA", "gate": "GA", "source": "S", "fingers": self.fingers},
+                    {"name": "B", "drain": "DB", "gate": "GB", "source": "S", "fingers": self.fingers}
+                ],
+                "rows": [order],
+                "dummies": self.dummies
+            }]
+        });
+        Ok(Drawn {
+            cell: drawn.cell,
+            netlist,
+            intent,
+        })
+    }
+}
+
+/// A one-row pattern: A and B only, each letter a unit of two fingers, each device at least once
+/// and `fingers / 2` units of each.
+pub fn check_pattern(pattern: &str, fingers: usize) -> Result<(), Error> {
+    if let Some((index, letter)) = pattern.chars().enumerate().find(|(_, c)| *c != 'A' && *c != 'B') {
+        return Err(Error::param(
+            "pattern",
+            pattern,
+            format!("letter {letter:?} at position {} is not A or B", index + 1),
+        ));
+    }
+    let count_a = pattern.chars().filter(|c| *c == 'A').count();
+    let count_b = pattern.chars().filter(|c| *c == 'B').count();
+    let units = fingers / 2;
+    if count_a != units || count_b != units {
+        return Err(Error::param(
+            "pattern",
+            pattern,
+            format!(
+                "has {count_a} A and {count_b} B units; {fingers} fingers a device need {units} of each (a letter is a unit of two fingers)"
+            ),
+        ));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::units::um;
+
+    fn pair(pattern: &str) -> Pair {
+        Pair::new(Dev::Nfet01v8, um(2.0), um(1.0), 4, pattern).with_dummies(1)
+    }
+
+    #[test]
+    fn draws_abba_and_abab() {
+        for pattern in ["ABBA", "ABAB"] {
+            let drawn = pair(pattern).draw("pair_n").unwrap();
+            assert_eq!(drawn.netlist.instances.len(), 10);
+            let ports: Vec<&str> = drawn.cell.ports.iter().map(|p| p.name.as_str()).collect();
+            for port in PORTS {
+                assert!(ports.contains(&port), "{port} in {ports:?}");
+            }
+            let rows = &drawn.intent["groups"][0]["rows"][0];
+            assert_eq!(rows.as_array().unwrap().len(), 10);
+            assert_eq!(rows[0], "dummy");
+            assert_eq!(rows[9], "dummy");
+        }
+    }
+
+    #[test]
+    fn abba_is_symmetric() {
+        let drawn = pair("ABBA").draw("p").unwrap();
+        let order: Vec<String> = drawn.intent["groups"][0]["rows"][0]
+            .as_array()
+            .unwrap()
+            .iter()
+            .map(|v| v.as_str().unwrap().to_string())
+            .collect();
+        let mut reversed = order.clone();
+        reversed.reverse();
+        assert_eq!(order, reversed);
+    }
+
+    #[test]
+    fn refuses_bad_patterns() {
+        for bad in ["ABBC", "abba", "AABBB", "AAAA", "ABB", ""] {
+            let err = pair(bad).draw("p").unwrap_err();
+            assert!(matches!(err, Error::Param { ref param, .. } if param == "pattern"), "{bad}: {err}");
+        }
+        let err = pair("ABXA").check().unwrap_err().to_string();
+        assert!(err.contains("position 3"), "{err}");
+    }
+
+    #[test]
+    fn refuses_odd_fingers_and_too_many_dummies() {
+        let err = Pair::new(Dev::Nfet01v8, 2000, 1000, 3, "AB").check().unwrap_err();
+        assert!(matches!(err, Error::Param { ref param, .. } if param == "fingers"));
+        assert!(pair("ABBA").with_dummies(MAX_DUMMIES).check().is_ok());
+        assert!(pair("ABBA").with_dummies(MAX_DUMMIES + 1).check().is_err());
+    }
+
+    #[test]
+    fn refuses_bad_cell_names() {
+        for bad in ["", "1pair", "pair-n", "pair n"] {
+            assert!(pair("ABBA").draw(bad).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn length_limits_reach_the_pair() {
+        let short = Pair::new(Dev::Nfet01v8, 2000, 295, 4, "ABBA").check().unwrap_err().to_string();
+        assert!(short.contains("0.295"), "{short}");
+        assert!(Pair::new(Dev::Nfet01v8, 2000, 300, 4, "ABBA").check().is_ok());
+        assert!(Pair::new(Dev::Pfet01v8Lvt, 2000, 345, 4, "ABBA").check().is_err());
+        assert!(Pair::new(Dev::Pfet01v8Lvt, 2000, 350, 4, "ABBA").check().is_ok());
+    }
+
+    #[test]
+    fn sixty_four_fingers() {
+        let pattern = "AB".repeat(32);
+        let drawn = Pair::new(Dev::Pfet01v8, 1000, 500, 64, &pattern).draw("big").unwrap();
+        assert_eq!(drawn.netlist.instances.len(), 130);
+    }
+}

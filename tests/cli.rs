@@ -1,0 +1,137 @@
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn tonmir(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_tonmir"))
+        .args(args)
+        .output()
+        .expect("tonmir runs")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn pair_args<'a>(dev: &'a str, l: &'a str, pattern: &'a str, out: &'a str) -> Vec<&'a str> {
+    vec![
+        "pair", "--dev", dev, "--w", "2", "--l", l, "--fingers", "4", "--pattern", pattern, "--dummies", "1",
+        "--out", out,
+    ]
+}
+
+/// Nothing at all in the folder, hidden staging folders included.
+fn is_empty(dir: &Path) -> bool {
+    std::fs::read_dir(dir).unwrap().next().is_none()
+}
+
+#[test]
+fn writes_four_views_named_after_the_folder() {
+    let dir = scratch("views");
+    let out = dir.join("pair_n");
+    let status = tonmir(&pair_args("nfet_01v8", "1", "ABBA", out.to_str().unwrap()));
+    assert!(status.status.success(), "{}", String::from_utf8_lossy(&status.stderr));
+    for ext in ["gds", "lef", "spice", "intent.json"] {
+        assert!(out.join(format!("pair_n.{ext}")).is_file(), "pair_n.{ext}");
+    }
+    let spice = std::fs::read_to_string(out.join("pair_n.spice")).unwrap();
+    assert!(spice.contains(".subckt pair_n DA DB GA GB S B"), "{spice}");
+    assert!(!spice.to_lowercase().contains(" m="), "{spice}");
+    let lef = std::fs::read_to_string(out.join("pair_n.lef")).unwrap();
+    for pin in ["DA", "DB", "GA", "GB", "S", "B"] {
+        assert!(lef.contains(&format!("PIN {pin} ")), "{pin}");
+    }
+    let intent: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(out.join("pair_n.intent.json")).unwrap()).unwrap();
+    assert_eq!(intent["groups"][0]["dummies"], 1);
+    assert!(dir.read_dir().unwrap().all(|e| !e.unwrap().file_name().to_string_lossy().starts_with('.')));
+}
+
+#[test]
+fn rerun_replaces_the_views() {
+    let dir = scratch("rerun");
+    let out = dir.join("pair_p");
+    let out = out.to_str().unwrap();
+    assert!(tonmir(&pair_args("pfet_01v8", "1", "ABBA", out)).status.success());
+    let first = std::fs::read(dir.join("pair_p/pair_p.gds")).unwrap();
+    assert!(tonmir(&pair_args("pfet_01v8", "1", "ABAB", out)).status.success());
+    let second = std::fs::read(dir.join("pair_p/pair_p.gds")).unwrap();
+    assert_ne!(first, second);
+    assert_eq!(dir.read_dir().unwrap().count(), 1);
+}
+
+#[test]
+fn same_input_same_bytes() {
+    let dir = scratch("repeat");
+    let a = dir.join("a/pair_n");
+    let b = dir.join("b/pair_n");
+    for out in [&a, &b] {
+        assert!(tonmir(&pair_args("nfet_01v8", "1", "ABBA", out.to_str().unwrap())).status.success());
+    }
+    for ext in ["gds", "lef", "spice", "intent.json"] {
+        let name = format!("pair_n.{ext}");
+        assert_eq!(std::fs::read(a.join(&name)).unwrap(), std::fs::read(b.join(&name)).unwrap(), "{name}");
+    }
+}
+
+#[test]
+fn refused_runs_exit_2_and_write_nothing() {
+    let cases: [(&str, &str, &str, &str); 7] = [
+        ("nfet_01v8", "0.295", "ABBA", "l = 0.295"),
+        ("pfet_01v8_lvt", "0.345", "ABBA", "l = 0.345"),
+        ("nokit_fet", "1", "ABBA", "nokit_fet"),
+        ("nfet_01v8", "1", "ABCA", "pattern"),
+        ("nfet_01v8", "1", "ABB", "pattern"),
+        ("nfet_01v8", "1", "AAAA", "pattern"),
+        ("nfet_01v8", "0.2951", "ABBA", "grid"),
+    ];
+    for (index, (dev, l, pattern, says)) in cases.iter().enumerate() {
+        let dir = scratch(&format!("refused{index}"));
+        let out = dir.join("cell");
+        let output = tonmir(&pair_args(dev, l, pattern, out.to_str().unwrap()));
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(2), "{dev} {l} {pattern}: {stderr}");
+        assert!(stderr.contains(says), "{says} in {stderr}");
+        assert!(is_empty(&dir), "{dev} {l} {pattern} left files behind");
+    }
+}
+
+#[test]
+fn accepted_just_inside_the_limits() {
+    for (dev, l) in [("nfet_01v8", "0.3"), ("pfet_01v8_lvt", "0.35")] {
+        let dir = scratch(&format!("inside_{dev}"));
+        let out = dir.join("cell");
+        let output = tonmir(&pair_args(dev, l, "ABAB", out.to_str().unwrap()));
+        assert!(output.status.success(), "{dev} {l}: {}", String::from_utf8_lossy(&output.stderr));
+    }
+}
+
+#[test]
+fn odd_fingers_and_bad_names_are_refused() {
+    let dir = scratch("odd");
+    let out = dir.join("cell");
+    let output = tonmir(&[
+        "pair", "--dev", "nfet_01v8", "--w", "2", "--l", "1", "--fingers", "3", "--pattern", "AB", "--out",
+        out.to_str().unwrap(),
+    ]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&output.stderr).contains("fingers"));
+    let bad = dir.join("9cell");
+    let output = tonmir(&pair_args("nfet_01v8", "1", "ABBA", bad.to_str().unwrap()));
+    assert_eq!(output.status.code(), Some(2));
+    assert!(is_empty(&dir));
+}
+
+#[test]
+fn garbled_arguments_exit_2() {
+    let dir = scratch("garbled");
+    let out = dir.join("cell");
+    let output = tonmir(&[
+        "pair", "--dev", "nfet_01v8", "--w", "two", "--l", "1", "--fingers", "4", "--pattern", "ABBA", "--out",
+        out.to_str().unwrap(),
+    ]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(is_empty(&dir));
+}

@@ -1,0 +1,87 @@
+# TONMIR
+
+TONMIR is a Rust library and command-line tool that draws analog layout primitives for the SkyWater
+SKY130 process and writes each cell four ways: a GDS layout, a LEF abstract, a SPICE subcircuit with the
+kit's device names, and an intent file that lists the matched groups, their finger order and the dummies
+that were asked for. The first block to be built from these primitives is a constant-gm beta-multiplier
+reference (K = 4) feeding four 5 uA wide-swing cascode sinks.
+
+Today the library draws MOS pairs on one row (ABAB and ABBA) with end dummies and a body tap. Mirrors,
+guard rings, resistor and MIM arrays and the bias block follow. Everything that is not built or not met
+yet is listed in signoff/pending.
+
+## Set-up on a fresh machine
+
+| command | what it does |
+|---|---|
+| `make bias` | the main job: sizes, assembles and signs off the bias block. The block is not built yet, so for now it says so and prints signoff/pending. |
+| `make test` | builds the crate and runs its unit and command-line tests |
+
+CI (.ci/run) calls `make test`, builds every cell from source with `make cells`, runs
+`signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Rust 1.95 (cargo) | the crate; crates come from crates.io |
+| GNU make, patch | the build, and the planted faults that signoff applies to a copy |
+| `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, LEF, the benches and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. |
+| Magic, netgen, KLayout, ngspice | run by signoff |
+| the SKY130 kit at $PDK_ROOT (sky130A) | models, DRC decks and Magic's technology file |
+
+The crates gds21 and lef21 are used at version 3.0.0-pre.2, as served by crates.io.
+
+## Drawing a pair
+
+```
+tonmir pair --dev nfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABBA --dummies 1 --out build/pair_n
+```
+
+This writes build/pair_n/pair_n.gds, pair_n.lef, pair_n.spice and pair_n.intent.json. The cell name is
+the last part of --out, and the folder belongs to the cell: the views are written into a temporary
+folder beside it and the whole folder is renamed into place only when all four are complete. A refused
+run exits with status 2, names the parameter, the value and the rule, and writes nothing.
+
+`--fingers` is the finger count of each device. Each pattern letter is a unit of two fingers with the
+source outside, so `--fingers 4 --pattern ABBA` draws eight matched fingers plus the dummies. The same
+cell from Rust:
+
+```rust
+use tonmir::{um, Dev, Pair};
+
+let drawn = Pair::new(Dev::Nfet01v8, um(2.0), um(1.0), 4, "ABBA")
+    .with_dummies(1)
+    .draw("pair_n")?;
+tonmir::write::write_views(&drawn, std::path::Path::new("build/pair_n"))?;
+```
+
+| port | layer | function |
+|---|---|---|
+| DA, DB | met2 | drains of A and B |
+| GA, GB | met1 | gates of A and B |
+| S | met2 | common source |
+| B | met1 | bulk, on the body tap (p-tap for NMOS, n-tap in the n-well for PMOS) |
+
+The following are refused: L below 0.30 um for any device of an analog cell (twice the 0.15 um process
+minimum), L below 0.35 um for pfet_01v8_lvt, an unknown device name, a finger count that is odd or
+outside 2 to 64, a pattern with letters other than A and B or with the wrong unit count, W or L off
+the 5 nm grid or outside the kit's model range, and a cell name that is not a plain identifier.
+
+## Layout of a MOS row
+
+The row is described in docs/primitives.md. In short, every finger carries its own source and drain
+net, a strip is shared only between equal nets, and a diffusion break with a dummy on each side parts
+any others. Dummies have the gate on the bulk and both diffusions on the net they abut. Each dummy is
+listed in the SPICE subcircuit (XDUM), so LVS checks how it is tied off.
+
+## Sign-off
+
+| configuration | cells |
+|---|---|
+| signoff/prims.toml | pair_n and pair_p now; mir_ws, mir_ws_ring, rbeta and cdec are listed with no layout yet |
+| signoff/bias.toml | the bias block, not drawn yet |
+
+Each configuration includes its copy of the locked limits (signoff/*.limits.toml). `make lock` renews
+the copies. The review findings and what covers each of them are in docs/review.md, and the CI time
+budget is in docs/budget.md.

@@ -1,0 +1,65 @@
+# Primitives
+
+## The MOS row
+
+Every transistor primitive is built on one diffusion row of fingers with vertical gates. A finger
+carries three nets: its gate, the strip on its left and the strip on its right. Two neighbouring
+fingers share a strip only where they put the same net on it. Where the nets differ the row ends the
+diffusion and starts a new piece 0.27 um away (diff/tap.3), with a dummy finger on each side of the
+break. A dummy has its gate on the bulk and both diffusions on the net of the strip it abuts, so it
+carries no current and the matched finger next to it still sees the same poly neighbour.
+
+Pairs and mirrors are described as units, one pattern letter each. A unit is two fingers with the
+source outside (S g D g S), so units of devices that share a source abut without a break. The pair
+ABBA with one dummy at each end is therefore
+
+```
+S dum S A DA A S B DB B S B DB B S A DA A S dum S
+```
+
+The row check refuses a finger list in which a shared strip, a dummy or a gate strap would put two nets
+on one conductor, and names the finger position (counted from 1 at the left). After drawing, every
+pair of touching shapes on poly, li1, met1, met2 and tap is compared by net as a second guard.
+
+### Cross-section from bottom to top
+
+| region | what is drawn |
+|---|---|
+| source and drain buses | one met2 bus per strip net, 0.58 um tall with two rows of via1 where a strip of that net lands |
+| fingers | diffusion W tall; each strip has a full-width column of licons, an li1 strip, a column of mcons and a 0.26 um met1 strip that runs down to its own bus |
+| gate contacts | a poly head above every gate with one licon, inside one NPC band; an li1 strap from each contact up to the met1 bus of its gate net |
+| gate buses | one met1 bus per gate net, at the 0.37 um pitch of an mcon row |
+| body tap | a tap strip along the whole row (p-tap for NMOS, n-tap for PMOS), contacted through li1 and mcons to the met1 bulk bus; dummy gate straps run up into its li1 |
+
+A PMOS row and its tap sit in one n-well. Low-threshold devices get an LVTN layer 0.18 um beyond the
+diffusion. The tap lies within a few microns of every finger, well inside the 15 um of LU.2 and LU.3,
+and a W that would break that is refused.
+
+The source and drain straps are on met1 over the fingers and met2 along the row because the first
+version, with li1 straps down to met1 buses, put 100 to 350 ohm of extracted li1 in series with each
+source. In a `signoff run signoff/prims.toml` of that version (wire resistance extracted, not kept in
+the repository) pair_match read 0.42 % at tt and 0.67 % at ff_hot_high against its 0.5 % limit. With
+the met1 and met2 straps the same bench gives 0.15 % and 0.23 % (see the results below).
+
+## Pairs
+
+`tonmir pair` draws two devices A and B with a common source S and bulk B on one row. Each device has
+`--fingers` fingers, `--pattern` gives the unit order and `--dummies` the dummy count at each row end.
+The SPICE subcircuit has one kit device per finger, dummies included (XDUM, gate on B, drain and source
+on S), so LVS matches them device for device instead of relying on dummy removal.
+
+### Results
+
+pair_match holds the drain currents of A and B of pair_n at equal terminal voltages (gates at 0.4 VDD,
+drains at 0.5 VDD, source and bulk at ground) after extraction with wire resistance
+(`signoff sim signoff/prims.toml pair --corner CORNER`, tests/cases/pair.sp).
+
+| corner | Ia (uA) | Ib (uA) | mismatch (%) | limit (%) |
+|---|---|---|---|---|
+| tt | 19.929 | 19.900 | 0.145 | 0.5 |
+| ss_cold_low | 1.8378 | 1.8374 | 0.026 | 0.5 |
+| ff_hot_high | 58.643 | 58.508 | 0.231 | 0.5 |
+
+In the extracted netlist the source terminals of the fingers reach the S port through 45 to 80 ohm,
+depending on where the strip lies relative to the port label at the middle of the bus. The A fingers
+sit at the row ends and the B fingers in the middle, so we take this as the cause of what remains.
