@@ -15,6 +15,7 @@ bias:
 
 test:
 	$(CARGO) test --locked --release
+	python3 tests/pair_bench.py
 
 tonmir:
 	$(CARGO) build --locked --release --quiet

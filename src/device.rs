@@ -1,6 +1,7 @@
 //! The kit's devices that TONMIR draws, with their model names and size limits.
 
 use crate::error::Error;
+use crate::tech::sky130;
 use crate::units::{fmt_um, Nm};
 use std::fmt;
 use std::str::FromStr;
@@ -23,11 +24,11 @@ pub enum Polarity {
 }
 
 /// Smallest drawn gate length of the process.
-pub const PROCESS_MIN_L: Nm = 150;
+pub const PROCESS_MIN_L: Nm = sky130::POLY_1A_WIDTH;
 /// Analog cells use at least twice the process minimum.
 pub const ANALOG_MIN_L: Nm = 2 * PROCESS_MIN_L;
-/// pfet_01v8_lvt has no model below this length (poly.1b).
-pub const PFET_LVT_MIN_L: Nm = 350;
+/// pfet_01v8_lvt has no model below this length.
+pub const PFET_LVT_MIN_L: Nm = sky130::POLY_1B_PFET_LVT_LENGTH;
 /// Upper end of the kit's model bins in W and L.
 pub const MODEL_MAX_SIZE: Nm = 100_000;
 /// Finger count of one device in a pair or mirror.
@@ -80,13 +81,9 @@ impl Dev {
         }
     }
 
-    /// Narrowest finger: the kit's smallest model bin or diff/tap.2, whichever is wider.
+    /// Narrowest finger (diff/tap.2), which every MOS model of the kit covers.
     pub fn min_w(self) -> Nm {
-        let model = match self {
-            Dev::Nfet01v8 => 360,
-            _ => 420,
-        };
-        model.max(crate::tech::sky130::DIFFTAP_2_GATE_WIDTH)
+        sky130::DIFFTAP_2_GATE_WIDTH
     }
 
     /// Checks a MOS finger size against this device's rules.

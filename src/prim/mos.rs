@@ -1,10 +1,9 @@
 //! One diffusion row of MOS fingers with its contacts, straps, buses and body tap.
 //!
-//! Fingers stand side by side with vertical gates. Every source or drain strip is contacted over
-//! the full finger width and strapped in li1 down to a met1 bus of its net below the row. Every
-//! gate has its own poly contact above the row and an li1 strap up to the met1 bus of its gate
-//! net. Dummy gates are strapped further up to the body tap, which runs along the top of the cell
-//! with the bulk bus over it.
+//! Fingers stand side by side with vertical gates, and every source or drain strip is contacted over
+//! the full finger width and strapped in met1 down to a met2 bus of its net below the row. Every gate
+//! has its own poly contact above the row and an li1 strap up to the met1 bus of its gate net, and
+//! dummy gates are strapped further up into the body tap that runs along the top of the cell.
 
 use crate::device::{Dev, Polarity};
 use crate::error::Error;

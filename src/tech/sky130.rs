@@ -54,6 +54,8 @@ pub const DIFFTAP_10_NWELL_ENCLOSES_NTAP: Nm = 180;
 
 // poly
 pub const POLY_1A_WIDTH: Nm = 150;
+/// poly.1b: gate length of pfet_01v8_lvt
+pub const POLY_1B_PFET_LVT_LENGTH: Nm = 350;
 pub const POLY_2_SPACE: Nm = 210;
 pub const POLY_7_DIFF_EXTENSION: Nm = 250;
 pub const POLY_8_ENDCAP: Nm = 130;

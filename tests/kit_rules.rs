@@ -1,0 +1,154 @@
+//! Every rule value in src/tech/sky130.rs against the kit's own decks under $PDK_ROOT.
+
+use tonmir::tech::sky130::*;
+use tonmir::units::Nm;
+
+fn kit_file(relative: &str) -> String {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the process kits");
+    let path = format!("{root}/sky130A/libs.tech/{relative}");
+    std::fs::read_to_string(&path).unwrap_or_else(|err| panic!("{path}: {err}"))
+}
+
+/// Statements of a deck, with Magic's backslash continuations joined.
+fn statements(text: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    let mut current = String::new();
+    for line in text.lines() {
+        let trimmed = line.trim_end();
+        if let Some(head) = trimmed.strip_suffix('\\') {
+            current.push_str(head);
+            current.push(' ');
+        } else {
+            current.push_str(trimmed);
+            out.push(std::mem::take(&mut current));
+        }
+    }
+    out
+}
+
+fn has_token(statement: &str, token: &str) -> bool {
+    statement
+        .split(|c: char| !(c.is_ascii_alphanumeric() || c == '.'))
+        .any(|word| word == token || word.strip_suffix("um") == Some(token))
+}
+
+/// Some statement names the rule and carries the value as a whole token.
+fn stated(deck: &[String], rule: &str, value: &str) -> bool {
+    deck.iter().any(|s| s.contains(rule) && has_token(s, value))
+}
+
+fn um_text(value: Nm) -> String {
+    tonmir::units::fmt_um(value).trim_start_matches('0').to_string()
+}
+
+#[test]
+fn klayout_deck_values() {
+    let deck = statements(&kit_file("klayout/drc/sky130A_mr.drc"));
+    let rules: [(&str, Nm); 26] = [
+        ("\"poly.1a\"", POLY_1A_WIDTH),
+        ("\"poly.2\"", POLY_2_SPACE),
+        ("\"difftap.1_a\"", DIFFTAP_1_WIDTH),
+        ("\"difftap.3\"", DIFFTAP_3_SPACE),
+        ("\"nwell.1\"", NWELL_1_WIDTH),
+        ("\"nsdm.2\"", NSDM_2_WIDTH),
+        ("\"lvtn.1a\"", LVTN_1A_WIDTH),
+        ("\"npc.1\"", NPC_1_WIDTH),
+        ("\"licon.4\"", LICON_4_NPC_SPACE),
+        ("\"li.1\"", LI_1_WIDTH),
+        ("\"li.3\"", LI_3_SPACE),
+        ("\"li.5\"", LI_5_ENCLOSURE_ONE_WAY),
+        ("\"ct.1_a\"", CT_1_SIZE),
+        ("\"ct.2\"", CT_2_SPACE),
+        ("\"m1.1\"", MET1_1_WIDTH),
+        ("\"m1.2\"", MET1_2_SPACE),
+        ("\"791_m1.4\"", MET1_4_ENCLOSURE),
+        ("\"m1.5\"", MET1_5_ENCLOSURE_ONE_WAY),
+        ("\"via.1a_a\"", VIA_1A_SIZE),
+        ("\"via.2\"", VIA_2_SPACE),
+        ("\"via.4a\"", VIA_4A_MET1_ENCLOSURE),
+        ("\"via.5a\"", VIA_5A_MET1_ENCLOSURE_ONE_WAY),
+        ("\"m2.1\"", MET2_1_WIDTH),
+        ("\"m2.2\"", MET2_2_SPACE),
+        ("\"m2.4\"", MET2_4_ENCLOSURE),
+        ("\"m2.5\"", MET2_5_ENCLOSURE_ONE_WAY),
+    ];
+    let mut wrong = Vec::new();
+    for (rule, value) in rules {
+        if !stated(&deck, rule, &format!("0{}", um_text(value))) {
+            wrong.push(format!("{rule} = {value} nm"));
+        }
+    }
+    // areas are in um2
+    for (rule, area) in [("\"li.6\"", LI_6_AREA), ("\"m1.6\"", MET1_6_AREA), ("\"m2.6\"", MET2_6_AREA)] {
+        let text = format!("{}", area as f64 / 1e6);
+        if !stated(&deck, rule, &text) {
+            wrong.push(format!("{rule} = {text} um2"));
+        }
+    }
+    assert!(wrong.is_empty(), "not as the KLayout deck states: {wrong:?}");
+}
+
+#[test]
+fn magic_tech_values() {
+    let text = kit_file("magic/sky130A.tech");
+    let tech = statements(&text);
+    let rules: [(&str, Nm); 15] = [
+        ("(poly.1b)", POLY_1B_PFET_LVT_LENGTH),
+        ("(poly.7)", POLY_7_DIFF_EXTENSION),
+        ("(poly.8)", POLY_8_ENDCAP),
+        ("(licon.1)", LICON_1_SIZE),
+        ("(licon.2)", LICON_2_SPACE),
+        ("(licon.5a)", LICON_5A_DIFF_ENCLOSURE),
+        ("(licon.5c)", LICON_5C_DIFF_ENCLOSURE_ONE_WAY),
+        ("(licon.7)", LICON_7_TAP_ENCLOSURE_ONE_WAY),
+        ("(licon.8)", LICON_8_POLY_ENCLOSURE),
+        ("(licon.8a)", LICON_8A_POLY_ENCLOSURE_ONE_WAY),
+        ("(licon.11)", LICON_11_GATE_SPACE),
+        ("(licon.14)", LICON_14_POLY_CONTACT_DIFF_SPACE),
+        ("(diff/tap.2)", DIFFTAP_2_GATE_WIDTH),
+        ("(diff/tap.8)", DIFFTAP_8_NWELL_ENCLOSES_PDIFF),
+        ("(diff/tap.10)", DIFFTAP_10_NWELL_ENCLOSES_NTAP),
+    ];
+    let mut wrong = Vec::new();
+    for (rule, value) in rules {
+        if !stated(&tech, rule, &value.to_string()) {
+            wrong.push(format!("{rule} = {value}"));
+        }
+    }
+    let sum = LICON_9_PSDM_SPACE + NSD_PSD_5A_ENCLOSES_DIFF;
+    if !stated(&tech, "(licon.9 + psdm.5a)", &sum.to_string()) {
+        wrong.push(format!("licon.9 + psdm.5a = {sum}"));
+    }
+    if !stated(&tech, "(nsd.5a)", &NSD_PSD_5A_ENCLOSES_DIFF.to_string()) {
+        wrong.push("nsd.5a".into());
+    }
+    if !tech.iter().any(|s| s.contains("(LU.2)") && s.contains(&format!("{:.1}um", LU_2_TAP_DISTANCE as f64 / 1000.0))) {
+        wrong.push("LU.2".into());
+    }
+
+    // layers that Magic grows around their devices when it writes GDS
+    for (layer, grow) in [("layer NPC pc", NPC_POLY_CONTACT_GROW), ("layer LVTN", LVTN_4B_ENCLOSES_GATE)] {
+        let lines: Vec<&str> = text.lines().collect();
+        let found = lines.iter().enumerate().any(|(index, line)| {
+            line.trim_start().starts_with(layer)
+                && lines[index + 1..(index + 4).min(lines.len())]
+                    .iter()
+                    .any(|next| next.split_whitespace().collect::<Vec<_>>() == ["grow", &grow.to_string()])
+        });
+        if !found {
+            wrong.push(format!("{layer} grow {grow}"));
+        }
+    }
+    assert!(wrong.is_empty(), "not as Magic's technology file states: {wrong:?}");
+}
+
+#[test]
+fn a_wrong_value_is_noticed() {
+    let deck = statements("m1.width(0.14, euclidian).output(\"m1.1\", \"m1.1 : min. m1 width : 0.14um\")\n");
+    assert!(stated(&deck, "\"m1.1\"", "0.14"));
+    assert!(!stated(&deck, "\"m1.1\"", "0.15"));
+    assert!(!stated(&deck, "\"m1.1\"", "0.1"));
+    let tech = statements(" width *li 170 \\\n  \"Local interconnect width < %d (li.1)\"\n");
+    assert!(stated(&tech, "(li.1)", "170"));
+    assert!(!stated(&tech, "(li.1)", "17"));
+}

@@ -15,7 +15,7 @@ yet is listed in signoff/pending.
 | command | what it does |
 |---|---|
 | `make bias` | the main job: sizes, assembles and signs off the bias block. The block is not built yet, so for now it says so and prints signoff/pending. |
-| `make test` | builds the crate and runs its unit and command-line tests |
+| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, and the check of the pair bench on stand-in pairs with a known mismatch |
 
 CI (.ci/run) calls `make test`, builds every cell from source with `make cells`, runs
 `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.

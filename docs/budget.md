@@ -1,0 +1,31 @@
+# CI budget
+
+CI must end within 60 minutes on a machine with two cores, so the budget is kept in CPU-minutes, with a
+ceiling of 80 for the whole of .ci/run. The table gives the planned share of each part and what one
+run of today's .ci/run used.
+
+| part | planned CPU-minutes | measured |
+|---|---|---|
+| crate build and unit tests | 8 | 1 min 25 s wall, most of the run |
+| primitives: generation, sign-off, own checks | 6 | about 40 s wall for `signoff run signoff/prims.toml` (faults 18 s, drc 8 s) |
+| bias block: DRC, LVS, extraction with R and C | 6 | not built |
+| bias benches at 12 corners (about 80 runs) | 15 | not built |
+| Monte Carlo, 50 samples at 4 corners | 10 | not built |
+| planted faults | 25 | 2 on the primitives (in the 18 s above), 11 s for the 7 bias entries that have no patch yet |
+| margin | 10 | |
+| whole .ci/run | 80 | 1 min 59 s wall, 3.6 CPU-minutes (3 min 10 s user, 25 s system) |
+
+The run was made on a fresh clone with an empty HOME, pinned to two cores:
+
+```
+git clone . /tmp/ci-check && cd /tmp/ci-check
+HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
+```
+
+The crate build includes fetching and compiling the crates from crates.io into the clone's own
+.cargo-home, which is why it dominates. Generating the three pair cells took 17 ms on one core, and a
+pair of 64 fingers a device took 0.18 s (`taskset -c 0 target/release/tonmir pair ...`).
+
+Each bench gets `minutes` of about three times its measured run. The pair bench runs in about a second
+a corner, so it has the smallest setting, `minutes = 1`. The table is to be measured again once the
+bias benches and their faults exist.
