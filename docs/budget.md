@@ -6,14 +6,14 @@ run of today's .ci/run used.
 
 | part | planned CPU-minutes | measured |
 |---|---|---|
-| crate build and unit tests | 8 | 1 min 25 s wall, most of the run |
-| primitives: generation, sign-off, own checks | 6 | about 40 s wall for `signoff run signoff/prims.toml` (faults 18 s, drc 8 s) |
+| crate build and unit tests | 8 | 1 min 11 s wall for the build, then about 30 s for the pair bench check (five ngspice runs) |
+| primitives: generation, sign-off, own checks | 6 | about 40 s wall for `signoff run signoff/prims.toml` (faults 19 s, drc 7 s) |
 | bias block: DRC, LVS, extraction with R and C | 6 | not built |
 | bias benches at 12 corners (about 80 runs) | 15 | not built |
 | Monte Carlo, 50 samples at 4 corners | 10 | not built |
-| planted faults | 25 | 2 on the primitives (in the 18 s above), 11 s for the 7 bias entries that have no patch yet |
+| planted faults | 25 | 2 on the primitives (in the 19 s above), 10 s for the 7 bias entries that have no patch yet |
 | margin | 10 | |
-| whole .ci/run | 80 | 1 min 59 s wall, 3.6 CPU-minutes (3 min 10 s user, 25 s system) |
+| whole .ci/run | 80 | 2 min 25 s wall, 3.9 CPU-minutes (3 min 29 s user, 24 s system) |
 
 The run was made on a fresh clone with an empty HOME, pinned to two cores:
 
