@@ -135,3 +135,15 @@ fn garbled_arguments_exit_2() {
     assert_eq!(output.status.code(), Some(2));
     assert!(is_empty(&dir));
 }
+
+#[test]
+fn unwritable_folder_fails_and_leaves_nothing() {
+    let dir = scratch("unwritable");
+    let blocker = dir.join("plain_file");
+    std::fs::write(&blocker, "not a folder").unwrap();
+    let out = blocker.join("pair_n");
+    let output = tonmir(&pair_args("nfet_01v8", "1", "ABBA", out.to_str().unwrap()));
+    assert_eq!(output.status.code(), Some(1), "{}", String::from_utf8_lossy(&output.stderr));
+    let names: Vec<String> = dir.read_dir().unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into()).collect();
+    assert_eq!(names, ["plain_file"]);
+}

@@ -62,7 +62,10 @@ fn swap_into_place(staging: &Path, out: &Path) -> Result<(), Error> {
             std::process::id()
         ));
         fs::rename(out, &old)?;
-        fs::rename(staging, out)?;
+        if let Err(err) = fs::rename(staging, out) {
+            let _ = fs::rename(&old, out);
+            return Err(err.into());
+        }
         fs::remove_dir_all(&old)?;
     } else {
         fs::rename(staging, out)?;
