@@ -37,10 +37,6 @@ fn stated(deck: &[String], rule: &str, value: &str) -> bool {
     deck.iter().any(|s| s.contains(rule) && has_token(s, value))
 }
 
-fn um_text(value: Nm) -> String {
-    tonmir::units::fmt_um(value).trim_start_matches('0').to_string()
-}
-
 #[test]
 fn klayout_deck_values() {
     let deck = statements(&kit_file("klayout/drc/sky130A_mr.drc"));
@@ -74,7 +70,7 @@ fn klayout_deck_values() {
     ];
     let mut wrong = Vec::new();
     for (rule, value) in rules {
-        if !stated(&deck, rule, &format!("0{}", um_text(value))) {
+        if !stated(&deck, rule, &tonmir::units::fmt_um(value)) {
             wrong.push(format!("{rule} = {value} nm"));
         }
     }
