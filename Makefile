@@ -2,8 +2,9 @@
 
 CARGO ?= cargo
 TONMIR := target/release/tonmir
+CELLS := pair_n pair_p pair_n_abab
 
-.PHONY: all bias test tonmir cells pair_n pair_p pair_n_abab signoff pending review-mws lock clean
+.PHONY: all bias test check-lef tonmir cells pair_n pair_p pair_n_abab signoff pending review-mws lock clean
 
 all: cells
 
@@ -16,6 +17,11 @@ bias:
 test:
 	$(CARGO) test --locked --release
 	python3 tests/pair_bench.py
+	$(MAKE) check-lef
+
+# Every built LEF read by OpenROAD and by Magic, after the kit's technology LEF
+check-lef: cells
+	python3 tests/lef_readers.py $(addprefix build/,$(CELLS))
 
 tonmir:
 	$(CARGO) build --locked --release --quiet
@@ -31,7 +37,7 @@ pair_p: tonmir
 pair_n_abab: tonmir
 	$(TONMIR) pair --dev nfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABAB --dummies 1 --out build/pair_n_abab
 
-cells: pair_n pair_p pair_n_abab
+cells: $(CELLS)
 
 signoff: cells
 	signoff run signoff/prims.toml

@@ -41,7 +41,7 @@ fn writes_four_views_named_after_the_folder() {
     assert!(!spice.to_lowercase().contains(" m="), "{spice}");
     let lef = std::fs::read_to_string(out.join("pair_n.lef")).unwrap();
     for pin in ["DA", "DB", "GA", "GB", "S", "B"] {
-        assert!(lef.contains(&format!("PIN {pin} ")), "{pin}");
+        assert!(lef.lines().any(|line| line.trim() == format!("PIN {pin}")), "{pin}");
     }
     let intent: serde_json::Value =
         serde_json::from_str(&std::fs::read_to_string(out.join("pair_n.intent.json")).unwrap()).unwrap();
@@ -122,6 +122,25 @@ fn odd_fingers_and_bad_names_are_refused() {
     let output = tonmir(&pair_args("nfet_01v8", "1", "ABBA", bad.to_str().unwrap()));
     assert_eq!(output.status.code(), Some(2));
     assert!(is_empty(&dir));
+}
+
+#[test]
+fn negative_and_zero_lengths_get_our_message() {
+    let cases: [(&str, &str, &str); 4] =
+        [("--w", "-2", "w = -2"), ("--w", "0", "w = 0"), ("--l", "-1", "l = -1"), ("--w", "-0.5", "w = -0.5")];
+    for (index, (flag, value, says)) in cases.iter().enumerate() {
+        let dir = scratch(&format!("nonpositive{index}"));
+        let out = dir.join("cell");
+        let mut args = pair_args("nfet_01v8", "1", "ABBA", out.to_str().unwrap());
+        let at = args.iter().position(|a| a == flag).unwrap() + 1;
+        args[at] = value;
+        let output = tonmir(&args);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(2), "{flag} {value}: {stderr}");
+        assert!(stderr.contains(says) && stderr.contains("positive"), "{says} in {stderr}");
+        assert!(!stderr.contains("unexpected argument"), "{stderr}");
+        assert!(is_empty(&dir), "{flag} {value} left files behind");
+    }
 }
 
 #[test]

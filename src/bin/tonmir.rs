@@ -19,10 +19,10 @@ enum Command {
         #[arg(long)]
         dev: String,
         /// Finger width in um
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         w: f64,
         /// Gate length in um
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         l: f64,
         /// Fingers of each device, a multiple of two
         #[arg(long)]

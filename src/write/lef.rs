@@ -82,7 +82,46 @@ pub fn library(cell: &Cell) -> Result<LefLibrary, Error> {
     Ok(lib)
 }
 
-pub fn write(cell: &Cell, path: &std::path::Path) -> Result<(), Error> {
+/// The LEF text of a cell, as OpenROAD's and Magic's readers take it.
+pub fn text(cell: &Cell) -> Result<String, Error> {
     let lib = library(cell)?;
-    lib.save(path).map_err(|err| Error::Io(format!("{}: {err:?}", path.display())))
+    let written = lib.to_string().map_err(|err| Error::Io(format!("LEF of {}: {err:?}", cell.name)))?;
+    Ok(drop_macro_semicolon(&written))
+}
+
+// lef21 3.0.0-pre.2 ends the MACRO line with a semicolon, which LEF does not allow there.
+fn drop_macro_semicolon(written: &str) -> String {
+    let mut out = String::with_capacity(written.len());
+    for line in written.lines() {
+        let trimmed = line.trim_end();
+        match trimmed.strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(';')) {
+            Some(name) => out.push_str(&format!("MACRO {}", name.trim_end())),
+            None => out.push_str(trimmed),
+        }
+        out.push('\n');
+    }
+    out
+}
+
+pub fn write(cell: &Cell, path: &std::path::Path) -> Result<(), Error> {
+    std::fs::write(path, text(cell)?).map_err(|err| Error::Io(format!("{}: {err}", path.display())))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn macro_line_has_no_semicolon() {
+        let written = "VERSION 5.8 ; \nMACRO pair_n ; \n    CLASS BLOCK  ;\nEND pair_n \nEND LIBRARY \n";
+        let text = drop_macro_semicolon(written);
+        assert_eq!(text, "VERSION 5.8 ;\nMACRO pair_n\n    CLASS BLOCK  ;\nEND pair_n\nEND LIBRARY\n");
+    }
+
+    #[test]
+    fn other_lines_keep_their_semicolons() {
+        let written = "    PIN S \n        DIRECTION INOUT ; \n    FOREIGN pair_n 0 0 ;\n";
+        let text = drop_macro_semicolon(written);
+        assert!(text.contains("DIRECTION INOUT ;\n") && text.contains("FOREIGN pair_n 0 0 ;\n"), "{text}");
+    }
 }

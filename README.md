@@ -15,7 +15,7 @@ yet is listed in signoff/pending.
 | command | what it does |
 |---|---|
 | `make bias` | the main job: sizes, assembles and signs off the bias block. The block is not built yet, so for now it says so and prints signoff/pending. |
-| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, and the check of the pair bench on stand-in pairs with a known mismatch |
+| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the check of the pair bench on stand-in pairs with a known mismatch, and `make check-lef` (below) |
 
 CI (.ci/run) calls `make test`, builds every cell from source with `make cells`, runs
 `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
@@ -28,6 +28,7 @@ CI (.ci/run) calls `make test`, builds every cell from source with `make cells`,
 | GNU make, patch | the build, and the planted faults that signoff applies to a copy |
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, LEF, the benches and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. |
 | Magic, netgen, KLayout, ngspice | run by signoff |
+| OpenROAD | reads every built LEF in `make check-lef` |
 | the SKY130 kit at $PDK_ROOT (sky130A) | models, DRC decks and Magic's technology file |
 
 The crates gds21 and lef21 are used at version 3.0.0-pre.2, as served by crates.io.
@@ -38,7 +39,10 @@ The crates gds21 and lef21 are used at version 3.0.0-pre.2, as served by crates.
 tonmir pair --dev nfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABBA --dummies 1 --out build/pair_n
 ```
 
-This writes build/pair_n/pair_n.gds, pair_n.lef, pair_n.spice and pair_n.intent.json. The cell name is
+This writes build/pair_n/pair_n.gds, pair_n.lef, pair_n.spice and pair_n.intent.json. The LEF is tested with
+OpenROAD's reader (`openroad -no_init -exit`, after the kit's sky130_fd_sc_hd__nom.tlef) and with Magic's
+`lef read`: `make check-lef` (tests/lef_readers.py) fails on any message from either and on a pin count
+other than the subcircuit's port count. The cell name is
 the last part of --out, and the folder belongs to the cell: the views are written into a temporary
 folder beside it and the whole folder is renamed into place only when all four are complete. A refused
 run exits with status 2, names the parameter, the value and the rule, and writes nothing.

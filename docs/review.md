@@ -1,7 +1,8 @@
 # Design review findings
 
 Each finding of the design reviews of the plan has one row here, with the test or run that covers it
-and its state. R1 to R10 come from the first review, C1 to C3 from the second. "Covered" means the
+and its state. R1 to R10 come from the first review, C1 to C3 from the second, and L1 from a run of the README's
+commands read into other tools. "Covered" means the
 named tests or runs exist and pass in CI. "Open" means nothing covers the finding yet, and the part it
 concerns stands in signoff/pending.
 
@@ -20,3 +21,4 @@ concerns stands in signoff/pending.
 | C1 | No binding row holds the sinks to 5 uA at tt | Our own row sink_current_tt in signoff/bias.toml (each extracted sink within 10 % of 5 uA at tt, 1.8 V, 0.9 V out); the rule is in docs/bias.md | Not built yet: bias:spec:sink_current_tt is pending |
 | C2 | The mismatch bench has no defined way to read the reference current | The rule in docs/bias.md: iref is labelled, and the bench sums M5's fingers found by their drain on iref and fails when their width is not M5's | Not built yet: the reasons of bias:spec:mismatch_out1 to 4 in signoff/pending name it |
 | C3 | The wide-swing mirror cell does not say what current ib needs | The rule in docs/bias.md (ib = iref/4 for every wide-swing mirror, stated in the subcircuit header and README, used by the mirror bench), with a one-device simulation at tt (`make review-mws`) | Not built yet: the reason of prims:spec:mirror_ratio in signoff/pending names it |
+| L1 | The LEF views were discarded by OpenROAD's reader and drew a message from Magic's `lef read`: lef21 3.0.0-pre.2 ends the MACRO line with a semicolon | src/write/lef.rs drops that semicolon (unit tests macro_line_has_no_semicolon, other_lines_keep_their_semicolons); `make check-lef` (tests/lef_readers.py, in `make test`) reads the kit's technology LEF and every built cell's LEF into OpenROAD and into Magic, and fails on its own bad cases (the old MACRO line, a garbled LEF, a missing LEF, a pin missing, another macro name) | Covered for pair_n, pair_p and pair_n_abab; every new cell is added to CELLS in the Makefile and so to the check |
