@@ -1,8 +1,8 @@
 # CI budget
 
 CI must end within 60 minutes on a machine with two cores, so the budget is kept in CPU-minutes, with a
-ceiling of 80 for the whole of .ci/run. The table gives the planned share of each part and what one
-run of today's .ci/run used.
+ceiling of 80 for the whole of .ci/run. The table gives the planned share of each part and what timed runs of .ci/run used: the
+whole-run row is from the run of 2026-12-25, the other rows from the timed run before it.
 
 | part | planned CPU-minutes | measured |
 |---|---|---|
@@ -13,9 +13,9 @@ run of today's .ci/run used.
 | Monte Carlo, 50 samples at 4 corners | 10 | not built |
 | planted faults | 25 | 2 on the primitives (in the 19 s above), 10 s for the 7 bias entries that have no patch yet |
 | margin | 10 | |
-| whole .ci/run | 80 | 2 min 25 s wall, 3.9 CPU-minutes (3 min 29 s user, 24 s system) |
+| whole .ci/run | 80 | 1 min 26 s wall, 2.3 CPU-minutes (2 min 1 s user, 15 s system), in the run of 2026-12-25 below, which also reads every built LEF into OpenROAD and Magic (`make check-lef`, part of `make test`) and runs the bias configuration's 14 locked corners, which have nothing to simulate yet |
 
-The run was made on a fresh clone with an empty HOME, pinned to two cores:
+The runs were made on a fresh clone with an empty HOME, pinned to two cores:
 
 ```
 git clone . /tmp/ci-check && cd /tmp/ci-check
