@@ -2,9 +2,9 @@
 
 CARGO ?= cargo
 TONMIR := target/release/tonmir
-CELLS := pair_n pair_p pair_n_abab
+CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p
 
-.PHONY: all bias test check-lef tonmir cells pair_n pair_p pair_n_abab signoff pending review-mws lock clean
+.PHONY: all bias test check-lef tonmir cells $(CELLS) signoff pending review-mws lock clean
 
 all: cells
 
@@ -36,6 +36,22 @@ pair_p: tonmir
 # The interdigitated pattern, so LVS sees both one-row patterns
 pair_n_abab: tonmir
 	$(TONMIR) pair --dev nfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABAB --dummies 1 --out build/pair_n_abab
+
+# ABBA over BAAB, the placement of the mirrors' rails in two rows
+pair_n2: tonmir
+	$(TONMIR) pair --dev nfet_01v8 --w 2 --l 1 --fingers 8 --pattern ABBA --rows 2 --dummies 1 --out build/pair_n2
+
+mir_simple_n: tonmir
+	$(TONMIR) mirror --kind simple --dev nfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --out build/mir_simple_n
+
+mir_cas_n: tonmir
+	$(TONMIR) mirror --kind cascode --dev nfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --out build/mir_cas_n
+
+mir_ws: tonmir
+	$(TONMIR) mirror --kind wide-swing --dev nfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --out build/mir_ws
+
+mir_ws_p: tonmir
+	$(TONMIR) mirror --kind wide-swing --dev pfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --out build/mir_ws_p
 
 cells: $(CELLS)
 

@@ -15,12 +15,14 @@ pub mod error;
 pub mod geom;
 pub mod netlist;
 pub mod prim;
+pub mod route;
 pub mod tech;
 pub mod units;
 pub mod write;
 
 pub use device::Dev;
 pub use error::Error;
+pub use prim::mirror::{Kind, Mirror, Ratio};
 pub use prim::pair::Pair;
 pub use prim::Drawn;
 pub use units::{um, Nm};

@@ -166,3 +166,83 @@ fn unwritable_folder_fails_and_leaves_nothing() {
     let names: Vec<String> = dir.read_dir().unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into()).collect();
     assert_eq!(names, ["plain_file"]);
 }
+
+fn mirror_args<'a>(kind: &'a str, dev: &'a str, ratio: &'a str, out: &'a str) -> Vec<&'a str> {
+    vec!["mirror", "--kind", kind, "--dev", dev, "--ratio", ratio, "--l", "1", "--dummies", "1", "--out", out]
+}
+
+#[test]
+fn mirror_writes_its_ports() {
+    let dir = scratch("mirror");
+    for (kind, dev, ports) in [
+        ("wide-swing", "nfet_01v8", "iref ib out1 out2 out3 out4 VSS B"),
+        ("wide-swing", "pfet_01v8", "iref ib out1 out2 out3 out4 VDD B"),
+        ("cascode", "nfet_01v8", "iref out1 out2 out3 out4 VSS B"),
+        ("simple", "pfet_01v8", "iref out1 out2 out3 out4 VDD B"),
+    ] {
+        let out = dir.join(format!("m_{}_{dev}", kind.replace('-', "_")));
+        let output = tonmir(&mirror_args(kind, dev, "1:1:1:1:1", out.to_str().unwrap()));
+        assert!(output.status.success(), "{kind} {dev}: {}", String::from_utf8_lossy(&output.stderr));
+        let name = out.file_name().unwrap().to_string_lossy().to_string();
+        let spice = std::fs::read_to_string(out.join(format!("{name}.spice"))).unwrap();
+        assert!(spice.contains(&format!(".subckt {name} {ports}\n")), "{spice}");
+        assert!(!spice.to_lowercase().contains(" m="), "{spice}");
+        let lef = std::fs::read_to_string(out.join(format!("{name}.lef"))).unwrap();
+        for pin in ports.split(' ') {
+            assert!(lef.lines().any(|line| line.trim() == format!("PIN {pin}")), "{pin}");
+        }
+        assert!(lef.contains("LAYER met3"), "{lef}");
+    }
+}
+
+#[test]
+fn mirror_refusals_exit_2_and_write_nothing() {
+    let cases: [(&str, &str, &str, &str); 9] = [
+        ("wide-swing", "nfet_01v8", "0:1", "entry 1 is 0"),
+        ("wide-swing", "nfet_01v8", "1:17", "entry 2 is 17"),
+        ("simple", "nfet_01v8", "1", "at least one output"),
+        ("simple", "nfet_01v8", "1:x", "not a whole number"),
+        ("simple", "nfet_01v8", "1:1.5", "not a whole number"),
+        ("simple", "nfet_01v8", "", "not a whole number"),
+        ("folded", "nfet_01v8", "1:1", "kind = folded"),
+        ("simple", "nokit", "1:1", "nokit"),
+        ("simple", "res_xhigh_po", "1:1", "MOS device"),
+    ];
+    for (index, (kind, dev, ratio, says)) in cases.iter().enumerate() {
+        let dir = scratch(&format!("mirror_refused{index}"));
+        let out = dir.join("cell");
+        let output = tonmir(&mirror_args(kind, dev, ratio, out.to_str().unwrap()));
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(2), "{kind} {dev} {ratio}: {stderr}");
+        assert!(stderr.contains(says), "{says} in {stderr}");
+        assert!(is_empty(&dir), "{kind} {ratio} left files behind");
+    }
+    let dir = scratch("mirror_dummies");
+    let out = dir.join("cell");
+    let mut args = mirror_args("simple", "nfet_01v8", "1:1", out.to_str().unwrap());
+    let at = args.iter().position(|a| *a == "--dummies").unwrap() + 1;
+    args[at] = "5";
+    assert_eq!(tonmir(&args).status.code(), Some(2));
+    assert!(is_empty(&dir));
+}
+
+#[test]
+fn two_row_pair() {
+    let dir = scratch("two_rows");
+    let out = dir.join("pair_n2");
+    let output = tonmir(&[
+        "pair", "--dev", "nfet_01v8", "--w", "2", "--l", "1", "--fingers", "8", "--pattern", "ABBA", "--rows", "2",
+        "--out", out.to_str().unwrap(),
+    ]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let intent: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(out.join("pair_n2.intent.json")).unwrap()).unwrap();
+    assert_eq!(intent["groups"][0]["rows"].as_array().unwrap().len(), 2);
+    let bad = dir.join("bad");
+    let output = tonmir(&[
+        "pair", "--dev", "nfet_01v8", "--w", "2", "--l", "1", "--fingers", "6", "--pattern", "ABA", "--rows", "2",
+        "--out", bad.to_str().unwrap(),
+    ]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(!bad.exists());
+}

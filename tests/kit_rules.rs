@@ -37,10 +37,21 @@ fn stated(deck: &[String], rule: &str, value: &str) -> bool {
     deck.iter().any(|s| s.contains(rule) && has_token(s, value))
 }
 
+/// As `stated`, comparing numbers, so that the deck's 0.240 matches 0.24.
+fn stated_number(deck: &[String], rule: &str, value: f64) -> bool {
+    deck.iter().any(|s| {
+        s.contains(rule)
+            && s
+                .split(|c: char| !(c.is_ascii_alphanumeric() || c == '.'))
+                .filter_map(|word| word.strip_suffix("um").unwrap_or(word).parse::<f64>().ok())
+                .any(|number| (number - value).abs() < 1e-9)
+    })
+}
+
 #[test]
 fn klayout_deck_values() {
     let deck = statements(&kit_file("klayout/drc/sky130A_mr.drc"));
-    let rules: [(&str, Nm); 26] = [
+    let rules: [(&str, Nm); 33] = [
         ("\"poly.1a\"", POLY_1A_WIDTH),
         ("\"poly.2\"", POLY_2_SPACE),
         ("\"difftap.1_a\"", DIFFTAP_1_WIDTH),
@@ -67,6 +78,13 @@ fn klayout_deck_values() {
         ("\"m2.2\"", MET2_2_SPACE),
         ("\"m2.4\"", MET2_4_ENCLOSURE),
         ("\"m2.5\"", MET2_5_ENCLOSURE_ONE_WAY),
+        ("\"via2.1a_a\"", VIA2_1A_SIZE),
+        ("\"via2.2\"", VIA2_2_SPACE),
+        ("\"via2.4\"", VIA2_4_MET2_ENCLOSURE),
+        ("\"via2.5\"", VIA2_5_MET2_ENCLOSURE_ADJACENT),
+        ("\"m3.1\"", MET3_1_WIDTH),
+        ("\"m3.2\"", MET3_2_SPACE),
+        ("\"m3.4\"", MET3_4_ENCLOSURE),
     ];
     let mut wrong = Vec::new();
     for (rule, value) in rules {
@@ -75,9 +93,14 @@ fn klayout_deck_values() {
         }
     }
     // areas are in um2
-    for (rule, area) in [("\"li.6\"", LI_6_AREA), ("\"m1.6\"", MET1_6_AREA), ("\"m2.6\"", MET2_6_AREA)] {
+    for (rule, area) in [
+        ("\"li.6\"", LI_6_AREA),
+        ("\"m1.6\"", MET1_6_AREA),
+        ("\"m2.6\"", MET2_6_AREA),
+        ("\"m3.6\"", MET3_6_AREA),
+    ] {
         let text = format!("{}", area as f64 / 1e6);
-        if !stated(&deck, rule, &text) {
+        if !stated_number(&deck, rule, area as f64 / 1e6) {
             wrong.push(format!("{rule} = {text} um2"));
         }
     }
@@ -144,6 +167,9 @@ fn a_wrong_value_is_noticed() {
     assert!(stated(&deck, "\"m1.1\"", "0.14"));
     assert!(!stated(&deck, "\"m1.1\"", "0.15"));
     assert!(!stated(&deck, "\"m1.1\"", "0.1"));
+    let area = statements("m3.with_area(0..0.240).output(\"m3.6\", \"m3.6 : min. m3 area : 0.240um²\")\n");
+    assert!(stated_number(&area, "\"m3.6\"", 0.24));
+    assert!(!stated_number(&area, "\"m3.6\"", 0.2));
     let tech = statements(" width *li 170 \\\n  \"Local interconnect width < %d (li.1)\"\n");
     assert!(stated(&tech, "(li.1)", "170"));
     assert!(!stated(&tech, "(li.1)", "17"));

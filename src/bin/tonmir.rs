@@ -2,7 +2,7 @@ use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use tonmir::units::parse_length;
-use tonmir::{Dev, Error, Pair};
+use tonmir::{Dev, Error, Kind, Mirror, Pair, Ratio};
 
 #[derive(Parser)]
 #[command(name = "tonmir", version, about = "Analog layout primitives for SKY130")]
@@ -33,6 +33,33 @@ enum Command {
         /// Dummy fingers at each row end
         #[arg(long, default_value_t = 1)]
         dummies: usize,
+        /// Rows: 2 puts the pattern over its A/B swap, each row holding half the fingers
+        #[arg(long, default_value_t = 1)]
+        rows: usize,
+        /// Output folder; its last part names the cell
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// A current mirror: simple, cascode or wide-swing cascode
+    Mirror {
+        /// simple, cascode or wide-swing
+        #[arg(long)]
+        kind: String,
+        /// Kit device, such as nfet_01v8 or pfet_01v8
+        #[arg(long)]
+        dev: String,
+        /// Reference and output ratios, such as 1:1:1:1:1
+        #[arg(long)]
+        ratio: String,
+        /// Gate length in um
+        #[arg(long, allow_negative_numbers = true)]
+        l: f64,
+        /// Finger width in um of the rail and cascode devices
+        #[arg(long, allow_negative_numbers = true, default_value_t = 2.0)]
+        w: f64,
+        /// Dummy fingers at each row end
+        #[arg(long, default_value_t = 1)]
+        dummies: usize,
         /// Output folder; its last part names the cell
         #[arg(long)]
         out: PathBuf,
@@ -47,11 +74,22 @@ fn cell_name(out: &Path) -> String {
 
 fn run(cli: Cli) -> Result<(), Error> {
     match cli.command {
-        Command::Pair { dev, w, l, fingers, pattern, dummies, out } => {
+        Command::Pair { dev, w, l, fingers, pattern, dummies, rows, out } => {
             let dev: Dev = dev.parse()?;
             let pair = Pair::new(dev, parse_length("w", w)?, parse_length("l", l)?, fingers, &pattern)
-                .with_dummies(dummies);
+                .with_dummies(dummies)
+                .with_rows(rows);
             let drawn = pair.draw(&cell_name(&out))?;
+            tonmir::write::write_views(&drawn, &out)
+        }
+        Command::Mirror { kind, dev, ratio, l, w, dummies, out } => {
+            let kind: Kind = kind.parse()?;
+            let dev: Dev = dev.parse()?;
+            let ratio: Ratio = ratio.parse()?;
+            let mirror = Mirror::new(kind, dev, ratio, parse_length("l", l)?)
+                .with_w(parse_length("w", w)?)
+                .with_dummies(dummies)?;
+            let drawn = mirror.draw(&cell_name(&out))?;
             tonmir::write::write_views(&drawn, &out)
         }
     }

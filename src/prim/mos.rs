@@ -124,6 +124,8 @@ pub struct MosRow {
     pub l: Nm,
     pub bulk: String,
     pub fingers: Vec<Finger>,
+    /// Nets that may be both a gate and a strip here, because the level above joins them (diodes).
+    pub joined: Vec<String>,
 }
 
 /// Where a strip or gate landed, for the intent file and the tests.
@@ -146,9 +148,23 @@ pub struct DrawnRow {
 /// Via rows where a source or drain strip lands on its met2 bus.
 const SD_BUS_VIA_ROWS: Nm = 2;
 
-/// Pitch of parallel met1 buses, each wide enough to enclose a row of mcons.
+/// Height of a met1 bus: a row of mcons, or a via1 where the bus reaches a routing track.
+pub const BUS_HEIGHT: Nm = VIA_1A_SIZE + 2 * VIA_4A_MET1_ENCLOSURE;
+
+/// Bus edge below the mcons it carries.
+const BUS_MARGIN: Nm = (BUS_HEIGHT - CT_1_SIZE) / 2;
+
 fn bus_pitch() -> Nm {
-    CT_1_SIZE + 2 * MET1_4_ENCLOSURE + MET1_2_SPACE
+    BUS_HEIGHT + MET1_2_SPACE
+}
+
+/// Instance name of a finger: the device's name and its count, parted where the name ends in a digit.
+fn instance_name(device: &str, count: usize) -> String {
+    if device.ends_with(|c: char| c.is_ascii_digit()) {
+        format!("X{device}_{count}")
+    } else {
+        format!("X{device}{count}")
+    }
 }
 
 /// Left edge of a gate's poly contact, centred on the gate as near as the grid allows.
@@ -175,7 +191,14 @@ impl MosRow {
             l,
             bulk: bulk.to_string(),
             fingers,
+            joined: Vec::new(),
         }
+    }
+
+    /// Lets these nets be a gate and a strip of the row at once; the caller joins them.
+    pub fn with_joined(mut self, nets: &[&str]) -> Self {
+        self.joined = nets.iter().map(|n| n.to_string()).collect();
+        self
     }
 
     /// Refuses a row whose strips, dummies or straps would join two nets.
@@ -220,7 +243,8 @@ impl MosRow {
             if finger.is_dummy() {
                 continue;
             }
-            if finger.gate == self.bulk || strip_nets.contains(&finger.gate) {
+            let diode = self.joined.contains(&finger.gate);
+            if finger.gate == self.bulk || (strip_nets.contains(&finger.gate) && !diode) {
                 return Err(Error::Join {
                     position: index + 1,
                     what: "a gate strap".into(),
@@ -259,6 +283,11 @@ impl MosRow {
 
     /// Draws the row, with its lower left diffusion corner at the origin.
     pub fn draw(&self, name: &str) -> Result<DrawnRow, Error> {
+        self.draw_counted(name, &mut Vec::new())
+    }
+
+    /// Draws the row, numbering its instances on from the counts of rows drawn before.
+    pub fn draw_counted(&self, name: &str, counts: &mut Vec<(String, usize)>) -> Result<DrawnRow, Error> {
         self.check()?;
         let polarity = self.dev.polarity().expect("checked MOS device");
         let (w, l) = (self.w, self.l);
@@ -322,7 +351,7 @@ impl MosRow {
             (w + NSD_PSD_5A_ENCLOSES_DIFF + LICON_9_PSDM_SPACE)
                 .max(w + LICON_14_POLY_CONTACT_DIFF_SPACE)
                 .max(strip_li_top + LI_3_SPACE + LI_5_ENCLOSURE_ONE_WAY)
-                .max(strip_m1_top + MET1_2_SPACE + MET1_4_ENCLOSURE),
+                .max(strip_m1_top + MET1_2_SPACE + BUS_MARGIN),
         );
         let pitch = bus_pitch();
         assert!(pitch - CT_1_SIZE >= CT_2_SPACE);
@@ -332,7 +361,9 @@ impl MosRow {
             let k = gate_nets.iter().position(|n| n == net).expect("gate net") as Nm;
             gate_cut_y + k * pitch
         };
-        let tap_cut_y = gate_cut_y + gate_nets.len() as Nm * pitch;
+        // a lone gate bus would leave the tap too near the poly contacts (licon.9 with psdm.5a, li.3)
+        let tap_clearance = LICON_1_SIZE + LICON_9_PSDM_SPACE + NSD_PSD_5A_ENCLOSES_DIFF + LICON_5C_DIFF_ENCLOSURE_ONE_WAY;
+        let tap_cut_y = gate_cut_y + (gate_nets.len() as Nm * pitch).max(tap_clearance);
         let sd_bus_height = SD_BUS_VIA_ROWS * (VIA_1A_SIZE + VIA_2_SPACE) - VIA_2_SPACE + 2 * MET2_4_ENCLOSURE;
         let strip_bus_bottom = |net: &str| -> Nm {
             let k = strip_nets.iter().position(|n| n == net).expect("strip net") as Nm;
@@ -433,7 +464,7 @@ impl MosRow {
 
         // met1 buses, one a net, each a port
         let bus = |cell: &mut Cell, net: &str, y: Nm| {
-            let rect = Rect::new(row_x0, y - MET1_4_ENCLOSURE, row_x1, y + CT_1_SIZE + MET1_4_ENCLOSURE);
+            let rect = Rect::new(row_x0, y - BUS_MARGIN, row_x1, y - BUS_MARGIN + BUS_HEIGHT);
             assert!(rect.area() >= MET1_6_AREA);
             cell.add(MET1, rect, Some(net));
             cell.add_port(net, MET1, rect);
@@ -499,7 +530,6 @@ impl MosRow {
 
         // one kit device a finger; dummies are listed too, so LVS checks how they are tied off
         let mut devices = Vec::new();
-        let mut counts: Vec<(String, usize)> = Vec::new();
         for finger in &self.fingers {
             let device = finger.device.clone().unwrap_or_else(|| DUMMY.to_string());
             let count = match counts.iter_mut().find(|(d, _)| *d == device) {
@@ -514,7 +544,7 @@ impl MosRow {
             };
             let [drain, gate, source] = finger.terminals();
             devices.push(Instance {
-                name: format!("X{device}{count}"),
+                name: instance_name(&device, count),
                 nets: vec![drain.into(), gate.into(), source.into(), self.bulk.clone()],
                 model: self.dev.model(),
                 params: vec![("W".into(), fmt_um(w)), ("L".into(), fmt_um(l))],
@@ -627,6 +657,20 @@ mod tests {
                 assert_eq!(device.nets, ["DA", "GA", "S", "B0"]);
             }
         }
+    }
+
+    #[test]
+    fn lone_gate_bus_keeps_the_tap_clear_of_poly_contacts() {
+        let units = [Unit { device: "A".into(), gate: "G".into(), source: "S".into(), drain: "G".into() }];
+        for dev in [Dev::Nfet01v8, Dev::Pfet01v8] {
+            let row = MosRow::new(dev, 2000, 1000, "B0", plan_units(&units, 1, "B0")).with_joined(&["G"]);
+            let drawn = row.draw("t").unwrap();
+            let tap = drawn.cell.on(TAP).next().unwrap().rect;
+            let contact_top = drawn.cell.on(LICON).filter(|s| s.net.as_deref() == Some("G")).map(|s| s.rect.y1).max().unwrap();
+            assert!(tap.y0 - contact_top >= LICON_9_PSDM_SPACE + NSD_PSD_5A_ENCLOSES_DIFF, "{dev}");
+        }
+        let err = MosRow::new(Dev::Nfet01v8, 2000, 1000, "B0", plan_units(&units, 1, "B0")).check().unwrap_err();
+        assert!(matches!(err, Error::Join { .. }), "{err}");
     }
 
     #[test]

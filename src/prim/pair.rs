@@ -1,6 +1,7 @@
 //! Interdigitated and common-centroid pairs on one MOS row.
 
 use super::mos::{plan_units, MosRow, Unit};
+use crate::route::stack;
 use super::{check_cell_name, Drawn};
 use crate::device::{check_fingers, Dev};
 use crate::error::Error;
@@ -10,6 +11,9 @@ use serde_json::json;
 
 /// Largest dummy count at each row end.
 pub const MAX_DUMMIES: usize = 4;
+
+/// Rows of a pair: one, or two with the second row's letters swapped.
+pub const MAX_ROWS: usize = 2;
 
 /// Port order of every pair cell.
 pub const PORTS: [&str; 6] = ["DA", "DB", "GA", "GB", "S", "B"];
@@ -21,8 +25,10 @@ pub struct Pair {
     pub l: Nm,
     /// Fingers of each device.
     pub fingers: usize,
+    /// Unit order of the first row.
     pub pattern: String,
     pub dummies: usize,
+    pub rows: usize,
 }
 
 impl Pair {
@@ -34,7 +40,14 @@ impl Pair {
             fingers,
             pattern: pattern.to_string(),
             dummies: 1,
+            rows: 1,
         }
+    }
+
+    /// Two rows give ABBA over BAAB; each row holds half of each device's fingers.
+    pub fn with_rows(mut self, rows: usize) -> Self {
+        self.rows = rows;
+        self
     }
 
     pub fn with_dummies(mut self, dummies: usize) -> Self {
@@ -46,7 +59,17 @@ impl Pair {
     pub fn check(&self) -> Result<(), Error> {
         self.dev.check_mos(self.w, self.l)?;
         check_fingers(self.fingers)?;
-        check_pattern(&self.pattern, self.fingers)?;
+        if self.rows == 0 || self.rows > MAX_ROWS {
+            return Err(Error::param("rows", self.rows, format!("from 1 to {MAX_ROWS} rows")));
+        }
+        if self.fingers % (2 * self.rows) != 0 {
+            return Err(Error::param(
+                "fingers",
+                self.fingers,
+                format!("{} rows need a multiple of {} fingers a device", self.rows, 2 * self.rows),
+            ));
+        }
+        check_pattern(&self.pattern, self.fingers / self.rows)?;
         if self.dummies > MAX_DUMMIES {
             return Err(Error::param(
                 "dummies",
@@ -57,9 +80,15 @@ impl Pair {
         Ok(())
     }
 
-    fn units(&self) -> Vec<Unit> {
+    /// Units of one row; odd rows after the first swap A and B.
+    fn units(&self, row: usize) -> Vec<Unit> {
         self.pattern
             .chars()
+            .map(|letter| match (row % 2, letter) {
+                (1, 'A') => 'B',
+                (1, 'B') => 'A',
+                _ => letter,
+            })
             .map(|letter| Unit {
                 device: letter.to_string(),
                 gate: format!("G{letter}"),
@@ -72,27 +101,46 @@ impl Pair {
     pub fn draw(&self, name: &str) -> Result<Drawn, Error> {
         check_cell_name(name)?;
         self.check()?;
-        let row = MosRow::new(self.dev, self.w, self.l, "B", plan_units(&self.units(), self.dummies, "B"));
-        let mut drawn = row.draw(name)?;
-        drawn.cell.to_origin();
+        let rows: Vec<MosRow> = (0..self.rows)
+            .map(|row| MosRow::new(self.dev, self.w, self.l, "B", plan_units(&self.units(row), self.dummies, "B")))
+            .collect();
+        let mut counts = Vec::new();
+        let mut drawn_rows = Vec::new();
+        for (index, row) in rows.iter().enumerate() {
+            drawn_rows.push(row.draw_counted(&format!("{name}_row{}", index + 1), &mut counts)?);
+        }
+        let devices: Vec<_> = drawn_rows.iter().flat_map(|r| r.devices.clone()).collect();
+        let mut cell = if self.rows == 1 {
+            let mut only = drawn_rows.remove(0).cell;
+            only.name = name.to_string();
+            only
+        } else {
+            stack(name, drawn_rows, &PORTS)?.0
+        };
+        cell.to_origin();
 
         let mut netlist = Subckt::new(name, &PORTS);
         netlist.notes.push(format!(
-            "{} pair, W = {} um, L = {} um, {} fingers a device, pattern {}, {} dummies at each end",
+            "{} pair, W = {} um, L = {} um, {} fingers a device, pattern {}{}, {} dummies at each end",
             self.dev,
             fmt_um(self.w),
             fmt_um(self.l),
             self.fingers,
             self.pattern,
+            if self.rows == 2 { " over its A/B swap" } else { "" },
             self.dummies
         ));
         netlist.notes.push("Dummies (XDUM) have the gate on B and both diffusions on S.".into());
-        netlist.instances = drawn.devices.clone();
+        netlist.instances = devices;
 
-        let order: Vec<String> = row
-            .fingers
+        let orders: Vec<Vec<String>> = rows
             .iter()
-            .map(|f| f.device.clone().unwrap_or_else(|| "dummy".into()))
+            .map(|row| {
+                row.fingers
+                    .iter()
+                    .map(|f| f.device.clone().unwrap_or_else(|| "dummy".into()))
+                    .collect()
+            })
             .collect();
         let intent = json!({
             "cell": name,
@@ -108,20 +156,20 @@ impl Pair {
                     {"name": "A", "drain": "DA", "gate": "GA", "source": "S", "fingers": self.fingers},
                     {"name": "B", "drain": "DB", "gate": "GB", "source": "S", "fingers": self.fingers}
                 ],
-                "rows": [order],
+                "rows": orders,
                 "dummies": self.dummies
             }]
         });
         Ok(Drawn {
-            cell: drawn.cell,
+            cell,
             netlist,
             intent,
         })
     }
 }
 
-/// A one-row pattern: A and B only, each letter a unit of two fingers, each device at least once
-/// and `fingers / 2` units of each.
+/// A row's pattern: A and B only, each letter a unit of two fingers, each device at least once
+/// and `fingers / 2` units of each, `fingers` being each device's fingers in the row.
 pub fn check_pattern(pattern: &str, fingers: usize) -> Result<(), Error> {
     if let Some((index, letter)) = pattern.chars().enumerate().find(|(_, c)| *c != 'A' && *c != 'B') {
         return Err(Error::param(
@@ -216,6 +264,40 @@ mod tests {
         assert!(Pair::new(Dev::Nfet01v8, 2000, 300, 4, "ABBA").check().is_ok());
         assert!(Pair::new(Dev::Pfet01v8Lvt, 2000, 345, 4, "ABBA").check().is_err());
         assert!(Pair::new(Dev::Pfet01v8Lvt, 2000, 350, 4, "ABBA").check().is_ok());
+    }
+
+    #[test]
+    fn two_rows_swap_the_letters() {
+        let drawn = Pair::new(Dev::Nfet01v8, um(2.0), um(1.0), 8, "ABBA").with_rows(2).draw("pair_n2").unwrap();
+        let rows = drawn.intent["groups"][0]["rows"].as_array().unwrap().clone();
+        assert_eq!(rows.len(), 2);
+        let letters = |row: &serde_json::Value| -> String {
+            row.as_array()
+                .unwrap()
+                .iter()
+                .map(|v| v.as_str().unwrap())
+                .filter(|d| *d != "dummy")
+                .step_by(2)
+                .collect()
+        };
+        assert_eq!(letters(&rows[0]), "ABBA");
+        assert_eq!(letters(&rows[1]), "BAAB");
+        assert_eq!(drawn.netlist.instances.len(), 20);
+        let count = |prefix: &str| drawn.netlist.instances.iter().filter(|i| i.name.starts_with(prefix)).count();
+        assert_eq!((count("XA"), count("XB"), count("XDUM")), (8, 8, 4));
+        assert!(drawn.netlist.instances.iter().any(|i| i.name == "XA8"));
+        let ports: Vec<&str> = drawn.cell.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, PORTS);
+    }
+
+    #[test]
+    fn two_rows_refusals() {
+        let two = |fingers, pattern: &str, rows| Pair::new(Dev::Nfet01v8, 2000, 1000, fingers, pattern).with_rows(rows);
+        assert!(two(8, "ABBA", 2).check().is_ok());
+        assert!(two(8, "ABBAABBA", 2).check().is_err());
+        assert!(two(6, "ABA", 2).check().is_err());
+        assert!(two(4, "ABBA", 3).check().is_err());
+        assert!(two(4, "ABBA", 0).check().is_err());
     }
 
     #[test]

@@ -22,6 +22,8 @@ pub const MCON: Layer = Layer::new("mcon", 67, 44);
 pub const MET1: Layer = Layer::new("met1", 68, 20);
 pub const VIA: Layer = Layer::new("via", 68, 44);
 pub const MET2: Layer = Layer::new("met2", 69, 20);
+pub const VIA2: Layer = Layer::new("via2", 69, 44);
+pub const MET3: Layer = Layer::new("met3", 70, 20);
 pub const BOUNDARY: Layer = Layer::new("prBoundary", 235, 4);
 
 // Pin and label purposes of the routing layers
@@ -31,6 +33,8 @@ pub const MET1_PIN: Layer = Layer::new("met1", 68, 16);
 pub const MET1_LABEL: Layer = Layer::new("met1", 68, 5);
 pub const MET2_PIN: Layer = Layer::new("met2", 69, 16);
 pub const MET2_LABEL: Layer = Layer::new("met2", 69, 5);
+pub const MET3_PIN: Layer = Layer::new("met3", 70, 16);
+pub const MET3_LABEL: Layer = Layer::new("met3", 70, 5);
 
 /// Pin and label purposes of a routing layer, where it has them.
 pub fn pin_layers(layer: Layer) -> Option<(Layer, Layer)> {
@@ -38,6 +42,7 @@ pub fn pin_layers(layer: Layer) -> Option<(Layer, Layer)> {
         l if l == LI => Some((LI_PIN, LI_LABEL)),
         l if l == MET1 => Some((MET1_PIN, MET1_LABEL)),
         l if l == MET2 => Some((MET2_PIN, MET2_LABEL)),
+        l if l == MET3 => Some((MET3_PIN, MET3_LABEL)),
         _ => None,
     }
 }
@@ -113,6 +118,17 @@ pub const MET2_4_ENCLOSURE: Nm = 55;
 pub const MET2_5_ENCLOSURE_ONE_WAY: Nm = 85;
 /// met2.6, in nm2
 pub const MET2_6_AREA: Nm = 67_600;
+
+// via2 and met3
+pub const VIA2_1A_SIZE: Nm = 200;
+pub const VIA2_2_SPACE: Nm = 200;
+pub const VIA2_4_MET2_ENCLOSURE: Nm = 40;
+pub const VIA2_5_MET2_ENCLOSURE_ADJACENT: Nm = 85;
+pub const MET3_1_WIDTH: Nm = 300;
+pub const MET3_2_SPACE: Nm = 300;
+pub const MET3_4_ENCLOSURE: Nm = 65;
+/// met3.6, in nm2
+pub const MET3_6_AREA: Nm = 240_000;
 
 /// Latch-up: every diffusion within this distance of a tap of its well (LU.2, LU.3).
 pub const LU_2_TAP_DISTANCE: Nm = 15_000;

@@ -1,0 +1,595 @@
+//! Current mirrors on stacked MOS rows: simple, cascode and wide-swing cascode.
+
+use super::mos::{plan_units, DrawnRow, Finger, MosRow, Unit};
+use super::pair::MAX_DUMMIES;
+use super::{check_cell_name, Drawn};
+use crate::device::{Dev, Polarity, MODEL_MAX_SIZE};
+use crate::error::Error;
+use crate::netlist::Subckt;
+use crate::route::stack;
+use crate::units::{fmt_um, to_um, Nm, GRID};
+use serde_json::{json, Value};
+use std::fmt;
+use std::str::FromStr;
+
+/// Largest entry of a ratio: 4 fingers a unit of ratio, 64 fingers a device at most.
+pub const MAX_RATIO: u32 = 16;
+
+/// Outputs of one mirror.
+pub const MAX_OUTPUTS: usize = 16;
+
+/// Fingers of a device for each unit of its ratio entry.
+pub const FINGERS_PER_UNIT: usize = 4;
+
+/// Finger width of rails and cascodes unless asked otherwise.
+pub const DEFAULT_W: Nm = 2_000;
+
+/// (W/L) of the reference rail device over that of MWS. At ib = iref/4 the square law puts MWS's
+/// overdrive at sqrt(10) times the rails', which leaves the rails' drains above their saturation voltage.
+pub const MWS_SCALE: Nm = 40;
+
+/// Finger width of MWS while its length can take the scaling.
+pub const MWS_W: Nm = 500;
+
+/// Design currents that the netlist states, in uA.
+pub const IREF_UA: f64 = 5.0;
+pub const IB_UA: f64 = 1.25;
+
+/// Output ratios, the reference first.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Ratio(Vec<u32>);
+
+impl Ratio {
+    pub fn new(entries: &[u32]) -> Self {
+        Ratio(entries.to_vec())
+    }
+
+    pub fn entries(&self) -> &[u32] {
+        &self.0
+    }
+
+    pub fn reference(&self) -> u32 {
+        self.0.first().copied().unwrap_or(0)
+    }
+
+    pub fn outputs(&self) -> usize {
+        self.0.len().saturating_sub(1)
+    }
+
+    pub fn check(&self) -> Result<(), Error> {
+        if self.0.len() < 2 {
+            return Err(Error::param("ratio", self, "needs the reference and at least one output, such as 1:1"));
+        }
+        if self.outputs() > MAX_OUTPUTS {
+            return Err(Error::param("ratio", self, format!("at most {MAX_OUTPUTS} outputs")));
+        }
+        if let Some((index, entry)) = self.0.iter().enumerate().find(|(_, e)| **e < 1 || **e > MAX_RATIO) {
+            return Err(Error::param(
+                "ratio",
+                self,
+                format!("entry {} is {entry}; every entry must be from 1 to {MAX_RATIO}", index + 1),
+            ));
+        }
+        Ok(())
+    }
+}
+
+impl fmt::Display for Ratio {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        let text: Vec<String> = self.0.iter().map(|e| e.to_string()).collect();
+        write!(f, "{}", text.join(":"))
+    }
+}
+
+impl FromStr for Ratio {
+    type Err = Error;
+
+    /// Reads "1:1:1:1:1" and checks it.
+    fn from_str(text: &str) -> Result<Self, Error> {
+        let mut entries = Vec::new();
+        for (index, part) in text.split(':').enumerate() {
+            let entry = part.trim().parse::<u32>().map_err(|_| {
+                Error::param(
+                    "ratio",
+                    text,
+                    format!("entry {} ({part:?}) is not a whole number; write the ratio as 1:1:1", index + 1),
+                )
+            })?;
+            entries.push(entry);
+        }
+        let ratio = Ratio(entries);
+        ratio.check()?;
+        Ok(ratio)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Simple,
+    Cascode,
+    WideSwing,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Simple => "simple",
+            Kind::Cascode => "cascode",
+            Kind::WideSwing => "wide-swing",
+        }
+    }
+}
+
+impl fmt::Display for Kind {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "{}", self.name())
+    }
+}
+
+impl FromStr for Kind {
+    type Err = Error;
+
+    fn from_str(text: &str) -> Result<Self, Error> {
+        match text {
+            "simple" => Ok(Kind::Simple),
+            "cascode" => Ok(Kind::Cascode),
+            "wide-swing" => Ok(Kind::WideSwing),
+            _ => Err(Error::param("kind", text, "one of simple, cascode, wide-swing")),
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Mirror {
+    pub kind: Kind,
+    pub dev: Dev,
+    pub ratio: Ratio,
+    /// Finger width of rail and cascode devices.
+    pub w: Nm,
+    pub l: Nm,
+    pub dummies: usize,
+}
+
+/// One matched device of a row, with its nets.
+struct Member {
+    name: String,
+    gate: String,
+    source: String,
+    drain: String,
+    units: usize,
+}
+
+impl Mirror {
+    pub fn new(kind: Kind, dev: Dev, ratio: Ratio, l: Nm) -> Self {
+        Mirror {
+            kind,
+            dev,
+            ratio,
+            w: DEFAULT_W,
+            l,
+            dummies: 1,
+        }
+    }
+
+    pub fn simple(dev: Dev, ratio: Ratio, l: Nm) -> Self {
+        Mirror::new(Kind::Simple, dev, ratio, l)
+    }
+
+    pub fn cascode(dev: Dev, ratio: Ratio, l: Nm) -> Self {
+        Mirror::new(Kind::Cascode, dev, ratio, l)
+    }
+
+    pub fn wide_swing(dev: Dev, ratio: Ratio, l: Nm) -> Self {
+        Mirror::new(Kind::WideSwing, dev, ratio, l)
+    }
+
+    pub fn with_w(mut self, w: Nm) -> Self {
+        self.w = w;
+        self
+    }
+
+    /// Sets the dummies at each row end and checks the whole mirror.
+    pub fn with_dummies(mut self, dummies: usize) -> Result<Self, Error> {
+        self.dummies = dummies;
+        self.check()?;
+        Ok(self)
+    }
+
+    /// Checks every parameter, in the order the command line takes them.
+    pub fn check(&self) -> Result<(), Error> {
+        self.dev.check_mos(self.w, self.l)?;
+        self.ratio.check()?;
+        if self.dummies > MAX_DUMMIES {
+            return Err(Error::param(
+                "dummies",
+                self.dummies,
+                format!("from 0 to {MAX_DUMMIES} dummies at each row end"),
+            ));
+        }
+        if self.kind == Kind::WideSwing {
+            let (w, l) = self.bias_size()?;
+            self.dev.check_mos(w, l)?;
+        }
+        Ok(())
+    }
+
+    /// The supply rail that the sources sit on.
+    pub fn rail(&self) -> &'static str {
+        match self.dev.polarity() {
+            Some(Polarity::P) => "VDD",
+            _ => "VSS",
+        }
+    }
+
+    pub fn ports(&self) -> Vec<String> {
+        let mut ports = vec!["iref".to_string()];
+        if self.kind == Kind::WideSwing {
+            ports.push("ib".into());
+        }
+        for k in 1..=self.ratio.outputs() {
+            ports.push(format!("out{k}"));
+        }
+        ports.push(self.rail().into());
+        ports.push("B".into());
+        ports
+    }
+
+    /// Finger width and length of MWS, two fingers, at (W/L) of M1 over MWS_SCALE.
+    pub fn bias_size(&self) -> Result<(Nm, Nm), Error> {
+        let rail_fingers = FINGERS_PER_UNIT as Nm * self.ratio.reference() as Nm;
+        // 2 w_f / L = rail_fingers w / (l MWS_SCALE)
+        let length = 2 * MWS_W * self.l * MWS_SCALE / (rail_fingers * self.w);
+        let (w, l) = if length >= self.l {
+            (MWS_W, length)
+        } else {
+            (rail_fingers * self.w / (2 * MWS_SCALE), self.l)
+        };
+        let (w, l) = (round_to_grid(w), round_to_grid(l));
+        if l > MODEL_MAX_SIZE {
+            return Err(Error::param(
+                "l",
+                fmt_um(self.l),
+                format!(
+                    "MWS would need L = {} um at W = {} um, past the kit's {} um",
+                    fmt_um(l),
+                    fmt_um(w),
+                    fmt_um(MODEL_MAX_SIZE)
+                ),
+            ));
+        }
+        Ok((w, l))
+    }
+
+    fn rail_members(&self) -> Vec<Member> {
+        let rail = self.rail();
+        self.ratio
+            .entries()
+            .iter()
+            .enumerate()
+            .map(|(index, entry)| {
+                let (name, drain) = if index == 0 {
+                    let drain = match self.kind {
+                        Kind::Simple => "iref",
+                        Kind::Cascode => "g1",
+                        Kind::WideSwing => "d1",
+                    };
+                    ("M1".to_string(), drain.to_string())
+                } else {
+                    let drain = match self.kind {
+                        Kind::Simple => format!("out{index}"),
+                        _ => format!("d2_{index}"),
+                    };
+                    (format!("M2_{index}"), drain)
+                };
+                let gate = if self.kind == Kind::Cascode { "g1" } else { "iref" };
+                Member {
+                    name,
+                    gate: gate.into(),
+                    source: rail.into(),
+                    drain,
+                    units: 2 * *entry as usize,
+                }
+            })
+            .collect()
+    }
+
+    fn cascode_members(&self) -> Vec<Member> {
+        self.ratio
+            .entries()
+            .iter()
+            .enumerate()
+            .map(|(index, entry)| {
+                let gate = if self.kind == Kind::WideSwing { "ib" } else { "iref" };
+                let (name, source, drain) = if index == 0 {
+                    let source = if self.kind == Kind::WideSwing { "d1" } else { "g1" };
+                    ("M3".to_string(), source.to_string(), "iref".to_string())
+                } else {
+                    (format!("M4_{index}"), format!("d2_{index}"), format!("out{index}"))
+                };
+                Member {
+                    name,
+                    gate: gate.into(),
+                    source,
+                    drain,
+                    units: 2 * *entry as usize,
+                }
+            })
+            .collect()
+    }
+
+    /// Common-centroid order of the rail: one unit of each device in turn, then the mirror image.
+    fn centroid(members: &[Member]) -> Vec<Unit> {
+        let mut half = Vec::new();
+        let mut left: Vec<usize> = members.iter().map(|m| m.units / 2).collect();
+        while left.iter().any(|n| *n > 0) {
+            for (index, count) in left.iter_mut().enumerate() {
+                if *count > 0 {
+                    half.push(index);
+                    *count -= 1;
+                }
+            }
+        }
+        let order = half.iter().chain(half.iter().rev());
+        order.map(|index| unit(&members[*index])).collect()
+    }
+
+    /// Each device's units side by side, parted by diffusion breaks.
+    fn grouped(members: &[Member]) -> Vec<Unit> {
+        members
+            .iter()
+            .flat_map(|member| std::iter::repeat_with(|| unit(member)).take(member.units))
+            .collect()
+    }
+
+    pub fn draw(&self, name: &str) -> Result<Drawn, Error> {
+        check_cell_name(name)?;
+        self.check()?;
+        let rail_members = self.rail_members();
+        let mut rows: Vec<(String, MosRow, Vec<Member>)> = Vec::new();
+
+        // rail row, and the cascodes above it
+        let rail_units = Mirror::centroid(&rail_members);
+        let rail_row = MosRow::new(self.dev, self.w, self.l, "B", plan_units(&rail_units, self.dummies, "B"))
+            .with_joined(&[&rail_members[0].gate]);
+        rows.push(("rail".into(), rail_row, rail_members));
+        if self.kind != Kind::Simple {
+            let members = self.cascode_members();
+            let row = MosRow::new(self.dev, self.w, self.l, "B", plan_units(&Mirror::grouped(&members), self.dummies, "B"))
+                .with_joined(&["iref"]);
+            rows.push(("cascode".into(), row, members));
+        }
+        let bias = if self.kind == Kind::WideSwing {
+            let (w, l) = self.bias_size()?;
+            let members = vec![Member {
+                name: "MWS".into(),
+                gate: "ib".into(),
+                source: self.rail().into(),
+                drain: "ib".into(),
+                units: 1,
+            }];
+            let row = MosRow::new(self.dev, w, l, "B", plan_units(&Mirror::grouped(&members), self.dummies, "B"))
+                .with_joined(&["ib"]);
+            rows.push(("bias".into(), row, members));
+            Some((w, l))
+        } else {
+            None
+        };
+
+        let mut counts = Vec::new();
+        let mut drawn_rows: Vec<DrawnRow> = Vec::new();
+        for (group, row, _) in &rows {
+            drawn_rows.push(row.draw_counted(&format!("{name}_{group}"), &mut counts)?);
+        }
+        let ports = self.ports();
+        let port_refs: Vec<&str> = ports.iter().map(String::as_str).collect();
+        let (mut cell, _) = stack(name, drawn_rows.clone(), &port_refs)?;
+        cell.to_origin();
+
+        // netlist
+        let mut netlist = Subckt::new(name, &port_refs);
+        let polarity = if self.rail() == "VDD" { "PMOS" } else { "NMOS" };
+        netlist.notes.push(format!(
+            "{} {polarity} mirror {}, {}, W = {} um a finger, L = {} um, {FINGERS_PER_UNIT} fingers a unit of ratio, {} dummies at each row end",
+            self.kind,
+            self.ratio,
+            self.dev,
+            fmt_um(self.w),
+            fmt_um(self.l),
+            self.dummies
+        ));
+        let flow = if polarity == "PMOS" { "out of" } else { "into" };
+        match bias {
+            Some((w, l)) => {
+                netlist.notes.push(format!(
+                    "MWS: 2 fingers of W = {} um, L = {} um, (W/L) of M1 over {MWS_SCALE}",
+                    fmt_um(w),
+                    fmt_um(l)
+                ));
+                netlist.notes.push(format!("Design currents: iref {IREF_UA} uA {flow} iref, ib {IB_UA} uA {flow} ib (iref/4)"));
+            }
+            None => netlist.notes.push(format!("Design current: iref {IREF_UA} uA {flow} iref")),
+        }
+        netlist.notes.push("Dummies (XDUM) have the gate on B and both diffusions on the net they abut.".into());
+        netlist.instances = drawn_rows.iter().flat_map(|r| r.devices.clone()).collect();
+
+        // intent
+        let groups: Vec<Value> = rows
+            .iter()
+            .map(|(group, row, members)| {
+                let order: Vec<String> = row.fingers.iter().map(finger_label).collect();
+                json!({
+                    "name": group,
+                    "w_um": to_um(row.w),
+                    "l_um": to_um(row.l),
+                    "devices": members.iter().map(|m| json!({
+                        "name": m.name,
+                        "drain": m.drain,
+                        "gate": m.gate,
+                        "source": m.source,
+                        "fingers": 2 * m.units,
+                    })).collect::<Vec<_>>(),
+                    "rows": [order],
+                    "dummies": self.dummies,
+                })
+            })
+            .collect();
+        let intent = json!({
+            "cell": name,
+            "kind": "mirror",
+            "mirror": self.kind.name(),
+            "device": self.dev.name(),
+            "ratio": self.ratio.to_string(),
+            "bulk": "B",
+            "rail": self.rail(),
+            "design_iref_ua": IREF_UA,
+            "design_ib_ua": if self.kind == Kind::WideSwing { json!(IB_UA) } else { Value::Null },
+            "groups": groups,
+        });
+        Ok(Drawn { cell, netlist, intent })
+    }
+}
+
+fn unit(member: &Member) -> Unit {
+    Unit {
+        device: member.name.clone(),
+        gate: member.gate.clone(),
+        source: member.source.clone(),
+        drain: member.drain.clone(),
+    }
+}
+
+fn finger_label(finger: &Finger) -> String {
+    finger.device.clone().unwrap_or_else(|| "dummy".into())
+}
+
+fn round_to_grid(value: Nm) -> Nm {
+    (value + GRID / 2).div_euclid(GRID) * GRID
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::units::um;
+
+    fn one_um() -> Nm {
+        um(1.0)
+    }
+
+    fn ratio(entries: &[u32]) -> Ratio {
+        Ratio::new(entries)
+    }
+
+    fn instance<'a>(drawn: &'a Drawn, name: &str) -> &'a crate::netlist::Instance {
+        drawn.netlist.instances.iter().find(|i| i.name == name).unwrap_or_else(|| panic!("{name}"))
+    }
+
+    #[test]
+    fn ratio_refusals() {
+        for bad in [&[1][..], &[], &[0, 1], &[1, 17], &[17, 1]] {
+            let err = ratio(bad).check().unwrap_err();
+            assert!(matches!(err, Error::Param { ref param, .. } if param == "ratio"), "{bad:?}: {err}");
+        }
+        assert!(ratio(&[1, 16]).check().is_ok());
+        assert!(ratio(&[16, 1]).check().is_ok());
+        assert!(ratio(&[1; MAX_OUTPUTS + 1]).check().is_ok());
+        assert!(ratio(&[1; MAX_OUTPUTS + 2]).check().is_err());
+        for bad in ["1", "1:x", "1::1", "", "1:-1", "1:1.5", "0:1", "1:17"] {
+            assert!(bad.parse::<Ratio>().is_err(), "{bad}");
+        }
+        assert_eq!("1:2:4".parse::<Ratio>().unwrap(), ratio(&[1, 2, 4]));
+    }
+
+    #[test]
+    fn wide_swing_nets() {
+        let drawn = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1, 1, 1, 1]), one_um())
+            .with_dummies(1)
+            .unwrap()
+            .draw("mir_ws")
+            .unwrap();
+        assert_eq!(
+            drawn.netlist.ports,
+            ["iref", "ib", "out1", "out2", "out3", "out4", "VSS", "B"]
+        );
+        assert_eq!(instance(&drawn, "XM1_1").nets, ["d1", "iref", "VSS", "B"]);
+        assert_eq!(instance(&drawn, "XM2_3_4").nets, ["d2_3", "iref", "VSS", "B"]);
+        assert_eq!(instance(&drawn, "XM3_1").nets, ["iref", "ib", "d1", "B"]);
+        assert_eq!(instance(&drawn, "XM4_2_1").nets, ["out2", "ib", "d2_2", "B"]);
+        assert_eq!(instance(&drawn, "XMWS1").nets, ["ib", "ib", "VSS", "B"]);
+        let count = |prefix: &str| drawn.netlist.instances.iter().filter(|i| i.name.starts_with(prefix)).count();
+        assert_eq!(count("XM1_"), 4);
+        assert_eq!(count("XM2_4_"), 4);
+        assert_eq!(count("XM3_"), 4);
+        assert_eq!(count("XM4_1_"), 4);
+        assert_eq!(count("XMWS"), 2);
+        let mut names: Vec<&str> = drawn.netlist.instances.iter().map(|i| i.name.as_str()).collect();
+        let total = names.len();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), total, "instance names repeat");
+        let ports: Vec<&str> = drawn.cell.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, drawn.netlist.ports);
+    }
+
+    #[test]
+    fn rail_is_a_palindrome_of_equal_share() {
+        let mirror = Mirror::simple(Dev::Nfet01v8, ratio(&[1, 2, 3]), one_um());
+        let drawn = mirror.draw("m").unwrap();
+        let order: Vec<String> = drawn.intent["groups"][0]["rows"][0]
+            .as_array()
+            .unwrap()
+            .iter()
+            .map(|v| v.as_str().unwrap().to_string())
+            .collect();
+        let mut reversed = order.clone();
+        reversed.reverse();
+        assert_eq!(order, reversed);
+        for (device, fingers) in [("M1", 4), ("M2_1", 8), ("M2_2", 12)] {
+            assert_eq!(order.iter().filter(|d| *d == device).count(), fingers, "{device}");
+        }
+    }
+
+    #[test]
+    fn cascode_and_simple_nets() {
+        let drawn = Mirror::cascode(Dev::Nfet01v8, ratio(&[1, 1]), one_um()).draw("c").unwrap();
+        assert_eq!(drawn.netlist.ports, ["iref", "out1", "VSS", "B"]);
+        assert_eq!(instance(&drawn, "XM1_1").nets, ["g1", "g1", "VSS", "B"]);
+        assert_eq!(instance(&drawn, "XM2_1_1").nets, ["d2_1", "g1", "VSS", "B"]);
+        assert_eq!(instance(&drawn, "XM3_1").nets, ["iref", "iref", "g1", "B"]);
+        assert_eq!(instance(&drawn, "XM4_1_1").nets, ["out1", "iref", "d2_1", "B"]);
+        let drawn = Mirror::simple(Dev::Pfet01v8, ratio(&[1, 1]), one_um()).draw("s").unwrap();
+        assert_eq!(drawn.netlist.ports, ["iref", "out1", "VDD", "B"]);
+        assert_eq!(instance(&drawn, "XM1_1").nets, ["iref", "iref", "VDD", "B"]);
+        assert_eq!(instance(&drawn, "XM2_1_1").nets, ["out1", "iref", "VDD", "B"]);
+    }
+
+    #[test]
+    fn mws_scales_with_the_reference() {
+        let mirror = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1]), one_um());
+        assert_eq!(mirror.bias_size().unwrap(), (500, 5000));
+        // a wide reference would need MWS shorter than the rails: keep L, narrow W instead
+        let wide = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[16, 1]), one_um()).with_w(um(4.0));
+        let (w, l) = wide.bias_size().unwrap();
+        assert_eq!(l, 1000);
+        assert_eq!(w, 16 * 4 * 4000 / (2 * 40));
+        // (W/L) of M1 over MWS is MWS_SCALE in both cases
+        for mirror in [mirror, wide] {
+            let (w, l) = mirror.bias_size().unwrap();
+            let m1 = 4.0 * mirror.ratio.reference() as f64 * mirror.w as f64 / mirror.l as f64;
+            let mws = 2.0 * w as f64 / l as f64;
+            assert!((m1 / mws - MWS_SCALE as f64).abs() < 0.5, "{}", m1 / mws);
+        }
+        let long = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1]), um(50.0)).with_w(420);
+        assert!(long.check().is_err());
+    }
+
+    #[test]
+    fn with_dummies_checks() {
+        let mirror = Mirror::simple(Dev::Nfet01v8, ratio(&[1, 1]), one_um());
+        assert!(mirror.clone().with_dummies(MAX_DUMMIES).is_ok());
+        assert!(mirror.with_dummies(MAX_DUMMIES + 1).is_err());
+        let bad = Mirror::simple(Dev::Nfet01v8, ratio(&[1]), one_um());
+        assert!(bad.with_dummies(1).is_err());
+        let resistor = Mirror::simple(Dev::ResXhighPo, ratio(&[1, 1]), one_um());
+        assert!(resistor.draw("r").is_err());
+    }
+}
