@@ -17,6 +17,7 @@ bias:
 test:
 	$(CARGO) test --locked --release
 	python3 tests/pair_bench.py
+	python3 tests/mirror_bench.py
 	$(MAKE) check-lef
 
 # Every built LEF read by OpenROAD and by Magic, after the kit's technology LEF

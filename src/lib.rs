@@ -9,6 +9,16 @@
 //! assert_eq!(drawn.netlist.ports, ["DA", "DB", "GA", "GB", "S", "B"]);
 //! # Ok::<(), tonmir::Error>(())
 //! ```
+//!
+//! ```
+//! use tonmir::{um, Dev, Mirror, Ratio};
+//!
+//! let drawn = Mirror::wide_swing(Dev::Nfet01v8, Ratio::new(&[1, 1, 1, 1, 1]), um(1.0))
+//!     .with_dummies(1)?
+//!     .draw("mir_ws")?;
+//! assert_eq!(drawn.netlist.ports, ["iref", "ib", "out1", "out2", "out3", "out4", "VSS", "B"]);
+//! # Ok::<(), tonmir::Error>(())
+//! ```
 
 pub mod device;
 pub mod error;

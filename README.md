@@ -6,8 +6,9 @@ kit's device names, and an intent file that lists the matched groups, their fing
 that were asked for. The first block to be built from these primitives is a constant-gm beta-multiplier
 reference (K = 4) feeding four 5 uA wide-swing cascode sinks.
 
-Today the library draws MOS pairs on one row (ABAB and ABBA) with end dummies and a body tap. Mirrors,
-guard rings, resistor and MIM arrays and the bias block follow. Everything that is not built or not met
+Today the library draws MOS pairs on one or two rows (ABAB, ABBA, and ABBA over BAAB) and current
+mirrors of three kinds (simple, cascode and wide-swing cascode), each with end dummies and body taps.
+Guard rings, resistor and MIM arrays and the bias block follow. Everything that is not built or not met
 yet is listed in signoff/pending.
 
 ## Set-up on a fresh machine
@@ -15,7 +16,7 @@ yet is listed in signoff/pending.
 | command | what it does |
 |---|---|
 | `make bias` | the main job: sizes, assembles and signs off the bias block. The block is not built yet, so for now it says so and prints signoff/pending. |
-| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the check of the pair bench on stand-in pairs with a known mismatch, and `make check-lef` (below) |
+| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair and mirror benches on stand-in netlists with a known mismatch, and `make check-lef` (below) |
 
 CI (.ci/run) calls `make test`, builds every cell from source with `make cells`, runs
 `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
@@ -67,6 +68,46 @@ tonmir::write::write_views(&drawn, std::path::Path::new("build/pair_n"))?;
 | S | met2 | common source |
 | B | met1 | bulk, on the body tap (p-tap for NMOS, n-tap in the n-well for PMOS) |
 
+With `--rows 2` the pattern is the first row and the second row has A and B swapped, so
+`--fingers 8 --pattern ABBA --rows 2` gives ABBA over BAAB with four fingers of each device in each row.
+The rows are joined by a channel of met3 tracks on their left, one track a net, and every port is on its
+track in met3 (`Pair::with_rows(2)` in Rust).
+
+## Drawing a mirror
+
+```
+tonmir mirror --kind wide-swing --dev nfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --out build/mir_ws
+```
+
+`--kind` is simple, cascode or wide-swing, and `--dev` an NMOS or PMOS device of the kit. The first
+entry of `--ratio` is the reference and each further entry an output, each from 1 to 16. Every device
+has four fingers for each unit of its entry, W = 2 um a finger unless `--w` says otherwise. The rail
+devices share one row in common-centroid order, the cascodes sit on a second row with diffusion breaks
+between devices, and MWS of the wide-swing kind on a third. From Rust:
+
+```rust
+use tonmir::{um, Dev, Mirror, Ratio};
+
+let drawn = Mirror::wide_swing(Dev::Nfet01v8, Ratio::new(&[1, 1, 1, 1, 1]), um(1.0))
+    .with_dummies(1)?
+    .draw("mir_ws")?;
+```
+
+The mirrors are designed for iref = 5 uA and, in the wide-swing kind, ib = 1.25 uA (iref/4), which MWS
+is sized for. The subcircuit header states both. All ports are on met3.
+
+| port | kinds | function |
+|---|---|---|
+| iref | all | reference input (current into it for NMOS, out of it for PMOS) |
+| ib | wide-swing | bias of the cascode gates, through the diode MWS |
+| out1 to outN | all | outputs, one a ratio entry after the first |
+| VSS or VDD | all | the rail of the sources (VSS for NMOS, VDD for PMOS) |
+| B | all | bulk and the gates of the dummies |
+
+A ratio with fewer than two entries, an entry outside 1 to 16, more than 16 outputs or a ratio that is
+not whole numbers parted by colons is refused like any other parameter. docs/mirrors.md describes the
+kinds, the sizing of MWS and the figures of the benches.
+
 The following are refused: L below 0.30 um for any device of an analog cell (twice the 0.15 um process
 minimum), L below 0.35 um for pfet_01v8_lvt, an unknown device name, a finger count that is odd or
 outside 2 to 64, a pattern with letters other than A and B or with the wrong unit count, W or L off
@@ -83,7 +124,7 @@ listed in the SPICE subcircuit (XDUM), so LVS checks how it is tied off.
 
 | configuration | cells |
 |---|---|
-| signoff/prims.toml | pair_n and pair_p now; mir_ws, mir_ws_ring, rbeta and cdec are listed with no layout yet |
+| signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws and mir_ws_p; mir_ws_ring, rbeta and cdec are listed with no layout yet |
 | signoff/bias.toml | the bias block, not drawn yet |
 
 Each configuration includes its copy of the locked limits (signoff/*.limits.toml). `make lock` renews

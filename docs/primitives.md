@@ -28,8 +28,8 @@ pair of touching shapes on poly, li1, met1, met2 and tap is compared by net as a
 | source and drain buses | one met2 bus per strip net, 0.58 um tall with two rows of via1 where a strip of that net lands |
 | fingers | diffusion W tall; each strip has a full-width column of licons, an li1 strip, a column of mcons and a 0.26 um met1 strip that runs down to its own bus |
 | gate contacts | a poly head above every gate with one licon, inside one NPC band; an li1 strap from each contact up to the met1 bus of its gate net |
-| gate buses | one met1 bus per gate net, at the 0.37 um pitch of an mcon row |
-| body tap | a tap strip along the whole row (p-tap for NMOS, n-tap for PMOS), contacted through li1 and mcons to the met1 bulk bus; dummy gate straps run up into its li1 |
+| gate buses | one met1 bus per gate net, 0.26 um tall so that a via1 fits where the bus meets a routing track, at a 0.40 um pitch |
+| body tap | a tap strip along the whole row (p-tap for NMOS, n-tap for PMOS), contacted through li1 and mcons to the met1 bulk bus; dummy gate straps run up into its li1. With a single gate bus the tap moves up to keep 0.235 um between the poly contacts and the tap (licon.9 with psdm.5a) |
 
 A PMOS row and its tap sit in one n-well. Low-threshold devices get an LVTN layer 0.18 um beyond the
 diffusion. The tap lies within a few microns of every finger, well inside the 15 um of LU.2 and LU.3,
@@ -41,18 +41,34 @@ source. In a `signoff run signoff/prims.toml` of that version (wire resistance e
 the repository) pair_match read 0.42 % at tt and 0.67 % at ff_hot_high against its 0.5 % limit. With
 the met1 and met2 straps the same bench gives 0.15 % and 0.23 % (see the results below).
 
+## Stacked rows
+
+A cell of more than one row (the two-row pair and every mirror but the simple one) stacks its rows
+1 um apart, left-aligned, and joins them through a routing channel on their left. The channel holds
+one vertical met3 track for each net, 0.37 um wide at a 0.67 um pitch, starting 0.5 um left of the
+rows. Every met2 source and drain bus runs left to its net's track and lands on it with a via2, and
+every met1 gate or bulk bus runs left to a via1, a met2 pad and a via2 on its track. Horizontal wires
+are therefore all on met1 and met2 and every vertical on met3, so wires of two nets cross without
+touching. The ports of such a cell are its tracks, in met3, and PMOS rows share one n-well.
+
+A diode-connected device has its gate bus and its drain bus on the same net. The row allows that only
+for nets that the cell names as joined outside the row, and the channel joins them on their track.
+
 ## Pairs
 
 `tonmir pair` draws two devices A and B with a common source S and bulk B on one row. Each device has
 `--fingers` fingers, `--pattern` gives the unit order and `--dummies` the dummy count at each row end.
 The SPICE subcircuit has one kit device per finger, dummies included (XDUM, gate on B, drain and source
-on S), so LVS matches them device for device instead of relying on dummy removal.
+on S), so LVS matches them device for device instead of relying on dummy removal. `--rows 2` draws the
+pattern over its A/B swap (ABBA over BAAB), each row holding half of each device's fingers, as stacked
+rows joined by the channel.
 
 ### Results
 
 pair_match holds the drain currents of A and B of pair_n at equal terminal voltages (gates at 0.4 VDD,
 drains at 0.5 VDD, source and bulk at ground) after extraction with wire resistance
-(`signoff sim signoff/prims.toml pair --corner CORNER`, tests/cases/pair.sp).
+(`signoff sim signoff/prims.toml pair --corner CORNER`, tests/cases/pair.sp, run again on 2026-12-25
+after the gate buses grew to 0.26 um; the figures did not move).
 
 | corner | Ia (uA) | Ib (uA) | mismatch (%) | limit (%) |
 |---|---|---|---|---|
@@ -63,3 +79,10 @@ drains at 0.5 VDD, source and bulk at ground) after extraction with wire resista
 In the extracted netlist the source terminals of the fingers reach the S port through 45 to 80 ohm,
 depending on where the strip lies relative to the port label at the middle of the bus. The A fingers
 sit at the row ends and the B fingers in the middle, so we take this as the cause of what remains.
+
+## Mirrors
+
+`tonmir mirror` draws simple, cascode and wide-swing cascode mirrors on stacked rows: the rail devices
+in one common-centroid row, the cascodes grouped by device on a second row with diffusion breaks
+between them, and MWS on a third. docs/mirrors.md describes the circuits, the sizing of MWS and the
+bench figures.
