@@ -2,7 +2,7 @@
 
 CI must end within 60 minutes on a machine with two cores, so the budget is kept in CPU-minutes, with a
 ceiling of 80 for the whole of .ci/run. The table gives the planned share of each part and what timed runs of .ci/run used: the
-whole-run row is from the run of 2026-12-25, the other rows from the timed run before it.
+whole-run row is from the run of 2026-12-25 after the mirrors were added, the other rows from earlier timed runs.
 
 | part | planned CPU-minutes | measured |
 |---|---|---|
@@ -13,19 +13,19 @@ whole-run row is from the run of 2026-12-25, the other rows from the timed run b
 | Monte Carlo, 50 samples at 4 corners | 10 | not built |
 | planted faults | 25 | 2 on the primitives (in the 19 s above), 10 s for the 7 bias entries that have no patch yet |
 | margin | 10 | |
-| whole .ci/run | 80 | 1 min 26 s wall, 2.3 CPU-minutes (2 min 1 s user, 15 s system), in the run of 2026-12-25 below, which also reads every built LEF into OpenROAD and Magic (`make check-lef`, part of `make test`) and runs the bias configuration's 14 locked corners, which have nothing to simulate yet |
+| whole .ci/run | 80 | 2 min 19 s wall, 3.5 CPU-minutes (3 min 1 s user, 26 s system), in the run of 2026-12-25 below with eight cells (pairs and mirrors), the mirror benches and their stand-in checks, `make check-lef` and the bias configuration's 14 locked corners, which have nothing to simulate yet |
 
 The runs were made on a fresh clone with an empty HOME, pinned to two cores:
 
 ```
 git clone . /tmp/ci-check && cd /tmp/ci-check
-HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 ```
 
 The crate build includes fetching and compiling the crates from crates.io into the clone's own
 .cargo-home, which is why it dominates. Generating the three pair cells took 17 ms on one core, and a
 pair of 64 fingers a device took 0.18 s (`taskset -c 0 target/release/tonmir pair ...`).
 
-Each bench gets `minutes` of about three times its measured run. The pair bench runs in about a second
-a corner, so it has the smallest setting, `minutes = 1`. The table is to be measured again once the
+Each bench gets `minutes` of about three times its measured run. The pair and mirror benches run in a
+few seconds a corner, so they have the smallest setting, `minutes = 1`. The table is to be measured again once the
 bias benches and their faults exist.
