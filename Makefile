@@ -2,7 +2,7 @@
 
 CARGO ?= cargo
 TONMIR := target/release/tonmir
-CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p
+CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p rbeta res_wide cdec cap_small
 
 .PHONY: all bias test check-lef tonmir cells $(CELLS) signoff pending review-mws lock clean
 
@@ -53,6 +53,20 @@ mir_ws: tonmir
 
 mir_ws_p: tonmir
 	$(TONMIR) mirror --kind wide-swing --dev pfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --out build/mir_ws_p
+
+rbeta: tonmir
+	$(TONMIR) res --dev res_xhigh_po --squares 20 --segments 4 --dummies 2 --out build/rbeta
+
+# A wider, odd chain, whose far end is at the top
+res_wide: tonmir
+	$(TONMIR) res --dev res_xhigh_po --w 1.41 --squares 9 --segments 3 --dummies 1 --out build/res_wide
+
+cdec: tonmir
+	$(TONMIR) cap --dev cap_mim_m3_1 --units 4 --out build/cdec
+
+# A grid with a short last row
+cap_small: tonmir
+	$(TONMIR) cap --dev cap_mim_m3_1 --units 3 --unit 4 --out build/cap_small
 
 cells: $(CELLS)
 

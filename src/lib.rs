@@ -32,7 +32,9 @@ pub mod write;
 
 pub use device::Dev;
 pub use error::Error;
+pub use prim::cap::CapArray;
 pub use prim::mirror::{Kind, Mirror, Ratio};
 pub use prim::pair::Pair;
+pub use prim::res::ResArray;
 pub use prim::Drawn;
 pub use units::{um, Nm};

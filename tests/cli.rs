@@ -246,3 +246,63 @@ fn two_row_pair() {
     assert_eq!(output.status.code(), Some(2));
     assert!(!bad.exists());
 }
+
+#[test]
+fn res_and_cap_write_their_ports() {
+    let dir = scratch("passives");
+    let res = dir.join("rbeta");
+    let output = tonmir(&[
+        "res", "--dev", "res_xhigh_po", "--squares", "20", "--segments", "4", "--dummies", "2", "--out",
+        res.to_str().unwrap(),
+    ]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let spice = std::fs::read_to_string(res.join("rbeta.spice")).unwrap();
+    assert!(spice.contains(".subckt rbeta r0 r1 B\n"), "{spice}");
+    assert!(spice.contains("sky130_fd_pr__res_xhigh_po_0p35 L=1.75"), "{spice}");
+    let cap = dir.join("cdec");
+    let output = tonmir(&["cap", "--dev", "cap_mim_m3_1", "--units", "4", "--out", cap.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let spice = std::fs::read_to_string(cap.join("cdec.spice")).unwrap();
+    assert!(spice.contains(".subckt cdec top bot\n"), "{spice}");
+    assert_eq!(spice.matches("sky130_fd_pr__cap_mim_m3_1 W=11 L=11").count(), 4, "{spice}");
+    let lef = std::fs::read_to_string(cap.join("cdec.lef")).unwrap();
+    assert!(lef.contains("LAYER met4") && lef.contains("LAYER met3"), "{lef}");
+}
+
+#[test]
+fn res_and_cap_refusals_exit_2_and_write_nothing() {
+    let res = |extra: &[&'static str]| -> Vec<&'static str> {
+        let mut args = vec!["res", "--dev", "res_xhigh_po", "--squares", "20", "--segments", "4"];
+        args.extend_from_slice(extra);
+        args
+    };
+    let cases: Vec<(Vec<&str>, &str)> = vec![
+        (res(&["--w", "0.4"]), "0.35, 0.69, 1.41, 2.85, 5.73"),
+        (vec!["res", "--dev", "res_xhigh_po", "--squares", "20", "--segments", "3"], "off the 5 nm grid"),
+        (vec!["res", "--dev", "res_xhigh_po", "--squares", "4", "--segments", "4"], "segments must be"),
+        (vec!["res", "--dev", "res_xhigh_po", "--squares", "-20", "--segments", "4"], "positive"),
+        (vec!["res", "--dev", "nfet_01v8", "--squares", "20", "--segments", "4"], "res_xhigh_po"),
+        (vec!["res", "--dev", "nokit", "--squares", "20", "--segments", "4"], "nokit"),
+        (res(&["--dummies", "5"]), "dummy segments"),
+        (vec!["cap", "--dev", "cap_mim_m3_1", "--units", "0"], "units"),
+        (vec!["cap", "--dev", "cap_mim_m3_1", "--units", "4", "--unit", "1.995"], "unit = 1.995"),
+        (vec!["cap", "--dev", "cap_mim_m3_1", "--units", "4", "--unit", "30.005"], "unit = 30.005"),
+        (vec!["cap", "--dev", "res_xhigh_po", "--units", "4"], "cap_mim_m3_1"),
+    ];
+    for (index, (args, says)) in cases.iter().enumerate() {
+        let dir = scratch(&format!("passive_refused{index}"));
+        let out = dir.join("cell");
+        let mut args = args.clone();
+        args.extend_from_slice(&["--out", out.to_str().unwrap()]);
+        let output = tonmir(&args);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(2), "{args:?}: {stderr}");
+        assert!(stderr.contains(says), "{says} in {stderr}");
+        assert!(is_empty(&dir), "{args:?} left files behind");
+    }
+    let dir = scratch("passive_garbled");
+    let out = dir.join("cell");
+    let output = tonmir(&["res", "--dev", "res_xhigh_po", "--squares", "many", "--segments", "4", "--out", out.to_str().unwrap()]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(is_empty(&dir));
+}

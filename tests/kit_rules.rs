@@ -51,7 +51,7 @@ fn stated_number(deck: &[String], rule: &str, value: f64) -> bool {
 #[test]
 fn klayout_deck_values() {
     let deck = statements(&kit_file("klayout/drc/sky130A_mr.drc"));
-    let rules: [(&str, Nm); 33] = [
+    let rules: [(&str, Nm); 44] = [
         ("\"poly.1a\"", POLY_1A_WIDTH),
         ("\"poly.2\"", POLY_2_SPACE),
         ("\"difftap.1_a\"", DIFFTAP_1_WIDTH),
@@ -85,10 +85,21 @@ fn klayout_deck_values() {
         ("\"m3.1\"", MET3_1_WIDTH),
         ("\"m3.2\"", MET3_2_SPACE),
         ("\"m3.4\"", MET3_4_ENCLOSURE),
+        ("\"via3.1_a\"", VIA3_1_SIZE),
+        ("\"via3.2\"", VIA3_2_SPACE),
+        ("\"via3.4\"", VIA3_4_MET3_ENCLOSURE),
+        ("\"m4.1\"", MET4_1_WIDTH),
+        ("\"m4.3\"", MET4_3_ENCLOSURE),
+        ("\"capm.1\"", CAPM_1_WIDTH),
+        ("\"capm.2a\"", CAPM_2A_SPACE),
+        ("\"capm.3\"", CAPM_3_MET3_ENCLOSURE),
+        ("\"capm.4\"", CAPM_4_VIA3_ENCLOSURE),
+        ("\"urpm.1a\"", URPM_1A_WIDTH),
+        ("\"urpm.2\"", URPM_2_SPACE),
     ];
     let mut wrong = Vec::new();
     for (rule, value) in rules {
-        if !stated(&deck, rule, &tonmir::units::fmt_um(value)) {
+        if !stated_number(&deck, rule, value as f64 / 1000.0) {
             wrong.push(format!("{rule} = {value} nm"));
         }
     }
@@ -111,7 +122,7 @@ fn klayout_deck_values() {
 fn magic_tech_values() {
     let text = kit_file("magic/sky130A.tech");
     let tech = statements(&text);
-    let rules: [(&str, Nm); 15] = [
+    let rules: [(&str, Nm); 17] = [
         ("(poly.1b)", POLY_1B_PFET_LVT_LENGTH),
         ("(poly.7)", POLY_7_DIFF_EXTENSION),
         ("(poly.8)", POLY_8_ENDCAP),
@@ -127,6 +138,8 @@ fn magic_tech_values() {
         ("(diff/tap.2)", DIFFTAP_2_GATE_WIDTH),
         ("(diff/tap.8)", DIFFTAP_8_NWELL_ENCLOSES_PDIFF),
         ("(diff/tap.10)", DIFFTAP_10_NWELL_ENCLOSES_NTAP),
+        ("(poly.9)", POLY_9_RESISTOR_SPACE),
+        ("(licon.1c + li.5)", LICON_1C_RESISTOR_CONTACT),
     ];
     let mut wrong = Vec::new();
     for (rule, value) in rules {
@@ -137,6 +150,10 @@ fn magic_tech_values() {
     let sum = LICON_9_PSDM_SPACE + NSD_PSD_5A_ENCLOSES_DIFF;
     if !stated(&tech, "(licon.9 + psdm.5a)", &sum.to_string()) {
         wrong.push(format!("licon.9 + psdm.5a = {sum}"));
+    }
+    let slot = LICON_1B_SLOT_WIDTH + 2 * LI_5_ENCLOSURE_ONE_WAY;
+    if !stated(&tech, "(licon.1b + 2 * li.5)", &slot.to_string()) {
+        wrong.push(format!("licon.1b + 2 * li.5 = {slot}"));
     }
     if !stated(&tech, "(nsd.5a)", &NSD_PSD_5A_ENCLOSES_DIFF.to_string()) {
         wrong.push("nsd.5a".into());

@@ -2,7 +2,7 @@ use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use tonmir::units::parse_length;
-use tonmir::{Dev, Error, Kind, Mirror, Pair, Ratio};
+use tonmir::{CapArray, Dev, Error, Kind, Mirror, Pair, Ratio, ResArray};
 
 #[derive(Parser)]
 #[command(name = "tonmir", version, about = "Analog layout primitives for SKY130")]
@@ -64,6 +64,42 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// A res_xhigh_po array: equal segments in series with dummies at both ends
+    Res {
+        /// Kit device: res_xhigh_po
+        #[arg(long)]
+        dev: String,
+        /// Squares of the series segments together
+        #[arg(long, allow_negative_numbers = true)]
+        squares: f64,
+        /// Series segments
+        #[arg(long)]
+        segments: usize,
+        /// Segment width in um, one of the kit's widths
+        #[arg(long, allow_negative_numbers = true, default_value_t = 0.35)]
+        w: f64,
+        /// Dummy segments at each end
+        #[arg(long, default_value_t = 2)]
+        dummies: usize,
+        /// Output folder; its last part names the cell
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// A cap_mim_m3_1 array of equal square units
+    Cap {
+        /// Kit device: cap_mim_m3_1
+        #[arg(long)]
+        dev: String,
+        /// Number of units
+        #[arg(long)]
+        units: usize,
+        /// Side of a unit in um
+        #[arg(long, allow_negative_numbers = true, default_value_t = 11.0)]
+        unit: f64,
+        /// Output folder; its last part names the cell
+        #[arg(long)]
+        out: PathBuf,
+    },
 }
 
 fn cell_name(out: &Path) -> String {
@@ -90,6 +126,20 @@ fn run(cli: Cli) -> Result<(), Error> {
                 .with_w(parse_length("w", w)?)
                 .with_dummies(dummies)?;
             let drawn = mirror.draw(&cell_name(&out))?;
+            tonmir::write::write_views(&drawn, &out)
+        }
+        Command::Res { dev, squares, segments, w, dummies, out } => {
+            let dev: Dev = dev.parse()?;
+            let array = ResArray::new(dev, squares, segments)
+                .with_w(parse_length("w", w)?)
+                .with_dummies(dummies);
+            let drawn = array.draw(&cell_name(&out))?;
+            tonmir::write::write_views(&drawn, &out)
+        }
+        Command::Cap { dev, units, unit, out } => {
+            let dev: Dev = dev.parse()?;
+            let array = CapArray::new(dev, units).with_unit(parse_length("unit", unit)?);
+            let drawn = array.draw(&cell_name(&out))?;
             tonmir::write::write_views(&drawn, &out)
         }
     }

@@ -1,6 +1,8 @@
+pub mod cap;
 pub mod mirror;
 pub mod mos;
 pub mod pair;
+pub mod res;
 
 use crate::geom::Cell;
 use crate::netlist::Subckt;

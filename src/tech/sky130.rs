@@ -24,6 +24,11 @@ pub const VIA: Layer = Layer::new("via", 68, 44);
 pub const MET2: Layer = Layer::new("met2", 69, 20);
 pub const VIA2: Layer = Layer::new("via2", 69, 44);
 pub const MET3: Layer = Layer::new("met3", 70, 20);
+pub const VIA3: Layer = Layer::new("via3", 70, 44);
+pub const MET4: Layer = Layer::new("met4", 71, 20);
+pub const POLYRES: Layer = Layer::new("poly.res", 66, 13);
+pub const URPM: Layer = Layer::new("urpm", 79, 20);
+pub const CAPM: Layer = Layer::new("capm", 89, 44);
 pub const BOUNDARY: Layer = Layer::new("prBoundary", 235, 4);
 
 // Pin and label purposes of the routing layers
@@ -35,6 +40,8 @@ pub const MET2_PIN: Layer = Layer::new("met2", 69, 16);
 pub const MET2_LABEL: Layer = Layer::new("met2", 69, 5);
 pub const MET3_PIN: Layer = Layer::new("met3", 70, 16);
 pub const MET3_LABEL: Layer = Layer::new("met3", 70, 5);
+pub const MET4_PIN: Layer = Layer::new("met4", 71, 16);
+pub const MET4_LABEL: Layer = Layer::new("met4", 71, 5);
 
 /// Pin and label purposes of a routing layer, where it has them.
 pub fn pin_layers(layer: Layer) -> Option<(Layer, Layer)> {
@@ -43,6 +50,7 @@ pub fn pin_layers(layer: Layer) -> Option<(Layer, Layer)> {
         l if l == MET1 => Some((MET1_PIN, MET1_LABEL)),
         l if l == MET2 => Some((MET2_PIN, MET2_LABEL)),
         l if l == MET3 => Some((MET3_PIN, MET3_LABEL)),
+        l if l == MET4 => Some((MET4_PIN, MET4_LABEL)),
         _ => None,
     }
 }
@@ -129,6 +137,29 @@ pub const MET3_2_SPACE: Nm = 300;
 pub const MET3_4_ENCLOSURE: Nm = 65;
 /// met3.6, in nm2
 pub const MET3_6_AREA: Nm = 240_000;
+
+// via3 and met4
+pub const VIA3_1_SIZE: Nm = 200;
+pub const VIA3_2_SPACE: Nm = 200;
+pub const VIA3_4_MET3_ENCLOSURE: Nm = 60;
+pub const MET4_1_WIDTH: Nm = 300;
+pub const MET4_3_ENCLOSURE: Nm = 65;
+
+// MIM capacitor (capm)
+pub const CAPM_1_WIDTH: Nm = 1_000;
+pub const CAPM_2A_SPACE: Nm = 840;
+pub const CAPM_3_MET3_ENCLOSURE: Nm = 140;
+pub const CAPM_4_VIA3_ENCLOSURE: Nm = 140;
+
+// precision poly resistor (urpm, poly.res)
+pub const URPM_1A_WIDTH: Nm = 1_270;
+pub const URPM_2_SPACE: Nm = 840;
+/// poly.9: poly resistor to poly and to diffusion
+pub const POLY_9_RESISTOR_SPACE: Nm = 480;
+/// licon.1b: width of a resistor contact slot
+pub const LICON_1B_SLOT_WIDTH: Nm = 190;
+/// licon.1c + li.5: length of a resistor's contact region
+pub const LICON_1C_RESISTOR_CONTACT: Nm = 2_160;
 
 /// Latch-up: every diffusion within this distance of a tap of its well (LU.2, LU.3).
 pub const LU_2_TAP_DISTANCE: Nm = 15_000;

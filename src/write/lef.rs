@@ -1,6 +1,6 @@
 use crate::error::Error;
 use crate::geom::{Cell, Rect};
-use crate::tech::sky130::{LI, MET1, MET2, MET3};
+use crate::tech::sky130::{LI, MET1, MET2, MET3, MET4};
 use crate::units::Nm;
 use lef21::{
     LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
@@ -47,7 +47,7 @@ pub fn library(cell: &Cell) -> Result<LefLibrary, Error> {
     }
     for name in names {
         let mut port = LefPort { class: None, layers: Vec::new() };
-        for routing in [LI, MET1, MET2, MET3] {
+        for routing in [LI, MET1, MET2, MET3, MET4] {
             let rects: Vec<Rect> = cell
                 .ports
                 .iter()
@@ -65,7 +65,7 @@ pub fn library(cell: &Cell) -> Result<LefLibrary, Error> {
         lef_macro.pins.push(pin);
     }
 
-    for routing in [LI, MET1, MET2, MET3] {
+    for routing in [LI, MET1, MET2, MET3, MET4] {
         let rects: Vec<Rect> = cell
             .on(routing)
             .map(|s| s.rect)
