@@ -18,6 +18,7 @@ test:
 	$(CARGO) test --locked --release
 	python3 tests/pair_bench.py
 	python3 tests/mirror_bench.py
+	python3 tests/passive_bench.py
 	$(MAKE) check-lef
 
 # Every built LEF read by OpenROAD and by Magic, after the kit's technology LEF

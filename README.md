@@ -6,9 +6,9 @@ kit's device names, and an intent file that lists the matched groups, their fing
 that were asked for. The first block to be built from these primitives is a constant-gm beta-multiplier
 reference (K = 4) feeding four 5 uA wide-swing cascode sinks.
 
-Today the library draws MOS pairs on one or two rows (ABAB, ABBA, and ABBA over BAAB) and current
-mirrors of three kinds (simple, cascode and wide-swing cascode), each with end dummies and body taps.
-Guard rings, resistor and MIM arrays and the bias block follow. Everything that is not built or not met
+Today the library draws MOS pairs on one or two rows (ABAB, ABBA, and ABBA over BAAB), current mirrors
+of three kinds (simple, cascode and wide-swing cascode), each with end dummies and body taps, segmented
+res_xhigh_po arrays and cap_mim_m3_1 arrays. Guard rings and the bias block follow. Everything that is not built or not met
 yet is listed in signoff/pending.
 
 ## Set-up on a fresh machine
@@ -113,6 +113,31 @@ minimum), L below 0.35 um for pfet_01v8_lvt, an unknown device name, a finger co
 outside 2 to 64, a pattern with letters other than A and B or with the wrong unit count, W or L off
 the 5 nm grid or outside the kit's model range, and a cell name that is not a plain identifier.
 
+## Drawing the passive arrays
+
+```
+tonmir res --dev res_xhigh_po --squares 20 --segments 4 --dummies 2 --out build/rbeta
+tonmir cap --dev cap_mim_m3_1 --units 4 --out build/cdec
+```
+
+The resistor array is a row of equal vertical segments joined in series on li1, alternately at the top
+and the bottom, from port r0 to port r1, with `--dummies` dummy segments at each end and a p-tap strip
+below (port B). `--squares` is the total of the series segments and `--w` one of the kit's widths
+(0.35, the default, 0.69, 1.41, 2.85 or 5.73 um). Each segment is squares x w / segments long, which
+must land on the 5 nm grid and lie between 0.5 and 100 um. The dummies have both ends and the body on B.
+
+The MIM array is a near-square grid of `--units` square units of side `--unit` (2 to 30 um, 11 um by
+default) on one met3 bottom plate (port bot, on a strip left of the array) under one met4 top plate (port
+top), joined to every unit through via3. docs/passives.md has the hand values that the benches compare
+the extracted R and C with.
+
+| cell port | layer | function |
+|---|---|---|
+| r0, r1 | met1 | ends of the resistor chain |
+| B | met1 | p-tap, substrate and dummies |
+| top | met4 | top plates |
+| bot | met3 | bottom plates |
+
 ## Layout of a MOS row
 
 The row is described in docs/primitives.md. In short, every finger carries its own source and drain
@@ -124,7 +149,7 @@ listed in the SPICE subcircuit (XDUM), so LVS checks how it is tied off.
 
 | configuration | cells |
 |---|---|
-| signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws and mir_ws_p; mir_ws_ring, rbeta and cdec are listed with no layout yet |
+| signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, rbeta, res_wide, cdec and cap_small; mir_ws_ring is listed with no layout yet |
 | signoff/bias.toml | the bias block, not drawn yet |
 
 Each configuration includes its copy of the locked limits (signoff/*.limits.toml). `make lock` renews

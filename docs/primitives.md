@@ -86,3 +86,20 @@ sit at the row ends and the B fingers in the middle, so we take this as the caus
 in one common-centroid row, the cascodes grouped by device on a second row with diffusion breaks
 between them, and MWS on a third. docs/mirrors.md describes the circuits, the sizing of MWS and the
 bench figures.
+
+## Resistor arrays
+
+A res_xhigh_po segment is a vertical poly strip of one of the kit's widths. Its two ends hold a contact
+region 2.08 um long with slots of 0.19 by 2.0 um (licon.1b, licon.1c), several across a wide segment, and
+the poly resistor marker (66/13) covers the body between them, so the extracted L equals the drawn body.
+Segments stand 0.48 um apart (poly.9), and one PSDM, one NPC and one URPM rectangle cover the whole
+array, URPM grown to its 1.27 um minimum where the array is narrow. The series joins are li1 bridges
+between neighbouring terminals. Dummy segments have both terminals on met1 and a met1 strap over the
+body, and their lower terminal runs in li1 down to the p-tap 0.48 um below the array.
+
+## MIM arrays
+
+A cap_mim_m3_1 unit is a square of capm over the common met3 bottom plate, which encloses every unit by
+0.14 um (capm.3). Units stand 0.84 um apart (capm.2a). Each unit carries a via3 array at a 0.4 um pitch,
+0.2 um inside its edge, up to the met4 top plate that covers the whole array. The bottom plate reaches
+1 um further left than the top plate, and the bot port is on that strip so it can be reached from above.
