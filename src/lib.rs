@@ -20,6 +20,7 @@
 //! # Ok::<(), tonmir::Error>(())
 //! ```
 
+pub mod blocks;
 pub mod device;
 pub mod error;
 pub mod geom;
@@ -36,5 +37,6 @@ pub use prim::cap::CapArray;
 pub use prim::mirror::{Kind, Mirror, Ratio};
 pub use prim::pair::Pair;
 pub use prim::res::ResArray;
+pub use prim::transistor::Transistor;
 pub use prim::Drawn;
 pub use units::{um, Nm};

@@ -306,3 +306,23 @@ fn res_and_cap_refusals_exit_2_and_write_nothing() {
     assert_eq!(output.status.code(), Some(2));
     assert!(is_empty(&dir));
 }
+
+#[test]
+fn bias_netlist_from_sizing() {
+    let dir = scratch("bias");
+    let out = dir.join("bias");
+    let sizing = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/bias_sizing.toml");
+    let output = tonmir(&["bias", "--sizing", sizing, "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = std::fs::read_to_string(out.join("bias.spice")).unwrap();
+    assert!(text.contains(".subckt bias VDD VSS out1 out2 out3 out4\n"), "{text}");
+
+    let garbled = dir.join("garbled.toml");
+    std::fs::write(&garbled, "[design\ncascodes = ").unwrap();
+    for (index, path) in [garbled.to_str().unwrap(), dir.join("missing.toml").to_str().unwrap()].iter().enumerate() {
+        let out = dir.join(format!("refused{index}"));
+        let output = tonmir(&["bias", "--sizing", path, "--out", out.to_str().unwrap()]);
+        assert_eq!(output.status.code(), Some(2), "{}", String::from_utf8_lossy(&output.stderr));
+        assert!(!out.exists());
+    }
+}

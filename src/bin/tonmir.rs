@@ -85,6 +85,15 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// The bias block's netlist, from the sizing file
+    Bias {
+        /// Sizing file written by sizing/size_bias.py
+        #[arg(long)]
+        sizing: PathBuf,
+        /// Output folder for bias.spice
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// A cap_mim_m3_1 array of equal square units
     Cap {
         /// Kit device: cap_mim_m3_1
@@ -136,6 +145,7 @@ fn run(cli: Cli) -> Result<(), Error> {
             let drawn = array.draw(&cell_name(&out))?;
             tonmir::write::write_views(&drawn, &out)
         }
+        Command::Bias { sizing, out } => tonmir::blocks::bias::write(&sizing, &out),
         Command::Cap { dev, units, unit, out } => {
             let dev: Dev = dev.parse()?;
             let array = CapArray::new(dev, units).with_unit(parse_length("unit", unit)?);

@@ -18,7 +18,7 @@ pub const MAX_RATIO: u32 = 16;
 /// Outputs of one mirror.
 pub const MAX_OUTPUTS: usize = 16;
 
-/// Fingers of a device for each unit of its ratio entry.
+/// Fingers of a rail or cascode device for each unit of its ratio entry, unless asked otherwise.
 pub const FINGERS_PER_UNIT: usize = 4;
 
 /// Finger width of rails and cascodes unless asked otherwise.
@@ -139,14 +139,30 @@ impl FromStr for Kind {
     }
 }
 
+/// Finger size of a group of devices, and its finger count (for each unit of ratio, or in all).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Size {
+    pub w: Nm,
+    pub l: Nm,
+    pub fingers: usize,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Mirror {
     pub kind: Kind,
     pub dev: Dev,
     pub ratio: Ratio,
-    /// Finger width of rail and cascode devices.
+    /// Finger width and length of the rail devices, and of the cascodes unless `cascode` is set.
     pub w: Nm,
     pub l: Nm,
+    /// Rail fingers for each unit of ratio.
+    pub fingers: usize,
+    /// Cascode size, fingers for each unit of ratio.
+    pub cascode: Option<Size>,
+    /// MWS size, fingers in all; without it MWS is sized from the rails.
+    pub bias: Option<Size>,
+    /// Design currents into (NMOS) or out of (PMOS) iref and ib, in uA, for the netlist header.
+    pub design_ua: (f64, f64),
     pub dummies: usize,
 }
 
@@ -167,6 +183,10 @@ impl Mirror {
             ratio,
             w: DEFAULT_W,
             l,
+            fingers: FINGERS_PER_UNIT,
+            cascode: None,
+            bias: None,
+            design_ua: (IREF_UA, IB_UA),
             dummies: 1,
         }
     }
@@ -188,6 +208,33 @@ impl Mirror {
         self
     }
 
+    /// Rail fingers for each unit of ratio.
+    pub fn with_fingers(mut self, fingers: usize) -> Self {
+        self.fingers = fingers;
+        self
+    }
+
+    /// Cascodes of their own size, `fingers` for each unit of ratio.
+    pub fn with_cascode(mut self, cascode: Size) -> Self {
+        self.cascode = Some(cascode);
+        self
+    }
+
+    /// MWS of its own size, `fingers` in all.
+    pub fn with_bias_device(mut self, bias: Size) -> Self {
+        self.bias = Some(bias);
+        self
+    }
+
+    pub fn with_design_currents(mut self, iref_ua: f64, ib_ua: f64) -> Self {
+        self.design_ua = (iref_ua, ib_ua);
+        self
+    }
+
+    fn cascode_size(&self) -> Size {
+        self.cascode.unwrap_or(Size { w: self.w, l: self.l, fingers: self.fingers })
+    }
+
     /// Sets the dummies at each row end and checks the whole mirror.
     pub fn with_dummies(mut self, dummies: usize) -> Result<Self, Error> {
         self.dummies = dummies;
@@ -199,6 +246,36 @@ impl Mirror {
     pub fn check(&self) -> Result<(), Error> {
         self.dev.check_mos(self.w, self.l)?;
         self.ratio.check()?;
+        if self.fingers < 2 || self.fingers % 2 != 0 {
+            return Err(Error::param("fingers", self.fingers, "rail fingers for each unit of ratio must be even"));
+        }
+        let odd = self.ratio.entries().iter().filter(|e| (**e as usize * self.fingers / 2) % 2 == 1).count();
+        if odd > 1 {
+            return Err(Error::param(
+                "fingers",
+                self.fingers,
+                format!(
+                    "ratio {} with {} fingers a unit leaves {odd} rail devices with an odd count of two-finger units; a common-centroid row can centre only one",
+                    self.ratio, self.fingers
+                ),
+            ));
+        }
+        if self.kind != Kind::Simple {
+            let cascode = self.cascode_size();
+            self.dev.check_mos(cascode.w, cascode.l)?;
+            if cascode.fingers < 2 || cascode.fingers % 2 != 0 {
+                return Err(Error::param("fingers", cascode.fingers, "cascode fingers for each unit of ratio must be even"));
+            }
+        }
+        let largest = *self.ratio.entries().iter().max().unwrap_or(&1) as usize;
+        let most = largest * self.fingers.max(self.cascode_size().fingers);
+        if most > crate::device::MAX_FINGERS {
+            return Err(Error::param(
+                "fingers",
+                most,
+                format!("a device may have at most {} fingers", crate::device::MAX_FINGERS),
+            ));
+        }
         if self.dummies > MAX_DUMMIES {
             return Err(Error::param(
                 "dummies",
@@ -209,6 +286,10 @@ impl Mirror {
         if self.kind == Kind::WideSwing {
             let (w, l) = self.bias_size()?;
             self.dev.check_mos(w, l)?;
+            let fingers = self.bias.map_or(2, |b| b.fingers);
+            if fingers < 2 || fingers % 2 != 0 {
+                return Err(Error::param("fingers", fingers, "MWS needs an even finger count"));
+            }
         }
         Ok(())
     }
@@ -234,9 +315,13 @@ impl Mirror {
         ports
     }
 
-    /// Finger width and length of MWS, two fingers, at (W/L) of M1 over MWS_SCALE.
+    /// Finger width and length of MWS: its own size if given, or two fingers at (W/L) of M1 over
+    /// MWS_SCALE.
     pub fn bias_size(&self) -> Result<(Nm, Nm), Error> {
-        let rail_fingers = FINGERS_PER_UNIT as Nm * self.ratio.reference() as Nm;
+        if let Some(bias) = self.bias {
+            return Ok((bias.w, bias.l));
+        }
+        let rail_fingers = self.fingers as Nm * self.ratio.reference() as Nm;
         // 2 w_f / L = rail_fingers w / (l MWS_SCALE)
         let length = 2 * MWS_W * self.l * MWS_SCALE / (rail_fingers * self.w);
         let (w, l) = if length >= self.l {
@@ -287,7 +372,7 @@ impl Mirror {
                     gate: gate.into(),
                     source: rail.into(),
                     drain,
-                    units: 2 * *entry as usize,
+                    units: *entry as usize * self.fingers / 2,
                 }
             })
             .collect()
@@ -311,13 +396,14 @@ impl Mirror {
                     gate: gate.into(),
                     source,
                     drain,
-                    units: 2 * *entry as usize,
+                    units: *entry as usize * self.cascode_size().fingers / 2,
                 }
             })
             .collect()
     }
 
-    /// Common-centroid order of the rail: one unit of each device in turn, then the mirror image.
+    /// Common-centroid order of the rail: one unit of each device in turn, then the mirror image,
+    /// with the odd unit of a device (at most one) in the middle.
     fn centroid(members: &[Member]) -> Vec<Unit> {
         let mut half = Vec::new();
         let mut left: Vec<usize> = members.iter().map(|m| m.units / 2).collect();
@@ -329,7 +415,8 @@ impl Mirror {
                 }
             }
         }
-        let order = half.iter().chain(half.iter().rev());
+        let middle: Vec<usize> = (0..members.len()).filter(|i| members[*i].units % 2 == 1).collect();
+        let order = half.iter().chain(middle.iter()).chain(half.iter().rev());
         order.map(|index| unit(&members[*index])).collect()
     }
 
@@ -354,7 +441,8 @@ impl Mirror {
         rows.push(("rail".into(), rail_row, rail_members));
         if self.kind != Kind::Simple {
             let members = self.cascode_members();
-            let row = MosRow::new(self.dev, self.w, self.l, "B", plan_units(&Mirror::grouped(&members), self.dummies, "B"))
+            let size = self.cascode_size();
+            let row = MosRow::new(self.dev, size.w, size.l, "B", plan_units(&Mirror::grouped(&members), self.dummies, "B"))
                 .with_joined(&["iref"]);
             rows.push(("cascode".into(), row, members));
         }
@@ -365,7 +453,7 @@ impl Mirror {
                 gate: "ib".into(),
                 source: self.rail().into(),
                 drain: "ib".into(),
-                units: 1,
+                units: self.bias.map_or(1, |b| b.fingers / 2),
             }];
             let row = MosRow::new(self.dev, w, l, "B", plan_units(&Mirror::grouped(&members), self.dummies, "B"))
                 .with_joined(&["ib"]);
@@ -389,25 +477,38 @@ impl Mirror {
         let mut netlist = Subckt::new(name, &port_refs);
         let polarity = if self.rail() == "VDD" { "PMOS" } else { "NMOS" };
         netlist.notes.push(format!(
-            "{} {polarity} mirror {}, {}, W = {} um a finger, L = {} um, {FINGERS_PER_UNIT} fingers a unit of ratio, {} dummies at each row end",
+            "{} {polarity} mirror {}, {}, rails W = {} um a finger, L = {} um, {} fingers a unit of ratio, {} dummies at each row end",
             self.kind,
             self.ratio,
             self.dev,
             fmt_um(self.w),
             fmt_um(self.l),
+            self.fingers,
             self.dummies
         ));
+        if self.kind != Kind::Simple {
+            let cascode = self.cascode_size();
+            netlist.notes.push(format!(
+                "Cascodes W = {} um a finger, L = {} um, {} fingers a unit of ratio",
+                fmt_um(cascode.w),
+                fmt_um(cascode.l),
+                cascode.fingers
+            ));
+        }
         let flow = if polarity == "PMOS" { "out of" } else { "into" };
         match bias {
             Some((w, l)) => {
-                netlist.notes.push(format!(
-                    "MWS: 2 fingers of W = {} um, L = {} um, (W/L) of M1 over {MWS_SCALE}",
-                    fmt_um(w),
-                    fmt_um(l)
-                ));
-                netlist.notes.push(format!("Design currents: iref {IREF_UA} uA {flow} iref, ib {IB_UA} uA {flow} ib (iref/4)"));
+                let fingers = self.bias.map_or(2, |b| b.fingers);
+                let rule = if self.bias.is_some() {
+                    "sized by the caller".to_string()
+                } else {
+                    format!("(W/L) of M1 over {MWS_SCALE}")
+                };
+                netlist.notes.push(format!("MWS: {fingers} fingers of W = {} um, L = {} um, {rule}", fmt_um(w), fmt_um(l)));
+                let (iref, ib) = self.design_ua;
+                netlist.notes.push(format!("Design currents: iref {iref} uA {flow} iref, ib {ib} uA {flow} ib"));
             }
-            None => netlist.notes.push(format!("Design current: iref {IREF_UA} uA {flow} iref")),
+            None => netlist.notes.push(format!("Design current: iref {} uA {flow} iref", self.design_ua.0)),
         }
         netlist.notes.push("Dummies (XDUM) have the gate on B and both diffusions on the net they abut.".into());
         netlist.instances = drawn_rows.iter().flat_map(|r| r.devices.clone()).collect();
@@ -441,8 +542,8 @@ impl Mirror {
             "ratio": self.ratio.to_string(),
             "bulk": "B",
             "rail": self.rail(),
-            "design_iref_ua": IREF_UA,
-            "design_ib_ua": if self.kind == Kind::WideSwing { json!(IB_UA) } else { Value::Null },
+            "design_iref_ua": self.design_ua.0,
+            "design_ib_ua": if self.kind == Kind::WideSwing { json!(self.design_ua.1) } else { Value::Null },
             "groups": groups,
         });
         Ok(Drawn { cell, netlist, intent })
@@ -580,6 +681,38 @@ mod tests {
         }
         let long = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1]), um(50.0)).with_w(420);
         assert!(long.check().is_err());
+    }
+
+    #[test]
+    fn own_sizes_for_rails_cascodes_and_mws() {
+        let sink = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1, 1, 1, 1]), um(4.0))
+            .with_fingers(12)
+            .with_cascode(Size { w: um(2.0), l: um(1.0), fingers: 8 })
+            .with_bias_device(Size { w: 500, l: um(8.0), fingers: 2 });
+        let drawn = sink.draw("sink").unwrap();
+        let count = |prefix: &str| drawn.netlist.instances.iter().filter(|i| i.name.starts_with(prefix)).count();
+        assert_eq!((count("XM1_"), count("XM2_3_"), count("XM3_"), count("XM4_4_"), count("XMWS")), (12, 12, 8, 8, 2));
+        let params = |name: &str| drawn.netlist.instances.iter().find(|i| i.name == name).unwrap().params.clone();
+        assert_eq!(params("XM1_1")[1].1, "4");
+        assert_eq!(params("XM3_1")[1].1, "1");
+        assert_eq!(params("XMWS1"), [("W".to_string(), "0.5".to_string()), ("L".to_string(), "8".to_string())]);
+        // five devices of five units each cannot share one centre
+        let odd = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1, 1, 1, 1]), um(4.0)).with_fingers(10);
+        assert!(odd.check().unwrap_err().to_string().contains("odd"));
+        // one odd device sits in the middle
+        let centred = Mirror::simple(Dev::Nfet01v8, ratio(&[1, 2]), one_um()).with_fingers(2);
+        let order: Vec<String> = centred.draw("c").unwrap().intent["groups"][0]["rows"][0]
+            .as_array()
+            .unwrap()
+            .iter()
+            .map(|v| v.as_str().unwrap().to_string())
+            .collect();
+        let mut reversed = order.clone();
+        reversed.reverse();
+        assert_eq!(order, reversed);
+        assert!(Mirror::simple(Dev::Nfet01v8, ratio(&[1, 1]), one_um()).with_fingers(3).check().is_err());
+        let mws_odd = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1]), one_um()).with_bias_device(Size { w: 500, l: 8000, fingers: 1 });
+        assert!(mws_odd.check().is_err());
     }
 
     #[test]

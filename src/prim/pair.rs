@@ -15,8 +15,11 @@ pub const MAX_DUMMIES: usize = 4;
 /// Rows of a pair: one, or two with the second row's letters swapped.
 pub const MAX_ROWS: usize = 2;
 
-/// Port order of every pair cell.
+/// Port order of a pair cell with a common source.
 pub const PORTS: [&str; 6] = ["DA", "DB", "GA", "GB", "S", "B"];
+
+/// Port order of a pair cell whose devices have sources of their own.
+pub const SPLIT_PORTS: [&str; 7] = ["DA", "DB", "GA", "GB", "SA", "SB", "B"];
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pair {
@@ -29,6 +32,10 @@ pub struct Pair {
     pub pattern: String,
     pub dummies: usize,
     pub rows: usize,
+    /// Fingers of B where they differ from A's (a 1 to 4 pair, for example).
+    pub fingers_b: Option<usize>,
+    /// A and B each have a source of their own, parted by diffusion breaks.
+    pub split_source: bool,
 }
 
 impl Pair {
@@ -41,7 +48,31 @@ impl Pair {
             pattern: pattern.to_string(),
             dummies: 1,
             rows: 1,
+            fingers_b: None,
+            split_source: false,
         }
+    }
+
+    pub fn with_fingers_b(mut self, fingers: usize) -> Self {
+        self.fingers_b = Some(fingers);
+        self
+    }
+
+    pub fn with_split_source(mut self) -> Self {
+        self.split_source = true;
+        self
+    }
+
+    pub fn ports(&self) -> &'static [&'static str] {
+        if self.split_source {
+            &SPLIT_PORTS
+        } else {
+            &PORTS
+        }
+    }
+
+    fn fingers_of_b(&self) -> usize {
+        self.fingers_b.unwrap_or(self.fingers)
     }
 
     /// Two rows give ABBA over BAAB; each row holds half of each device's fingers.
@@ -59,6 +90,10 @@ impl Pair {
     pub fn check(&self) -> Result<(), Error> {
         self.dev.check_mos(self.w, self.l)?;
         check_fingers(self.fingers)?;
+        check_fingers(self.fingers_of_b())?;
+        if self.rows > 1 && self.fingers_of_b() != self.fingers {
+            return Err(Error::param("rows", self.rows, "a pair of unequal devices is drawn on one row"));
+        }
         if self.rows == 0 || self.rows > MAX_ROWS {
             return Err(Error::param("rows", self.rows, format!("from 1 to {MAX_ROWS} rows")));
         }
@@ -69,7 +104,7 @@ impl Pair {
                 format!("{} rows need a multiple of {} fingers a device", self.rows, 2 * self.rows),
             ));
         }
-        check_pattern(&self.pattern, self.fingers / self.rows)?;
+        check_pattern_counts(&self.pattern, self.fingers / self.rows, self.fingers_of_b() / self.rows)?;
         if self.dummies > MAX_DUMMIES {
             return Err(Error::param(
                 "dummies",
@@ -92,7 +127,7 @@ impl Pair {
             .map(|letter| Unit {
                 device: letter.to_string(),
                 gate: format!("G{letter}"),
-                source: "S".into(),
+                source: if self.split_source { format!("S{letter}") } else { "S".into() },
                 drain: format!("D{letter}"),
             })
             .collect()
@@ -115,22 +150,26 @@ impl Pair {
             only.name = name.to_string();
             only
         } else {
-            stack(name, drawn_rows, &PORTS)?.0
+            stack(name, drawn_rows, self.ports())?.0
         };
         cell.to_origin();
 
-        let mut netlist = Subckt::new(name, &PORTS);
+        let mut netlist = Subckt::new(name, self.ports());
         netlist.notes.push(format!(
             "{} pair, W = {} um, L = {} um, {} fingers a device, pattern {}{}, {} dummies at each end",
             self.dev,
             fmt_um(self.w),
             fmt_um(self.l),
-            self.fingers,
+            if self.fingers_of_b() == self.fingers {
+                self.fingers.to_string()
+            } else {
+                format!("{} and {}", self.fingers, self.fingers_of_b())
+            },
             self.pattern,
             if self.rows == 2 { " over its A/B swap" } else { "" },
             self.dummies
         ));
-        netlist.notes.push("Dummies (XDUM) have the gate on B and both diffusions on S.".into());
+        netlist.notes.push("Dummies (XDUM) have the gate on B and both diffusions on the source they abut.".into());
         netlist.instances = devices;
 
         let orders: Vec<Vec<String>> = rows
@@ -153,8 +192,8 @@ impl Pair {
                 "name": "pair",
                 "pattern": self.pattern,
                 "devices": [
-                    {"name": "A", "drain": "DA", "gate": "GA", "source": "S", "fingers": self.fingers},
-                    {"name": "B", "drain": "DB", "gate": "GB", "source": "S", "fingers": self.fingers}
+                    {"name": "A", "drain": "DA", "gate": "GA", "source": if self.split_source { "SA" } else { "S" }, "fingers": self.fingers},
+                    {"name": "B", "drain": "DB", "gate": "GB", "source": if self.split_source { "SB" } else { "S" }, "fingers": self.fingers_of_b()}
                 ],
                 "rows": orders,
                 "dummies": self.dummies
@@ -171,6 +210,11 @@ impl Pair {
 /// A row's pattern: A and B only, each letter a unit of two fingers, each device at least once
 /// and `fingers / 2` units of each, `fingers` being each device's fingers in the row.
 pub fn check_pattern(pattern: &str, fingers: usize) -> Result<(), Error> {
+    check_pattern_counts(pattern, fingers, fingers)
+}
+
+/// As `check_pattern`, with `fingers_a / 2` units of A and `fingers_b / 2` of B.
+pub fn check_pattern_counts(pattern: &str, fingers_a: usize, fingers_b: usize) -> Result<(), Error> {
     if let Some((index, letter)) = pattern.chars().enumerate().find(|(_, c)| *c != 'A' && *c != 'B') {
         return Err(Error::param(
             "pattern",
@@ -180,14 +224,17 @@ pub fn check_pattern(pattern: &str, fingers: usize) -> Result<(), Error> {
     }
     let count_a = pattern.chars().filter(|c| *c == 'A').count();
     let count_b = pattern.chars().filter(|c| *c == 'B').count();
-    let units = fingers / 2;
-    if count_a != units || count_b != units {
+    let (units_a, units_b) = (fingers_a / 2, fingers_b / 2);
+    if count_a != units_a || count_b != units_b {
+        let need = if units_a == units_b {
+            format!("{fingers_a} fingers a device need {units_a} of each")
+        } else {
+            format!("{fingers_a} and {fingers_b} fingers need {units_a} A and {units_b} B")
+        };
         return Err(Error::param(
             "pattern",
             pattern,
-            format!(
-                "has {count_a} A and {count_b} B units; {fingers} fingers a device need {units} of each (a letter is a unit of two fingers)"
-            ),
+            format!("has {count_a} A and {count_b} B units; {need} (a letter is a unit of two fingers)"),
         ));
     }
     Ok(())
@@ -298,6 +345,26 @@ mod tests {
         assert!(two(6, "ABA", 2).check().is_err());
         assert!(two(4, "ABBA", 3).check().is_err());
         assert!(two(4, "ABBA", 0).check().is_err());
+    }
+
+    #[test]
+    fn one_to_four_with_sources_apart() {
+        let core = Pair::new(Dev::Nfet01v8, um(2.0), um(4.0), 4, "BBBBAABBBB").with_fingers_b(16).with_split_source();
+        let drawn = core.draw("core").unwrap();
+        assert_eq!(drawn.netlist.ports, SPLIT_PORTS);
+        let count = |prefix: &str| drawn.netlist.instances.iter().filter(|i| i.name.starts_with(prefix)).count();
+        assert_eq!((count("XA"), count("XB")), (4, 16));
+        for instance in &drawn.netlist.instances {
+            if instance.name.starts_with("XA") {
+                assert_eq!(instance.nets, ["DA", "GA", "SA", "B"]);
+            } else if instance.name.starts_with("XB") {
+                assert_eq!(instance.nets, ["DB", "GB", "SB", "B"]);
+            }
+        }
+        // two breaks, each with a dummy on both sides, and one dummy at each end
+        assert_eq!(count("XDUM"), 6);
+        assert!(Pair::new(Dev::Nfet01v8, 2000, 4000, 4, "BBBBABBBB").with_fingers_b(16).check().is_err());
+        assert!(Pair::new(Dev::Nfet01v8, 2000, 4000, 4, "BBBBAABBBB").with_fingers_b(16).with_rows(2).check().is_err());
     }
 
     #[test]
