@@ -29,8 +29,10 @@ pub const PROCESS_MIN_L: Nm = sky130::POLY_1A_WIDTH;
 pub const ANALOG_MIN_L: Nm = 2 * PROCESS_MIN_L;
 /// pfet_01v8_lvt has no model below this length.
 pub const PFET_LVT_MIN_L: Nm = sky130::POLY_1B_PFET_LVT_LENGTH;
-/// Upper end of the kit's model bins in W and L.
+/// Upper end of the kit's model bins in W.
 pub const MODEL_MAX_SIZE: Nm = 100_000;
+/// Longest gate that the kit's MOS models take; ngspice finds no model bin past it.
+pub const MODEL_MAX_L: Nm = 20_000;
 /// Finger count of one device in a pair or mirror.
 pub const MAX_FINGERS: usize = 64;
 
@@ -110,11 +112,11 @@ impl Dev {
             };
             return Err(Error::param("l", fmt_um(l), rule));
         }
-        if l > MODEL_MAX_SIZE {
+        if l > MODEL_MAX_L {
             return Err(Error::param(
                 "l",
                 fmt_um(l),
-                format!("the kit's models end at L = {} um", fmt_um(MODEL_MAX_SIZE)),
+                format!("the kit's models end at L = {} um", fmt_um(MODEL_MAX_L)),
             ));
         }
         if w < self.min_w() {
@@ -179,6 +181,13 @@ pub fn check_fingers(fingers: usize) -> Result<(), Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn longest_gate_of_the_models() {
+        assert!(Dev::Nfet01v8.check_mos(2000, MODEL_MAX_L).is_ok());
+        let text = Dev::Pfet01v8.check_mos(2000, MODEL_MAX_L + 5).unwrap_err().to_string();
+        assert!(text.contains("l = 20.005") && text.contains("20 um"), "{text}");
+    }
 
     #[test]
     fn analog_length_limit() {

@@ -3,7 +3,7 @@
 use super::mos::{plan_units, DrawnRow, Finger, MosRow, Unit};
 use super::pair::MAX_DUMMIES;
 use super::{check_cell_name, Drawn};
-use crate::device::{Dev, Polarity, MODEL_MAX_SIZE};
+use crate::device::{Dev, Polarity, MODEL_MAX_L};
 use crate::error::Error;
 use crate::netlist::Subckt;
 use crate::route::stack;
@@ -330,7 +330,7 @@ impl Mirror {
             (rail_fingers * self.w / (2 * MWS_SCALE), self.l)
         };
         let (w, l) = (round_to_grid(w), round_to_grid(l));
-        if l > MODEL_MAX_SIZE {
+        if l > MODEL_MAX_L {
             return Err(Error::param(
                 "l",
                 fmt_um(self.l),
@@ -338,7 +338,7 @@ impl Mirror {
                     "MWS would need L = {} um at W = {} um, past the kit's {} um",
                     fmt_um(l),
                     fmt_um(w),
-                    fmt_um(MODEL_MAX_SIZE)
+                    fmt_um(MODEL_MAX_L)
                 ),
             ));
         }

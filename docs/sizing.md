@@ -1,0 +1,277 @@
+# Sizing of the bias block
+
+Every device of the bias block is sized by a script from gm/Id tables of the kit's own models, and
+the result is written to sizing/bias.toml, which the block generator reads. The chosen design keeps
+the architecture's loop (K = 4, 2.5 uA a core branch, 5 uA into iref and 1.25 uA into ib) with the
+core and the PMOS mirror at L = 4 um, the NMOS cascode M2c and low-voltage PMOS cascodes on M3 to M6.
+It predicts row 1 at 0.55 %/V, row 3 at 0.20 %, row 5 at 18.5 uA and a sink sigma of 1.10 % at the
+worst corner of each (run size-1, listed at the end with the other runs).
+
+Three files do the work, and two of their outputs are committed as generated files.
+
+| file | what it does |
+|---|---|
+| sizing/gmid.py | sweeps nfet_01v8, pfet_01v8 and res_xhigh_po in ngspice and writes sizing/tables |
+| sizing/size_bias.py | picks every device from targets, predicts the rows and writes sizing/bias.toml |
+| sizing/crosscheck.py | simulates a sized block at one corner and sets the predictions beside the simulation |
+
+Both generated outputs start with a line saying which script wrote them, and neither may be edited
+by hand. When the kit or the lock changes, run `python3 sizing/gmid.py` and then
+`python3 sizing/size_bias.py` and commit the tables and bias.toml together. tests/sizing_test.py
+fails when bias.toml is not exactly what the script writes from the committed tables.
+
+## The tables
+
+Each table holds one device at one process and temperature. A single finger of W = 2 um (the
+library's finger width) is swept at L = 0.5, 1, 2, 4 and 8 um, VSB of 0 and 0.5 V, VDS of 0.05, 0.1,
+0.15, 0.2, 0.3, 0.5, 0.9, 1.4 and 2.0 V and VGS from 0.2 to 2.0 V in 50 mV steps. Each row gives the
+current density (uA/um), gm/Id, gds/Id (our lambda) and the BSIM vdsat. For a pfet every voltage is
+a magnitude (VSG, VSD, VBS). The script interpolates with monotone cubics in VGS and VDS and linearly
+in VSB, and it refuses any lookup outside the grid rather than extrapolate.
+
+The sweeps cover every distinct process and temperature of the locked corner list, which gives tt at
+27 C and ss, ff, sf and fs each at -40 C and 110 C. We take all nine rather than only the extremes,
+because the sizing predicts rows 1, 3 and 5 and the mismatch at every locked corner, and the nine
+points cost only 18 ngspice runs. A res corner does not change a MOS table. The resistor table holds
+res_xhigh_po at each of the kit's widths and two lengths, for res nom, high and low (the kit's tt, hh
+and ll sections) at -40, 27 and 110 C. Each run has its own folder under build/sizing/gmid with one
+ngspice thread, and the 21 runs take about 42 s on two cores (run gmid-1).
+
+Two properties of the kit showed up in the tables and matter to anyone reading corners.
+
+- The kit's sf section gives a fast nfet_01v8 and a slow pfet_01v8, against what its own header
+  says. At L = 0.5 um, VGS 1.2 V, VDS 0.9 V and -40 C the nfet carries 87.7 uA/um at sf and 69.0 at
+  fs, and the pfet 0.89 uA/um at sf and 3.34 at fs (run gmid-1). Corner names in the lock follow the
+  kit's section names.
+- ngspice applies no temperature coefficient to the body of res_xhigh_po, because the kit writes
+  that resistor as a voltage-dependent expression and ngspice then ignores the model's tc1 and tc2.
+  A 1.41 um by 20 um resistor reads 29587, 29591 and 29573 ohm at -40, 27 and 110 C (run gmid-1).
+  Every figure of ours therefore has R flat over temperature, and the loop's current rises with
+  temperature only through the transistors.
+
+## How the devices are picked
+
+The sizing works in three stages. Each stage builds its candidates, predicts every figure at all 14
+locked corners and keeps the accepted candidate of least gate area. Ties go to the lower predicted
+row 1 and then to the name, so the order in which candidates are listed never changes the choice.
+
+1. The core. For each core length and each choice of cascodes (none, M2c alone, M2c with PMOS
+   cascodes), M1 is sized for gm/Id 16 at tt, M2 gets K = 4 times its fingers, M3 and M4 are sized
+   for gm/Id 12, M5 is twice M4 and M6 half of M4. R is trimmed so the loop carries 2.5 uA at tt.
+   Until the sink has its own sizing, every core is judged with a provisional sink of 12 x 2/4 um
+   rails, and `crosscheck.py --variant` uses the same one.
+2. The sink. Rails of every table length of 2 um or more whose tt gm/Id lies near 16 to 18 are
+   judged, smallest first, until one passes. Their finger count goes in steps of four. The reference
+   and the four output rails are five equal devices in one common-centroid row of two-finger units,
+   and each of them needs an even number of those units.
+3. The whole design is predicted once more and screened against every target. A design that fails
+   stops the script with its reasons and writes nothing.
+
+The targets come from the architecture and the reviews, and the limits from the locked specification.
+
+| target | value | source |
+|---|---|---|
+| row 1, predicted at every corner | 1.5 %/V | design review of the first plan, R2 (the lock's limit is 3 %/V) |
+| core length | 4 um or more | R2, which calls for long L |
+| sink rail gm/Id at tt | 16 to 18 | R9 |
+| sink sigma at tt | under 1 % | R9 |
+| sink sigma at the Monte Carlo corners | 1.2 % | architecture, The bias block, and the schematic-step review, S3 |
+| sink offset at the Monte Carlo corners | 0.9 % | schematic-step review, S3 |
+| mean and 3 sigma of each sink | within the band rows (95.5 to 104.5 %) | lock |
+| row 3 at every corner | 2 % | lock |
+| rail VDS over vdsat at every corner | 1.2 | architecture, Devices and primitives |
+| current into VDD | 12 uA at tt, 23 uA at the worst corner | R8 |
+| core branch, sink reference, MWS bias (worst corner) | 4, 8 and 2 uA | architecture, branch budget |
+| start-up pull-up at tt | 0.5 uA | R8 |
+| start-up and PMOS cascode bias together | 2.5 uA at tt, 4 uA worst | architecture, branch budget |
+| every core and PMOS device | VDS above vdsat at every corner | |
+
+The architecture's budget table allows 15 uA in total at tt and 25 uA at the worst corner. The
+sizing holds the review's tighter 12 and 23 uA, so it meets both.
+
+Inside a group the choices are fixed by rule. Cascodes are 1 um long. The sink cascodes are sized
+for gm/Id 20 at tt, and M2c is the same device as a sink cascode, so it runs at half their current
+density and M2's drain sits a little above the rails' drains. The PMOS cascodes are sized for gm/Id
+14 and follow the rails' 2:2:4:1 ratio. Mnb, the NMOS that feeds the PMOS cascode bias from nbias,
+is an eighth of M1's W/L (0.37 uA at tt). Mpb, the diode that makes vpc, is the widest W/L among two
+or four fingers of 0.5, 1 or 2 um, 8 to 20 um long, that keeps M3 and M4 at 1.5 times vdsat at every
+corner. It is drawn as the bias device of the PMOS mirror cell, a row of two-finger units without
+series chains, so its finger count is even. We use 1.5 rather than the rails' 1.2 because a PMOS
+mirror right at its knee has a gds/Id of 1 to 2 /V (the pfet_01v8 table at L = 4 um, run gmid-1),
+which the cascode cannot hide. MWS follows the library's wide-swing rule, two 0.5 um fingers at a
+W/L of the reference rail's over 40, fed at ib = iref/4. MSU1 is a chain of 0.42 um by 20 um pfets
+long enough for about 0.1 uA at tt, since the kit's model bins end at L = 20 um. R is res_xhigh_po
+at 1.41 um, wide enough that its own mismatch is about 1 % of R. The 1 pF decoupling capacitor on
+pbias is four 11 um units of cap_mim_m3_1.
+
+## The chosen devices
+
+W and L are per finger in um. A device of n fingers is n kit instances in parallel, and a chain is
+that many instances in series inside each finger. Currents and gm/Id are at tt (run size-1).
+
+| device | fingers x W / L | Id (uA) | gm/Id | VDS / vdsat | role |
+|---|---|---|---|---|---|
+| M1 | 4 x 2 / 4 | 2.50 | 16.1 | 6.1 | diode at nbias |
+| M2 | 16 x 2 / 4 | 2.50 | 20.6 | 2.0 | K = 4, source on R |
+| M2c | 8 x 2 / 1 | 2.50 | 21.6 | 7.7 | NMOS cascode, gate on vcas |
+| M3, M4 | 8 x 2 / 4 | 2.50 | 11.9 | 1.6 | PMOS mirror |
+| M5 | 16 x 2 / 4 | 5.00 | 11.9 | 1.6 | into iref |
+| M6 | 4 x 2 / 4 | 1.25 | 11.9 | 1.6 | into ib (vcas) |
+| M3c, M4c | 4 x 2 / 1 | 2.50 | 14.3 | 7.9 to 8.3 | PMOS cascodes, gate on vpc |
+| M5c | 8 x 2 / 1 | 5.00 | 14.3 | 8.5 | |
+| M6c | 2 x 2 / 1 | 1.25 | 14.3 | 6.8 | |
+| Mnb | 1 x 2 / 4, chain of 2 | 0.37 | 15.1 | 4.4 | feeds Mpb from nbias |
+| Mpb | 2 x 1 / 18 | 0.37 | 6.1 | 4.8 | diode, makes vpc |
+| MSU1 | 1 x 0.42 / 20, chain of 5 | 0.08 | | | pull-up of x, gate on VSS |
+| MSU2 | 2 x 2 / 1 | | | | pulls x down once nbias is up |
+| MSU3, MSU4 | 1 x 0.42 / 1 | | | | pull pbias and vpc to VSS while x is high |
+| sink M1, M2 | 12 x 2 / 4 | 5.00 | 17.7 | 1.9 | rails, 96 um2 each |
+| sink M3, M4 | 8 x 2 / 1 | 5.00 | 19.9 | 6.1 | cascodes, gate on vcas |
+| sink MWS | 2 x 0.5 / 6.665 | 1.25 | 7.1 | 3.4 | diode at vcas |
+| R | 1.41 um by 15.505 um (11.00 squares) | | | | 22.95 kohm at tt |
+| C | 4 units of 11 um | | | | 0.99 pF, pbias to VDD |
+
+The gate area of the core, mirrors, cascodes and start-up is 599 um2 and that of the sink 567 um2.
+
+## Predictions
+
+From run size-1. Row 1 is taken at VDD 1.8 V and row 3 at 1.8 V, as their benches run, each with the
+corner's process, temperature and res. Row 5 and the sigma are taken at the corner's own VDD.
+
+| figure | tt | worst | worst corner | limit |
+|---|---|---|---|---|
+| row 1 line regulation (%/V) | 0.30 | 0.55 | ss_cold_low | 3.0 |
+| row 3 compliance (%) | 0.11 | 0.20 | ss_cold_low | 2.0 |
+| row 5 current into VDD (uA) | 11.70 | 18.46 | ss_hot_high_rlow | 35 |
+| sink sigma, ratio to the reference (%) | 0.86 | 1.10 | ff_cold_low_rhigh | 1.5 |
+| sink offset, mean ratio less 100 (%) | 0.05 | 0.09 | ff_cold_low_rhigh | |
+| mean offset plus 3 sigma (%) | 2.63 | 3.38 | ff_cold_low_rhigh | 4.5 |
+| sink current (uA) | 5.00 | 3.34 to 7.92 | | |
+| rail VDS over vdsat | 1.86 | 1.79 (lowest) | ss_hot_low | 1.2 |
+
+At the other Monte Carlo corners the sigma is 1.08 % (ss_cold_low), 1.05 % (fs_cold_low) and 1.01 %
+(ff_cold_high). The sink current spread of -33 % and +58 % is close to the feasibility study's and
+misses the corner_spread stretch row, as the architecture (section The bias block) expects. The script
+also prints the absolute sigma of a sink's current from mismatch (2.4 % at tt), which no row holds but
+which grows to 6.6 % with a 1 um core. bias.toml lists every figure at every corner under
+[prediction.corner].
+
+Each prediction comes from the tables through the following formulas.
+
+- Operating point. The loop current I is the root of VGS1(I1) = VGS2(I, VDS2, VSB = I R) + I R,
+  with I1 = I times the table current ratio of M3 over M4 at their own VSD. Every stacked node (the
+  drain of M2 under M2c, the PMOS cascode sources, the rail drains under the sink cascodes) is solved
+  from the table currents of the two devices that share it. Nothing uses the square law.
+- Row 1. The loop moves by S = (lambda3 A3 / gm1 + lambda2 dVDS2 / gm2) / (R + (1 + gmb2 R) / gm2 -
+  1 / gm1) per volt of VDD, and M5 adds lambda5 A5, so row 1 = 100 |S + lambda5 A5|. Here lambda is
+  gds/Id at the device's own VDS, A = gds / (gm + gmb) of the PMOS cascode above the device (1 without
+  one), dVDS2 = gds2c / (gm2c + gmb2c) plus the small move of vcas through M6 and MWS, and gmb comes
+  from the VSB chord of the table. In weak inversion 1 / (gm1 R) = 1 / ln 4 = 0.72, the factor that
+  the beta-multiplier feasibility study (section Answers) found in its sweeps.
+- Row 3. The output stack (rail at the reference's gate voltage, cascode on vcas) is solved from the
+  tables at 0.4, 0.45, 0.5, 0.6, 0.9, 1.2 and 1.4 V, and the largest change from the 0.9 V current is
+  taken.
+- Row 5. The sum of the currents of M3, M4, M5, M6, Mnb and MSU1 at the solved operating point.
+- Mismatch. Sigma = sqrt(2) (gm/Id)rail x 3.356 mV um / sqrt(W L) of one rail, in quadrature with the
+  sink cascode's share, sqrt(2) (gds/Id)rail x 3.356 mV um / sqrt(W L) of one cascode, scaled by
+  gm / (gm + gmb). W is the whole device, because the kit draws VT0 once per instance, so n fingers
+  average n draws. M5's own mismatch cancels because the bench divides by M5's current.
+- Offset. The table current of an output at 0.9 V over that of the reference side.
+
+Three devices lie off the tables' grid. MWS (0.5 um), Mpb (1 um) and MSU1 (0.42 um) have narrower
+fingers than the tables' 2 um, and their currents are taken as the 2 um density times their width.
+MWS (6.665 um) lies between two table lengths, and Mpb and MSU1 are longer than 8 um, so their
+currents are scaled from the next longer (or the longest) table length as W/L. The predicted vcas
+comes out 12 to 36 mV low (run cross-1), which puts the predicted rail VDS on the safe side. vpc is
+not compared in the cross-check.
+
+## Long L against PMOS cascodes
+
+The design review (R2) expected long L to bring row 1 under 1.5 %/V and asked for PMOS cascodes only if
+it could not. The feasibility study had already shown that the NMOS cascode M2c is needed first. The
+table compares our own candidates, each sized by the rules above. The worst figure is predicted over
+all 14 corners (run size-1), and the simulated ones come from the schematic at the three locked
+corners with nominal res (run r2-1, predicted figure first).
+
+| core | cascodes | row 1 worst, predicted (%/V) | tt | sf_cold_low | fs_cold_low | gate (um2) | current sigma (%) |
+|---|---|---|---|---|---|---|---|
+| L = 1 | none | 19.99 | 16.27 / 16.17 | 19.99 / 19.89 | 19.24 / 19.14 | 102 | 6.3 |
+| L = 2 | none | 15.57 | 12.17 / 12.18 | 15.51 / 15.56 | 15.10 / 15.13 | 158 | 4.2 |
+| L = 4 | none | 11.06 | 8.54 / 8.55 | 10.93 / 11.06 | 10.72 / 10.81 | 494 | 2.3 |
+| L = 8 | none | 8.46 | 6.52 / 6.28 | 8.31 / 8.16 | 8.19 / 8.03 | 1838 | 1.5 |
+| L = 1 | M2c | 6.05 | 5.30 / 5.25 | 5.83 / 5.73 | 6.05 / 5.82 | 118 | 6.7 |
+| L = 2 | M2c | 3.01 | 2.52 / 2.48 | 2.89 / 2.81 | 3.00 / 2.80 | 174 | 4.4 |
+| L = 4 | M2c | 2.62 | 2.00 / 1.94 | 2.45 / 2.36 | 2.51 / 2.30 | 510 | 2.4 |
+| L = 8 | M2c | 1.55 | 1.07 / 1.01 | 1.43 / 1.34 | 1.45 / 1.26 | 1854 | 1.5 |
+| L = 1 | M2c and PMOS | 0.68 | 0.41 / 0.71 | 0.64 / 1.02 | 0.59 / 0.75 | 235 | 6.6 |
+| L = 2 | M2c and PMOS | 0.59 | 0.33 / 0.51 | 0.55 / 0.73 | 0.53 / 0.57 | 263 | 4.4 |
+| L = 4 | M2c and PMOS | 0.55 | 0.30 / 0.40 | 0.51 / 0.61 | 0.48 / 0.46 | 599 | 2.4 |
+| L = 8 | M2c and PMOS | 0.52 | 0.27 / 0.52 | 0.48 / 0.90 | 0.45 / 0.95 | 1917 | 1.5 |
+
+Long L alone never gets near the goal, since M2's drain follows pbias and so VDD. With M2c, L = 8 um
+just misses it by prediction (1.55 %/V) and meets it in simulation (1.34 %/V at the worst corner we
+could simulate), but at three times the gate area of the L = 4 um core with PMOS cascodes, which
+predicts 0.55 %/V. The cascoded L = 4 um core is chosen. The short cascoded cores are smaller still
+and would pass row 1, but the script refuses them under R2's long L. Their absolute current sigma is
+4 to 7 %. Without PMOS cascodes the predictions follow the simulation within 10 % for every
+candidate except L = 8 um with M2c at fs_cold_low, which is predicted 15 % high. With PMOS cascodes
+they lie between 0.48 and 1.05 times the simulated figure and mostly below it, because the small
+remainder depends on gds/Id near the PMOS knee. The worst case is L = 8 um, which simulates at about
+twice its prediction and worse than L = 4 um.
+
+## Checks against ngspice
+
+tests/sizing_test.py is meant for `make test` and takes about 45 s on two cores (run test-1). It runs
+a fresh sizing beside its other checks and fails when that differs from the committed bias.toml.
+
+| check | table or prediction | ngspice | limit |
+|---|---|---|---|
+| gm/Id of nfet_01v8, L = 1 um, VGS 0.615 V, VDS 0.62 V (off the grid) | 19.213 /V | 19.208 /V (+0.02 %) | 2 % |
+| core current of the chosen design at tt, vcas and vpc held at their predicted values | 2.500 uA | 2.510 uA (-0.42 %) | 10 % |
+| gds/Id of pfet_01v8, L = 4 um, VSG 1.08 V, VSD 0.4 V, against a drain sweep of +-10 mV | 0.0244 /V | 0.0234 /V (+4.1 %) | 10 % |
+
+The same script holds the sizing's own rules. Every budget refuses the chosen design when set 0.01 uA
+under what the design needs and accepts it 0.01 uA above, and 12.01 uA at tt is refused against
+12 uA. Candidates listed in either order give the same pick. A missing table, a garbled number, a
+table cut short and a table without its marker line each stop size_bias.py with exit status 2 and
+the table's name, and no bias.toml is written.
+
+The whole chosen block was also simulated at the five locked corners with nominal res (run cross-1).
+
+| figure | tt | sf_cold_low | fs_cold_low | sf_hot_high | fs_hot_high |
+|---|---|---|---|---|---|
+| current into VDD (uA), predicted / simulated | 11.70 / 11.76 | 9.35 / 9.37 | 9.29 / 9.42 | 14.89 / 14.96 | 14.89 / 15.00 |
+| out1 at 0.9 V (uA) | 5.002 / 5.048 | 4.006 / 4.037 | 3.975 / 4.045 | 6.373 / 6.426 | 6.363 / 6.430 |
+| row 1 (%/V) | 0.301 / 0.396 | 0.515 / 0.611 | 0.483 / 0.462 | 0.212 / 0.350 | 0.195 / 0.289 |
+| row 3 (%) | 0.115 / 0.084 | 0.162 / 0.132 | 0.175 / 0.105 | 0.097 / 0.082 | 0.098 / 0.076 |
+| vcas (V) | 0.806 / 0.830 | 0.763 / 0.775 | 0.822 / 0.855 | 0.808 / 0.822 | 0.868 / 0.904 |
+
+Row 1 is predicted low at four of the five corners, by as much as 40 % at sf_hot_high, and row 3 is
+predicted high at all five. The simulated row 1 stays under half of the 1.5 %/V goal at these corners.
+
+The corners with res high or low were not simulated here, because the kit's library has no section
+that pairs a FET corner with a res corner. The mismatch sigma was not simulated here either. The
+feasibility study's Monte Carlo (section Mismatch and area) scaled the same way, as 1 / sqrt(W L) of
+the rails at a fixed W/L, and the benches' own Monte Carlo is what row 2 is judged on.
+
+## For the block generator
+
+sizing/bias.toml has one table per device. [device.NAME] holds the core, the PMOS mirror and its
+cascodes, Mnb, Mpb and the start-up devices, and [sink.NAME] holds the wide-swing mirror (M1 the
+reference rail, M2 each output rail, M3 and M4 their cascodes, MWS). Each has dev, w_um (one finger),
+l_um (one instance), fingers and, for a chain, series. [resistor.R] has w_um, l_um and squares,
+[capacitor.C] has units and unit_um, and [design] has the cascode choice ("np"), K and the design
+currents. The sink's rails and cascodes have their own W and L (2/4 and 2/1).
+
+## Runs
+
+All runs were made on 2026-12-25 from the repository root, pinned to two cores with `taskset -c 0,1`,
+on a machine that other jobs were using at the same time.
+
+| run | command | time |
+|---|---|---|
+| gmid-1 | `python3 sizing/gmid.py` | 42 s wall, 76 s CPU |
+| size-1 | `python3 sizing/size_bias.py` | 33 s |
+| cross-1 | `python3 sizing/crosscheck.py --corner tt --corner sf_cold_low --corner fs_cold_low --corner sf_hot_high --corner fs_hot_high` | 28 s |
+| r2-1 | `for v in L1_plain L2_plain L4_plain L8_plain L1_n L2_n L4_n L8_n L1_np L2_np L4_np L8_np; do python3 sizing/crosscheck.py --variant $v --corner tt --corner sf_cold_low --corner fs_cold_low; done` | 3 min 23 s |
+| test-1 | `python3 tests/sizing_test.py` | 45 s wall, 45 s CPU |
