@@ -4,21 +4,34 @@ CARGO ?= cargo
 TONMIR := target/release/tonmir
 CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p rbeta res_wide cdec cap_small
 
-.PHONY: all bias test check-lef tonmir cells $(CELLS) signoff pending review-mws lock clean
+.PHONY: all bias bias-cell crossings test check-lef tonmir cells $(CELLS) signoff pending review-mws lock clean
 
 all: cells
 
-# The main job: sizes, assembles and signs off the bias block
-bias:
-	@echo "make bias: the bias block is not built yet, so there is nothing to size, assemble or sign off."
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# The main job: writes the block's schematic from the committed sizing and signs it off
+bias: bias-cell
+	@echo "make bias: the block's layout does not exist yet, so every row is judged on the schematic (build/bias/bias.spice)."
+	signoff run signoff/bias.toml; status=$$?; \
+	echo; cat build/signoff/bias/spec/table.md; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# Current, compliance, supply and start-up benches at every crossing of the ranges (not run in CI)
+crossings: bias-cell
+	python3 tests/crossings.py
+
+# The block's schematic, from sizing/bias.toml as sizing/size_bias.py wrote it
+bias-cell: tonmir
+	$(TONMIR) bias --sizing sizing/bias.toml --out build/bias
 
 test:
 	$(CARGO) test --locked --release
 	python3 tests/pair_bench.py
 	python3 tests/mirror_bench.py
 	python3 tests/passive_bench.py
+	python3 tests/sizing_test.py
+	python3 tests/bias_bench.py
+	python3 tests/mismatch_test.py
 	$(MAKE) check-lef
 
 # Every built LEF read by OpenROAD and by Magic, after the kit's technology LEF

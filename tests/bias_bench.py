@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""Checks the five bias benches of tests/cases on the schematic of tests/cases/bias_sizing.toml."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+SIZING = os.path.join(CASES, "bias_sizing.toml")
+TONMIR = os.path.join(ROOT, "target", "release", "tonmir")
+BASE = os.path.join(ROOT, "build", "tests", "bias_bench")
+
+FREQUENCIES = ["1e6", "10e6", "100e6", "200e6"]
+FIGURES = {
+    "supply": {"line_pct_per_v": 4},
+    "compliance": {"dev_pct": 4},
+    "startup": {"err_20us_pct": 4, "zero_state_pct": 4},
+    "current": {"idd_ua": 1, "iout_ua": 4},
+    "ripple": {"iout_change_pct": 4, **{f"out1_change_pct_at_{freq}": 1 for freq in FREQUENCIES}},
+}
+
+# Our own decks for the hand checks. The op runs get tight tolerances, because the line figure
+# rests on a change of 0.4 % and the default ones leave about 0.002 % of noise in each current.
+HAND_OP = """* hand_op: sink currents and supply current of bias at one supply
+VDD vdd 0 {vdd}
+VO1 h1 0 0.9
+VA1 h1 out1 0
+VO2 h2 0 0.9
+VA2 h2 out2 0
+VO3 h3 0 0.9
+VA3 h3 out3 0
+VO4 h4 0 0.9
+VA4 h4 out4 0
+XDUT vdd 0 out1 out2 out3 out4 bias
+.option reltol=1e-6 abstol=1e-15
+.control
+op
+let iout1 = i(va1)
+let iout2 = i(va2)
+let iout3 = i(va3)
+let iout4 = i(va4)
+let idd = -i(vdd)
+print iout1 iout2 iout3 iout4 idd
+.endc
+.end
+"""
+HAND_OP_FIGURES = {"iout1": 1, "iout2": 1, "iout3": 1, "iout4": 1, "idd": 1}
+
+HAND_RIPPLE = """* hand_ripple: out1 of bias under 30 mV peak-to-peak at 1 MHz, written out for the test
+VDD vdd 0 sin({vdd} 15m 1meg)
+VO1 h1 0 0.9
+VA1 h1 out1 0
+VO2 h2 0 0.9
+VA2 h2 out2 0
+VO3 h3 0 0.9
+VA3 h3 out3 0
+VO4 h4 0 0.9
+VA4 h4 out4 0
+XDUT vdd 0 out1 out2 out3 out4 bias
+.control
+op
+let iout1 = i(va1)
+print iout1
+tran 20n 8u 4u
+wrdata ripple.txt i(va1)
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    """The run failed, as a bad cell should make it."""
+
+
+class ToolError(Exception):
+    """The run could not be made at all, which never counts as a refusal."""
+
+
+def generate(folder):
+    if not os.path.isfile(TONMIR):
+        raise ToolError(f"no {TONMIR}; build it with cargo build --release")
+    result = subprocess.run(
+        [TONMIR, "bias", "--sizing", SIZING, "--out", folder], capture_output=True, text=True
+    )
+    path = os.path.join(folder, "bias.spice")
+    if result.returncode != 0 or not os.path.isfile(path):
+        raise ToolError(f"tonmir bias failed: {result.stderr.strip()}")
+    with open(path) as handle:
+        return handle.read()
+
+
+def edit_subckt(text, subckt, change):
+    """Applies change to every line inside .subckt subckt; change returns a list of lines."""
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and tokens[:1] == [".ends"]:
+            inside = False
+        elif inside:
+            lines.extend(change(line))
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, deck_text, cell_text, figures, vdd="1.8", init=()):
+    """Runs a deck at tt and 27 C as signoff would, and returns each figure's printed values."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ToolError("PDK_ROOT is not set")
+    library = f"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+    if not os.path.isfile(library):
+        raise ToolError(f"no model library at {library}")
+    title, body = deck_text.split("\n", 1)
+    header = f".lib {library} tt\n.temp 27\n.param vdd={vdd}\n"
+
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(title + "\n" + header + cell_text + body)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(["set num_threads=1", *init]) + "\n")
+
+    # The timeout only guards against a hung simulator, so a timeout is a tool failure.
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300
+        )
+    except FileNotFoundError as err:
+        raise ToolError(f"ngspice not found ({err})")
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"ngspice timed out in {folder}")
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(output)
+    error = re.search(r"^\s*error.*$", output, re.M | re.I)
+    if result.returncode != 0 or error:
+        detail = error.group(0).strip() if error else f"exit {result.returncode}"
+        raise BenchError(f"ngspice failed in {folder} ({detail})")
+
+    # every line under a figure's name must hold one finite number
+    values = {}
+    for name, count in figures.items():
+        found = re.findall(rf"^{re.escape(name)} = (.*)$", output, re.M)
+        if len(found) != count:
+            raise BenchError(f"expected {count} {name} line(s) in {folder}, found {len(found)}")
+        parsed = []
+        for text in found:
+            try:
+                number = float(text.strip())
+            except ValueError:
+                raise BenchError(f"unparsed {name} value '{text.strip()}' in {folder}")
+            if not math.isfinite(number):
+                raise BenchError(f"{name} is {text.strip()} in {folder}")
+            parsed.append(number)
+        values[name] = parsed
+    return values
+
+
+def bench_text(name):
+    with open(os.path.join(CASES, f"{name}.sp")) as handle:
+        return handle.read()
+
+
+def main():
+    failures = []
+    started = time.monotonic()
+    shutil.rmtree(BASE, ignore_errors=True)
+    os.makedirs(BASE)
+
+    def expect(name, condition, detail):
+        print(f"{'ok' if condition else 'FAIL'}  {name}: {detail}")
+        if not condition:
+            failures.append(name)
+
+    def attempt(name, deck_text, cell_text, figures, **options):
+        folder = os.path.join(BASE, name.replace(" ", "_"))
+        try:
+            return run_deck(folder, deck_text, cell_text, figures, **options)
+        except (BenchError, ToolError) as err:
+            expect(name, False, f"did not run ({err})")
+            return None
+
+    def refused(name, deck_text, cell_text, figures, reason=""):
+        folder = os.path.join(BASE, name.replace(" ", "_"))
+        try:
+            values = run_deck(folder, deck_text, cell_text, figures)
+            expect(name, False, f"gave {values} instead of failing")
+        except BenchError as err:
+            expect(name, reason in str(err), f"refused ({err})")
+        except ToolError as err:
+            expect(name, False, f"could not run ({err})")
+
+    def listed(values, digits=4):
+        return ", ".join(f"{value:.{digits}g}" for value in values)
+
+    try:
+        schematic = generate(os.path.join(BASE, "netlist"))
+        with open(SIZING, "rb") as handle:
+            design = tomllib.load(handle)["design"]
+        benches = {name: bench_text(name) for name in FIGURES}
+    except (ToolError, OSError, KeyError, tomllib.TOMLDecodeError) as err:
+        expect("inputs", False, str(err))
+        print(f"bias bench checks failed: {', '.join(failures)}")
+        return 1
+
+    # supply current and sink currents
+    current = attempt("current", benches["current"], schematic, FIGURES["current"])
+    if current:
+        iout = current["iout_ua"]
+        expect(
+            "current sinks",
+            all(4.5 <= value <= 5.5 for value in iout),
+            f"iout_ua {listed(iout, 6)} (design 5 uA, 4.5 to 5.5 as in sink_current_tt)",
+        )
+
+        # every branch that VDD feeds: two core branches, M5 into iref, M6 into ib, the MWS feed
+        # of the PMOS mirror and the start-up pull-up
+        branches = ["icore_ua", "icore_ua", "iref_ua", "ib_ua", "ipc_ua", "istartup_ua"]
+        hand = sum(design[key] for key in branches)
+        idd = current["idd_ua"][0]
+        expect(
+            "current supply",
+            abs(idd / hand - 1) < 0.05,
+            f"idd_ua {idd:.5g} against {hand:.5g} uA from the design currents (within 5 %)",
+        )
+
+    # line regulation against our own operating points at 1.62, 1.8 and 1.98 V
+    supply = attempt("supply", benches["supply"], schematic, FIGURES["supply"])
+    hand_ops = {}
+    for vdd in ["1.62", "1.8", "1.98"]:
+        hand_ops[vdd] = attempt(f"hand op {vdd}", HAND_OP, schematic, HAND_OP_FIGURES, vdd=vdd)
+    if supply:
+        line = supply["line_pct_per_v"]
+        expect(
+            "supply range",
+            all(0.1 <= value <= 3 for value in line),
+            f"line_pct_per_v {listed(line, 6)} %/V (0.1 to 3: above 3 fails the row, "
+            "below 0.1 the supply would hardly have moved)",
+        )
+    if supply and all(hand_ops.values()):
+        hand = []
+        for output in range(1, 5):
+            key = f"iout{output}"
+            low, nominal, high = (hand_ops[vdd][key][0] for vdd in ["1.62", "1.8", "1.98"])
+            hand.append(100 * abs(high - low) / (nominal * 0.36))
+        worst = max(abs(bench / own - 1) for bench, own in zip(supply["line_pct_per_v"], hand))
+        expect(
+            "supply hand",
+            worst < 0.01,
+            f"line_pct_per_v {listed(supply['line_pct_per_v'], 6)} against {listed(hand, 6)} %/V "
+            f"from our own op runs (within 1 %, worst {100 * worst:.3f} %)",
+        )
+    if current and hand_ops["1.8"]:
+        own = [1e6 * hand_ops["1.8"][f"iout{output}"][0] for output in range(1, 5)]
+        own_idd = 1e6 * hand_ops["1.8"]["idd"][0]
+        worst = max(abs(bench / value - 1) for bench, value in zip(current["iout_ua"], own))
+        expect(
+            "current hand",
+            worst < 1e-4 and abs(current["idd_ua"][0] / own_idd - 1) < 1e-4,
+            f"iout_ua and idd_ua within 0.01 % of our own op run ({listed(own, 6)} uA, "
+            f"idd {own_idd:.6g} uA)",
+        )
+
+    # output compliance, and sink 1 with its cascode gate on out1 instead of vcas
+    compliance = attempt("compliance", benches["compliance"], schematic, FIGURES["compliance"])
+    if compliance:
+        deviation = compliance["dev_pct"]
+        expect(
+            "compliance range",
+            all(0 < value < 0.5 for value in deviation),
+            f"dev_pct {listed(deviation)} % (above 0 and below 0.5: wide-swing cascode sinks whose "
+            "rails stay saturated at 0.4 V move by about 0.1 %)",
+        )
+
+    def gate_on_out1(line):
+        if line.startswith("XM4_1_"):
+            return [line.replace("out1 ib d2_1", "out1 out1 d2_1")]
+        return [line]
+
+    moved_text = edit_subckt(schematic, "bias_sink", gate_on_out1)
+    moved_count = moved_text.count("out1 out1 d2_1")
+    moved = None
+    if moved_count == 0:
+        expect("cascode gate on out1", False, "the copy has no cascode finger of sink 1 moved")
+    else:
+        moved = attempt("cascode gate on out1", benches["compliance"], moved_text, FIGURES["compliance"])
+    if moved and compliance:
+        deviation = moved["dev_pct"]
+        others = [abs(value - base) for value, base in zip(deviation[1:], compliance["dev_pct"][1:])]
+        expect(
+            "cascode gate on out1",
+            deviation[0] > 10 and max(others) < 0.01,
+            f"dev_pct {listed(deviation)} % with {moved_count} fingers moved; out1 must pass 10 %, "
+            "the others stay within 0.01 % of the schematic",
+        )
+
+    # the same two benches in the HSPICE mode that signoff runs ngspice in
+    for name in ["supply", "compliance"]:
+        base = supply if name == "supply" else compliance
+        figure = next(iter(FIGURES[name]))
+        hspice = attempt(
+            f"{name} hspice mode", benches[name], schematic, FIGURES[name], init=["set ngbehavior=hsa"]
+        )
+        if hspice and base:
+            worst = max(abs(value / reference - 1) for value, reference in zip(hspice[figure], base[figure]))
+            expect(
+                f"{name} hspice mode",
+                worst < 0.01,
+                f"{figure} {listed(hspice[figure], 6)} against {listed(base[figure], 6)} (within 1 %)",
+            )
+
+    # start-up, and the block without its start-up devices
+    startup = attempt("startup", benches["startup"], schematic, FIGURES["startup"])
+    if startup:
+        error = startup["err_20us_pct"]
+        zero = startup["zero_state_pct"]
+        expect(
+            "startup range",
+            all(0 <= value < 1 for value in error) and all(99 <= value <= 101 for value in zero),
+            f"err_20us_pct {listed(error)} % (below 1: VDD is up at 10 us), zero_state_pct "
+            f"{listed(zero, 6)} % (99 to 101)",
+        )
+
+    def without_startup(line):
+        return [] if re.match(r"Xmsu[1-4]\s", line) else [line]
+
+    bare_text = edit_subckt(schematic, "bias", without_startup)
+    dropped = len(schematic.splitlines()) - len(bare_text.splitlines())
+    bare = None
+    if dropped != 4:
+        expect("startup removed", False, f"{dropped} lines dropped from the bias subckt instead of 4")
+    else:
+        bare = attempt("startup removed", benches["startup"], bare_text, FIGURES["startup"])
+    if bare:
+        zero = bare["zero_state_pct"]
+        error = bare["err_20us_pct"]
+        expect(
+            "startup removed",
+            all(abs(value) < 1 for value in zero) and all(value > 90 for value in error),
+            f"zero_state_pct {listed(zero)} % (near zero), err_20us_pct {listed(error, 6)} % "
+            "(the ramp leaves the block off)",
+        )
+
+    renamed_text = re.sub(r"\bnbias\b", "nb", schematic)
+    refused(
+        "startup without nbias", benches["startup"], renamed_text, FIGURES["startup"],
+        reason="not a net of the block",
+    )
+
+    # ripple, with our own reading of out1 at 1 MHz
+    ripple = attempt("ripple", benches["ripple"], schematic, FIGURES["ripple"])
+    if ripple:
+        change = ripple["iout_change_pct"]
+        per_frequency = [ripple[f"out1_change_pct_at_{freq}"][0] for freq in FREQUENCIES]
+        expect(
+            "ripple range",
+            all(0.01 <= value <= 3 for value in change)
+            and math.isclose(change[0], max(per_frequency), rel_tol=1e-5),
+            f"iout_change_pct {listed(change)} % (0.01 to 3: 30 mV at the line figure alone gives "
+            f"about 0.03 %), out1 at 1, 10, 100, 200 MHz {listed(per_frequency)} %, worst taken",
+        )
+    own_folder = os.path.join(BASE, "hand_ripple")
+    own = attempt("hand ripple", HAND_RIPPLE, schematic, {"iout1": 1})
+    if own and ripple:
+        try:
+            with open(os.path.join(own_folder, "ripple.txt")) as handle:
+                samples = [float(line.split()[1]) for line in handle if line.strip()]
+        except (OSError, ValueError, IndexError) as err:
+            samples = []
+            expect("ripple hand", False, f"cannot read {own_folder}/ripple.txt ({err})")
+        if samples:
+            hand = 100 * (max(samples) - min(samples)) / own["iout1"][0]
+            bench = ripple["out1_change_pct_at_1e6"][0]
+            expect(
+                "ripple hand",
+                abs(bench / hand - 1) < 0.02,
+                f"out1 at 1 MHz {bench:.5g} % against {hand:.5g} % from {len(samples)} samples of "
+                "our own run (within 2 %)",
+            )
+
+    # a missing bias and a bias with the wrong ports must fail in every bench
+    for name, text in benches.items():
+        refused(f"{name} missing bias", text, "", FIGURES[name])
+        refused(f"{name} garbled bias", text, ".subckt bias VDD VSS out1\n.ends bias\n", FIGURES[name])
+
+    print(f"bias bench checks took {time.monotonic() - started:.0f} s")
+    if failures:
+        print(f"bias bench checks failed: {', '.join(failures)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+* compliance: deviation of each sink current of bias while its output is swept from 0.4 V to 1.4 V
+
+VDD vdd 0 {vdd}
+
+* each output at 0.9 V from its own source, read through a 0 V ammeter
+VO1 h1 0 pwl(0 0.9 300u 0.9)
+VA1 h1 out1 0
+VO2 h2 0 pwl(0 0.9 300u 0.9)
+VA2 h2 out2 0
+VO3 h3 0 pwl(0 0.9 300u 0.9)
+VA3 h3 out3 0
+VO4 h4 0 pwl(0 0.9 300u 0.9)
+VA4 h4 out4 0
+
+XDUT vdd 0 out1 out2 out3 out4 bias
+
+* One output at a time ramps from 0.9 V down to 0.4 V and up to 1.4 V, the others stay at 0.9 V.
+* We ramp in a transient rather than sweep with dc, because signoff runs ngspice in HSPICE mode,
+* where every dc point starts from scratch and can land on a false state of the loop. The first
+* point is the operating point at 0.9 V. At 5 mV/us the charging current of the output node stays
+* below 0.1 nA (0.002 % of 5 uA).
+* The loop also has an unstable equilibrium at a fraction of its current. These hints start the
+* operating point near the running state, and nothing holds it there.
+.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd - 1.1}
+
+.control
+alter @vo1[pwl] = [ 0 0.9 100e-6 0.4 300e-6 1.4 ]
+tran 1u 300u
+let iout = i(va1)
+let dev = 100 * vecmax(abs(iout - iout[0])) / iout[0]
+echo "dev_pct = $&dev"
+alter @vo1[pwl] = [ 0 0.9 300e-6 0.9 ]
+
+alter @vo2[pwl] = [ 0 0.9 100e-6 0.4 300e-6 1.4 ]
+tran 1u 300u
+let iout = i(va2)
+let dev = 100 * vecmax(abs(iout - iout[0])) / iout[0]
+echo "dev_pct = $&dev"
+alter @vo2[pwl] = [ 0 0.9 300e-6 0.9 ]
+
+alter @vo3[pwl] = [ 0 0.9 100e-6 0.4 300e-6 1.4 ]
+tran 1u 300u
+let iout = i(va3)
+let dev = 100 * vecmax(abs(iout - iout[0])) / iout[0]
+echo "dev_pct = $&dev"
+alter @vo3[pwl] = [ 0 0.9 300e-6 0.9 ]
+
+alter @vo4[pwl] = [ 0 0.9 100e-6 0.4 300e-6 1.4 ]
+tran 1u 300u
+let iout = i(va4)
+let dev = 100 * vecmax(abs(iout - iout[0])) / iout[0]
+echo "dev_pct = $&dev"
+.endc
+.end

@@ -15,10 +15,10 @@ yet is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make bias` | the main job: sizes, assembles and signs off the bias block. The block is not built yet, so for now it says so and prints signoff/pending. |
+| `make bias` | the main job: writes the bias block's schematic from the committed sizing (sizing/bias.toml), runs `signoff run signoff/bias.toml` on it at every locked corner and in Monte Carlo, and prints the table of rows and signoff/pending. The block's layout does not exist yet, so every row is judged on the schematic. |
 | `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair and mirror benches on stand-in netlists with a known mismatch, and `make check-lef` (below) |
 
-CI (.ci/run) calls `make test`, builds every cell from source with `make cells`, runs
+CI (.ci/run) calls `make test`, builds every cell and the block's schematic from source with `make cells bias-cell`, runs
 `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
 
 ## Tools
@@ -30,6 +30,7 @@ CI (.ci/run) calls `make test`, builds every cell from source with `make cells`,
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, LEF, the benches and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. |
 | Magic, netgen, KLayout, ngspice | run by signoff |
 | OpenROAD | reads every built LEF in `make check-lef` |
+| Python 3.11 with numpy | the sizing scripts (sizing/) and the test scripts of the benches |
 | the SKY130 kit at $PDK_ROOT (sky130A) | models, DRC decks and Magic's technology file |
 
 The crates gds21 and lef21 are used at version 3.0.0-pre.2, as served by crates.io.
@@ -145,12 +146,25 @@ net, a strip is shared only between equal nets, and a diffusion break with a dum
 any others. Dummies have the gate on the bulk and both diffusions on the net they abut. Each dummy is
 listed in the SPICE subcircuit (XDUM), so LVS checks how it is tied off.
 
+## The bias block
+
+```
+make bias
+```
+
+writes build/bias/bias.spice with `tonmir bias --sizing sizing/bias.toml --out build/bias`, signs it
+off with `signoff run signoff/bias.toml` and prints the table of rows and signoff/pending. The sizing
+file is written by `python3 sizing/size_bias.py` from the gm/Id tables of `python3 sizing/gmid.py`
+(docs/sizing.md), and both are committed. docs/bias.md describes the block and its figures, and
+`make crossings` runs four of its benches at all 40 crossings of the specification's ranges
+(docs/crossings.md). The layout of the block is not drawn yet.
+
 ## Sign-off
 
 | configuration | cells |
 |---|---|
 | signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, rbeta, res_wide, cdec and cap_small; mir_ws_ring is listed with no layout yet |
-| signoff/bias.toml | the bias block, not drawn yet |
+| signoff/bias.toml | the bias block, judged on its schematic (build/bias/bias.spice) until its layout exists: five testbenches at 14 corners and a Monte Carlo bench at 5 corners, and the planted faults of the circuit |
 
 Each configuration includes its copy of the locked limits (signoff/*.limits.toml). `make lock` renews
 the copies. The review findings and what covers each of them are in docs/review.md, and the CI time

@@ -1,56 +1,194 @@
-# The bias block (not built yet)
+# The bias block
 
 The bias block is a constant-gm beta-multiplier reference that feeds four 5 uA wide-swing cascode
-sinks. The core runs at 2.5 uA a branch with K = 4. M5 copies twice the core current (5 uA) into the
-reference input iref of a 1:1:1:1:1 wide-swing sink mirror, and M6 copies a quarter of that (1.25 uA)
-into the mirror's bias input ib, which feeds the diode-connected MWS. None of it is drawn yet. Every
-row, goal and fault of signoff/bias.toml stands in signoff/pending until it is.
+sinks. The core runs at 2.5 uA a branch with K = 4, so gm of M1 is 1 / R. The PMOS mirror copies the
+core current twice into iref (5 uA) and a quarter of that into vcas (1.25 uA), which are the reference
+and bias inputs of a 1:1:1:1:1 wide-swing sink mirror. The core and the PMOS mirror are 4 um long,
+M2 has an NMOS cascode M2c on vcas, and M3 to M6 have low-voltage PMOS cascodes on vpc. A start-up
+branch pulls pbias towards VSS until nbias rises, and a 1 pF MIM array decouples pbias to VDD.
 
-This page holds the rules that the block must keep when it is built, beyond the rows of the locked
-specification. Each one comes from the second review of the plan and is also a row of docs/review.md.
+Today the block exists as its schematic. `tonmir bias --sizing sizing/bias.toml --out build/bias`
+writes build/bias/bias.spice from the committed sizing (docs/sizing.md), and every part of it is a cell
+that the library draws: the sizes are read from the sizing file and never retyped. The layout is the
+next step, so signoff judges every row on the schematic (the items ROW/schematic), and each row stays
+in signoff/pending until the extracted block meets it.
 
-## Ports and labelled nets
+## Circuit
+
+| instance | cell | library primitive | nets in port order |
+|---|---|---|---|
+| Xcore | bias_core | 1:4 pair, M1 (A) and M2 (B) with sources apart, pattern BBBBAABBBB | nbias d2 nbias nbias VSS s2 VSS |
+| Xm2c | bias_m2c | transistor | pbias vcas d2 VSS |
+| Xpmir | bias_pmir | PMOS wide-swing mirror, ratio 2:2:4:1 (M4 reference, M3, M5, M6), cascodes M4c, M3c, M5c, M6c, Mpb as its bias device | pbias vpc nbias iref vcas VDD VDD |
+| Xmnb | bias_mnb | transistor, two in series | vpc nbias VSS VSS |
+| Xmsu1 to Xmsu4 | bias_msu1 to bias_msu4 | transistors, MSU1 five in series | x VSS VDD VDD, x nbias VSS VSS, pbias x VSS VSS, vpc x VSS VSS |
+| Xsink | bias_sink | NMOS wide-swing mirror 1:1:1:1:1 with its own rail, cascode and MWS sizes | iref vcas out1 out2 out3 out4 VSS VSS |
+| Xr | bias_r | res_xhigh_po array | s2 VSS VSS |
+| Xc | bias_c | cap_mim_m3_1 array, 4 units of 11 um | pbias VDD |
+
+The mirror cells keep their own port names, so inside bias_pmir the reference input iref is the net
+pbias of the block and ib is vpc. MSU1 is a weak, always-on PMOS (gate on VSS) that pulls x up. While
+nbias is low, MSU2 is off, x stays high and MSU3 and MSU4 pull pbias and vpc down, which turns the
+PMOS mirror on. Once the core runs, MSU2 pulls x down and the start-up devices are off.
+
+## Devices
+
+Sizes are per finger (sizing/bias.toml). The operating point is one finger's at tt, 27 C, 1.8 V with
+every output at 0.9 V, from `python3 sizing/op_table.py` (2026-12-25) on the schematic.
+
+| device | fingers x W / L (um) | Id (uA, a finger) | gm/Id (1/V) | vdsat (V) | VDS over vdsat |
+|---|---|---|---|---|---|
+| M1 | 4 x 2 / 4 | 0.631 | 16.1 | 0.106 | 6.07 |
+| M2 | 16 x 2 / 4 | 0.158 | 21.0 | 0.067 | 2.39 |
+| M2c | 8 x 2 / 1 | 0.315 | 22.0 | 0.059 | 7.85 |
+| M3, M4, M5, M6 | 8, 8, 16, 4 x 2 / 4 | 0.315 | 11.5 | 0.134 | 1.20 |
+| M3c, M4c, M5c, M6c | 4, 4, 8, 2 x 2 / 1 | 0.631 | 14.8 | 0.107 | 7.6 to 9.5 |
+| Mpb | 2 x 1 / 18 | 0.148 | 6.7 | 0.253 | 4.91 |
+| Mnb | 1 x 2 / 4, two in series | 0.296 | 11.8 | 0.106 | 0.32 (the lower of the two) |
+| MSU1 | 1 x 0.42 / 20, five in series | | | | |
+| MSU2 | 2 x 2 / 1 | 0.054 | 12.5 | 0.088 | 0.02 (x held low) |
+| MSU3, MSU4 | 1 x 0.42 / 1 | off | | | |
+| sink M1, M2 | 12 x 2 / 4 | 0.421 | 17.7 | 0.092 | 2.07 |
+| sink M3, M4 | 8 x 2 / 1 | 0.631 | 20.4 | 0.069 | 6.2 to 10.4 |
+| sink MWS | 2 x 0.5 / 6.665 | 0.631 | 6.6 | 0.256 | 3.24 |
+| R | res_xhigh_po, 1.41 um by 15.505 um, one segment | | | | 22.95 kohm at tt |
+| C | 4 units of 11 um | | | | 0.995 pF |
+
+## Ports, nets and currents
 
 | name | kind | function |
 |---|---|---|
 | VDD | port | supply, 1.62 to 1.98 V |
-| VSS | port | ground, substrate and p-tap rings |
+| VSS | port | ground and substrate |
 | out1 to out4 | port | 5 uA sinks, compliance 0.4 to 1.4 V |
-| nbias, pbias | labelled net | core gate nets, probed by the benches under a layout fault |
-| vcas | labelled net | cascode gate of the sink mirror (drain of MWS) |
-| iref | labelled net | drain of M5, the reference input of the sink mirror |
+| nbias, pbias | labelled net | core gate nets, probed by the benches |
+| vcas | labelled net | cascode gate of the sink mirror (drain of M6c and MWS) and gate of M2c |
+| iref | labelled net | drain of M5c, the reference input of the sink mirror |
+| vpc | net | gate of the PMOS cascodes |
 
-## Typical current
+The design currents at tt are 2 x 2.5 uA in the core, 5 uA into iref, 1.25 uA into vcas, 0.37 uA in
+the vpc branch and 0.08 uA in MSU1, 11.70 uA in all (the current bench reads 11.76 uA).
 
-No row of the specification holds the sink current at the typical corner. Line regulation, mismatch,
-the ratio band, compliance and start-up are all relative, and supply current has only a maximum. A
-block whose M5 had M4's unit count instead of twice it would run every sink at 2.5 uA and still pass
-them, and corner_spread is a stretch row. So signoff/bias.toml carries our own row sink_current_tt:
-each sink of the extracted block at tt, VDD 1.8 V and its output held at 0.9 V must lie within 10 % of
-5 uA (4.5 to 5.5 uA, figure current.iout_ua). It is pending until the current bench exists.
+## Rows at every corner
 
-## Reference current in the mismatch bench
+From `signoff run signoff/bias.toml` on 2026-12-25 (via `make bias`), on the schematic. Each figure is
+the worst of the four outputs. The line and compliance rows run at 1.8 V at each corner's process,
+temperature and passives. Sigma and band come from 50 Monte Carlo samples at the five corners that the
+specification names for them.
 
-Row 2 judges each sink against the reference current, which flows only inside the block. Dividing by
-the mean of the four sinks would leave out the reference device's own mismatch. With independent
-errors of sigma s on the four sinks and the reference, sink 1 over the mean of the sinks has a sigma of
-sqrt(3/4) s = 0.866 s, while sink 1 over the reference has sqrt(2) s = 1.414 s. A true 2.2 % would then
-read about 1.35 % and pass the 1.5 % limit.
+| corner | line (%/V) | compliance (%) | start-up (%) | zero state (%) | IDD (uA) | sinks (uA) | ripple (%) | sigma, worst sink (%) | band, 3 sigma (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.398 | 0.085 | 0.00031 | 100.00 | 11.76 | 5.048 | 0.277 | 1.07 | 96.74 to 103.13 |
+| ss_cold_low | 0.510 | 0.110 | 0.0167 | 99.99 | 7.97 | 3.427 | 0.410 | 1.34 | 95.88 to 103.94 |
+| ss_hot_low | 0.327 | 0.155 | 0.00475 | 100.00 | 12.59 | 5.429 | 0.256 | | |
+| ff_cold_high | 0.541 | 0.123 | 1.54e-05 | 100.00 | 11.57 | 4.932 | 0.347 | 1.25 | 96.18 to 103.68 |
+| ff_hot_high | 0.311 | 0.087 | 7.01e-05 | 100.00 | 18.30 | 7.862 | 0.179 | | |
+| ff_hot_low | 0.311 | 0.087 | 9.01e-05 | 100.00 | 18.19 | 7.853 | 0.204 | | |
+| sf_cold_low | 0.613 | 0.134 | 0.0041 | 100.00 | 9.37 | 4.037 | 0.442 | | |
+| sf_hot_high | 0.351 | 0.084 | 0.000149 | 100.00 | 14.96 | 6.426 | 0.199 | | |
+| fs_cold_low | 0.463 | 0.106 | 0.000403 | 100.00 | 9.42 | 4.046 | 0.379 | 1.31 | 95.99 to 103.83 |
+| fs_hot_high | 0.290 | 0.078 | 2.22e-05 | 100.00 | 15.00 | 6.430 | 0.197 | | |
+| ss_cold_low_rlow | 0.447 | 0.085 | 0.00044 | 100.00 | 11.68 | 5.035 | 0.370 | | |
+| ff_hot_high_rhigh | 0.350 | 0.095 | 0.000184 | 100.00 | 12.50 | 5.346 | 0.261 | | |
+| ss_hot_high_rlow | 0.304 | 0.094 | 0.000593 | 100.00 | 18.64 | 8.027 | 0.145 | | |
+| ff_cold_low_rhigh | 0.643 | 0.166 | 0.0143 | 99.99 | 7.83 | 3.360 | 0.468 | 1.35 | 95.91 to 103.98 |
+| limit | 3 | 2 | 10 | at least 90 | 35 | 3.75 to 6.25 (stretch) | none (stretch) | 1.5 | 95.5 to 104.5 |
 
-The mismatch bench must therefore take the reference as the sum of the drain currents of M5's fingers.
-It finds those fingers in each extracted netlist by their drain on the labelled net iref, never by
-device name (extracted devices are renumbered when the layout changes), and fails the run when their
-total width differs from M5's.
+Every binding row is met on the schematic at every corner, and sink_current_tt reads 5.048 uA. The
+stretch row corner_spread misses at seven corners (3.36 to 8.03 uA), as the architecture expects of a
+loop that holds gm at 1 / R. The band has the thinnest margin, 95.88 % against 95.5 % for out2 at
+ss_cold_low. The lowest mean less five sigma (the goals, which signoff computes only from the extracted
+block) is 93.2 % for out2 on these figures.
 
-## Bias current of the wide-swing mirror
+The benches are described in docs/bias_benches.md (current, supply, compliance, start-up, ripple) and
+docs/mismatch.md (the Monte Carlo bench).
 
-Every wide-swing mirror is sized for ib = iref/4, and MWS is sized so that the rail devices sit near
-1.2 times their saturation voltage with that current. The subcircuit header of every wide-swing cell
-and the README state the design iref and ib, and the mirror bench (row mirror_ratio) feeds the same
-ratio.
+## Predictions against simulation
 
-The ratio matters because MWS sets the cascode gate. A single nfet_01v8 sized for 0.22 V of overdrive
-at 1.25 uA (W = 0.5 um, L = 2 um) shows how far it moves when fed the full reference instead
+The sizing's predictions at tt and at each row's worst corner, from `python3 sizing/size_bias.py` (run
+size-1 of docs/sizing.md), beside the signoff run above.
+
+| figure | predicted tt | simulated tt | predicted worst | simulated worst |
+|---|---|---|---|---|
+| row 1, line regulation (%/V) | 0.30 | 0.398 | 0.55 (ss_cold_low) | 0.643 (ff_cold_low_rhigh) |
+| row 3, compliance (%) | 0.11 | 0.085 | 0.20 (ss_cold_low) | 0.166 (ff_cold_low_rhigh) |
+| row 5, current into VDD (uA) | 11.70 | 11.76 | 18.46 (ss_hot_high_rlow) | 18.64 (ss_hot_high_rlow) |
+| sink sigma (%) | 0.86 | 0.93 to 1.07 | 1.10 (ff_cold_low_rhigh) | 1.18 to 1.35 (ff_cold_low_rhigh) |
+
+Row 5 agrees within 1 %. Three predictions are off by more than 20 %:
+
+- Row 1 at tt is 25 % low. The sizing reads Mpb, whose fingers are 1 um wide, from tables swept at
+  2 um. It predicts M3 to M6 at 1.64 times their saturation voltage (size-1), while the schematic has
+  them at 1.20 with vpc at 0.556 V (`python3 sizing/op_table.py`), so vpc sits higher than the sizing
+  assumes. Near that knee the PMOS gds/Id is larger and the cascodes pass more of it to the outputs.
+  Row 1 is still five times under its limit.
+- Row 3 at tt is 29 % high. The cause is not established. Both figures are under a tenth of the
+  limit.
+- Sigma of the worst of the four sinks is 22 % above its prediction at ff_cold_low_rhigh. The mean
+  over the four sinks is 1.25 %, 14 % above, and a 50-sample sigma has a standard error of about 10 %,
+  so part of the gap is the draw. The sizing's target of 1.2 % at the worst Monte Carlo corner (review
+  case S3) is missed by the worst sink (1.35 %) while the row's 1.5 % is met.
+
+The sizing is not mended for these yet. Tables of narrow fingers, or Mpb drawn with 2 um fingers,
+would settle the first.
+
+## Planted faults
+
+Each fault is a patch to a copy of the generator, applied by signoff, and the block's schematic is
+rebuilt with `make bias-cell`. Results from the signoff run above, except sink1_halved, whose run
+there gave no value (see the last paragraph).
+
+| entry | patch | row | result on the schematic |
+|---|---|---|---|
+| startup_removed | MSU1 to MSU4 left out | startup | caught, 99.9999 % at ff_cold_high |
+| startup_removed_zero_state | the same | no_zero_state | caught, 0.0004 % |
+| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, mean 50.2 % at ff_cold_low_rhigh in 10 samples (`signoff sim signoff/bias.toml mismatch --schematic --corner ff_cold_low_rhigh --samples 10` on a patched copy) |
+| sink1_halved_compliance | the same | compliance | miss, 0.166 % against 2 % |
+| sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.302 % against 2 % |
+| sink1_cascode_halved_band | the same | ratio_band_out1 | caught, 95.06 % at ff_cold_low_rhigh |
+| sink1_cascode_gate | sink 1's cascode gate on out1 instead of vcas | compliance | caught, 99.98 % |
+
+The two misses are the ones review case S1 expects: compliance is taken about each output's own
+current at 0.9 V, so a steady offset divides out. They stay as entries and as listed misses in
+signoff/pending, and the design is not weakened to catch them. The halved cascode is caught by the
+band row, but only at one corner and 0.44 points past its limit, so another seed could let it pass.
+
+In the first signoff run the mismatch bench refused every sample of sink1_halved, because it accepted a
+sink only within half to twice its design current and the halved sink sits at exactly half. The bench
+now accepts 0.2 to 5 times a sink's share of the reference (docs/mismatch.md).
+
+## Crossings
+
+`make crossings` (tests/crossings.py) runs the current, supply, compliance and start-up benches on the
+schematic at all 40 crossings of the ranges: five processes, 1.62 and 1.98 V, -40 and 110 C, passives
+high and low. In its run of 2026-12-25 (`taskset -c 0,1 python3 tests/crossings.py --jobs 2`) the block
+started and met every binding row at every crossing. The worst figures were:
+
+| row | worst | crossing | limit |
+|---|---|---|---|
+| line_regulation | 0.665 %/V | sf_cold_low_rhigh | 3 %/V |
+| compliance | 0.166 % | ff_cold_low_rhigh | 2 % |
+| startup | 0.0343 % | sf_cold_low_rhigh | 10 % |
+| no_zero_state | 99.989 % | ff_cold_low_rhigh | at least 90 % |
+| supply_current | 18.64 uA | ss_hot_high_rlow | 35 uA |
+
+corner_spread misses at the 20 crossings that are cold with high passives (3.36 to 3.43 uA) or hot with
+low passives (7.85 to 8.03 uA). The full table of all 40 crossings is in docs/crossings.md, from the
+same run. No crossing needed to become a corner of signoff/bias.toml.
+
+## Rules the block keeps
+
+No row of the specification holds the sink current at the typical corner, so signoff/bias.toml carries
+our own row sink_current_tt (each sink at tt, 1.8 V and 0.9 V within 10 % of 5 uA). A block whose M5
+had M4's unit count instead of twice it would otherwise pass every relative row.
+
+The mismatch bench divides each sink by the reference current, the summed drain currents of the PMOS
+fingers whose drain is on iref (M5c here), found in the simulated netlist by net and device type and
+checked against M5c's width. Dividing by the mean of the four sinks would read about 0.61 of the true
+sigma (review cases C2 and S4, docs/mismatch.md).
+
+Every wide-swing mirror is sized for ib = iref/4. A single nfet_01v8 sized for 0.22 V of overdrive at
+1.25 uA (W = 0.5 um, L = 2 um) shows how far MWS moves when fed the full reference instead
 (`make review-mws`, tests/cases/review/mws_overdrive.sp, tt, 27 C).
 
 | ib | VGS (V) | VTH (V) | overdrive (V) |
@@ -58,7 +196,15 @@ at 1.25 uA (W = 0.5 um, L = 2 um) shows how far it moves when fed the full refer
 | 1.25 uA (iref/4) | 0.7678 | 0.5477 | 0.2201 |
 | 5 uA (iref) | 0.9926 | 0.5479 | 0.4447 |
 
-The overdrive grows by 2.02, as the square law predicts, so the outputs would need about 0.44 V
-instead of 0.22 V. In the opposite case, MWS sized for iref and fed iref/4, the rail devices would fall
-to about 0.1 times their saturation voltage, deep in triode. The latter was read from the square law
-and not simulated.
+## Open points
+
+- Start-up under mismatch. Exploratory transient runs made while the mismatch bench was written (not
+  kept in the repository) ramped VDD with mismatch switched on. With 0.02 us steps, 4 of 250 samples
+  at the cold Monte Carlo corners ended in a wrong state, three near 8 nA and one at 82 uA. The rows
+  startup and no_zero_state are judged without mismatch and pass. Whether the start-up branch turns
+  off too early under mismatch, or the transient is numerical, is not settled.
+- Every operating point of the benches needs `.nodeset` hints near the running state, because the loop
+  also has an unstable equilibrium at a fraction of its current, which a plain operating point found
+  at ff_hot_low.
+- The resistor is a single segment of 15.5 um. A segmented layout needs a length that divides on the
+  5 nm grid.

@@ -103,3 +103,14 @@ A cap_mim_m3_1 unit is a square of capm over the common met3 bottom plate, which
 0.14 um (capm.3). Units stand 0.84 um apart (capm.2a). Each unit carries a via3 array at a 0.4 um pitch,
 0.2 um inside its edge, up to the met4 top plate that covers the whole array. The bottom plate reaches
 1 um further left than the top plate, and the bot port is on that strip so it can be reached from above.
+
+## Cells of the bias block
+
+The bias block needs three shapes that the command line does not offer, and the library draws them
+from Rust for `tonmir bias`. A pair with unequal devices (`Pair::with_fingers_b`) and sources of their
+own (`Pair::with_split_source`, ports DA DB GA GB SA SB B) holds the core's M1 and M2 as BBBBAABBBB,
+with a diffusion break and two dummies wherever A and B meet. A single transistor (`Transistor`, ports
+D G S B) is a row of fingers, or of chains of fingers in series for a long device such as MSU1, every
+other chain reversed so that neighbours share a strip. A mirror can take its own cascode size
+(`Mirror::with_cascode`) and its own MWS (`Mirror::with_bias_device`), and a rail device whose unit
+count is odd is placed at the centre of the row, which only one device of a row may be.
