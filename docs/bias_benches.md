@@ -127,7 +127,7 @@ run of 2026-12-25 took 128 s on one core and passed every check below.
 | idd_ua | within 5 % of the design currents' 11.70 uA | 11.648 uA |
 | iout_ua and idd_ua against our own op run at 1.8 V | within 0.01 % | equal |
 | line_pct_per_v | 0.1 to 3 %/V | 1.1232 %/V |
-| line_pct_per_v against our own op runs at 1.62, 1.8 and 1.98 V | within 1 % | 1.1232 %/V by hand |
+| line_pct_per_v against our own op runs at 1.62, 1.8 and 1.98 V | within 1 % | 1.1232 %/V from the op runs |
 | dev_pct | above 0 and below 0.5 % | 0.0685 % |
 | dev_pct with the cascode gates of sink 1 on out1 instead of vcas | over 10 % on out1, the others unchanged | 99.1 % on out1, 0.0685 % on the others |
 | supply and compliance with `ngbehavior=hsa` | within 1 % of the default mode | equal |
@@ -135,8 +135,8 @@ run of 2026-12-25 took 128 s on one core and passed every check below.
 | startup without Xmsu1 to Xmsu4 | zero_state_pct below 1 %, err_20us_pct above 90 % | 0.00045 %, 99.9997 % |
 | startup with nbias renamed | the run fails | fails on its own error line |
 | iout_change_pct | 0.01 to 3 %, and the worst of the four frequencies | 0.312 % |
-| out1 at 1 MHz against our own run, read in Python | within 2 % | 0.312 % by hand |
+| out1 at 1 MHz against our own run, read in Python | within 2 % | 0.312 % from the Python reading |
 | every bench with bias missing, and with a bias of three ports | the run fails | fails |
 
-The op runs of the hand checks use reltol = 1e-6, because the line figure rests on a change of 0.4 %
+The op runs of these second checks use reltol = 1e-6, because the line figure rests on a change of 0.4 %
 and the default tolerances leave about 0.002 % of noise in each current.

@@ -22,7 +22,7 @@ once (default 2), and every run uses one ngspice thread. The script exits with 1
 a row or a run fails, and with 0 only when every crossing meets every row.
 
 Each run has its own folder, build/crossings/BENCH/RUN/, which holds run.sp, cells.spice (a copy of
-the schematic), .spiceinit and run.log, so a run can be repeated by hand with `ngspice -b run.sp` in
+the schematic), .spiceinit and run.log, so a run can be repeated with `ngspice -b run.sp` in
 that folder. The table of results is written to build/crossings/table.md.
 
 ## How a run is built
