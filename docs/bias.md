@@ -136,13 +136,14 @@ would settle the first.
 
 Each fault is a patch to a copy of the generator, applied by signoff, and the block's schematic is
 rebuilt with `make bias-cell`. Results from the signoff run above, except sink1_halved, whose run
-there gave no value (see the last paragraph).
+there gave no value (see the last paragraph) and which is taken from the clean-clone CI run of
+2026-12-25 (docs/budget.md).
 
 | entry | patch | row | result on the schematic |
 |---|---|---|---|
 | startup_removed | MSU1 to MSU4 left out | startup | caught, 99.9999 % at ff_cold_high |
 | startup_removed_zero_state | the same | no_zero_state | caught, 0.0004 % |
-| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, mean 50.2 % at ff_cold_low_rhigh in 10 samples (`signoff sim signoff/bias.toml mismatch --schematic --corner ff_cold_low_rhigh --samples 10` on a patched copy) |
+| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 47.9 to 52.1 % over the five corners |
 | (no entry) | the same | compliance | miss, 0.166 % against 2 % in the run above, where it was an entry named sink1_halved_compliance |
 | sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.302 % against 2 % |
 | sink1_cascode_halved_band | the same | ratio_band_out1 | caught, 95.06 % at ff_cold_low_rhigh |
