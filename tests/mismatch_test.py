@@ -518,6 +518,44 @@ def main():
     except Exception as err:
         expect("sweep fallback", False, f"could not run ({type(err).__name__}: {err})")
 
+    # the acceptance window of an operating point, just inside and just past each edge
+    try:
+        bench = load_bench()
+        env = {"VDD": 1.8, "HEADER": "header.spice", "NETLIST": "bias.spice"}
+        fingers = [bench.Finger("p", "iref", "d", 2.0, 1, f"@m.f{index}[id]", f"f{index}") for index in range(8)]
+
+        def stand_in(reference_ua, sink1_share):
+            def simulate(env, name, text, names):
+                values = {key: reference_ua * 1e-6 / 8 for key in names if key.startswith("finger")}
+                values.update({key: reference_ua * 1e-6 for key in names if key.startswith("sink")})
+                values["sink1[last]"] = sink1_share * reference_ua * 1e-6
+                values["supply[last]"] = 1.8
+                return values
+            return simulate
+
+        cases = [
+            ("reference just over a third", 5 / 3 * 1.01, 1.0, True),
+            ("reference just under a third", 5 / 3 * 0.99, 1.0, False),
+            ("reference just under three times", 15 * 0.99, 1.0, True),
+            ("reference just over three times", 15 * 1.01, 1.0, False),
+            ("sink just over 0.2 of its share", 5, 0.201, True),
+            ("sink just under 0.2 of its share", 5, 0.199, False),
+            ("sink just under 5 times its share", 5, 4.99, True),
+            ("sink just over 5 times its share", 5, 5.01, False),
+        ]
+        outcomes = []
+        for name, reference_ua, share, accepted in cases:
+            bench.simulate = stand_in(reference_ua, share)
+            try:
+                bench.operating_point(env, [], fingers, 5, 1)
+                outcomes.append((name, accepted))
+            except bench.BenchError:
+                outcomes.append((name, not accepted))
+        wrong = [name for name, right in outcomes if not right]
+        expect("acceptance window", not wrong, f"{len(cases)} edges" + (f", wrong: {', '.join(wrong)}" if wrong else ""))
+    except Exception as err:
+        expect("acceptance window", False, f"could not run ({type(err).__name__}: {err})")
+
     if timings:
         print(f"time per bench run: {sum(timings) / len(timings):.2f} s mean, "
               f"{max(timings):.2f} s largest, {len(timings)} runs")

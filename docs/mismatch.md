@@ -115,6 +115,7 @@ of 2026-12-25.
 | 0 V ammeter between iref and the sink, seed 3 | fingers' sum within 0.1 % of the ammeter | 5.139488 against 5.139516 uA, 5.5e-4 % apart |
 | M5c as M devices, half on pieces iref__N | 8 PMOS, 16 um, probes @m.xdut.NAME[id] | as expected (netlist only) |
 | first sweep missing, then all three | the next step is used, then the run fails | 10 mV used, then refused (stand-in simulator) |
+| reference at 1.01 and 0.99 times a third of the design current, and at 0.99 and 1.01 times three times it; sink 1 at 0.201, 0.199, 4.99 and 5.01 times its share | accepted inside each edge, refused past it | as expected at all eight edges (stand-in simulator) |
 
 The widths alone promise 2.00 % for a sink 2 % wider, while the sink moved 2.27 %. The kit adds a
 narrow-width term at W = 2 um and L = 4 um, and two replica fingers of W = 2 and 2.04 um at the gate
