@@ -16,7 +16,7 @@ yet is listed in signoff/pending.
 | command | what it does |
 |---|---|
 | `make bias` | the main job: writes the bias block's schematic from the committed sizing (sizing/bias.toml), runs `signoff run signoff/bias.toml` on it at every locked corner and in Monte Carlo, and prints the table of rows and signoff/pending. The block's layout does not exist yet, so every row is judged on the schematic. |
-| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair and mirror benches on stand-in netlists with a known mismatch, and `make check-lef` (below) |
+| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, and `make check-lef` (below) |
 
 CI (.ci/run) calls `make test`, builds every cell and the block's schematic from source with `make cells bias-cell`, runs
 `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
