@@ -1,67 +1,20 @@
 #!/usr/bin/env python3
 """res bench: R of rbeta against the hand value from its intent and the kit's typical resistances."""
 
-import json
-import math
-import os
-import re
 import sys
 
 import kit_passives
+from bench_post import PostError, figure, intent as read_intent, positive, whole
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CELL = "rbeta"
 GRID_UM = 0.005
 
 
-class PostError(Exception):
-    pass
-
-
-def figure(name):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
-    log = os.path.join(folder, "run.log")
-    try:
-        with open(log) as handle:
-            text = handle.read()
-    except OSError as err:
-        raise PostError(f"cannot read {log} ({err.strerror})")
-    found = re.findall(rf"^{name} = (.*)$", text, re.M)
-    if len(found) != 1:
-        raise PostError(f"expected one {name} line in {log}, found {len(found)}")
-    try:
-        value = float(found[0].strip())
-    except ValueError:
-        raise PostError(f"unparsed {name} value '{found[0].strip()}' in {log}")
-    if not math.isfinite(value) or value <= 0:
-        raise PostError(f"{name} is {found[0].strip()} in {log}")
-    return value
-
-
 def intent():
-    path = os.environ.get("TONMIR_INTENT") or os.path.join(ROOT, "build", CELL, f"{CELL}.intent.json")
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except OSError as err:
-        raise PostError(f"cannot read {path} ({err.strerror})")
-    except ValueError as err:
-        raise PostError(f"{path} is not JSON ({err})")
-    if not isinstance(data, dict):
-        raise PostError(f"{path} holds no object")
-    expected = {"cell": CELL, "kind": "res", "device": "res_xhigh_po"}
-    for key, value in expected.items():
-        if data.get(key) != value:
-            raise PostError(f"{path} gives {key} {data.get(key)!r}, not {value!r}")
+    path, data = read_intent(CELL, "res", "res_xhigh_po")
     for key in ["w_um", "squares", "segment_l_um"]:
-        value = data.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise PostError(f"{path} gives {key} {value!r}, not a positive number")
-    segments = data.get("segments")
-    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
-        raise PostError(f"{path} gives segments {segments!r}, not a positive whole number")
+        positive(path, data, key)
+    segments = whole(path, data, "segments")
 
     # squares and width set the length, so the drawn length may differ only by grid rounding
     length = data["squares"] * data["w_um"] / segments
