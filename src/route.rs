@@ -2,7 +2,8 @@
 
 use crate::error::Error;
 use crate::geom::{Cell, Rect};
-use crate::prim::mos::DrawnRow;
+use crate::netlist::Instance;
+use crate::prim::mos::{DrawnRow, MosRow};
 use crate::tech::sky130::*;
 use crate::units::{snap_down, snap_up, Nm};
 
@@ -30,6 +31,21 @@ pub struct Tap {
 pub struct Track {
     pub net: String,
     pub rect: Rect,
+}
+
+/// Draws rows that become one cell, numbering their instances on from row to row, and returns the
+/// rows with every device in row order.
+pub fn draw_rows<'a>(
+    name: &str,
+    rows: impl IntoIterator<Item = (String, &'a MosRow)>,
+) -> Result<(Vec<DrawnRow>, Vec<Instance>), Error> {
+    let mut counts = Vec::new();
+    let mut drawn = Vec::new();
+    for (label, row) in rows {
+        drawn.push(row.draw_counted(&format!("{name}_{label}"), &mut counts)?);
+    }
+    let devices = drawn.iter().flat_map(|row| row.devices.iter().cloned()).collect();
+    Ok((drawn, devices))
 }
 
 /// Stacks the rows bottom first, merges their n-wells and joins every bus of one net on one met3
@@ -143,7 +159,7 @@ pub fn stack(name: &str, rows: Vec<DrawnRow>, ports: &[&str]) -> Result<(Cell, V
 mod tests {
     use super::*;
     use crate::device::Dev;
-    use crate::prim::mos::{plan_units, MosRow, Unit};
+    use crate::prim::mos::{plan_units, Unit};
 
     fn unit(device: &str, gate: &str, source: &str, drain: &str) -> Unit {
         Unit {

@@ -1,12 +1,12 @@
 //! Current mirrors on stacked MOS rows: simple, cascode and wide-swing cascode.
 
-use super::mos::{plan_units, DrawnRow, Finger, MosRow, Unit};
+use super::mos::{plan_units, Finger, MosRow, Unit};
 use super::pair::MAX_DUMMIES;
 use super::{check_cell_name, Drawn};
 use crate::device::{Dev, Polarity, MODEL_MAX_L};
 use crate::error::Error;
 use crate::netlist::Subckt;
-use crate::route::stack;
+use crate::route::{draw_rows, stack};
 use crate::units::{fmt_um, to_um, Nm, GRID};
 use serde_json::{json, Value};
 use std::fmt;
@@ -463,14 +463,10 @@ impl Mirror {
             None
         };
 
-        let mut counts = Vec::new();
-        let mut drawn_rows: Vec<DrawnRow> = Vec::new();
-        for (group, row, _) in &rows {
-            drawn_rows.push(row.draw_counted(&format!("{name}_{group}"), &mut counts)?);
-        }
+        let (drawn_rows, devices) = draw_rows(name, rows.iter().map(|(group, row, _)| (group.clone(), row)))?;
         let ports = self.ports();
         let port_refs: Vec<&str> = ports.iter().map(String::as_str).collect();
-        let (mut cell, _) = stack(name, drawn_rows.clone(), &port_refs)?;
+        let (mut cell, _) = stack(name, drawn_rows, &port_refs)?;
         cell.to_origin();
 
         // netlist
@@ -511,7 +507,7 @@ impl Mirror {
             None => netlist.notes.push(format!("Design current: iref {} uA {flow} iref", self.design_ua.0)),
         }
         netlist.notes.push("Dummies (XDUM) have the gate on B and both diffusions on the net they abut.".into());
-        netlist.instances = drawn_rows.iter().flat_map(|r| r.devices.clone()).collect();
+        netlist.instances = devices;
 
         // intent
         let groups: Vec<Value> = rows

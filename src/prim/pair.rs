@@ -1,7 +1,7 @@
 //! Interdigitated and common-centroid pairs on one MOS row.
 
 use super::mos::{plan_units, MosRow, Unit};
-use crate::route::stack;
+use crate::route::{draw_rows, stack};
 use super::{check_cell_name, Drawn};
 use crate::device::{check_fingers, Dev};
 use crate::error::Error;
@@ -139,12 +139,8 @@ impl Pair {
         let rows: Vec<MosRow> = (0..self.rows)
             .map(|row| MosRow::new(self.dev, self.w, self.l, "B", plan_units(&self.units(row), self.dummies, "B")))
             .collect();
-        let mut counts = Vec::new();
-        let mut drawn_rows = Vec::new();
-        for (index, row) in rows.iter().enumerate() {
-            drawn_rows.push(row.draw_counted(&format!("{name}_row{}", index + 1), &mut counts)?);
-        }
-        let devices: Vec<_> = drawn_rows.iter().flat_map(|r| r.devices.clone()).collect();
+        let (mut drawn_rows, devices) =
+            draw_rows(name, rows.iter().enumerate().map(|(index, row)| (format!("row{}", index + 1), row)))?;
         let mut cell = if self.rows == 1 {
             let mut only = drawn_rows.remove(0).cell;
             only.name = name.to_string();
