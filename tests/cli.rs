@@ -322,7 +322,9 @@ fn bias_netlist_from_sizing() {
     for (index, path) in [garbled.to_str().unwrap(), dir.join("missing.toml").to_str().unwrap()].iter().enumerate() {
         let out = dir.join(format!("refused{index}"));
         let output = tonmir(&["bias", "--sizing", path, "--out", out.to_str().unwrap()]);
-        assert_eq!(output.status.code(), Some(2), "{}", String::from_utf8_lossy(&output.stderr));
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(2), "{stderr}");
+        assert!(stderr.contains(path), "the message names the file given: {stderr}");
         assert!(!out.exists());
     }
 }

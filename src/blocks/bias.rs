@@ -44,10 +44,20 @@ pub struct Sizing {
     pub sink: Vec<(String, Device)>,
     pub resistor: (Nm, f64, usize),
     pub capacitor: (usize, Nm),
+    /// Where the sizing came from, for messages and the netlist header.
+    pub source: String,
 }
 
+/// A refused sizing; `from_file` puts in the file's name.
 fn refuse(what: impl Into<String>) -> Error {
-    Error::param("sizing", "sizing/bias.toml", what)
+    Error::param("sizing", "the sizing text", what)
+}
+
+fn from_file(err: Error, path: &str) -> Error {
+    match err {
+        Error::Param { param, rule, .. } if param == "sizing" => Error::Param { param, value: path.to_string(), rule },
+        other => other,
+    }
 }
 
 fn table<'a>(value: &'a Value, key: &str) -> Result<&'a toml::value::Table, Error> {
@@ -143,6 +153,7 @@ impl Sizing {
             sink: group("sink")?,
             resistor: (r_w, r_l as f64 / r_w as f64, segments),
             capacitor: (count(capacitor, "units", "capacitor.C")?, length(capacitor, "unit_um", "capacitor.C")?),
+            source: "the sizing text".into(),
         };
         Ok(sizing)
     }
@@ -150,7 +161,10 @@ impl Sizing {
     pub fn read(path: &Path) -> Result<Sizing, Error> {
         let text = std::fs::read_to_string(path)
             .map_err(|err| Error::param("sizing", path.display(), format!("cannot be read ({err})")))?;
-        Sizing::parse(&text)
+        let source = path.display().to_string();
+        let mut sizing = Sizing::parse(&text).map_err(|err| from_file(err, &source))?;
+        sizing.source = source;
+        Ok(sizing)
     }
 
     fn device(&self, name: &str) -> Result<Device, Error> {
@@ -325,7 +339,7 @@ fn parts(sizing: &Sizing) -> Result<Vec<Part>, Error> {
 pub fn netlist(sizing: &Sizing) -> Result<String, Error> {
     let parts = parts(sizing)?;
     let mut text = String::from("* bias: constant-gm reference (K = 4) with four 5 uA wide-swing sinks, written by tonmir\n");
-    text.push_str("* from sizing/bias.toml; the schematic of the block, each part a cell of the library\n\n");
+    text.push_str(&format!("* from {}; the schematic of the block, each part a cell of the library\n\n", sizing.source));
     for part in &parts {
         text.push_str(&crate::write::spice::text(&part.drawn.netlist));
         text.push('\n');
@@ -355,7 +369,7 @@ pub fn netlist(sizing: &Sizing) -> Result<String, Error> {
 /// Writes build/bias/bias.spice, or nothing when the sizing is refused.
 pub fn write(sizing_path: &Path, out: &Path) -> Result<(), Error> {
     let sizing = Sizing::read(sizing_path)?;
-    let text = netlist(&sizing)?;
+    let text = netlist(&sizing).map_err(|err| from_file(err, &sizing.source))?;
     std::fs::create_dir_all(out)?;
     let staging = out.join(format!(".bias.spice.tmp{}", std::process::id()));
     std::fs::write(&staging, text)?;
