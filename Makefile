@@ -2,9 +2,10 @@
 
 CARGO ?= cargo
 TONMIR := target/release/tonmir
-CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p rbeta res_wide cdec cap_small
+CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p mir_ws_ring ring_p rbeta res_wide cdec cap_small
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all bias bias-cell crossings test check-lef tonmir cells $(CELLS) signoff pending review-mws lock clean
+.PHONY: all bias bias-cell crossings test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
 
 all: cells
 
@@ -38,6 +39,10 @@ test:
 check-lef: cells
 	python3 tests/lef_readers.py $(addprefix build/,$(CELLS))
 
+# Every guard ring closed and every matched row with its dummies, on each built cell
+check-rings: cells
+	$(KLAYOUT_PYTHON) checks/rings_dummies.py $(addprefix build/,$(CELLS))
+
 tonmir:
 	$(CARGO) build --locked --release --quiet
 
@@ -67,6 +72,14 @@ mir_ws: tonmir
 
 mir_ws_p: tonmir
 	$(TONMIR) mirror --kind wide-swing --dev pfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --out build/mir_ws_p
+
+# The README's ring: p-tap on B around the wide-swing mirror
+mir_ws_ring: mir_ws
+	$(TONMIR) ring --kind ptap --around build/mir_ws --out build/mir_ws_ring
+
+# An n-tap ring whose well takes in the PMOS pair's own
+ring_p: pair_p
+	$(TONMIR) ring --kind ntap --around build/pair_p --out build/ring_p
 
 rbeta: tonmir
 	$(TONMIR) res --dev res_xhigh_po --squares 20 --segments 4 --dummies 2 --out build/rbeta

@@ -328,3 +328,78 @@ fn bias_netlist_from_sizing() {
         assert!(!out.exists());
     }
 }
+
+#[test]
+fn ring_around_a_drawn_mirror() {
+    let dir = scratch("ring");
+    let inner = dir.join("mir_ws");
+    assert!(tonmir(&mirror_args("wide-swing", "nfet_01v8", "1:1:1:1:1", inner.to_str().unwrap())).status.success());
+    let out = dir.join("mir_ws_ring");
+    let run = tonmir(&["ring", "--kind", "ptap", "--around", inner.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let spice = std::fs::read_to_string(out.join("mir_ws_ring.spice")).unwrap();
+    assert!(spice.contains(".subckt mir_ws_ring iref ib out1 out2 out3 out4 VSS B\n"), "{spice}");
+    let inner_spice = std::fs::read_to_string(inner.join("mir_ws.spice")).unwrap();
+    let devices = |text: &str| text.lines().filter(|l| l.starts_with('X')).map(str::to_string).collect::<Vec<_>>();
+    assert_eq!(devices(&spice), devices(&inner_spice));
+    let intent: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(out.join("mir_ws_ring.intent.json")).unwrap()).unwrap();
+    assert_eq!(intent["rings"][0]["kind"], "ptap");
+    assert_eq!(intent["rings"][0]["net"], "B");
+}
+
+#[test]
+fn ring_refusals_exit_2_and_write_nothing() {
+    let dir = scratch("ring_refused");
+    let good = dir.join("inputs").join("pair_n");
+    assert!(tonmir(&pair_args("nfet_01v8", "1", "ABBA", good.to_str().unwrap())).status.success());
+    let out_dir = dir.join("out");
+    std::fs::create_dir_all(&out_dir).unwrap();
+    let out = out_dir.join("ring");
+    let out = out.to_str().unwrap();
+
+    // an empty folder, and copies of the good one with one view garbled or missing
+    let empty = dir.join("inputs").join("empty");
+    std::fs::create_dir_all(&empty).unwrap();
+    let variant = |name: &str, file: &str, bytes: Option<&[u8]>| -> PathBuf {
+        let folder = dir.join(name).join("pair_n");
+        std::fs::create_dir_all(&folder).unwrap();
+        for entry in std::fs::read_dir(&good).unwrap() {
+            let path = entry.unwrap().path();
+            std::fs::copy(&path, folder.join(path.file_name().unwrap())).unwrap();
+        }
+        match bytes {
+            Some(bytes) => std::fs::write(folder.join(file), bytes).unwrap(),
+            None => std::fs::remove_file(folder.join(file)).unwrap(),
+        }
+        folder
+    };
+    let garbled_gds = variant("garbled_gds", "pair_n.gds", Some(b"\x00\x06\x00\x02garbage"));
+    let empty_gds = variant("empty_gds", "pair_n.gds", Some(b""));
+    let no_lef = variant("no_lef", "pair_n.lef", None);
+    let garbled_spice = variant("garbled_spice", "pair_n.spice", Some(b".subckt pair_n DA\n"));
+    let garbled_intent = variant("garbled_intent", "pair_n.intent.json", Some(b"{\"cell\": "));
+    let missing = dir.join("inputs").join("nothing_here");
+    let cases: Vec<(Vec<&str>, &str)> = vec![
+        (vec!["--kind", "ptap", "--around", missing.to_str().unwrap()], "no such folder"),
+        (vec!["--kind", "ptap", "--around", empty.to_str().unwrap()], "empty.gds is missing"),
+        (vec!["--kind", "ptap", "--around", garbled_gds.to_str().unwrap()], "pair_n.gds"),
+        (vec!["--kind", "ptap", "--around", empty_gds.to_str().unwrap()], "pair_n.gds is empty"),
+        (vec!["--kind", "ptap", "--around", no_lef.to_str().unwrap()], "pair_n.lef is missing"),
+        (vec!["--kind", "ptap", "--around", garbled_spice.to_str().unwrap()], ".ends is missing"),
+        (vec!["--kind", "ptap", "--around", garbled_intent.to_str().unwrap()], "pair_n.intent.json"),
+        (vec!["--kind", "nokit", "--around", good.to_str().unwrap()], "ptap or ntap"),
+        (vec!["--kind", "ntap", "--around", good.to_str().unwrap()], "outside the inner n-wells"),
+        (vec!["--kind", "ptap", "--net", "VSUB", "--around", good.to_str().unwrap()], "one net"),
+    ];
+    for (args, says) in cases {
+        let mut all = vec!["ring"];
+        all.extend(args.iter().copied());
+        all.extend(["--out", out]);
+        let run = tonmir(&all);
+        let stderr = String::from_utf8_lossy(&run.stderr);
+        assert_eq!(run.status.code(), Some(2), "{args:?}: {stderr}");
+        assert!(stderr.contains(says), "{args:?}: {stderr}");
+        assert!(is_empty(&out_dir), "{args:?} wrote something");
+    }
+}

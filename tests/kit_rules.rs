@@ -51,13 +51,14 @@ fn stated_number(deck: &[String], rule: &str, value: f64) -> bool {
 #[test]
 fn klayout_deck_values() {
     let deck = statements(&kit_file("klayout/drc/sky130A_mr.drc"));
-    let rules: [(&str, Nm); 44] = [
+    let rules: [(&str, Nm); 45] = [
         ("\"poly.1a\"", POLY_1A_WIDTH),
         ("\"poly.2\"", POLY_2_SPACE),
         ("\"difftap.1_a\"", DIFFTAP_1_WIDTH),
         ("\"difftap.3\"", DIFFTAP_3_SPACE),
         ("\"nwell.1\"", NWELL_1_WIDTH),
         ("\"nsdm.2\"", NSDM_2_WIDTH),
+        ("\"nsdm.1\"", NSD_PSD_1_SPACE),
         ("\"lvtn.1a\"", LVTN_1A_WIDTH),
         ("\"npc.1\"", NPC_1_WIDTH),
         ("\"licon.4\"", LICON_4_NPC_SPACE),

@@ -2,7 +2,7 @@ use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use tonmir::units::parse_length;
-use tonmir::{CapArray, Dev, Error, Kind, Mirror, Pair, Ratio, ResArray};
+use tonmir::{CapArray, Dev, Error, Kind, Mirror, Pair, Ratio, ResArray, Ring, RingKind};
 
 #[derive(Parser)]
 #[command(name = "tonmir", version, about = "Analog layout primitives for SKY130")]
@@ -85,6 +85,21 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// A guard ring around a cell that tonmir drew
+    Ring {
+        /// ptap (in the substrate) or ntap (in an n-well over the whole inner cell)
+        #[arg(long)]
+        kind: String,
+        /// Folder of the inner cell, as tonmir wrote it
+        #[arg(long)]
+        around: PathBuf,
+        /// The ring's net where it is not the inner cell's bulk (VSUB or VDD by default)
+        #[arg(long)]
+        net: Option<String>,
+        /// Output folder; its last part names the cell
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// The bias block's netlist, from the sizing file
     Bias {
         /// Sizing file written by sizing/size_bias.py
@@ -143,6 +158,16 @@ fn run(cli: Cli) -> Result<(), Error> {
                 .with_w(parse_length("w", w)?)
                 .with_dummies(dummies);
             let drawn = array.draw(&cell_name(&out))?;
+            tonmir::write::write_views(&drawn, &out)
+        }
+        Command::Ring { kind, around, net, out } => {
+            let kind: RingKind = kind.parse()?;
+            let inner = tonmir::read::read_views("around", &around)?;
+            let mut ring = Ring::new(kind);
+            if let Some(net) = net {
+                ring = ring.with_net(&net);
+            }
+            let drawn = ring.around(&inner, &cell_name(&out))?;
             tonmir::write::write_views(&drawn, &out)
         }
         Command::Bias { sizing, out } => tonmir::blocks::bias::write(&sizing, &out),

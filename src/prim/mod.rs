@@ -3,6 +3,7 @@ pub mod mirror;
 pub mod mos;
 pub mod pair;
 pub mod res;
+pub mod ring;
 pub mod transistor;
 
 use crate::geom::Cell;

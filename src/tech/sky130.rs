@@ -55,6 +55,31 @@ pub fn pin_layers(layer: Layer) -> Option<(Layer, Layer)> {
     }
 }
 
+/// Every drawing layer that a cell may hold, for reading a GDS back.
+pub const DRAWING: [Layer; 21] = [
+    NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LVTN, LI, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4, POLYRES,
+    URPM, CAPM,
+];
+
+/// The drawing layer of a GDS layer and purpose, where we draw on it.
+pub fn drawing_layer(gds: i16, purpose: i16) -> Option<Layer> {
+    DRAWING.iter().copied().find(|l| l.gds == gds && l.purpose == purpose)
+}
+
+/// The routing layer whose pin purpose is this GDS layer and purpose.
+pub fn pin_owner(gds: i16, purpose: i16) -> Option<Layer> {
+    [LI, MET1, MET2, MET3, MET4]
+        .into_iter()
+        .find(|l| matches!(pin_layers(*l), Some((pin, _)) if pin.gds == gds && pin.purpose == purpose))
+}
+
+/// The routing layer whose label purpose is this GDS layer and purpose.
+pub fn label_owner(gds: i16, purpose: i16) -> Option<Layer> {
+    [LI, MET1, MET2, MET3, MET4]
+        .into_iter()
+        .find(|l| matches!(pin_layers(*l), Some((_, label)) if label.gds == gds && label.purpose == purpose))
+}
+
 // nwell
 pub const NWELL_1_WIDTH: Nm = 840;
 
@@ -76,6 +101,8 @@ pub const POLY_8_ENDCAP: Nm = 130;
 // implants
 pub const NSD_PSD_5A_ENCLOSES_DIFF: Nm = 125;
 pub const NSDM_2_WIDTH: Nm = 380;
+/// nsdm.1 and psdm.1: spacing of one implant in the periphery
+pub const NSD_PSD_1_SPACE: Nm = 380;
 pub const LVTN_1A_WIDTH: Nm = 380;
 pub const LVTN_4B_ENCLOSES_GATE: Nm = 180;
 

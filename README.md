@@ -8,8 +8,8 @@ reference (K = 4) feeding four 5 uA wide-swing cascode sinks.
 
 Today the library draws MOS pairs on one or two rows (ABAB, ABBA, and ABBA over BAAB), current mirrors
 of three kinds (simple, cascode and wide-swing cascode), each with end dummies and body taps, segmented
-res_xhigh_po arrays and cap_mim_m3_1 arrays. Guard rings and the bias block follow. Everything that is not built or not met
-yet is listed in signoff/pending.
+res_xhigh_po arrays, cap_mim_m3_1 arrays, and p-tap and n-tap guard rings around any of them. The bias
+block follows. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -139,6 +139,25 @@ the extracted R and C with.
 | top | met4 | top plates |
 | bot | met3 | bottom plates |
 
+## Drawing a guard ring
+
+```
+tonmir ring --kind ptap --around build/mir_ws --out build/mir_ws_ring
+```
+
+reads the cell in build/mir_ws and draws it inside a closed ring of tap, contacted on li1 and met1 all
+the way round. `--kind ntap` draws an n-tap ring in an n-well that also covers the inner cell, which
+must then hold only PMOS devices. Where the ring taps the same body as the inner cell (a p-tap ring
+around NMOS, an n-tap ring around PMOS) it is on the inner cell's bulk net, and the ports are the inner
+cell's. Otherwise the ring's net is a new port, VSUB or VDD unless `--net` names it. A missing, empty or
+garbled `--around` folder is refused with status 2. From Rust, `Ring::new(RingKind::Ptap).around(&drawn,
+"mir_ws_ring")` takes a drawn cell. docs/primitives.md gives the ring's layout.
+
+`make check-rings` runs checks/rings_dummies.py on every built cell. It proves from KLayout's
+connectivity that each ring of the intent file is one closed loop in tap, li1 and met1 around the
+cell, and that each matched row has its dummies at both ends, gates on the bulk and no dummy joining
+two nets.
+
 ## Layout of a MOS row
 
 The row is described in docs/primitives.md. In short, every finger carries its own source and drain
@@ -163,7 +182,7 @@ file is written by `python3 sizing/size_bias.py` from the gm/Id tables of `pytho
 
 | configuration | cells |
 |---|---|
-| signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, rbeta, res_wide, cdec and cap_small; mir_ws_ring is listed with no layout yet |
+| signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, and the planted faults of the generators |
 | signoff/bias.toml | the bias block, judged on its schematic (build/bias/bias.spice) until its layout exists: five testbenches at 14 corners and a Monte Carlo bench at 5 corners, and the planted faults of the circuit |
 
 Each configuration includes its copy of the locked limits (signoff/*.limits.toml). `make lock` renews

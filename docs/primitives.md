@@ -104,6 +104,46 @@ A cap_mim_m3_1 unit is a square of capm over the common met3 bottom plate, which
 0.2 um inside its edge, up to the met4 top plate that covers the whole array. The bottom plate reaches
 1 um further left than the top plate, and the bot port is on that strip so it can be reached from above.
 
+## Guard rings
+
+`tonmir ring --kind ptap|ntap --around DIR --out DIR` reads a cell that tonmir wrote (its GDS, LEF,
+SPICE and intent, which must agree on the ports) and draws a closed ring of tap around it. Each side is
+a tap strip 0.29 um wide with a row of licons, a li1 strip over them, a row of mcons and a met1 strip
+0.23 um wide. The top and bottom strips run the full width, the side strips the full height, so every
+layer closes at the corners, and the side strips keep their contacts 0.17 um (licon) and 0.19 um (mcon)
+clear of the corner rows. The tap lies 0.505 um outside the inner cell's bounding box. That is the
+implant's enclosure of the tap (0.125 um) plus the implant spacing (nsdm.1, psdm.1, 0.38 um), so the
+ring's implant keeps its distance from any implant at the inner cell's edge, and it is wider than
+difftap.3, li.3 and m1.2.
+
+A p-tap ring sits in the substrate under psdm. An n-tap ring sits under nsdm in one n-well that covers
+the ring and the whole inner cell, grown 0.18 um past the tap (difftap.10), so it takes in the inner
+PMOS wells. An n-tap ring is refused around a cell with any diffusion or tap outside its n-wells, such
+as an NMOS cell, because its well would cover that too.
+
+The ring's net follows the body it taps. A p-tap ring around a cell with p-taps of its own (NMOS, the
+resistor array) is the same substrate net as their bulk, and an n-tap ring's well is the same net as the
+inner PMOS bulk, so LVS sees one net there whatever the labels say. In those cases the ring is on the
+inner cell's bulk (B), `--net` may only name that net, and the ports are the inner cell's. Otherwise
+the ring is a new port, VSUB for a p-tap and VDD for an n-tap unless `--net` names it, and a name that
+is already a port of the inner cell is refused. The ring's port is its bottom met1 strip.
+
+| cell | command | ports |
+|---|---|---|
+| mir_ws_ring | `tonmir ring --kind ptap --around build/mir_ws --out build/mir_ws_ring` | those of mir_ws; the ring is on B (met1 and met3 pins) |
+| ring_p | `tonmir ring --kind ntap --around build/pair_p --out build/ring_p` | those of pair_p; the ring is on B |
+
+Both pass DRC, LVS, extraction and the LEF check in `signoff run signoff/prims.toml`. In Rust,
+`Ring::new(RingKind::Ptap).around(&drawn, "mir_ws_ring")` takes any drawn cell.
+
+## Checking rings and dummies
+
+Extraction cannot show that a ring is closed, because an open ring is still one net, nor that a dummy
+stands at each row end. checks/rings_dummies.py (KLayout Python, run with $PYTHON_EXE) reads a cell's
+GDS and intent file and proves both from KLayout's own connectivity. `make check-rings` runs it on
+every cell of the Makefile's CELLS list. tests/test_rings_dummies.py (pytest) draws its failing and
+passing cases with the scripts in tests/cases/rings/.
+
 ## Cells of the bias block
 
 The bias block needs three shapes that the command line does not offer, and the library draws them
