@@ -5,7 +5,7 @@ TONMIR := target/release/tonmir
 CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p mir_ws_ring ring_p rbeta res_wide cdec cap_small
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all bias bias-cell crossings test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
+.PHONY: all bias bias-cell crossings bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
 
 all: cells
 
@@ -24,6 +24,10 @@ crossings: bias-cell
 # The block's schematic, from sizing/bias.toml as sizing/size_bias.py wrote it
 bias-cell: tonmir
 	$(TONMIR) bias --sizing sizing/bias.toml --out build/bias
+
+# Generation time of the README's cells beside the kit's Magic generator (not run in CI)
+bench: tonmir
+	python3 bench/generation.py
 
 test:
 	$(CARGO) test --locked --release

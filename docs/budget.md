@@ -23,8 +23,25 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 ```
 
 The crate build includes fetching and compiling the crates from crates.io into the clone's own
-.cargo-home, which is why it dominates. Generating the three pair cells took 17 ms on one core, and a
-pair of 64 fingers a device took 0.18 s (`taskset -c 0 target/release/tonmir pair ...`).
+.cargo-home, which is why it dominates. Drawing the cells is a small part of the primitives' share.
+
+Generation time is measured outside CI with `make bench` (bench/generation.py). The script runs every
+`tonmir` line of the README's code blocks in README order, one process a cell, then a pair of 64 fingers
+a device, and then has the kit's own Magic generator draw one nfet_01v8 (W = 2 um, L = 1 um, four
+fingers) with `magic::gencell_makecell`. Every process is pinned to core 0, and each figure is the median
+of 10 runs. The tonmir figures include starting each process. The run of 2026-12-25, on a machine with
+8 cores (`nproc`), gave:
+
+| measurement | median of 10 |
+|---|---|
+| tonmir, the README's five cells (pair_n, mir_ws, rbeta, cdec, mir_ws_ring) | 27.3 ms |
+| tonmir, pair of 64 fingers a device | 7.3 ms |
+| Magic, whole process with start-up and technology load, one nfet_01v8 | 364 ms |
+| Magic, the generator call alone, timed inside the Tcl script | 19.8 ms |
+
+So one device from Magic, counted as a whole process, takes 13 times as long as tonmir's five cells and
+67 times one tonmir cell (5.5 ms on average). The generator call alone takes 0.72 times tonmir's five
+cells and 3.6 times one tonmir cell.
 
 Each bench gets `minutes` of about three times its measured run. Every bench runs in a few seconds a
 corner or a sample (the longest, compliance at ff_cold_low_rhigh, in about 9 s), so each has the
