@@ -4,6 +4,7 @@ CARGO ?= cargo
 TONMIR := target/release/tonmir
 CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p mir_ws_ring ring_p rbeta res_wide cdec cap_small
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PYTEST ?= /usr/bin/python3 -m pytest
 
 .PHONY: all bias bias-cell crossings bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
 
@@ -37,6 +38,9 @@ test:
 	python3 tests/sizing_test.py
 	python3 tests/bias_bench.py
 	python3 tests/mismatch_test.py
+	$(MAKE) cells
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTEST) -q tests/test_rings_dummies.py
+	$(MAKE) check-rings
 	$(MAKE) check-lef
 
 # Every built LEF read by OpenROAD and by Magic, after the kit's technology LEF

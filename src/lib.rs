@@ -19,6 +19,16 @@
 //! assert_eq!(drawn.netlist.ports, ["iref", "ib", "out1", "out2", "out3", "out4", "VSS", "B"]);
 //! # Ok::<(), tonmir::Error>(())
 //! ```
+//!
+//! ```
+//! use tonmir::{um, Dev, Pair, Ring, RingKind};
+//!
+//! let pair = Pair::new(Dev::Pfet01v8, um(2.0), um(1.0), 4, "ABBA").with_dummies(1).draw("pair_p")?;
+//! let ring = Ring::new(RingKind::Ntap).around(&pair, "ring_p")?;
+//! assert_eq!(ring.netlist.ports, pair.netlist.ports);
+//! assert_eq!(ring.intent["rings"][0]["net"], "B");
+//! # Ok::<(), tonmir::Error>(())
+//! ```
 
 pub mod blocks;
 pub mod device;

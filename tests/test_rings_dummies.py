@@ -1,0 +1,249 @@
+"""Tests of checks/rings_dummies.py on small drawn cells and on the built ones."""
+
+import json
+import os
+import random
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CHECK = ROOT / "checks" / "rings_dummies.py"
+CASES = ROOT / "tests" / "cases" / "rings"
+BUILD = ROOT / "build"
+PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+def draw(tmp_path, script, name, *options):
+    subprocess.run([PYTHON, str(CASES / script), str(tmp_path), name, *options],
+                   check=True, capture_output=True, text=True, timeout=60)
+    return tmp_path / name
+
+
+def check(*arguments):
+    result = subprocess.run([PYTHON, str(CHECK), *map(str, arguments)],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def pair(tmp_path, name, *options):
+    return draw(tmp_path, "mos_rows.py", name, "--group", "pair:1:1:1", *options)
+
+
+# Guard rings
+
+def test_closed_ring_passes(tmp_path):
+    status, output = check(pair(tmp_path, "ring_ok", "--ring"))
+    assert status == 0, output
+    assert "ring_ok: ok, 1 ring closed, 1 row with their dummies" in output
+
+
+def test_nested_cell_passes(tmp_path):
+    status, output = check(pair(tmp_path, "nested", "--ring", "--nested"))
+    assert status == 0, output
+    assert "nested: ok, 1 ring closed, 1 row with their dummies" in output
+
+
+def test_nested_cell_with_gap_fails(tmp_path):
+    status, output = check(pair(tmp_path, "nested_cut", "--ring", "--nested", "--gap", "met1:right:5"))
+    assert status == 1, output
+    assert "is open in met1 near" in output
+
+
+def test_butted_ring_pieces_pass(tmp_path):
+    cell = pair(tmp_path, "ring_butt", "--ring", "--gap", "tap:bottom:0", "--gap", "li1:top:0",
+                "--gap", "met1:left:0")
+    status, output = check(cell)
+    assert status == 0, output
+
+
+@pytest.mark.parametrize("layer, side", [("tap", "bottom"), ("li1", "top"), ("met1", "left")])
+def test_five_nm_gap_fails(tmp_path, layer, side):
+    cell = pair(tmp_path, "ring_cut", "--ring", "--gap", f"{layer}:{side}:5")
+    status, output = check(cell)
+    assert status == 1, output
+    assert f"is open in {layer} near" in output
+    for other in {"tap", "li1", "met1"} - {layer}:
+        assert f"open in {other}" not in output
+
+
+def test_row_outside_the_ring_fails(tmp_path):
+    cell = draw(tmp_path, "mos_rows.py", "outside", "--group", "one:1:1:1", "--group", "two:1:1:1",
+                "--ring", "--ring-rows", "1")
+    status, output = check(cell)
+    assert status == 1, output
+    assert "ring B (ptap) in tap leaves the cells at" in output
+    assert "is open" not in output
+
+
+def test_ring_asked_but_not_drawn_fails(tmp_path):
+    cell = pair(tmp_path, "no_ring")
+    intent_path = cell / "no_ring.intent.json"
+    intent = json.loads(intent_path.read_text())
+    intent["rings"] = [{"kind": "ntap", "net": "B", "guards": "no_ring"}]
+    intent_path.write_text(json.dumps(intent))
+    status, output = check(cell)
+    assert status == 1, output
+    assert "ring B (ntap) is missing" in output
+
+
+# Dummies
+
+@pytest.mark.parametrize("side, group", [("left", "pair:1:0:1"), ("right", "pair:1:1:0")])
+def test_missing_dummy_fails(tmp_path, side, group):
+    cell = draw(tmp_path, "mos_rows.py", "short", "--group", group)
+    status, output = check(cell)
+    assert status == 1, output
+    assert f"group pair row 1: 0 of 1 dummies tied to the bulk at the {side} end" in output
+    other = {"left": "right", "right": "left"}[side]
+    assert f"the {other} end" not in output
+
+
+def test_dummy_gate_on_signal_fails(tmp_path):
+    status, output = check(pair(tmp_path, "gate_signal", "--fault", "dummy-gate-signal"))
+    assert status == 1, output
+    assert "at the left end" in output
+    assert "on net GA" in output
+
+
+def test_dummy_joining_two_nets_fails(tmp_path):
+    status, output = check(pair(tmp_path, "split", "--fault", "dummy-split"))
+    assert status == 1, output
+    assert "joins nets DA and S in diff" in output
+
+
+def test_unmatched_row_names_the_place(tmp_path):
+    cell = pair(tmp_path, "moved")
+    intent_path = cell / "moved.intent.json"
+    intent = json.loads(intent_path.read_text())
+    intent["groups"][0]["rows"][0][4] = "dummy"
+    intent_path.write_text(json.dumps(intent))
+    status, output = check(cell)
+    assert status == 1, output
+    assert "group pair row 1: no layout row matches it" in output
+    assert "place 5 is a dummy in the intent, but the gate at (4.750, 0.500) um" in output
+
+
+@pytest.mark.parametrize("first, second, short", [("2:2:2", "2:1:2", "second"), ("2:1:2", "2:2:2", "first")])
+def test_only_the_short_group_is_named(tmp_path, first, second, short):
+    cell = draw(tmp_path, "mos_rows.py", "two", "--group", f"first:{first}", "--group", f"second:{second}")
+    status, output = check(cell)
+    assert status == 1, output
+    long = {"first": "second", "second": "first"}[short]
+    assert f"group {short} row 1: 1 of 2 dummies" in output
+    assert f"group {long}" not in output
+
+
+@pytest.mark.parametrize("gap, status", [("3.0", 1), ("3.005", 0)])
+def test_rows_split_past_three_um(tmp_path, gap, status):
+    cell = draw(tmp_path, "mos_rows.py", "beside", "--group", "one:1:1:1", "--group", "two:1:1:1",
+                "--beside", gap)
+    result, output = check(cell)
+    assert result == status, output
+
+
+def test_resistor_row_passes(tmp_path):
+    status, output = check(draw(tmp_path, "res_row.py", "res_ok"))
+    assert status == 0, output
+    assert "1 row with their dummies" in output
+
+
+def test_resistor_dummy_end_on_signal_fails(tmp_path):
+    status, output = check(draw(tmp_path, "res_row.py", "res_bad", "--fault", "dummy-end-signal"))
+    assert status == 1, output
+    assert "group resistor row 1: 1 of 2 dummies tied to the bulk at the right end" in output
+    assert "r1" in output
+
+
+def test_cell_without_rings_or_groups_passes(tmp_path):
+    status, output = check(draw(tmp_path, "mim.py", "mim"))
+    assert status == 0, output
+    assert "mim: ok, no rings or matched groups asked" in output
+
+
+# Unreadable inputs
+
+def test_missing_gds(tmp_path):
+    cell = pair(tmp_path, "gone")
+    (cell / "gone.gds").unlink()
+    status, output = check(cell)
+    assert status == 2, output
+    assert "cannot read GDS" in output
+
+
+def test_garbled_gds(tmp_path):
+    cell = pair(tmp_path, "noise")
+    (cell / "noise.gds").write_bytes(random.Random(7).randbytes(4096))
+    status, output = check(cell)
+    assert status == 2, output
+
+
+def test_truncated_gds(tmp_path):
+    cell = pair(tmp_path, "cut")
+    gds = cell / "cut.gds"
+    gds.write_bytes(gds.read_bytes()[:600])
+    status, output = check(cell)
+    assert status == 2, output
+
+
+def test_missing_intent(tmp_path):
+    cell = pair(tmp_path, "lost")
+    (cell / "lost.intent.json").unlink()
+    status, output = check(cell)
+    assert status == 2, output
+
+
+def test_garbled_intent(tmp_path):
+    cell = pair(tmp_path, "text")
+    (cell / "text.intent.json").write_text('{"cell": "text", "groups": [')
+    status, output = check(cell)
+    assert status == 2, output
+    assert "not JSON" in output
+
+
+def test_intent_with_unknown_device_label(tmp_path):
+    cell = pair(tmp_path, "label")
+    intent_path = cell / "label.intent.json"
+    intent = json.loads(intent_path.read_text())
+    intent["groups"][0]["rows"][0][1] = "Z"
+    intent_path.write_text(json.dumps(intent))
+    status, output = check(cell)
+    assert status == 2, output
+
+
+def test_top_cell_missing(tmp_path):
+    cell = pair(tmp_path, "named")
+    intent_path = cell / "named.intent.json"
+    intent = json.loads(intent_path.read_text())
+    intent["cell"] = "other"
+    intent_path.write_text(json.dumps(intent))
+    status, output = check(cell)
+    assert status == 2, output
+    assert "has no cell other" in output
+
+
+def test_one_unreadable_cell_fails_the_run(tmp_path):
+    good = pair(tmp_path, "good")
+    status, output = check(good, tmp_path / "absent")
+    assert status == 2, output
+    assert "good: ok" in output
+
+
+def test_gds_and_intent_options(tmp_path):
+    cell = pair(tmp_path, "single", "--ring")
+    status, output = check("--gds", cell / "single.gds", "--intent", cell / "single.intent.json")
+    assert status == 0, output
+    assert "single: ok, 1 ring closed" in output
+
+
+# Built cells
+
+def test_built_cells():
+    folders = sorted(folder for folder in BUILD.glob("*")
+                     if (folder / f"{folder.name}.intent.json").is_file())
+    if not folders:
+        pytest.skip("build/ holds no cell with an intent file, run make cells first")
+    status, output = check(*folders)
+    assert status == 0, output
+    assert output.count(": ok") == len(folders), output
