@@ -5,6 +5,8 @@ TONMIR := target/release/tonmir
 CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p mir_ws_ring ring_p rbeta res_wide cdec cap_small
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTEST ?= /usr/bin/python3 -m pytest
+MIRROR_RING_SED = sed -e '1s|.*|* mirror_ring: the mirror bench on mir_ws_ring (written from mirror.sp by make tests/cases/mirror_ring.sp)|' \
+	-e 's|^XDUT \(.*\) mir_ws$$|XDUT \1 mir_ws_ring|'
 
 .PHONY: all bias bias-cell crossings bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
 
@@ -26,6 +28,10 @@ crossings: bias-cell
 bias-cell: tonmir
 	$(TONMIR) bias --sizing sizing/bias.toml --out build/bias
 
+# The mirror bench on the ringed mirror, typed out from the mirror bench
+tests/cases/mirror_ring.sp: tests/cases/mirror.sp
+	$(MIRROR_RING_SED) $< > $@
+
 # Generation time of the README's cells beside the kit's Magic generator (not run in CI)
 bench: tonmir
 	python3 bench/generation.py
@@ -34,6 +40,7 @@ test:
 	$(CARGO) test --locked --release
 	python3 tests/pair_bench.py
 	python3 tests/mirror_bench.py
+	$(MIRROR_RING_SED) tests/cases/mirror.sp | cmp - tests/cases/mirror_ring.sp
 	python3 tests/passive_bench.py
 	python3 tests/sizing_test.py
 	python3 tests/bias_bench.py

@@ -16,9 +16,9 @@ block follows. Everything that is not built or not met yet is listed in signoff/
 | command | what it does |
 |---|---|
 | `make bias` | the main job: writes the bias block's schematic from the committed sizing (sizing/bias.toml), runs `signoff run signoff/bias.toml` on it at every locked corner and in Monte Carlo, and prints the table of rows and signoff/pending. The block's layout does not exist yet, so every row is judged on the schematic. |
-| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, and `make check-lef` (below) |
+| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, `make check-rings` and `make check-lef` (below) |
 
-CI (.ci/run) calls `make test`, builds every cell and the block's schematic from source with `make cells bias-cell`, runs
+CI (.ci/run) calls `make test`, builds every cell and the block's schematic from source with `make cells bias-cell`, runs `make check-rings`,
 `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
 
 ## Tools
@@ -31,6 +31,8 @@ CI (.ci/run) calls `make test`, builds every cell and the block's schematic from
 | Magic, netgen, KLayout, ngspice | run by signoff |
 | OpenROAD | reads every built LEF in `make check-lef` |
 | Python 3.11 with numpy | the sizing scripts (sizing/) and the test scripts of the benches |
+| KLayout's Python module ($PYTHON_EXE) | the ring and dummy check, checks/rings_dummies.py |
+| pytest (Debian's python3-pytest) | the tests of that check, tests/test_rings_dummies.py |
 | the SKY130 kit at $PDK_ROOT (sky130A) | models, DRC decks and Magic's technology file |
 
 The crates gds21 and lef21 are used at version 3.0.0-pre.2, as served by crates.io.
@@ -158,6 +160,10 @@ connectivity that each ring of the intent file is one closed loop in tap, li1 an
 cell, and that each matched row has its dummies at both ends, gates on the bulk and no dummy joining
 two nets.
 
+`make bench` times the drawing of every cell of the README's commands and of a pair of 64 fingers a
+device, beside the kit's own Magic generator drawing one nfet_01v8 (docs/budget.md). It is a
+benchmark, not a test, and CI does not run it.
+
 ## Layout of a MOS row
 
 The row is described in docs/primitives.md. In short, every finger carries its own source and drain
@@ -182,7 +188,7 @@ file is written by `python3 sizing/size_bias.py` from the gm/Id tables of `pytho
 
 | configuration | cells |
 |---|---|
-| signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, and the planted faults of the generators |
+| signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, and the planted faults of the generators. It ends SIGNOFF PASS. |
 | signoff/bias.toml | the bias block, judged on its schematic (build/bias/bias.spice) until its layout exists: five testbenches at 14 corners and a Monte Carlo bench at 5 corners, and the planted faults of the circuit |
 
 Each configuration includes its copy of the locked limits (signoff/*.limits.toml). `make lock` renews

@@ -133,16 +133,51 @@ is already a port of the inner cell is refused. The ring's port is its bottom me
 | mir_ws_ring | `tonmir ring --kind ptap --around build/mir_ws --out build/mir_ws_ring` | those of mir_ws; the ring is on B (met1 and met3 pins) |
 | ring_p | `tonmir ring --kind ntap --around build/pair_p --out build/ring_p` | those of pair_p; the ring is on B |
 
-Both pass DRC, LVS, extraction and the LEF check in `signoff run signoff/prims.toml`. In Rust,
+Both pass DRC, LVS, extraction and the LEF check in `signoff run signoff/prims.toml`. The mirror bench
+also runs on the extracted mir_ws_ring (tests/cases/mirror_ring.sp, typed out from mirror.sp by the
+Makefile), and our own row mirror_ratio_ring holds it to mirror_ratio's 1 %. It reads 0.180 % worst at
+ff_hot_high, the same figure as mir_ws, in the run of 2026-12-25. In Rust,
 `Ring::new(RingKind::Ptap).around(&drawn, "mir_ws_ring")` takes any drawn cell.
 
 ## Checking rings and dummies
 
 Extraction cannot show that a ring is closed, because an open ring is still one net, nor that a dummy
 stands at each row end. checks/rings_dummies.py (KLayout Python, run with $PYTHON_EXE) reads a cell's
-GDS and intent file and proves both from KLayout's own connectivity. `make check-rings` runs it on
-every cell of the Makefile's CELLS list. tests/test_rings_dummies.py (pytest) draws its failing and
-passing cases with the scripts in tests/cases/rings/.
+GDS and intent file and proves both from KLayout's own connectivity (LayoutToNetlist, with sd = diff
+less poly, poly less the resistor marker, tap, licon, li1 and the metal stack, named by the labels).
+`make check-rings` runs it on every cell of the Makefile's CELLS list, and CI runs it after building
+them.
+
+A ring of the intent file is the largest tap polygon of its kind. It is closed in a layer when the
+region outside that layer, grown in from the cell's outer frame, reaches none of the guarded shapes
+(every other diff, poly and tap). The li1 and met1 loops are the shapes of the tap's net on those
+layers, and they must also hold the inside of the tap loop less one bar width, so that a cut beside an
+inner strap still shows. The tap's net must carry the ring's net name. An open loop is reported with
+the layer and the spot of the cut, found as the smallest closing that shuts it, for example
+`ring B (ptap) is open in tap near (51.660, 23.920) um`.
+
+A MOS gate is poly over diff, NMOS or PMOS by its implant, and it is tied to the bulk when its poly net
+reaches a tap of its own body type. Layout rows are gates with the same y span, split where the gap
+between gates is over 3 um. Resistor segments are poly under the resistor marker, tied when both
+ends reach a p-tap. Each intent row is matched to a layout row, first by its core without the end
+dummies, then by the interior without the asked-for end places, with the gate nets mapped one to one
+onto the devices' gate names. A matched row must have at least the asked-for dummies at each end, as
+many places as the intent lists, and no dummy whose left and right diffusions are on different nets.
+
+| case | result |
+|---|---|
+| a ring asked for but not drawn, or cells outside its loop | fails |
+| a 5 nm cut in tap, li1 or met1 | fails, naming that layer and the spot |
+| an end dummy missing, or its gate on a signal net | fails, naming the group, row and end |
+| a dummy whose diffusions are on two nets | fails, naming both nets |
+| an intent row that no layout row matches | fails, naming the places that differ in the nearest row |
+| a missing or garbled GDS or intent, or no top cell of that name | exit 2 |
+
+tests/test_rings_dummies.py (pytest) draws its cases with the scripts in tests/cases/rings/ and runs the
+check on each, and on every built cell. Known limits of the check: a dummy is tied when it reaches any
+tap of its body type, not only the intent's bulk net (LVS checks the net); a dummy with diffusion on
+one side only is not checked for joining nets; a cut in an inner tap strip that merges with the ring is
+not seen; and a ring guards everything inside it, whatever its intent's guards entry says.
 
 ## Cells of the bias block
 
