@@ -2,27 +2,27 @@
 
 Each finding of the design reviews of the plan has one row here, with the test or run that covers it
 and its state. R1 to R10 come from the first review, C1 to C3 from the second, and L1 from a run of the README's
-commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, and B1 from the runs of the mismatch bench. "Covered" means the
+commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, and G1 from drawing the guard rings. "Covered" means the
 named tests or runs exist and pass in CI. "Open" means nothing covers the finding yet, and the part it
 concerns stands in signoff/pending where the locked pending list has a row for it, or else in the
 open points of docs/bias.md.
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| R1 | Shared diffusion joins nets | Unit tests in src/prim/mos.rs: joining_strip_is_refused_with_position, dummy_on_two_nets_is_refused, dummy_gate_off_bulk_is_refused, gate_on_a_strip_net_is_refused, different_sources_break_with_dummies, no_conductor_carries_two_nets, lone_gate_bus_keeps_the_tap_clear_of_poly_contacts; in src/prim/mirror.rs wide_swing_nets and cascode_and_simple_nets (every finger's nets in the netlist). LVS and DRC in `signoff run signoff/prims.toml` on pair_n, pair_p, pair_n_abab, the two-row pair_n2, and the mirrors mir_simple_n, mir_cas_n, mir_ws and mir_ws_p, whose cascode rows share no net between devices and are parted by diffusion breaks with a dummy on each side. | Covered, with one change to the plan: signoff's LVS did not drop our dummies (gate on B, drain and source on S) as shorted devices, so the subcircuits list every dummy (XDUM) and LVS matches them device for device. A diode-connected device (M1 of the simple mirror, M3 of the cascode mirror, MWS) is allowed only where the mirror names the net as joined outside the row; the row check still refuses a gate on a strip net otherwise. |
+| R1 | Shared diffusion joins nets | Unit tests in src/prim/mos.rs: joining_strip_is_refused_with_position, dummy_on_two_nets_is_refused, dummy_gate_off_bulk_is_refused, gate_on_a_strip_net_is_refused, different_sources_break_with_dummies, no_conductor_carries_two_nets, lone_gate_bus_keeps_the_tap_clear_of_poly_contacts; in src/prim/mirror.rs wide_swing_nets and cascode_and_simple_nets (every finger's nets in the netlist). LVS and DRC in `signoff run signoff/prims.toml` on pair_n, pair_p, pair_n_abab, the two-row pair_n2, and the mirrors mir_simple_n, mir_cas_n, mir_ws and mir_ws_p, whose cascode rows share no net between devices and are parted by diffusion breaks with a dummy on each side. `make check-rings` (checks/rings_dummies.py, in CI) proves on every built cell, from KLayout's connectivity, the asked-for dummies at both ends of every matched row, each gate tied to the bulk and no dummy joining two nets; tests/test_rings_dummies.py has its failing cases (a missing end dummy, a dummy gate on a signal net, a dummy across two nets, unequal dummy counts in both orders). | Covered, with one change to the plan: signoff's LVS did not drop our dummies (gate on B, drain and source on S) as shorted devices, so the subcircuits list every dummy (XDUM) and LVS matches them device for device. A diode-connected device (M1 of the simple mirror, M3 of the cascode mirror, MWS) is allowed only where the mirror names the net as joined outside the row; the row check still refuses a gate on a strip net otherwise. |
 | R2 | Row 1 out of reach with short, uncascoded devices | sizing/size_bias.py predicts row 1 from its tables for every candidate (docs/sizing.md, Long L against PMOS cascodes, with the simulated figures of run r2-1); the chosen core is L = 4 um with M2c and PMOS cascodes. The supply bench reads 0.643 %/V worst (ff_cold_low_rhigh) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic, and the 40 crossings 0.665 %/V worst (docs/crossings.md) | Covered on the schematic; the extracted block is pending (layout) |
 | R3 | A sink halved as a whole cannot fail row 3 or the sigma rows | Fault entries of signoff/bias.toml with patches: sink1_halved (ratio_band_out1, caught with a mean of 50.2 %), sink1_cascode_halved (compliance, a miss at 0.302 %; the same row reads 0.166 % with the whole sink halved, run once as an entry and dropped because the locked pending list has no row for it), sink1_cascode_halved_band (ratio_band_out1, caught at 95.06 %), sink1_cascode_gate (compliance, caught at 99.98 %), in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic (docs/bias.md, Planted faults). For the primitive, tests/mirror_bench.py reads an output 2 % wider as a 2.03 % error on that output alone | Covered, with the compliance misses that S1 expects: sink1_cascode_halved listed in signoff/pending, the whole-sink one recorded in docs/bias.md |
 | R4 | Benches did not print the figures the lock reads | tests/cases/supply.sp, compliance.sp, startup.sp, current.sp, ripple.sp and the command tests/cases/mismatch.py print exactly the figures of the rows; every row has a value in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic; tests/bias_bench.py and tests/mismatch_test.py check them on known netlists | Covered on the schematic |
 | R5 | The zero-state figure could not fail | startup.sp holds nbias at 0 V and pbias at VDD through switches and refuses a run where the sinks carry current while held or the nets are missing; with the start-up devices removed (fault startup_removed_zero_state) zero_state_pct reads 0.0004 % and the row fails, in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic |
 | R6 | Mismatch judged at tt only | The Monte Carlo rows run at tt, ss_cold_low, fs_cold_low, ff_cold_high and ff_cold_low_rhigh, 50 samples each; the sizing predicts sigma at each (1.10 % worst) and the bench reads 1.35 % worst (out2, ff_cold_low_rhigh) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic; the sizing's 1.2 % target (S3) is missed by the worst sink |
-| R7 | Pending wildcards hide regressions | signoff/pending names every failing item of signoff/prims.toml and signoff/bias.toml by full key. Every cell is configured (layout = "" until drawn), every row and goal of both limits files is in a configuration, and every planted fault of the plan is a [[fault]] entry, so signoff itself keeps the list complete. `signoff lock` passes. | Covered, with three limits. Stretch rows and cells with no layout are only noted by signoff, and a pending row under which nothing fails is refused, so they cannot stand there by key. trim, ptat and bias-sg13g2 stay as NAME:* rows because they have no configuration yet. |
+| R7 | Pending wildcards hide regressions | signoff/pending names every failing item of signoff/prims.toml and signoff/bias.toml by full key, and prims now has none: every cell is drawn and `signoff run signoff/prims.toml` ends SIGNOFF PASS. Every cell is configured (layout = "" until drawn), every row and goal of both limits files is in a configuration, and every planted fault of the plan is a [[fault]] entry, so signoff itself keeps the list complete. `signoff lock` passes. | Covered, with three limits. Stretch rows and cells with no layout are only noted by signoff, and a pending row under which nothing fails is refused, so they cannot stand there by key. trim, ptat and bias-sg13g2 stay as NAME:* rows because they have no configuration yet. |
 | R8 | Supply current has no margin at the fast hot corner | The sizing holds 12 uA at tt and 23 uA worst (tests/sizing_test.py refuses each budget 0.01 uA short); the current bench reads 11.76 uA at tt and 18.64 uA worst (ss_hot_high_rlow) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic, and 18.64 uA over the 40 crossings | Covered on the schematic |
 | R9 | Compliance fails at the fast hot corners if sized at tt | Sink rails of 12 x 2 / 4 um (96 um2) at gm/Id 17.7 at tt (`python3 sizing/op_table.py`), rail VDS over vdsat 2.07 at tt; compliance reads 0.166 % worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic. For the primitive mir_ws the mirror bench prints rail_vds_over_vdsat, 1.49, 1.73 and 1.30 at its three corners (docs/mirrors.md) | Covered on the schematic |
 | R10 | CI budget given on 8 cores and without the faults | docs/budget.md: the clean-clone .ci/run of 2026-12-25 pinned to two cores took 19 min 14 s wall and 33 CPU-minutes, with the bias block's benches at 14 corners, Monte Carlo at 5 corners and its 9 fault entries. Fault builds remake only their own cell (`make pair_n`, `make bias-cell`) | Covered for what exists; the layout's DRC, LVS and extraction are still to be measured |
 | C1 | No binding row holds the sinks to 5 uA at tt | Our own row sink_current_tt in signoff/bias.toml; 5.048 uA in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic; pending for the extracted block |
 | C2 | The mismatch bench has no defined way to read the reference current | tests/cases/mismatch.py sums the drain currents of the PMOS fingers whose drain is on iref (M5c), found by net and type in the hierarchy or the flat netlist, and fails when their width is not M5c's; tests/mismatch_test.py covers a missing finger, a renamed net, an NMOS-only iref and a flat copy (docs/mismatch.md) | Covered |
 | C3 | The wide-swing mirror cell does not say what current ib needs | The subcircuit header of every wide-swing mirror and the README state ib = iref/4 (1.25 uA at iref = 5 uA), MWS is sized for it (src/prim/mirror.rs, MWS_SCALE), and the mirror bench feeds ib = 1.25 uA. mirror_ratio is met at tt, ss_cold_low and ff_hot_high on the extracted mir_ws (worst 0.18 %, `signoff run signoff/prims.toml`). The one-device simulation `make review-mws` stands as before | Covered for the primitive; the bias block must feed ib = iref/4 when it is built |
-| L1 | The LEF views were discarded by OpenROAD's reader and drew a message from Magic's `lef read`: lef21 3.0.0-pre.2 ends the MACRO line with a semicolon | src/write/lef.rs drops that semicolon (unit tests macro_line_has_no_semicolon, other_lines_keep_their_semicolons); `make check-lef` (tests/lef_readers.py, in `make test`) reads the kit's technology LEF and every built cell's LEF into OpenROAD and into Magic, and fails on its own bad cases (the old MACRO line, a garbled LEF, a missing LEF, a pin missing, another macro name) | Covered for every cell of CELLS in the Makefile: pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, rbeta, res_wide, cdec and cap_small, with pins on met1 to met4 |
+| L1 | The LEF views were discarded by OpenROAD's reader and drew a message from Magic's `lef read`: lef21 3.0.0-pre.2 ends the MACRO line with a semicolon | src/write/lef.rs drops that semicolon (unit tests macro_line_has_no_semicolon, other_lines_keep_their_semicolons); `make check-lef` (tests/lef_readers.py, in `make test`) reads the kit's technology LEF and every built cell's LEF into OpenROAD and into Magic, and fails on its own bad cases (the old MACRO line, a garbled LEF, a missing LEF, a pin missing, another macro name) | Covered for every cell of CELLS in the Makefile: pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, with pins on met1 to met4 |
 | H1 | The ratio error of a mirror should agree with a hand calculation | Our own row mirror_hand_check in signoff/prims.toml: the simulated error of out1 of the extracted mir_simple_n over 100 lambda (0.9 V - VGS), lambda from a dc sweep of one finger, within 0.7 to 1.4 at tt (0.9996 in `signoff sim signoff/prims.toml mirror_hand`, docs/mirrors.md). tests/mirror_bench.py shows that half-width outputs put it far outside | Covered |
 | S1 | The cascode-halved fault cannot fail row 3 | Each halving fault has an entry for ratio_band_out1 and for compliance, and sink1_cascode_gate shows that compliance can fail (99.98 %); the compliance figures of the halvings are misses (0.166 % and 0.302 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered, the misses recorded in docs/bias.md (one of them in signoff/pending) |
 | S2 | The worst corners of the stack and of mismatch were not locked | ss_hot_high_rlow and ff_cold_low_rhigh are corners of every bench run; ss_hot_high_rlow gives the highest current (18.64 uA) and ff_cold_low_rhigh the largest sigma (1.35 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic; `make crossings` runs the current, compliance, supply and start-up benches at all 40 crossings (docs/crossings.md) | Covered on the schematic |
@@ -31,3 +31,4 @@ open points of docs/bias.md.
 | F1 | Long L cannot meet row 1 | The block has M2c on vcas and PMOS cascodes on vpc; without them the sizing's candidates read 8 to 20 %/V (docs/sizing.md, run r2-1); the chosen block reads 0.643 %/V worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic |
 | F2 | The pbias-to-nbias start-up injector latches | MSU3 pulls pbias towards VSS (and MSU4 pulls vpc); start-up reads 0.0167 % worst at the locked corners in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic and 0.034 % worst over the 40 crossings | Covered on the schematic without mismatch; see B1 |
 | B1 | Start-up under mismatch | Exploratory transient ramps with mismatch switched on, made while the mismatch bench was written and not kept, ended in a wrong state in 4 of 250 samples at the cold Monte Carlo corners (docs/bias.md, Open points) | Open: no bench or row holds it yet, and the locked pending list has no row for it (docs/bias.md, Open points) |
+| G1 | A ring on a net of its own shorts two ports through the body | A p-tap ring around NMOS taps the same substrate as the cell's own p-taps, and an n-tap ring's well takes in the PMOS wells, so LVS sees the ring and the bulk as one net whatever the labels say. A ring port VSUB beside the bulk B would be two ports on one net. | src/prim/ring.rs puts such a ring on the inner cell's bulk and refuses any other --net (unit test refusals, CLI test ring_refusals_exit_2_and_write_nothing); a ring around a cell with no tap of that body gets a port of its own and refuses a name that is already a port. LVS of mir_ws_ring (p-tap on B around NMOS) and ring_p (n-tap on B around PMOS) in `signoff run signoff/prims.toml` | Covered for the two ring cells; a ring with a port of its own (VSUB, VDD) is drawn by the unit tests but is in no signoff configuration |
