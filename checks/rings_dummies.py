@@ -53,12 +53,13 @@ class InputError(Exception):
 class Place:
     """One gate or resistor body of a layout row."""
 
-    def __init__(self, kind, box, tied, gate, sides):
+    def __init__(self, kind, box, tied, gate, sides, tapped=False):
         self.kind = kind
         self.box = box
         self.tied = tied
         self.gate = gate
         self.sides = sides
+        self.tapped = tapped
 
 
 class Cell:
@@ -141,6 +142,10 @@ def net_names(net):
     return {name.strip() for name in net.name.split(",")}
 
 
+def on_bulk(net, bulk):
+    return not bulk or bulk in net_names(net)
+
+
 def inner_point(polygon):
     center = polygon.bbox().center()
     if polygon.inside(center):
@@ -179,6 +184,8 @@ def check_intent(intent, path):
     rings = intent.get("rings", [])
     if not isinstance(groups, list) or not isinstance(rings, list):
         bad("groups and rings must be lists")
+    if not isinstance(intent.get("bulk", ""), str):
+        bad("bulk is not a net name")
 
     for ring in rings:
         if not isinstance(ring, dict):
@@ -271,6 +278,21 @@ def closing(region, size):
     return region.sized(size).sized(-size).merged()
 
 
+def filled(region):
+    return db.Region([db.Polygon(list(polygon.each_point_hull())) for polygon in region.each()]).merged()
+
+
+def outline_inside(polygon):
+    """Inside of a tap loop's outline less one bar width, with inlets narrower than its smaller side bridged.
+
+    A cut in the loop opens an inlet. Where an inner strip joins the loop and splits its hole, the far
+    part may hold no cells to leak through the cut, so the loop is made to hold this area as well.
+    """
+    box = polygon.bbox()
+    outline = filled(closing(filled(db.Region(polygon)), min(box.width(), box.height()) // 2))
+    return outline.sized(-bar_width(db.Region(polygon)))
+
+
 def loop_gaps(loop, guarded, frame):
     """Where the guarded shapes are not held by the loop, as (spot, "open" or "outside") pairs."""
     region = db.Region(loop)
@@ -302,9 +324,19 @@ def loop_gaps(loop, guarded, frame):
         inside = closed_outside - closed_exterior
         spots = []
         for fill in (closed - region).each():
-            touch = db.Region(fill).sized(1)
-            if not (touch & closed_exterior).is_empty() and not (touch & inside).is_empty():
+            piece = db.Region(fill)
+            touch = piece.sized(1)
+            if (touch & closed_exterior).is_empty():
+                continue
+            if not (touch & inside).is_empty():
                 spots.append(fill.bbox().center())
+                continue
+
+            # A closing wide enough to shut the cut can also fill a narrow part of the inside
+            # whole. The cut is then what the fill adds beyond the guarded shapes, at the outside.
+            if not (piece & guarded).is_empty():
+                mouth = (piece - guarded).interacting(closed_exterior.sized(1))
+                spots.extend(inner_point(part) for part in mouth.each())
         if spots:
             return [(spot, "open") for spot in spots]
 
@@ -362,7 +394,7 @@ def check_rings(cell, intent, fail):
             continue
 
         failures = 0
-        for spot, how in loop_gaps(polygon, guarded, frame):
+        for spot, how in loop_gaps(polygon, (guarded + outline_inside(polygon)).merged(), frame):
             fail(gap_message(cell, title, "tap", spot, how))
             failures += 1
 
@@ -398,7 +430,7 @@ def check_rings(cell, intent, fail):
 
 # Layout rows
 
-def mos_places(cell):
+def mos_places(cell, bulk):
     gates = (cell.flat["poly"] & cell.flat["diff"]).merged()
     nmos = {polygon.bbox() for polygon in gates.overlapping(cell.flat["nsdm"]).each()}
     pmos = {polygon.bbox() for polygon in gates.overlapping(cell.flat["psdm"]).each()}
@@ -413,14 +445,15 @@ def mos_places(cell):
             kind, body = "?", None
         center = inner_point(polygon)
         gate = cell.net_at("poly_wire", center)
-        tied = body is not None and cell.reaches(gate, body)
+        tapped = body is not None and cell.reaches(gate, body)
+        tied = tapped and on_bulk(gate, bulk)
         left = cell.net_at("sd", db.Point(box.left - PROBE_STEP, center.y))
         right = cell.net_at("sd", db.Point(box.right + PROBE_STEP, center.y))
-        places.append(Place(kind, box, tied, gate, (left, right)))
+        places.append(Place(kind, box, tied, gate, (left, right), tapped))
     return places
 
 
-def resistor_places(cell):
+def resistor_places(cell, bulk):
     bodies = (cell.flat["poly"] & cell.flat["polyres"]).merged()
     in_nwell = {polygon.bbox() for polygon in bodies.overlapping(cell.flat["nwell"]).each()}
     places = []
@@ -433,7 +466,7 @@ def resistor_places(cell):
         if ends == (None, None):
             ends = (cell.net_at("poly_wire", db.Point(box.left - PROBE_STEP, center.y)),
                     cell.net_at("poly_wire", db.Point(box.right + PROBE_STEP, center.y)))
-        tied = all(cell.reaches(end, body) for end in ends)
+        tied = all(cell.reaches(end, body) and on_bulk(end, bulk) for end in ends)
         places.append(Place("r", box, tied, None, ends))
     return places
 
@@ -571,21 +604,25 @@ def nearest_differences(labels, kind, rows, claimed):
     return best
 
 
-def describe(cell, place):
+def describe(cell, place, bulk):
     where = cell.um(place.box.center())
     if place.kind == "r":
         return f"resistor at {where} um with ends on {net_label(place.sides[0])} and {net_label(place.sides[1])}"
-    return f"gate at {where} um in poly on net {net_label(place.gate)}"
+    text = f"gate at {where} um in poly on net {net_label(place.gate)}"
+    if place.tapped and not place.tied:
+        text += f", which reaches a tap but is not the bulk net {bulk}"
+    return text
 
 
 def check_dummies(cell, intent, fail):
     if not intent.get("groups"):
         return 0
-    places = mos_places(cell)
+    bulk = intent.get("bulk")
+    places = mos_places(cell, bulk)
     for place in places:
         if place.kind == "?":
             fail(f"gate at {cell.um(place.box.center())} um has not exactly one of nsdm and psdm over it")
-    rows = layout_rows(cell, places + resistor_places(cell))
+    rows = layout_rows(cell, places + resistor_places(cell, bulk))
     wanted, matches = match_rows(intent, rows)
 
     good = 0
@@ -603,7 +640,7 @@ def check_dummies(cell, intent, fail):
                 asked_for = "a dummy" if label == "dummy" else f"device {label}"
                 tie = "is not" if label == "dummy" else "is"
                 fail(f"{title}: place {index + 1} is {asked_for} in the intent, "
-                     f"but the {describe(cell, place)} {tie} tied to the bulk")
+                     f"but the {describe(cell, place, bulk)} {tie} tied to the bulk")
             continue
         row = rows[matches[want]]
         failures = 0
@@ -615,7 +652,7 @@ def check_dummies(cell, intent, fail):
             failures += 1
             if count < len(places):
                 fail(f"{title}: {count} of {asked} dummies tied to the bulk at the {side} end "
-                     f"(the next place is the {describe(cell, places[count])})")
+                     f"(the next place is the {describe(cell, places[count], bulk)})")
             else:
                 fail(f"{title}: {count} of {asked} dummies tied to the bulk at the {side} end")
 
@@ -624,11 +661,20 @@ def check_dummies(cell, intent, fail):
             fail(f"{title}: {len(row)} places in the layout, {len(labels)} in the intent")
 
         for place in row:
-            if place.tied and None not in place.sides and net_key(place.sides[0]) != net_key(place.sides[1]):
+            if not place.tied:
+                continue
+            left, right = place.sides
+            where = cell.um(place.box.center())
+            if left is None and right is None:
+                failures += 1
+                fail(f"{title}: dummy at {where} um has no diffusion on either side")
+            elif left is None or right is None:
+                failures += 1
+                fail(f"{title}: dummy at {where} um has diffusion on one side only")
+            elif net_key(left) != net_key(right):
                 failures += 1
                 layer = "poly" if place.kind == "r" else "diff"
-                fail(f"{title}: dummy at {cell.um(place.box.center())} um joins nets "
-                     f"{net_label(place.sides[0])} and {net_label(place.sides[1])} in {layer}")
+                fail(f"{title}: dummy at {where} um joins nets {net_label(left)} and {net_label(right)} in {layer}")
 
         if failures == 0:
             good += 1

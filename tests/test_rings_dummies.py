@@ -68,6 +68,23 @@ def test_five_nm_gap_fails(tmp_path, layer, side):
         assert f"open in {other}" not in output
 
 
+def test_strips_merged_into_the_ring_pass(tmp_path):
+    status, output = check(pair(tmp_path, "merged", "--ring", "--merge-strips"))
+    assert status == 0, output
+    assert "merged: ok, 1 ring closed" in output
+
+
+# The top strip splits the ring's hole, and the part above it holds no cells to leak out.
+@pytest.mark.parametrize("size, spot", [(5, "(5.252, 5.450)"), (2000, "(6.250, 5.4")])
+def test_cut_beyond_a_merged_strip_fails(tmp_path, size, spot):
+    cell = pair(tmp_path, "far_cut", "--ring", "--merge-strips", "--gap", f"tap:top:{size}")
+    status, output = check(cell)
+    assert status == 1, output
+    assert f"ring B (ptap) is open in tap near {spot}" in output
+    assert "outside its loop" not in output
+    assert "open in li1" not in output and "open in met1" not in output
+
+
 def test_row_outside_the_ring_fails(tmp_path):
     cell = draw(tmp_path, "mos_rows.py", "outside", "--group", "one:1:1:1", "--group", "two:1:1:1",
                 "--ring", "--ring-rows", "1")
@@ -105,6 +122,39 @@ def test_dummy_gate_on_signal_fails(tmp_path):
     assert status == 1, output
     assert "at the left end" in output
     assert "on net GA" in output
+
+
+def test_second_tap_strip_off_the_dummies_passes(tmp_path):
+    status, output = check(pair(tmp_path, "strip", "--second-strip"))
+    assert status == 0, output
+    assert "strip: ok, no rings asked, 1 row with their dummies" in output
+
+
+def test_dummy_gate_on_a_second_tap_fails(tmp_path):
+    status, output = check(pair(tmp_path, "vsub2", "--fault", "dummy-gate-second-strip"))
+    assert status == 1, output
+    assert ("group pair row 1: 0 of 1 dummies tied to the bulk at the left end (the next place is the gate at "
+            "(0.750, 0.500) um in poly on net VSUB2, which reaches a tap but is not the bulk net B)") in output
+    assert "the right end" not in output
+
+
+def test_bulk_name_is_read_from_the_intent(tmp_path):
+    cell = pair(tmp_path, "renamed", "--fault", "dummy-gate-second-strip")
+    intent_path = cell / "renamed.intent.json"
+    intent = json.loads(intent_path.read_text())
+    intent["bulk"] = "VSUB2"
+    intent_path.write_text(json.dumps(intent))
+    status, output = check(cell)
+    assert status == 1, output
+    assert "0 of 1 dummies tied to the bulk at the right end" in output
+    assert "on net B, which reaches a tap but is not the bulk net VSUB2" in output
+    assert "the left end" not in output
+
+
+def test_dummy_with_diffusion_on_one_side_fails(tmp_path):
+    status, output = check(pair(tmp_path, "one_side", "--fault", "dummy-one-side"))
+    assert status == 1, output
+    assert "group pair row 1: dummy at (0.750, 0.500) um has diffusion on one side only" in output
 
 
 def test_dummy_joining_two_nets_fails(tmp_path):
@@ -210,6 +260,17 @@ def test_intent_with_unknown_device_label(tmp_path):
     intent_path.write_text(json.dumps(intent))
     status, output = check(cell)
     assert status == 2, output
+
+
+def test_intent_with_bulk_not_a_name(tmp_path):
+    cell = pair(tmp_path, "bulk")
+    intent_path = cell / "bulk.intent.json"
+    intent = json.loads(intent_path.read_text())
+    intent["bulk"] = 3
+    intent_path.write_text(json.dumps(intent))
+    status, output = check(cell)
+    assert status == 2, output
+    assert "bulk is not a net name" in output
 
 
 def test_top_cell_missing(tmp_path):

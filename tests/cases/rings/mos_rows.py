@@ -21,7 +21,7 @@ def parse_gap(text):
     return layer, side, int(size) / 1000
 
 
-def draw_row(drawing, index, x0, y0, group, fault):
+def draw_row(drawing, index, x0, y0, group, fault, second_strip):
     name, asked, left, right = group
     devices = list("ABCDEFGH"[2 * index:2 * index + 2])
     source = "S" if index == 0 else f"S{index}"
@@ -44,9 +44,15 @@ def draw_row(drawing, index, x0, y0, group, fault):
     drawing.tap_strip(x0 - 0.2, tap_low, end + 0.2, tap_high)
     drawing.label("li1", "B", x0, (tap_low + tap_high) / 2)
 
+    # A p-tap strip of its own beside the first gate head, off the bulk
+    if second_strip:
+        drawing.tap_strip(x0 - 0.95, y0 + 1.2, x0 - 0.45, y0 + 1.6)
+        drawing.label("li1", "VSUB2", x0 - 0.7, y0 + 1.4)
+
     # Diffusion
-    drawing.box("diff", x0, y0, end, y0 + 1.0)
-    drawing.box("nsdm", x0 - 0.125, y0 - 0.125, end + 0.125, y0 + 1.125)
+    start = x0 + 0.5 if fault == "dummy-one-side" else x0
+    drawing.box("diff", start, y0, end, y0 + 1.0)
+    drawing.box("nsdm", start - 0.125, y0 - 0.125, end + 0.125, y0 + 1.125)
 
     # Gates, each with a contacted head
     for place, label in enumerate(places):
@@ -59,12 +65,16 @@ def draw_row(drawing, index, x0, y0, group, fault):
             strap = gate_strap[device] + 0.15
             drawing.box("li1", x - 0.085, y0 + 1.25, x + 0.085, strap + 0.085)
             drawing.cut("mcon", x, strap)
+        elif fault == "dummy-gate-second-strip" and place == 0:
+            drawing.box("li1", x0 - 0.45, y0 + 1.25, x, y0 + 1.55)
         else:
             drawing.box("li1", x - 0.085, y0 + 1.25, x + 0.085, tap_high)
 
     # Source and drain columns
     core = places[left:left + len(CORE)]
     for column in range(count + 1):
+        if fault == "dummy-one-side" and column == 0:
+            continue
         inner = column - left
         if 0 < inner < len(CORE) and inner % 2 == 1:
             strap = drain_strap[core[inner]]
@@ -102,7 +112,13 @@ def main():
     parser.add_argument("--gap", action="append", type=parse_gap, default=[],
                         help="LAYER:SIDE:NM, a cut across one side of the ring")
     parser.add_argument("--nested", action="store_true", help="draw everything in a child cell, placed off the origin")
-    parser.add_argument("--fault", choices=["none", "dummy-gate-signal", "dummy-split"], default="none")
+    parser.add_argument("--merge-strips", action="store_true",
+                        help="run the ringed rows' tap strips into the ring's tap, splitting its hole")
+    parser.add_argument("--second-strip", action="store_true",
+                        help="draw a p-tap strip labelled VSUB2 beside the first row, apart from B")
+    parser.add_argument("--fault", default="none",
+                        choices=["none", "dummy-gate-signal", "dummy-split", "dummy-gate-second-strip",
+                                 "dummy-one-side"])
     args = parser.parse_args()
 
     drawing = Drawing(args.name)
@@ -112,7 +128,8 @@ def main():
     right_edge = 0.0
     for index, group in enumerate(args.group):
         fault = args.fault if index == 0 else "none"
-        intent, end, strip = draw_row(drawing, index, x0, y0, group, fault)
+        second_strip = index == 0 and (args.second_strip or fault == "dummy-gate-second-strip")
+        intent, end, strip = draw_row(drawing, index, x0, y0, group, fault, second_strip)
         groups.append(intent)
         strips.append(strip)
         right_edge = max(right_edge, end)
@@ -131,9 +148,12 @@ def main():
         gaps = [(layer, side, middle[side], size) for layer, side, size in args.gap]
         drawing.ring(x1, y1, x2, y2, gaps=gaps)
 
-        # Row tap strips joined to the ring in li1
+        # Row tap strips joined to the ring in li1, and in tap when asked
         for low, high in inside:
             drawing.box("li1", x1 + 0.25, low, x2 - 0.25, high)
+            if args.merge_strips:
+                drawing.box("tap", x1 + 0.25, low, x2 - 0.25, high)
+                drawing.box("psdm", x1 + 0.125, low - 0.125, x2 - 0.125, high + 0.125)
         intent["rings"] = [{"kind": "ptap", "net": "B", "guards": args.name}]
 
     if args.nested:

@@ -139,6 +139,23 @@ Makefile), and our own row mirror_ratio_ring holds it to mirror_ratio's 1 %. It 
 ff_hot_high, the same figure as mir_ws, in the run of 2026-12-25. In Rust,
 `Ring::new(RingKind::Ptap).around(&drawn, "mir_ws_ring")` takes any drawn cell.
 
+## The intent file
+
+Every cell's CELL.intent.json records what was asked of the generator, for the checks and the benches
+to read back. The keys that the ring and dummy check reads are these (pair_n and mir_ws_ring as
+examples):
+
+| key | meaning | example |
+|---|---|---|
+| cell | the cell's name | "mir_ws_ring" |
+| device | the kit device of the groups | "nfet_01v8" |
+| bulk | the net of the body taps and dummy gates | "B" |
+| groups | the matched groups, each with name, dummies (asked at each row end), devices (name, gate, drain, source, fingers) and rows (finger labels left to right, "dummy" for a dummy) | "pair", 1, ["dummy", "A", "A", "B", "B", "B", "B", "A", "A", "dummy"] |
+| rings | one entry a ring, innermost first, with kind (ptap or ntap), net and guards (the inner cell) | {"kind": "ptap", "net": "B", "guards": "mir_ws"} |
+
+A ring cell keeps the inner cell's intent and adds its ring, so a check of mir_ws_ring proves the
+mirror's rows as well as the ring.
+
 ## Checking rings and dummies
 
 Extraction cannot show that a ring is closed, because an open ring is still one net, nor that a dummy
@@ -150,34 +167,36 @@ them.
 
 A ring of the intent file is the largest tap polygon of its kind. It is closed in a layer when the
 region outside that layer, grown in from the cell's outer frame, reaches none of the guarded shapes
-(every other diff, poly and tap). The li1 and met1 loops are the shapes of the tap's net on those
-layers, and they must also hold the inside of the tap loop less one bar width, so that a cut beside an
-inner strap still shows. The tap's net must carry the ring's net name. An open loop is reported with
+(every other diff, poly and tap). Each loop must also hold the inside of the tap loop's outline less
+one bar width, so that a cut still shows where an inner strap or tap strip joins the loop and parts the
+inside in two. The li1 and met1 loops are the shapes of the tap's net on those layers. The tap's net must carry the ring's net name. An open loop is reported with
 the layer and the spot of the cut, found as the smallest closing that shuts it, for example
 `ring B (ptap) is open in tap near (51.660, 23.920) um`.
 
 A MOS gate is poly over diff, NMOS or PMOS by its implant, and it is tied to the bulk when its poly net
-reaches a tap of its own body type. Layout rows are gates with the same y span, split where the gap
+reaches a tap of its own body type and carries the intent's bulk name (B) among its labels. Layout rows are gates with the same y span, split where the gap
 between gates is over 3 um. Resistor segments are poly under the resistor marker, tied when both
-ends reach a p-tap. Each intent row is matched to a layout row, first by its core without the end
+ends reach a p-tap on the bulk net. Each intent row is matched to a layout row, first by its core without the end
 dummies, then by the interior without the asked-for end places, with the gate nets mapped one to one
 onto the devices' gate names. A matched row must have at least the asked-for dummies at each end, as
-many places as the intent lists, and no dummy whose left and right diffusions are on different nets.
+many places as the intent lists, and no dummy whose left and right diffusions are on different nets or
+that has diffusion on one side only.
 
 | case | result |
 |---|---|
 | a ring asked for but not drawn, or cells outside its loop | fails |
 | a 5 nm cut in tap, li1 or met1 | fails, naming that layer and the spot |
-| an end dummy missing, or its gate on a signal net | fails, naming the group, row and end |
+| an end dummy missing, or its gate on a signal net or on a tap that is not the bulk net | fails, naming the group, row and end |
+| a dummy with diffusion on one side only | fails |
 | a dummy whose diffusions are on two nets | fails, naming both nets |
 | an intent row that no layout row matches | fails, naming the places that differ in the nearest row |
 | a missing or garbled GDS or intent, or no top cell of that name | exit 2 |
 
 tests/test_rings_dummies.py (pytest) draws its cases with the scripts in tests/cases/rings/ and runs the
-check on each, and on every built cell. Known limits of the check: a dummy is tied when it reaches any
-tap of its body type, not only the intent's bulk net (LVS checks the net); a dummy with diffusion on
-one side only is not checked for joining nets; a cut in an inner tap strip that merges with the ring is
-not seen; and a ring guards everything inside it, whatever its intent's guards entry says.
+check on each, and on every built cell. A ring guards everything inside it, whatever its intent's
+guards entry says. Rows are found by the exact y span of their gates, so a row of mixed widths would be
+split and then fail to match, and two rows with the same pattern and no gate labels can be matched to
+each other's groups, in which case a failure names the wrong group (it still fails).
 
 ## Cells of the bias block
 
