@@ -2,18 +2,19 @@
 
 CI must end within 60 minutes on a machine with two cores, so the budget is kept in CPU-minutes, with a
 ceiling of 80 for the whole of .ci/run. The table gives the planned share of each part and what timed runs of .ci/run used: the
-rows of the bias block and the whole-run row are from the run of 2026-12-25 with the bias block on its
-schematic, the other rows from earlier timed runs.
+rows of the bias block are from a run of 2026-12-25 with the bias block on its schematic, the whole-run
+and primitives rows from the latest run of the same day, after the guard rings were added, and the crate
+row from earlier timed runs.
 
 | part | planned CPU-minutes | measured |
 |---|---|---|
 | crate build and unit tests | 8 | 1 min 11 s wall for the build, then about 30 s for the pair bench check (five ngspice runs) |
-| primitives: generation, sign-off, own checks | 6 | about 40 s wall for `signoff run signoff/prims.toml` (faults 19 s, drc 7 s) |
+| primitives: generation, sign-off, own checks | 6 | in the latest run, 36 s for the primitives' 3 faults and 29 s for the rest of `signoff run signoff/prims.toml` with fourteen cells; the ring and dummy check's 39 pytest cases took 13 s and `make check-rings` under a second |
 | bias block: DRC, LVS, extraction with R and C | 6 | no layout yet |
 | bias benches at 14 corners, and Monte Carlo, 50 samples at 5 corners | 25 | 301 s wall for the spec check of `signoff run signoff/bias.toml` (5 benches at 14 corners, 250 Monte Carlo runs) |
-| planted faults | 25 | 495 s wall for the 9 bias entries, two of them with 250 Monte Carlo runs each; 26 s for the primitives' 3 |
+| planted faults | 25 | 495 s wall for the 9 bias entries, two of them with 250 Monte Carlo runs each; 36 s for the primitives' 3 in the latest run |
 | margin | 10 | |
-| whole .ci/run | 80 | 19 min 14 s wall, 33 CPU-minutes (29 min 47 s user, 3 min 22 s system), in the run of 2026-12-25 below with twelve cells, the bias block's schematic with its benches, Monte Carlo and faults, and every test script of `make test` |
+| whole .ci/run | 80 | 19 min 5 s wall, 33 CPU-minutes (29 min 16 s user, 3 min 50 s system), in the latest run below, with fourteen cells (the two ring cells new), the ring and dummy check, the bias block's schematic with its benches, Monte Carlo and faults, and every test script of `make test`. The run before the rings took 19 min 14 s and 33 CPU-minutes |
 
 The runs were made on a fresh clone with an empty HOME, pinned to two cores:
 
