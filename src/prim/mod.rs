@@ -4,6 +4,7 @@ pub mod mos;
 pub mod pair;
 pub mod res;
 pub mod ring;
+pub mod tap;
 pub mod transistor;
 
 use crate::geom::Cell;

@@ -9,6 +9,7 @@ use crate::device::{Dev, Polarity};
 use crate::error::Error;
 use crate::geom::{Cell, Rect};
 use crate::netlist::Instance;
+use crate::prim::tap::{contact_row, Run, STRIP_END_MARGINS};
 use crate::tech::sky130::*;
 use crate::tech::Layer;
 use crate::units::{fmt_um, snap_up, Nm};
@@ -489,18 +490,8 @@ impl MosRow {
         }
         cell.add(TAP, tap, Some(&self.bulk));
         cell.add(tap_implant, tap.grow(NSD_PSD_5A_ENCLOSES_DIFF), None);
-        let (tap_cuts, tap_offset) = fit_cuts(tap.width(), LICON_1_SIZE, LICON_2_SPACE, LICON_7_TAP_ENCLOSURE_ONE_WAY);
+        let tap_cuts = contact_row(&mut cell, &self.bulk, row_x0, tap.width(), tap_cut_y, Run::Horizontal, STRIP_END_MARGINS);
         assert!(tap_cuts > 0);
-        for k in 0..tap_cuts {
-            let cx = row_x0 + tap_offset + k as Nm * (LICON_1_SIZE + LICON_2_SPACE);
-            cell.add(LICON, Rect::new(cx, tap_cut_y, cx + LICON_1_SIZE, tap_cut_y + LICON_1_SIZE), Some(&self.bulk));
-        }
-        // mcons on the tap at the same pitch but spaced for ct.2
-        let (tap_mcons, mcon_offset) = fit_cuts(tap.width(), CT_1_SIZE, CT_2_SPACE, LICON_7_TAP_ENCLOSURE_ONE_WAY);
-        for k in 0..tap_mcons {
-            let cx = row_x0 + mcon_offset + k as Nm * (CT_1_SIZE + CT_2_SPACE);
-            cell.add(MCON, Rect::new(cx, tap_cut_y, cx + CT_1_SIZE, tap_cut_y + CT_1_SIZE), Some(&self.bulk));
-        }
         cell.add(LI, Rect::new(row_x0, tap_cut_y, row_x1, tap_cut_y + LICON_1_SIZE), Some(&self.bulk));
         bus(&mut cell, &self.bulk, tap_cut_y);
 

@@ -6,6 +6,7 @@ use crate::error::Error;
 use crate::geom::{Cell, Rect};
 use crate::netlist::{Instance, Subckt};
 use crate::prim::mos::BUS_HEIGHT;
+use crate::prim::tap::{contact_row, Run, STRIP_END_MARGINS};
 use crate::tech::sky130::*;
 use crate::units::{fmt_um, to_um, Nm, GRID};
 use serde_json::json;
@@ -240,16 +241,7 @@ impl ResArray {
         let tap_cut_y = tap_top - LICON_5C_DIFF_ENCLOSURE_ONE_WAY - LICON_1_SIZE;
         let tap = Rect::new(x0, tap_cut_y - LICON_5C_DIFF_ENCLOSURE_ONE_WAY, x1, tap_top);
         cell.add(TAP, tap, Some("B"));
-        let (tap_cuts, tap_offset) = fit_cuts(tap.width(), LICON_1_SIZE, LICON_2_SPACE, LICON_7_TAP_ENCLOSURE_ONE_WAY);
-        for k in 0..tap_cuts {
-            let cx = x0 + tap_offset + k as Nm * (LICON_1_SIZE + LICON_2_SPACE);
-            cell.add(LICON, Rect::new(cx, tap_cut_y, cx + LICON_1_SIZE, tap_cut_y + LICON_1_SIZE), Some("B"));
-        }
-        let (tap_mcons, mcon_offset) = fit_cuts(tap.width(), CT_1_SIZE, CT_2_SPACE, LICON_7_TAP_ENCLOSURE_ONE_WAY);
-        for k in 0..tap_mcons {
-            let cx = x0 + mcon_offset + k as Nm * (CT_1_SIZE + CT_2_SPACE);
-            cell.add(MCON, Rect::new(cx, tap_cut_y, cx + CT_1_SIZE, tap_cut_y + CT_1_SIZE), Some("B"));
-        }
+        contact_row(&mut cell, "B", x0, tap.width(), tap_cut_y, Run::Horizontal, STRIP_END_MARGINS);
         let tap_li = Rect::new(x0, tap_cut_y, x1, tap_cut_y + LICON_1_SIZE);
         cell.add(LI, tap_li, Some("B"));
         let bus_y0 = tap_cut_y - (BUS_HEIGHT - CT_1_SIZE) / 2;

@@ -1,5 +1,6 @@
 //! Guard rings: a closed loop of tap, contacted on li1 and met1, around a drawn cell.
 
+use super::tap::{contact_row, Run, STRIP_END_MARGINS};
 use super::{check_cell_name, Drawn};
 use crate::error::Error;
 use crate::geom::{Cell, Rect};
@@ -172,7 +173,7 @@ impl Ring {
         let mut port = None;
         for strip in [bottom, top] {
             let y = strip.y0 + inset;
-            self.cuts_along(&mut cell, &net, strip.x0, strip.width(), y, true);
+            contact_row(&mut cell, &net, strip.x0, strip.width(), y, Run::Horizontal, STRIP_END_MARGINS);
             cell.add(LI, Rect::new(strip.x0, y, strip.x1, y + LICON_1_SIZE), Some(&net));
             let metal = Rect::new(strip.x0, strip.y0 + met1_inset, strip.x1, strip.y1 - met1_inset);
             cell.add(MET1, metal, Some(&net));
@@ -180,8 +181,9 @@ impl Ring {
         }
         for strip in [left, right] {
             let x = strip.x0 + inset;
+            // clear of the corners, where the top and bottom rows already have contacts
             let (from, length) = (bottom.y1, top.y0 - bottom.y1);
-            self.cuts_along(&mut cell, &net, from, length, x, false);
+            contact_row(&mut cell, &net, from, length, x, Run::Vertical, (LICON_2_SPACE, CT_2_SPACE));
             cell.add(LI, Rect::new(x, strip.y0 + inset, x + LICON_1_SIZE, strip.y1 - inset), Some(&net));
             cell.add(
                 MET1,
@@ -225,32 +227,6 @@ impl Ring {
             None => intent["rings"] = json!([ring]),
         }
         Ok(Drawn { cell, netlist, intent })
-    }
-
-    /// Contacts and mcons along one strip. The side strips keep theirs clear of the corners, where
-    /// the top and bottom strips already have contacts.
-    fn cuts_along(&self, cell: &mut Cell, net: &str, start: Nm, length: Nm, across: Nm, horizontal: bool) {
-        let (licon_margin, mcon_margin) = if horizontal {
-            (LICON_7_TAP_ENCLOSURE_ONE_WAY, LICON_7_TAP_ENCLOSURE_ONE_WAY)
-        } else {
-            (LICON_2_SPACE, CT_2_SPACE)
-        };
-        let place = |cell: &mut Cell, layer, along: Nm, size: Nm| {
-            let rect = if horizontal {
-                Rect::new(along, across, along + size, across + size)
-            } else {
-                Rect::new(across, along, across + size, along + size)
-            };
-            cell.add(layer, rect, Some(net));
-        };
-        let (count, offset) = fit_cuts(length, LICON_1_SIZE, LICON_2_SPACE, licon_margin);
-        for k in 0..count {
-            place(cell, LICON, start + offset + k as Nm * (LICON_1_SIZE + LICON_2_SPACE), LICON_1_SIZE);
-        }
-        let (count, offset) = fit_cuts(length, CT_1_SIZE, CT_2_SPACE, mcon_margin);
-        for k in 0..count {
-            place(cell, MCON, start + offset + k as Nm * (CT_1_SIZE + CT_2_SPACE), CT_1_SIZE);
-        }
     }
 }
 
