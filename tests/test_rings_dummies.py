@@ -27,6 +27,14 @@ def check(*arguments):
     return result.returncode, result.stdout + result.stderr
 
 
+def intent_of(cell):
+    return json.loads((cell / f"{cell.name}.intent.json").read_text())
+
+
+def rewrite_intent(cell, intent):
+    (cell / f"{cell.name}.intent.json").write_text(json.dumps(intent))
+
+
 def pair(tmp_path, name, *options):
     return draw(tmp_path, "mos_rows.py", name, "--group", "pair:1:1:1", *options)
 
@@ -96,10 +104,9 @@ def test_row_outside_the_ring_fails(tmp_path):
 
 def test_ring_asked_but_not_drawn_fails(tmp_path):
     cell = pair(tmp_path, "no_ring")
-    intent_path = cell / "no_ring.intent.json"
-    intent = json.loads(intent_path.read_text())
+    intent = intent_of(cell)
     intent["rings"] = [{"kind": "ntap", "net": "B", "guards": "no_ring"}]
-    intent_path.write_text(json.dumps(intent))
+    rewrite_intent(cell, intent)
     status, output = check(cell)
     assert status == 1, output
     assert "ring B (ntap) is missing" in output
@@ -140,10 +147,9 @@ def test_dummy_gate_on_a_second_tap_fails(tmp_path):
 
 def test_bulk_name_is_read_from_the_intent(tmp_path):
     cell = pair(tmp_path, "renamed", "--fault", "dummy-gate-second-strip")
-    intent_path = cell / "renamed.intent.json"
-    intent = json.loads(intent_path.read_text())
+    intent = intent_of(cell)
     intent["bulk"] = "VSUB2"
-    intent_path.write_text(json.dumps(intent))
+    rewrite_intent(cell, intent)
     status, output = check(cell)
     assert status == 1, output
     assert "0 of 1 dummies tied to the bulk at the right end" in output
@@ -165,10 +171,9 @@ def test_dummy_joining_two_nets_fails(tmp_path):
 
 def test_unmatched_row_names_the_place(tmp_path):
     cell = pair(tmp_path, "moved")
-    intent_path = cell / "moved.intent.json"
-    intent = json.loads(intent_path.read_text())
+    intent = intent_of(cell)
     intent["groups"][0]["rows"][0][4] = "dummy"
-    intent_path.write_text(json.dumps(intent))
+    rewrite_intent(cell, intent)
     status, output = check(cell)
     assert status == 1, output
     assert "group pair row 1: no layout row matches it" in output
@@ -254,20 +259,18 @@ def test_garbled_intent(tmp_path):
 
 def test_intent_with_unknown_device_label(tmp_path):
     cell = pair(tmp_path, "label")
-    intent_path = cell / "label.intent.json"
-    intent = json.loads(intent_path.read_text())
+    intent = intent_of(cell)
     intent["groups"][0]["rows"][0][1] = "Z"
-    intent_path.write_text(json.dumps(intent))
+    rewrite_intent(cell, intent)
     status, output = check(cell)
     assert status == 2, output
 
 
 def test_intent_with_bulk_not_a_name(tmp_path):
     cell = pair(tmp_path, "bulk")
-    intent_path = cell / "bulk.intent.json"
-    intent = json.loads(intent_path.read_text())
+    intent = intent_of(cell)
     intent["bulk"] = 3
-    intent_path.write_text(json.dumps(intent))
+    rewrite_intent(cell, intent)
     status, output = check(cell)
     assert status == 2, output
     assert "bulk is not a net name" in output
@@ -275,10 +278,9 @@ def test_intent_with_bulk_not_a_name(tmp_path):
 
 def test_top_cell_missing(tmp_path):
     cell = pair(tmp_path, "named")
-    intent_path = cell / "named.intent.json"
-    intent = json.loads(intent_path.read_text())
+    intent = intent_of(cell)
     intent["cell"] = "other"
-    intent_path.write_text(json.dumps(intent))
+    rewrite_intent(cell, intent)
     status, output = check(cell)
     assert status == 2, output
     assert "has no cell other" in output
