@@ -5,15 +5,15 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
 
+from spice_run import BenchError, ToolError, edit_subckt, generate, read_deck, run_deck
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SIZING = os.path.join(CASES, "bias_sizing.toml")
-TONMIR = os.path.join(ROOT, "target", "release", "tonmir")
 BASE = os.path.join(ROOT, "build", "tests", "bias_bench")
 
 FREQUENCIES = ["1e6", "10e6", "100e6", "200e6"]
@@ -74,102 +74,6 @@ wrdata ripple.txt i(va1)
 """
 
 
-class BenchError(Exception):
-    """The run failed, as a bad cell should make it."""
-
-
-class ToolError(Exception):
-    """The run could not be made at all, which never counts as a refusal."""
-
-
-def generate(folder):
-    if not os.path.isfile(TONMIR):
-        raise ToolError(f"no {TONMIR}; build it with cargo build --release")
-    result = subprocess.run(
-        [TONMIR, "bias", "--sizing", SIZING, "--out", folder], capture_output=True, text=True
-    )
-    path = os.path.join(folder, "bias.spice")
-    if result.returncode != 0 or not os.path.isfile(path):
-        raise ToolError(f"tonmir bias failed: {result.stderr.strip()}")
-    with open(path) as handle:
-        return handle.read()
-
-
-def edit_subckt(text, subckt, change):
-    """Applies change to every line inside .subckt subckt; change returns a list of lines."""
-    lines = []
-    inside = False
-    for line in text.splitlines():
-        tokens = line.split()
-        if tokens[:2] == [".subckt", subckt]:
-            inside = True
-        elif inside and tokens[:1] == [".ends"]:
-            inside = False
-        elif inside:
-            lines.extend(change(line))
-            continue
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def run_deck(folder, deck_text, cell_text, figures, vdd="1.8", init=()):
-    """Runs a deck at tt and 27 C as signoff would, and returns each figure's printed values."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ToolError("PDK_ROOT is not set")
-    library = f"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
-    if not os.path.isfile(library):
-        raise ToolError(f"no model library at {library}")
-    title, body = deck_text.split("\n", 1)
-    header = f".lib {library} tt\n.temp 27\n.param vdd={vdd}\n"
-
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(title + "\n" + header + cell_text + body)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(["set num_threads=1", *init]) + "\n")
-
-    # The timeout only guards against a hung simulator, so a timeout is a tool failure.
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300
-        )
-    except FileNotFoundError as err:
-        raise ToolError(f"ngspice not found ({err})")
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"ngspice timed out in {folder}")
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(output)
-    error = re.search(r"^\s*error.*$", output, re.M | re.I)
-    if result.returncode != 0 or error:
-        detail = error.group(0).strip() if error else f"exit {result.returncode}"
-        raise BenchError(f"ngspice failed in {folder} ({detail})")
-
-    # every line under a figure's name must hold one finite number
-    values = {}
-    for name, count in figures.items():
-        found = re.findall(rf"^{re.escape(name)} = (.*)$", output, re.M)
-        if len(found) != count:
-            raise BenchError(f"expected {count} {name} line(s) in {folder}, found {len(found)}")
-        parsed = []
-        for text in found:
-            try:
-                number = float(text.strip())
-            except ValueError:
-                raise BenchError(f"unparsed {name} value '{text.strip()}' in {folder}")
-            if not math.isfinite(number):
-                raise BenchError(f"{name} is {text.strip()} in {folder}")
-            parsed.append(number)
-        values[name] = parsed
-    return values
-
-
-def bench_text(name):
-    with open(os.path.join(CASES, f"{name}.sp")) as handle:
-        return handle.read()
-
-
 def main():
     failures = []
     started = time.monotonic()
@@ -203,10 +107,10 @@ def main():
         return ", ".join(f"{value:.{digits}g}" for value in values)
 
     try:
-        schematic = generate(os.path.join(BASE, "netlist"))
+        schematic = generate(os.path.join(BASE, "netlist"), SIZING)
         with open(SIZING, "rb") as handle:
             design = tomllib.load(handle)["design"]
-        benches = {name: bench_text(name) for name in FIGURES}
+        benches = {name: read_deck(os.path.join(CASES, f"{name}.sp")) for name in FIGURES}
     except (ToolError, OSError, KeyError, tomllib.TOMLDecodeError) as err:
         expect("inputs", False, str(err))
         print(f"bias bench checks failed: {', '.join(failures)}")

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Checks the mirror benches (tests/cases/mirror.sp and mirror_simple.sp) on stand-in mirrors."""
 
-import math
 import os
-import re
 import shutil
-import subprocess
 import sys
+
+from spice_run import BenchError, ToolError, read_deck, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -31,14 +30,6 @@ SIMPLE_FIGURES = {
     "hand_err_pct": 1,
     "sim_over_hand": 1,
 }
-
-
-class BenchError(Exception):
-    """The run failed, as a bad cell should make it."""
-
-
-class ToolError(Exception):
-    """The run could not be made at all, which never counts as a refusal."""
 
 
 def wide_swing_standin(wide_output=None, wide_finger_um=2.16, reference_rail="d1"):
@@ -76,58 +67,6 @@ def simple_standin(output_width_um=2):
     return "\n".join(lines) + "\n"
 
 
-def run_bench(deck, cell_text, folder, figures):
-    """Runs a deck at tt, 27 C, 1.8 V as signoff would, and returns each figure's printed values."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ToolError("PDK_ROOT is not set")
-    library = f"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
-    if not os.path.isfile(library):
-        raise ToolError(f"no model library at {library}")
-    with open(deck) as handle:
-        title, body = handle.read().split("\n", 1)
-    header = f".lib {library} tt\n.temp 27\n.param vdd=1.8\n"
-
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(title + "\n" + header + cell_text + body)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-
-    # The timeout is only a guard against a hung simulator, so a timeout is a tool failure.
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300
-        )
-    except FileNotFoundError as err:
-        raise ToolError(f"ngspice not found ({err})")
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"ngspice timed out in {folder}")
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
-        raise BenchError(f"ngspice failed in {folder}")
-
-    # every line under a figure's name must hold one finite number
-    values = {}
-    for name, count in figures.items():
-        found = re.findall(rf"^{name} = (.*)$", output, re.M)
-        if len(found) != count:
-            raise BenchError(f"expected {count} {name} line(s) in {folder}, found {len(found)}")
-        parsed = []
-        for text in found:
-            try:
-                number = float(text.strip())
-            except ValueError:
-                raise BenchError(f"unparsed {name} value '{text.strip()}' in {folder}")
-            if not math.isfinite(number):
-                raise BenchError(f"{name} is {text.strip()} in {folder}")
-            parsed.append(number)
-        values[name] = parsed
-    return values
-
-
 def main():
     failures = []
     base = os.path.join(ROOT, "build", "tests", "mirror_bench")
@@ -141,7 +80,7 @@ def main():
     def attempt(name, deck, cell_text, figures):
         folder = os.path.join(base, name.replace(" ", "_"))
         try:
-            return run_bench(deck, cell_text, folder, figures)
+            return run_deck(folder, read_deck(deck), cell_text, figures)
         except (BenchError, ToolError) as err:
             expect(name, False, f"did not run ({err})")
             return None
@@ -206,7 +145,7 @@ def main():
     ]
     for name, deck, text, figures in broken:
         try:
-            values = run_bench(deck, text, os.path.join(base, name.replace(" ", "_")), figures)
+            values = run_deck(os.path.join(base, name.replace(" ", "_")), read_deck(deck), text, figures)
             expect(name, False, f"gave {values} instead of failing")
         except BenchError as err:
             expect(name, True, f"refused ({err})")

@@ -10,10 +10,11 @@ import subprocess
 import sys
 import time
 
+from spice_run import BenchError, ToolError, edit_subckt, generate, model_library, read_figures, run_ngspice
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "tests", "cases", "mismatch.py")
 SIZING = os.path.join(ROOT, "tests", "cases", "bias_sizing.toml")
-TONMIR = os.path.join(ROOT, "target", "release", "tonmir")
 BASE = os.path.join(ROOT, "build", "tests", "mismatch")
 KIT_PFET = "sky130_fd_pr__pfet_01v8"
 KIT_NFET = "sky130_fd_pr__nfet_01v8"
@@ -30,10 +31,6 @@ WIDE_SINK_W = 2.04
 RATIOS = [f"ratio{output}_pct" for output in range(1, 5)]
 
 
-class ToolError(Exception):
-    """The check could not be made at all, which never counts as a pass."""
-
-
 # header and netlists
 
 def kit_section(name):
@@ -42,10 +39,7 @@ def kit_section(name):
     ngspice spends about 3.5 s more on '.lib FILE tt' than on the same section's own lines, so we
     write the section out as signoff's header does.
     """
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ToolError("PDK_ROOT is not set")
-    library = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    library = model_library()
     try:
         with open(library) as handle:
             text = handle.read()
@@ -73,36 +67,6 @@ def header(folder, mismatch_seed=None):
     with open(path, "w") as handle:
         handle.write(text)
     return path
-
-
-def generate(folder):
-    if not os.path.isfile(TONMIR):
-        raise ToolError(f"no {TONMIR}; build it with cargo build --release")
-    result = subprocess.run(
-        [TONMIR, "bias", "--sizing", SIZING, "--out", folder], capture_output=True, text=True
-    )
-    path = os.path.join(folder, "bias.spice")
-    if result.returncode != 0 or not os.path.isfile(path):
-        raise ToolError(f"tonmir bias failed: {result.stderr.strip()}")
-    with open(path) as handle:
-        return handle.read()
-
-
-def edit_subckt(text, subckt, change):
-    """Applies change to every line inside .subckt subckt; change returns a list of lines."""
-    lines = []
-    inside = False
-    for line in text.splitlines():
-        tokens = line.split()
-        if tokens[:2] == [".subckt", subckt]:
-            inside = True
-        elif inside and tokens[:1] == [".ends"]:
-            inside = False
-        elif inside:
-            lines.extend(change(line))
-            continue
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def flatten(text, swap_reference=False):
@@ -207,34 +171,22 @@ def own_deck(folder, bench_folder, extra, names):
     lines += ["XDUT vdd 0 out1 out2 out3 out4 bias"] + extra
     lines += [".control", "save v(vdd) " + " ".join(names), "dc VDD 0 1.8 0.02"]
     lines += ["let last = length(v(vdd)) - 1"]
+    printed = [f"value{index}[last]" for index in range(len(names))]
     for index, name in enumerate(names):
-        lines += [f"let value{index} = {name}", f"print value{index}[last]"]
+        lines += [f"let value{index} = {name}", f"print {printed[index]}"]
     lines += [".endc", ".end"]
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "own.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset norefvalue\nset numdgt=10\n")
+
+    # A failure of our own deck is a tool failure, and so is a probe that ngspice reports as
+    # not available.
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", "own.sp"], cwd=folder, capture_output=True, text=True, timeout=600
+        output = run_ngspice(
+            folder, "\n".join(lines) + "\n", init=["set norefvalue", "set numdgt=10"], timeout=600,
+            error_line=r"^\s*error.*$|^.*not available.*$",
         )
-    except FileNotFoundError as err:
-        raise ToolError(f"ngspice not found ({err})")
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"ngspice timed out in {folder}")
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"^\s*error|not available", output, re.M | re.I):
-        raise ToolError(f"ngspice failed in {folder}")
-    values = {}
-    for index, name in enumerate(names):
-        found = re.findall(rf"^value{index}\[last\] = (\S+)$", output, re.M)
-        if len(found) != 1:
-            raise ToolError(f"expected one value of {name} in {folder}/run.log, found {len(found)}")
-        values[name] = float(found[0])
-    return values
+        found = read_figures(output, {key: 1 for key in printed}, f"{folder}/run.log")
+    except BenchError as err:
+        raise ToolError(str(err))
+    return {name: found[key][0] for name, key in zip(names, printed)}
 
 
 def load_bench():
@@ -285,7 +237,7 @@ def main():
         return ", ".join(f"{figures[key]:.4f}" for key in RATIOS)
 
     try:
-        schematic = generate(os.path.join(BASE, "netlist"))
+        schematic = generate(os.path.join(BASE, "netlist"), SIZING)
     except ToolError as err:
         expect("netlist", False, str(err))
         print(f"mismatch bench checks failed: {', '.join(failures)}")

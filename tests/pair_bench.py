@@ -2,18 +2,13 @@
 """Checks the pair_match bench (tests/cases/pair.sp) on stand-in pairs with a known size mismatch."""
 
 import os
-import re
 import shutil
-import subprocess
 import sys
+
+from spice_run import BenchError, ToolError, read_deck, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "tests", "cases", "pair.sp")
-FIGURE = re.compile(r"^mismatch_pct = ([-+0-9.eE]+)\s*$", re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 def standin(width_a, width_b):
@@ -28,31 +23,7 @@ def standin(width_a, width_b):
 
 def run_bench(cell_text, folder):
     """Runs the bench at tt, 27 C, 1.8 V as signoff would, and returns mismatch_pct."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    with open(DECK) as handle:
-        title, body = handle.read().split("\n", 1)
-    header = (
-        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-        ".temp 27\n"
-        ".param vdd=1.8\n"
-    )
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(title + "\n" + header + cell_text + body)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300
-    )
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
-        raise BenchError(f"ngspice failed in {folder}")
-    found = FIGURE.findall(output)
-    if len(found) != 1:
-        raise BenchError(f"expected one mismatch_pct line in {folder}, found {len(found)}")
-    return float(found[0])
+    return run_deck(folder, read_deck(DECK), cell_text, {"mismatch_pct": 1})["mismatch_pct"][0]
 
 
 def main():
@@ -85,6 +56,8 @@ def main():
             expect(name, False, f"gave {value} instead of failing")
         except BenchError as err:
             expect(name, True, f"refused ({err})")
+        except ToolError as err:
+            expect(name, False, f"could not run ({err})")
 
     if failures:
         print(f"pair bench checks failed: {', '.join(failures)}")

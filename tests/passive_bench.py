@@ -18,6 +18,7 @@ CAP_POST = os.path.join(CASES, "cap_post.py")
 
 sys.path.insert(0, CASES)
 import kit_passives  # noqa: E402
+from spice_run import BenchError, ToolError, read_deck, read_figures, run_deck  # noqa: E402
 
 RBETA_INTENT = {
     "cell": "rbeta", "kind": "res", "device": "res_xhigh_po", "model": "sky130_fd_pr__res_xhigh_po_0p35",
@@ -32,14 +33,6 @@ CDEC_INTENT = {
 
 # how far the off-size stand-ins are drawn from their intent
 OFF_PCT = 10.5
-
-
-class BenchError(Exception):
-    """The run failed, as a bad cell or input should make it."""
-
-
-class ToolError(Exception):
-    """The run could not be made at all, which never counts as a refusal."""
 
 
 def rbeta_standin(segment_l_um, width_um=0.35, segments=4, dummies=2):
@@ -68,40 +61,6 @@ def cdec_standin(unit_um, units=4):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, cell_text, folder):
-    """Runs a deck at tt, 27 C, 1.8 V as signoff would, leaving run.log in folder."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ToolError("PDK_ROOT is not set")
-    library = f"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
-    if not os.path.isfile(library):
-        raise ToolError(f"no model library at {library}")
-    with open(deck) as handle:
-        title, body = handle.read().split("\n", 1)
-    header = f".lib {library} tt\n.temp 27\n.param vdd=1.8\n"
-
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(title + "\n" + header + cell_text + body)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-
-    # The timeout is only a guard against a hung simulator, so a timeout is a tool failure.
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120
-        )
-    except FileNotFoundError as err:
-        raise ToolError(f"ngspice not found ({err})")
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"ngspice timed out in {folder}")
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
-        raise BenchError(f"ngspice failed in {folder}")
-
-
 def run_post(script, folder, intent_path, pdk=None):
     env = dict(os.environ, SIGNOFF_DIR=folder, TONMIR_INTENT=intent_path)
     if pdk is not None:
@@ -114,21 +73,6 @@ def run_post(script, folder, intent_path, pdk=None):
         raise ToolError(f"{os.path.basename(script)} timed out in {folder}")
 
 
-def read_figures(text, names, where):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (.*)$", text, re.M)
-        if len(found) != 1:
-            raise BenchError(f"expected one {name} line from {where}, found {len(found)}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise BenchError(f"unparsed {name} value '{found[0]}' from {where}")
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{name} is {found[0]} from {where}")
-    return values
-
-
 def write_json(path, data):
     with open(path, "w") as handle:
         json.dump(data, handle)
@@ -137,14 +81,12 @@ def write_json(path, data):
 
 def bench(deck, post, cell_text, intent, folder, measured, figures):
     """One run of a deck and its post script, returning the deck's figure and the post's."""
-    run_deck(deck, cell_text, folder)
-    with open(os.path.join(folder, "run.log")) as handle:
-        values = read_figures(handle.read(), [measured], f"{folder}/run.log")
+    values = run_deck(folder, read_deck(deck), cell_text, {measured: 1}, timeout=120)
     result = run_post(post, folder, write_json(os.path.join(folder, "intent.json"), intent))
     if result.returncode != 0:
         raise BenchError(f"{os.path.basename(post)} failed in {folder}: {result.stderr.strip()}")
-    values.update(read_figures(result.stdout, figures, os.path.basename(post)))
-    return values
+    values.update(read_figures(result.stdout, {name: 1 for name in figures}, os.path.basename(post)))
+    return {name: found[0] for name, found in values.items()}
 
 
 def rbeta_length(kit, intent, percent):
