@@ -1,9 +1,10 @@
-* startup: bias started by a supply ramp from 0 V, and released from its zero-current state
+* startup: bias anchored by a forced start, started by a supply ramp, released from zero, and forced down
 
-.param zero=0
+* mode 0 is the supply ramp, 1 the forced start, 2 the release from zero and 3 the forced-down sweep
+.param mode=1 anchor={mode == 1} zero={mode == 2} force={mode == 3}
+.param pstart=0 pstop=0
 
-* The op takes the dc value, a transient the ramp from 0 V to {vdd} in 10 us (flat {vdd} once zero=1).
-VDD vdd 0 dc {vdd} pwl(0 {zero * vdd} 10u {vdd})
+VDD vdd 0 dc {vdd} pwl(0 {(mode != 0) * vdd} 10u {vdd})
 
 * each output at 0.9 V from its own source, read through a 0 V ammeter
 VO1 h1 0 0.9
@@ -17,39 +18,53 @@ VA4 h4 out4 0
 
 XDUT vdd 0 out1 out2 out3 out4 bias
 
-* Once zero=1, switches hold nbias at 0 V and pbias at VDD through the operating point and open at
-* 1 us. We hold the labelled nets with switches rather than .ic, because on the extracted block .ic
-* with uic would miss the other pieces of a net.
-VHOLD hold 0 pwl(0 {zero} 1u {zero} 1.01u 0)
-SN xdut.nbias 0 hold 0 swhold
-SP xdut.pbias vdd hold 0 swhold
+* The labelled nets are held with switches rather than .ic, because on the extracted block .ic with uic
+* would miss the other pieces of a net. Every hold lets go at 2 us.
+VANCHOR hanchor 0 pwl(0 {anchor} 2u {anchor} 2.01u 0)
+VZERO hzero 0 pwl(0 {zero} 2u {zero} 2.01u 0)
+VFORCE hforce 0 {force}
+SL xdut.pbias 0 hanchor 0 swhold
+SN xdut.nbias 0 hzero 0 swhold
+SP xdut.pbias vdd hzero 0 swhold
+SF xdut.pbias pforce hforce 0 swhold
+VPF pforce 0 pwl(0 {pstart} 10u {pstart} 310u {pstop})
 .model swhold sw vt=0.5 vh=0 ron=1 roff=1e15
 
-* The loop also has an unstable equilibrium at a fraction of its current, which the operating point
-* found at ff_hot_low. These hints start the solver near the running state, and nothing holds it there.
-.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd - 1.1}
+* The start-up's sense node. A block without it leaves this load on a loose node at 0 V, so the
+* sweep never sees the start-up turn on and the margin reads 0.
+RSENSE xdut.x 0 1e15
 
 .control
-* normal operating point at full VDD, kept in variables because each analysis opens a new plot
-op
-let ifinal = i(va1)
+* forced start: pbias held at VSS, then released; the loop settles from above to I_final
+tran 20n 30u
+let last = length(time) - 1
+let ifinal = i(va1)[last]
 set ifinal1 = $&ifinal
-let ifinal = i(va2)
+let ifinal = i(va2)[last]
 set ifinal2 = $&ifinal
-let ifinal = i(va3)
+let ifinal = i(va3)[last]
 set ifinal3 = $&ifinal
-let ifinal = i(va4)
+let ifinal = i(va4)[last]
 set ifinal4 = $&ifinal
-
-* A block without the nets nbias or pbias would leave the switches on loose nodes, at 0 V and at
-* VDD, and the release would prove nothing.
-let vnbias = v(xdut.nbias)
-let vpbias = v(vdd) - v(xdut.pbias)
-if vnbias < 0.2 or vpbias < 0.2
-  echo "Error: nbias or pbias is not a net of the block, so the zero-state holds cannot reach it"
+let pfinal = v(xdut.pbias)[last]
+set pfinal = $&pfinal
+meas tran earlier find i(va1) at=25u
+let drift = abs(i(va1)[last] - earlier) / abs(i(va1)[last])
+let anchor_ua = 1e6 * i(va1)[last]
+echo "anchor_ua = $&anchor_ua"
+let anchor_ua = 1e6 * i(va2)[last]
+echo "anchor_ua = $&anchor_ua"
+let anchor_ua = 1e6 * i(va3)[last]
+echo "anchor_ua = $&anchor_ua"
+let anchor_ua = 1e6 * i(va4)[last]
+echo "anchor_ua = $&anchor_ua"
+if drift > 1e-3
+  echo "Error: the forced start has not settled by 30 us (out1 moved by more than 0.1 % in its last 5 us)"
 end
 
-* supply ramp from every node at 0 V, read at the last point (20 us)
+* supply ramp from every node at 0 V, read at 20 us
+alterparam mode=0
+reset
 tran 50n 20u uic
 let last = length(time) - 1
 let err1 = 100 * abs(i(va1)[last] - $ifinal1) / $ifinal1
@@ -61,16 +76,19 @@ echo "err_20us_pct = $&err2"
 echo "err_20us_pct = $&err3"
 echo "err_20us_pct = $&err4"
 
-* release from the zero-current state at 1 us, read at the last point (21 us)
-alterparam zero=1
+* release from the zero-current state at 2 us, read 20 us later
+alterparam mode=2
 reset
-tran 50n 21u
+tran 50n 22u
 let held = abs(i(va1)[0]) + abs(i(va2)[0]) + abs(i(va3)[0]) + abs(i(va4)[0])
 let normal = $ifinal1 + $ifinal2 + $ifinal3 + $ifinal4
+set normal = $&normal
 if held > 0.01 * normal
   echo "Error: the sinks carry current while nbias and pbias are held, so the block is not in its zero-current state"
 end
 let last = length(time) - 1
+let vtop = v(vdd)[last]
+set vtop = $&vtop
 let zero1 = 100 * i(va1)[last] / $ifinal1
 let zero2 = 100 * i(va2)[last] / $ifinal2
 let zero3 = 100 * i(va3)[last] / $ifinal3
@@ -79,5 +97,24 @@ echo "zero_state_pct = $&zero1"
 echo "zero_state_pct = $&zero2"
 echo "zero_state_pct = $&zero3"
 echo "zero_state_pct = $&zero4"
+
+* pbias forced from its I_final value towards VDD at about 4 mV/us, slow enough that nbias keeps up
+* with the core current; the start-up is on again once x passes VDD/2
+alterparam mode=3
+alterparam pstart=$pfinal
+alterparam pstop=$vtop
+reset
+tran 1u 310u
+let isum = i(va1) + i(va2) + i(va3) + i(va4)
+let ratio = 100 * isum / $normal
+let half = 0.5 * v(vdd)[0]
+let margin = 0
+if v(xdut.x)[0] > half
+  echo "Error: the start-up is on at I_final (x above VDD/2 before the current is forced down)"
+end
+if vecmax(v(xdut.x)) > half
+  meas tran margin find ratio when v(xdut.x)=half rise=1
+end
+echo "release_margin_pct = $&margin"
 .endc
 .end
