@@ -8,7 +8,7 @@ PYTEST ?= /usr/bin/python3 -m pytest
 MIRROR_RING_SED = sed -e '1s|.*|* mirror_ring: the mirror bench on mir_ws_ring (written from mirror.sp by make tests/cases/mirror_ring.sp)|' \
 	-e 's|^XDUT \(.*\) mir_ws$$|XDUT \1 mir_ws_ring|'
 
-.PHONY: all bias bias-cell crossings bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
+.PHONY: all bias bias-cell crossings mc-startup bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
 
 all: cells
 
@@ -23,6 +23,10 @@ bias: bias-cell
 # Current, compliance, supply and start-up benches at every crossing of the ranges (not run in CI)
 crossings: bias-cell
 	python3 tests/crossings.py
+
+# Start-up bench at 300 Monte Carlo samples a corner, seeds 3001 to 3300 (not run in CI); make mc-startup JOBS=3
+mc-startup: bias-cell
+	python3 tests/mc_startup.py $(if $(JOBS),--jobs $(JOBS))
 
 # The block's schematic, from sizing/bias.toml as sizing/size_bias.py wrote it
 bias-cell: tonmir

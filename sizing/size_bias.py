@@ -50,6 +50,10 @@ PMOS_CASCODE_GM_ID = 14.0
 PMOS_HEADROOM_OVER_VDSAT = 1.5
 PC_BIAS_SHARE = 8
 STARTUP_PULLUP_UA = 0.1
+# MSU2 has M1's length and a third of its W/L, so it outpulls MSU1 once M1 carries three times MSU1's current
+STARTUP_SENSE_SHARE = 3
+# highest low state of the loop (ff_cold_low_rhigh, docs/bias.md), in % of I_final
+LOW_STATE_PCT = 0.58
 
 # the cascode's source is the rail's drain, and the tables end at VSB = 0.5 V
 RAIL_VDS_MAX = 0.5
@@ -77,6 +81,8 @@ class Targets:
     startup_tt_ua: float = 0.5       # review R8
     aux_tt_ua: float = 2.5           # architecture: start-up pull-up and PMOS cascode bias together
     aux_worst_ua: float = 4.0
+    release_min_pct: float = 2 * LOW_STATE_PCT  # twice the highest low state
+    release_max_pct: float = 50.0    # half the core current
 
 
 @dataclass(frozen=True)
@@ -424,6 +430,19 @@ def startup_current(kit, design, corner, vdd):
     return current_of(kit, corner, design.devices["MSU1"], vdd, vdd)
 
 
+def release_threshold(kit, design, corner, op):
+    """M1's current, in % of its own at the operating point, at which MSU2 just holds x against MSU1.
+
+    Both devices are taken with x at VDD/2, where the start-up bench reads the release, and not with x
+    at VSS as in the supply current.
+    """
+    d = design.devices
+    vdd = op["vdd"]
+    pull = current_of(kit, corner, d["MSU1"], vdd, vdd / 2)
+    gate = vgs_of(kit, corner, d["MSU2"], pull, vdd / 2)
+    return 100 * current_of(kit, corner, d["M1"], gate, gate) / op["i1"]
+
+
 # predictions
 
 def line_regulation(kit, design, corner, op):
@@ -538,6 +557,7 @@ def corner_figures(kit, design, corner, lock):
         "rail_gm_id": rail_op["gm_id"],
         "rail_vds_over_vdsat": at_corner["vr_ref"] / rail_op["vdsat"],
         "saturation": saturation(kit, design, corner, at_corner),
+        "release_pct": release_threshold(kit, design, corner, at_corner),
     }
 
 
@@ -643,6 +663,14 @@ def screen(design, figures, lock, targets):
     low = min((f["saturation"] for f in figures.values()), key=lambda s: s[1])
     if low[1] < 1.0:
         reasons.append(f"{low[0]} leaves saturation (VDS {low[1]:.2f} x vdsat)")
+    early = max(figures.values(), key=lambda f: f["release_pct"])
+    if early["release_pct"] > targets.release_max_pct:
+        reasons.append(f"the start-up lets go at {early['release_pct']:.2f} % of the core current at "
+                       f"{early['corner'].name}, over {targets.release_max_pct:g} %")
+    late = min(figures.values(), key=lambda f: f["release_pct"])
+    if late["release_pct"] < targets.release_min_pct:
+        reasons.append(f"the start-up lets go at {late['release_pct']:.2f} % of the core current at "
+                       f"{late['corner'].name}, under {targets.release_min_pct:g} %")
     return reasons
 
 
@@ -741,7 +769,7 @@ def core_design(kit, lock, length, cascodes, sink):
         # one finger, or a chain of M1-length fingers, at an eighth of M1's W/L
         devices["Mnb"] = Device("nfet_01v8", FINGER_W, m1.l, 1, max(1, round(PC_BIAS_SHARE / m1.fingers)))
         devices["Mpb"] = Device("pfet_01v8", FINGER_W, 16.0, 1)
-    devices.update(startup_devices(kit, tt, cascodes))
+    devices.update(startup_devices(kit, tt, cascodes, m1))
     design = Design(f"L{length:g}_{cascodes}", cascodes, devices, dict(sink), 10.0)
     too_many = [name for name, device in devices.items() if device.fingers > MAX_FINGERS]
     if too_many:
@@ -753,7 +781,7 @@ def core_design(kit, lock, length, cascodes, sink):
     return design
 
 
-def startup_devices(kit, tt, cascodes):
+def startup_devices(kit, tt, cascodes, m1):
     """A long MSU1 for about 0.1 uA at tt; MSU2 turns it off against VSS, MSU3 (MSU4) pull pbias (vpc)."""
     table = kit.mos("pfet_01v8", tt)
     longest = float(table.lengths[-1])
@@ -761,7 +789,7 @@ def startup_devices(kit, tt, cascodes):
     length = math.ceil(per_um * MIN_W / STARTUP_PULLUP_UA / KIT_MAX_L) * KIT_MAX_L
     devices = {
         "MSU1": long_device("pfet_01v8", MIN_W, length),
-        "MSU2": Device("nfet_01v8", FINGER_W, 1.0, 2),
+        "MSU2": Device("nfet_01v8", max(MIN_W, snap(m1.width / STARTUP_SENSE_SHARE)), m1.l, 1),
         "MSU3": Device("nfet_01v8", MIN_W, 1.0, 1),
     }
     if cascodes == "np":
@@ -964,6 +992,8 @@ def summary(design, figures, lock):
     worst_comp = max(figures.values(), key=lambda f: f["compliance_pct"])
     worst_idd = max(figures.values(), key=lambda f: f["idd_ua"])
     worst_sigma = max(cold, key=lambda f: f["sigma_pct"])
+    early = max(figures.values(), key=lambda f: f["release_pct"])
+    late = min(figures.values(), key=lambda f: f["release_pct"])
     return {
         "line_pct_per_v_tt": figures["tt"]["line_pct_per_v"],
         "line_pct_per_v_worst": worst_line["line_pct_per_v"],
@@ -983,6 +1013,11 @@ def summary(design, figures, lock):
         "iout_ua_min": min(f["iout_ua"] for f in figures.values()),
         "iout_ua_max": max(f["iout_ua"] for f in figures.values()),
         "rail_vds_over_vdsat_min": min(f["rail_vds_over_vdsat"] for f in figures.values()),
+        "release_pct_tt": figures["tt"]["release_pct"],
+        "release_pct_min": late["release_pct"],
+        "release_min_corner": late["corner"].name,
+        "release_pct_max": early["release_pct"],
+        "release_max_corner": early["corner"].name,
         "core_ua_tt": figures["tt"]["op"]["i_core"],
         "r_ohm_tt": figures["tt"]["op"]["r_ohm"],
         "nbias_v_tt": figures["tt"]["op"]["vgs1"],
@@ -1023,7 +1058,8 @@ def write_toml(path, design, figures, lock):
         lines.append(
             f"{name} = {{ line_pct_per_v = {f['line_pct_per_v']:.4g}, compliance_pct = {f['compliance_pct']:.4g}, "
             f"idd_ua = {f['idd_ua']:.4g}, iout_ua = {f['iout_ua']:.4g}, sigma_pct = {f['sigma_pct']:.4g}, "
-            f"offset_pct = {f['offset_pct']:.4g}, rail_vds_over_vdsat = {f['rail_vds_over_vdsat']:.4g} }}"
+            f"offset_pct = {f['offset_pct']:.4g}, rail_vds_over_vdsat = {f['rail_vds_over_vdsat']:.4g}, "
+            f"release_pct = {f['release_pct']:.4g} }}"
         )
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -1039,21 +1075,44 @@ def load_design(path=OUTPUT):
         raise SizingError(f"cannot read {path}: {err}")
     if not first.startswith(GENERATED[:40]):
         raise SizingError(f"{path}: line 1 is not the marker line of sizing/size_bias.py")
+    groups = {}
+    for group in ("device", "sink"):
+        entries = data.get(group)
+        if not isinstance(entries, dict):
+            raise SizingError(f"{path} has no [{group}] tables")
+        groups[group] = {}
+        for name, e in entries.items():
+            try:
+                groups[group][name] = Device(e["dev"], float(e["w_um"]), float(e["l_um"]), int(e["fingers"]),
+                                             int(e.get("series", 1)))
+            except (KeyError, TypeError, ValueError) as err:
+                raise SizingError(f"{path}: [{group}.{name}] has a missing or unreadable entry ({err})")
     try:
-        groups = {}
-        for group in ("device", "sink"):
-            groups[group] = {
-                name: Device(e["dev"], float(e["w_um"]), float(e["l_um"]), int(e["fingers"]), int(e.get("series", 1)))
-                for name, e in data[group].items()
-            }
         resistor = data["resistor"]["R"]
-        return Design(data["design"]["variant"], data["design"]["cascodes"], groups["device"], groups["sink"],
-                      float(resistor["l_um"]), float(resistor["w_um"])), data.get("prediction", {})
+        design = Design(data["design"]["variant"], data["design"]["cascodes"], groups["device"], groups["sink"],
+                        float(resistor["l_um"]), float(resistor["w_um"]))
     except (KeyError, TypeError, ValueError) as err:
         raise SizingError(f"{path} lacks an entry: {err}")
+    if design.cascodes not in ("plain", "n", "np"):
+        raise SizingError(f"{path}: cascodes = {design.cascodes!r} is not plain, n or np")
+    missing = [f"[device.{name}]" for name in device_names(design.cascodes) if name not in design.devices]
+    missing += [f"[sink.{name}]" for name in ("M1", "M2", "M3", "M4", "MWS") if name not in design.sink]
+    if missing:
+        raise SizingError(f"{path} has no {', '.join(missing)}")
+    return design, data.get("prediction", {})
 
 
-def report(design, figures, lock, log=print):
+def device_names(cascodes):
+    """The core, mirror and start-up devices that a design with these cascodes has."""
+    names = ["M1", "M2", "M3", "M4", "M5", "M6"]
+    if cascodes != "plain":
+        names.append("M2c")
+    if cascodes == "np":
+        names += ["M3c", "M4c", "M5c", "M6c", "Mnb", "Mpb"]
+    return names + ["MSU1", "MSU2", "MSU3"] + (["MSU4"] if cascodes == "np" else [])
+
+
+def report(design, figures, lock, targets, log=print):
     s = summary(design, figures, lock)
     log(f"chosen: {design.name}, R = {s['r_ohm_tt'] / 1e3:.2f} kohm at tt ({design.r_length:g} um of {design.r_width:g} um res_xhigh_po)")
     log(f"row 1 line regulation: {s['line_pct_per_v_tt']:.2f} %/V at tt, {s['line_pct_per_v_worst']:.2f} %/V worst "
@@ -1068,6 +1127,9 @@ def report(design, figures, lock, log=print):
     log(f"absolute sink current sigma from mismatch (not a row): {s['current_sigma_pct_tt']:.2f} % at tt")
     log(f"sink current: {s['iout_ua_tt']:.3f} uA at tt, {s['iout_ua_min']:.2f} to {s['iout_ua_max']:.2f} uA over the corners")
     log(f"rail VDS over vdsat: {s['rail_vds_over_vdsat_min']:.2f} at the lowest corner")
+    log(f"start-up release: {s['release_pct_tt']:.1f} % of the core current at tt, {s['release_pct_min']:.1f} % "
+        f"({s['release_min_corner']}) to {s['release_pct_max']:.1f} % ({s['release_max_corner']}); "
+        f"limits {targets.release_min_pct:g} and {targets.release_max_pct:g} %")
 
 
 def device_report(kit, design, corner, op, log=print):
@@ -1092,7 +1154,7 @@ def main(argv=None):
         print(f"size_bias: {err}", file=sys.stderr)
         return 2
     write_toml(args.out, design, figures, lock)
-    report(design, figures, lock)
+    report(design, figures, lock, Targets())
     device_report(kit, design, figures["tt"]["corner"], figures["tt"]["op"])
     print(f"wrote {os.path.relpath(os.path.abspath(args.out), ROOT)}")
     return 0

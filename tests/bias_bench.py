@@ -5,6 +5,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 import time
 import tomllib
@@ -14,19 +15,22 @@ from spice_run import BenchError, ToolError, edit_subckt, generate, read_deck, r
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SIZING = os.path.join(CASES, "bias_sizing.toml")
+POST = os.path.join(CASES, "startup_post.py")
 BASE = os.path.join(ROOT, "build", "tests", "bias_bench")
 
 FREQUENCIES = ["1e6", "10e6", "100e6", "200e6"]
 FIGURES = {
     "supply": {"line_pct_per_v": 4},
     "compliance": {"dev_pct": 4},
-    "startup": {"err_20us_pct": 4, "zero_state_pct": 4},
+    "startup": {"anchor_ua": 4, "err_20us_pct": 4, "zero_state_pct": 4, "release_margin_pct": 1},
     "current": {"idd_ua": 1, "iout_ua": 4},
     "ripple": {"iout_change_pct": 4, **{f"out1_change_pct_at_{freq}": 1 for freq in FREQUENCIES}},
 }
 
 # Our own decks for the hand checks. The op runs get tight tolerances, because the line figure
 # rests on a change of 0.4 % and the default ones leave about 0.002 % of noise in each current.
+# They carry the benches' hints, because without them the op at 1.8 V of the block with MSU2 at
+# 1.335 by 4 um ends at pbias -0.68 V with 133 uA in each sink.
 HAND_OP = """* hand_op: sink currents and supply current of bias at one supply
 VDD vdd 0 {vdd}
 VO1 h1 0 0.9
@@ -38,6 +42,7 @@ VA3 h3 out3 0
 VO4 h4 0 0.9
 VA4 h4 out4 0
 XDUT vdd 0 out1 out2 out3 out4 bias
+.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd - 1.1}
 .option reltol=1e-6 abstol=1e-15
 .control
 op
@@ -52,6 +57,68 @@ print iout1 iout2 iout3 iout4 idd
 """
 HAND_OP_FIGURES = {"iout1": 1, "iout2": 1, "iout3": 1, "iout4": 1, "idd": 1}
 
+# The start-up's release found by operating points instead of the ramp: pbias is set by a plain source
+# and bisected on x = VDD/2 between VSS (start-up off) and VDD (on). The last two points are
+# interpolated. We run it in the default mode, because in HSPICE mode one of these points can stop
+# on an overflow in the resistor's model.
+HAND_RELEASE = """* hand_release: summed sink current of bias where the start-up's x passes VDD/2, pbias forced
+VDD vdd 0 {vdd}
+VO1 h1 0 0.9
+VA1 h1 out1 0
+VO2 h2 0 0.9
+VA2 h2 out2 0
+VO3 h3 0 0.9
+VA3 h3 out3 0
+VO4 h4 0 0.9
+VA4 h4 out4 0
+XDUT vdd 0 out1 out2 out3 out4 bias
+VPB xdut.pbias 0 0
+.control
+op
+let half = 0.5 * v(vdd)
+set half = $&half
+let top = v(vdd)
+set high = $&top
+set low = 0
+if v(xdut.x) > $half
+  echo "Error: x is above VDD/2 with pbias at VSS"
+end
+alter vpb dc = $high
+op
+if v(xdut.x) < $half
+  echo "Error: x is below VDD/2 with pbias at VDD"
+end
+repeat 20
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alter vpb dc = $middle
+  op
+  if v(xdut.x) > $half
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+alter vpb dc = $low
+op
+let below = i(va1) + i(va2) + i(va3) + i(va4)
+let xbelow = v(xdut.x)
+set below = $&below
+set xbelow = $&xbelow
+alter vpb dc = $high
+op
+let above = i(va1) + i(va2) + i(va3) + i(va4)
+let release_ua = 1e6 * ($below + (above - $below) * ($half - $xbelow) / (v(xdut.x) - $xbelow))
+echo "release_pbias_v = $low"
+echo "release_ua = $&release_ua"
+.endc
+.end
+"""
+
+# Hints towards a low state of nbias and pbias. Every op of the start-up deck is taken under a hold,
+# so they must not move any figure.
+LOW_NODESET = ".nodeset v(xdut.nbias)=0.35 v(xdut.pbias)={vdd - 0.3}\n"
+
 HAND_RIPPLE = """* hand_ripple: out1 of bias under 30 mV peak-to-peak at 1 MHz, written out for the test
 VDD vdd 0 sin({vdd} 15m 1meg)
 VO1 h1 0 0.9
@@ -63,6 +130,7 @@ VA3 h3 out3 0
 VO4 h4 0 0.9
 VA4 h4 out4 0
 XDUT vdd 0 out1 out2 out3 out4 bias
+.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd - 1.1}
 .control
 op
 let iout1 = i(va1)
@@ -222,18 +290,133 @@ def main():
                 f"{figure} {listed(hspice[figure], 6)} against {listed(base[figure], 6)} (within 1 %)",
             )
 
-    # start-up, and the block without its start-up devices
+    # start-up: anchor of the forced start, supply ramp, release from zero and release margin
     startup = attempt("startup", benches["startup"], schematic, FIGURES["startup"])
     if startup:
+        anchor = startup["anchor_ua"]
         error = startup["err_20us_pct"]
         zero = startup["zero_state_pct"]
         expect(
             "startup range",
-            all(0 <= value < 1 for value in error) and all(99 <= value <= 101 for value in zero),
-            f"err_20us_pct {listed(error)} % (below 1: VDD is up at 10 us), zero_state_pct "
-            f"{listed(zero, 6)} % (99 to 101)",
+            all(4.5 <= value <= 5.5 for value in anchor)
+            and all(0 <= value < 1 for value in error)
+            and all(99 <= value <= 101 for value in zero),
+            f"anchor_ua {listed(anchor, 6)} uA (4.5 to 5.5 as in sink_current_tt), err_20us_pct "
+            f"{listed(error)} % (below 1: VDD is up at 10 us), zero_state_pct {listed(zero, 6)} % (99 to 101)",
+        )
+        margin = startup["release_margin_pct"][0]
+        expect(
+            "startup release range",
+            1.16 <= margin <= 50,
+            f"release_margin_pct {margin:.4g} % (1.16 to 50, the window the sizing holds the release to: "
+            "twice the loop's highest low state, and half its current)",
+        )
+    if startup and current:
+        worst = max(abs(value / op - 1) for value, op in zip(startup["anchor_ua"], current["iout_ua"]))
+        expect(
+            "startup anchor",
+            worst < 1e-3,
+            f"anchor_ua against iout_ua {listed(current['iout_ua'], 6)} uA of the current bench's op "
+            f"(within 0.1 %, worst {100 * worst:.4f} %)",
         )
 
+    # the release margin again, from operating points with pbias set by a source
+    hand_release = attempt("hand release", HAND_RELEASE, schematic, {"release_ua": 1, "release_pbias_v": 1})
+    if hand_release and startup:
+        own = 100 * hand_release["release_ua"][0] / sum(startup["anchor_ua"])
+        ramp = startup["release_margin_pct"][0]
+        ratio = ramp / own if own > 0 else math.inf
+        expect(
+            "startup release hand",
+            0.9 <= ratio <= 1.01,
+            f"release_margin_pct {ramp:.4g} % against {own:.4g} % of I_final from our own op runs, "
+            f"x at VDD/2 with pbias at {hand_release['release_pbias_v'][0]:.4f} V ({ratio:.3f} times; "
+            "the ramp lags, so it may read up to 10 % low but not over 1 % high)",
+        )
+
+    # signoff's HSPICE mode, and hints that would put an op on a low state
+    def apart(values, reference):
+        """Worst difference over every output, in % of the anchor and in points of the % figures."""
+        worst = 0
+        for name in reference:
+            for value, base in zip(values[name], reference[name]):
+                scale = abs(base) / 100 if name == "anchor_ua" else 1
+                worst = max(worst, abs(value - base) / scale if scale else math.inf)
+        return worst
+
+    startup_hspice = attempt(
+        "startup hspice mode", benches["startup"], schematic, FIGURES["startup"], init=["set ngbehavior=hsa"]
+    )
+    if startup_hspice and startup:
+        worst = apart(startup_hspice, startup)
+        expect(
+            "startup hspice mode",
+            worst < 0.1,
+            f"anchor_ua {listed(startup_hspice['anchor_ua'], 6)} uA, release_margin_pct "
+            f"{startup_hspice['release_margin_pct'][0]:.6g} %, within 0.1 % (anchor) and 0.1 points (the % "
+            f"figures) of the default mode, worst {worst:.2g}",
+        )
+
+    hinted_text = benches["startup"].replace("\n.control\n", "\n" + LOW_NODESET + ".control\n")
+    if hinted_text.count(LOW_NODESET) != 1:
+        expect("startup low nodeset", False, "the deck has no single .control line to put the hints before")
+    else:
+        for mode, init, reference in [("", (), startup), (" hspice mode", ["set ngbehavior=hsa"], startup_hspice)]:
+            name = f"startup low nodeset{mode}"
+            hinted = attempt(name, hinted_text, schematic, FIGURES["startup"], init=init)
+            if hinted and reference:
+                worst = apart(hinted, reference)
+                expect(
+                    name,
+                    worst < 0.001,
+                    f"anchor_ua {listed(hinted['anchor_ua'], 6)} uA, err_20us_pct {listed(hinted['err_20us_pct'])} %, "
+                    f"zero_state_pct {listed(hinted['zero_state_pct'], 6)} %, release_margin_pct "
+                    f"{hinted['release_margin_pct'][0]:.6g} %, within 0.001 % (anchor) and 0.001 points (the % "
+                    f"figures) of the deck without hints, worst {worst:.2g}",
+                )
+
+    # the post script against the sizing's current at tt, and against sizings that put the anchor
+    # just outside the window on either side
+    def sizing_with_tt_iout(value):
+        with open(SIZING) as handle:
+            source = handle.read()
+        text, count = re.subn(r"^(tt = \{.*\biout_ua = )[^,}\s]+", rf"\g<1>{value}", source, flags=re.M)
+        path = os.path.join(BASE, f"sizing_tt_iout_{value}.toml")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with open(path, "rb") as handle:
+            written = tomllib.load(handle)["prediction"]["corner"]["tt"]["iout_ua"]
+        if count != 1 or written != value:
+            raise ValueError(f"{path} gives iout_ua {written} at tt after {count} edits, not {value}")
+        return path
+
+    def post(sizing):
+        environment = dict(
+            os.environ, SIGNOFF_DIR=os.path.join(BASE, "startup"), SIGNOFF_CORNER="tt", TONMIR_SIZING=sizing
+        )
+        result = subprocess.run(
+            [sys.executable, POST], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60
+        )
+        return result.returncode, " ".join((result.stdout + result.stderr).split())
+
+    if not startup:
+        expect("startup post", False, "no run of the startup bench to read")
+    else:
+        code, output = post(SIZING)
+        expect("startup post", code == 0, f"exit {code} with {os.path.basename(SIZING)} ({output})")
+        low = min(startup["anchor_ua"])
+        high = max(startup["anchor_ua"])
+        for name, value in [("startup post above window", round(high / 2.02, 4)),
+                            ("startup post below window", round(low / 0.495, 4))]:
+            try:
+                sizing = sizing_with_tt_iout(value)
+            except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as err:
+                expect(name, False, f"cannot write the sizing ({err})")
+                continue
+            code, output = post(sizing)
+            expect(name, code != 0 and "window" in output, f"exit {code} with tt iout_ua {value} uA ({output})")
+
+    # the block without its start-up devices, and without the net nbias
     def without_startup(line):
         return [] if re.match(r"Xmsu[1-4]\s", line) else [line]
 
@@ -247,11 +430,21 @@ def main():
     if bare:
         zero = bare["zero_state_pct"]
         error = bare["err_20us_pct"]
+        margin = bare["release_margin_pct"][0]
+        anchor = bare["anchor_ua"]
+        if startup:
+            moved = max(abs(value / base - 1) for value, base in zip(anchor, startup["anchor_ua"]))
+            detail = f"within {100 * moved:.4f} % of the block with its start-up"
+        else:
+            moved = math.inf
+            detail = "no run with the start-up to compare"
         expect(
             "startup removed",
-            all(abs(value) < 1 for value in zero) and all(value > 90 for value in error),
+            all(abs(value) < 1 for value in zero) and all(value > 90 for value in error)
+            and margin == 0 and moved < 1e-3,
             f"zero_state_pct {listed(zero)} % (near zero), err_20us_pct {listed(error, 6)} % "
-            "(the ramp leaves the block off)",
+            f"(the ramp leaves the block off), release_margin_pct {margin:g} (0: x never passes), "
+            f"anchor_ua {listed(anchor, 6)} uA ({detail}, 0.1 % allowed, so I_final is the running current)",
         )
 
     renamed_text = re.sub(r"\bnbias\b", "nb", schematic)

@@ -16,17 +16,27 @@ from dataclasses import dataclass, field
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "build", "bias", "bias.spice")
 LIMITS = os.path.join(ROOT, "signoff", "bias.limits.toml")
+OWN_ROWS = os.path.join(ROOT, "signoff", "bias.toml")
 CASES = os.path.join(ROOT, "tests", "cases")
 BASE = os.path.join(ROOT, "build", "crossings")
+
+sys.path.insert(0, CASES)
+import startup_post  # noqa: E402
+from bench_post import PostError  # noqa: E402
 
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 FIGURES = {
     "current": {"idd_ua": 1, "iout_ua": 4},
     "supply": {"line_pct_per_v": 4},
     "compliance": {"dev_pct": 4},
-    "startup": {"err_20us_pct": 4, "zero_state_pct": 4},
+    "startup": {"err_20us_pct": 4, "zero_state_pct": 4, "anchor_ua": 4, "release_margin_pct": 1},
 }
 DESIGN_CURRENT_UA = 5.0
+
+# Design rule for the start-up threshold, in % of I_final. The rule and the floor of our own row
+# release_margin are reported at every crossing but fail none, because the row is a Monte Carlo row at the
+# start-up corners and the rule is not a row at all.
+RELEASE_MARGIN_CEILING_PCT = 50.0
 
 # A run that takes this long has hung; it counts as a failed run, never as a pass
 HANG_GUARD_S = 1800
@@ -130,6 +140,16 @@ def load_limits():
         fixed[bench] = float(vdd)
 
     return processes, (supplies[0], supplies[-1]), (temperatures[0], temperatures[-1]), passives, rows, stretch, fixed
+
+
+def release_floor():
+    """The floor of our own row release_margin in signoff/bias.toml, in % of I_final."""
+    with open(OWN_ROWS, "rb") as handle:
+        own = tomllib.load(handle)
+    found = [row for row in own.get("spec", []) if row.get("name") == "release_margin"]
+    if len(found) != 1 or found[0].get("figure") != "startup.release_margin_pct" or "min" not in found[0]:
+        raise SetupError(f"no row release_margin with a min on startup.release_margin_pct in {OWN_ROWS}")
+    return float(found[0]["min"])
 
 
 def crossings_of(processes, supplies, temperatures, passives):
@@ -260,6 +280,32 @@ def simulate(run, deck, cells, pdk):
     return Outcome(values=values, seconds=seconds)
 
 
+def hold_anchor(startup_run, startup, current_run, current):
+    """Holds the forced start's currents to the sink current of the current run at the same corner.
+
+    Returns the four ratios and an empty error, or no ratios and the reason the start-up run failed.
+    """
+    corner = (startup_run.process, startup_run.vdd, startup_run.temp, startup_run.passives)
+    if (current_run.process, current_run.vdd, current_run.temp, current_run.passives) != corner:
+        return [], "anchor not checked, the current bench ran at another corner"
+    if current.error:
+        return [], "anchor not checked, the current run failed"
+    anchors = startup.values.get("anchor_ua")
+    sinks = current.values.get("iout_ua")
+    if not anchors or not sinks:
+        return [], "anchor not checked, anchor_ua or iout_ua is missing"
+
+    # A crossing has no mismatch, so the four sinks agree and one reference serves them all, as the
+    # sizing's single prediction does under signoff.
+    reference = sum(sinks) / len(sinks)
+    if not reference > 0:
+        return [], f"anchor not checked, the sinks carry {reference:g} uA"
+    try:
+        return startup_post.check(anchors, reference), ""
+    except PostError as err:
+        return [], f"anchor outside the window: {err}"
+
+
 def excess(row, value):
     """How far a value lies past the row's limit, in its unit: positive is a miss."""
     low, high = row.get("min"), row.get("max")
@@ -286,12 +332,50 @@ def limit_text(row):
     return ", ".join(parts) + f" {row.get('unit', '')}".rstrip()
 
 
+def self_test():
+    """Cases of the anchor window around a 5 uA crossing, each just inside or just past an edge."""
+    startup_run = Run("startup", "tt_cold_low_rhigh", "tt", 1.62, -40.0, "high")
+    current_run = Run("current", "tt_cold_low_rhigh", "tt", 1.62, -40.0, "high")
+    other_run = Run("current", "tt_cold_high_rhigh", "tt", 1.98, -40.0, "high")
+    sinks = Outcome(values={"idd_ua": [11.0], "iout_ua": [5.0] * 4})
+    low, high = startup_post.WINDOW
+
+    def anchored(*values):
+        return Outcome(values={"anchor_ua": list(values)})
+
+    cases = [
+        ("on the reference", anchored(5.0, 5.0, 5.0, 5.0), current_run, sinks, True),
+        ("on the low edge", anchored(5.0 * low, 5.0, 5.0, 5.0), current_run, sinks, True),
+        ("on the high edge", anchored(5.0, 5.0, 5.0, 5.0 * high), current_run, sinks, True),
+        ("just under the low edge", anchored(5.0, 5.0 * low * 0.999, 5.0, 5.0), current_run, sinks, False),
+        ("just over the high edge", anchored(5.0, 5.0, 5.0 * high * 1.001, 5.0), current_run, sinks, False),
+        ("no anchor", Outcome(values={}), current_run, sinks, False),
+        ("current run failed", anchored(5.0, 5.0, 5.0, 5.0), current_run, Outcome(error="ngspice exit 1"), False),
+        ("no sink current", anchored(5.0, 5.0, 5.0, 5.0), current_run, Outcome(values={"iout_ua": [0.0] * 4}), False),
+        ("current at another supply", anchored(5.0, 5.0, 5.0, 5.0), other_run, sinks, False),
+    ]
+    wrong = 0
+    for title, startup, run, current, passes in cases:
+        found, error = hold_anchor(startup_run, startup, run, current)
+        if passes != (not error) or passes != bool(found):
+            wrong += 1
+            print(f"self-test: {title}: {'refused' if error else 'passed'} ({error or found})")
+    if wrong:
+        print(f"crossings self-test: {wrong} of {len(cases)} cases wrong")
+        return 1
+    print(f"crossings self-test: {len(cases)} cases right")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+    parser.add_argument("--self-test", action="store_true", help="test the anchor window and stop, no ngspice")
     options = parser.parse_args()
     if options.jobs < 1:
         parser.error("--jobs must be 1 or more")
+    if options.self_test:
+        return self_test()
 
     started = time.monotonic()
     try:
@@ -307,6 +391,7 @@ def main():
             with open(os.path.join(CASES, f"{bench}.sp")) as handle:
                 decks[bench] = handle.read()
         processes, supplies, temperatures, passives, rows, stretch, fixed = load_limits()
+        floor = release_floor()
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, SetupError) as err:
         print(f"crossings: cannot start ({err})")
         return 1
@@ -334,6 +419,18 @@ def main():
             state = outcomes[run].error or "done"
             print(f"  {run.bench}/{run.name}: {state} ({outcomes[run].seconds:.1f} s)", flush=True)
 
+    # anchor window
+    ratios = {}
+    for crossing in crossings:
+        startup_run, current_run = plan[crossing.name]["startup"], plan[crossing.name]["current"]
+        startup = outcomes[startup_run]
+        if startup.error:
+            continue
+        ratios[crossing.name], error = hold_anchor(startup_run, startup, current_run, outcomes[current_run])
+        if error:
+            startup.error = error
+            print(f"  startup/{startup_run.name}: {error}")
+
     # judge each crossing
     table = []
     misses = []
@@ -344,7 +441,7 @@ def main():
         for bench, run in plan[crossing.name].items():
             outcome = outcomes[run]
             if outcome.error:
-                failed.append(f"{bench} did not run: {outcome.error}")
+                failed.append(f"{bench} failed: {outcome.error}")
             for name, values in outcome.values.items():
                 figures[f"{bench}.{name}"] = values
 
@@ -369,21 +466,26 @@ def main():
                 stretch_missed.append(row["name"])
                 stretch_misses.append((crossing.name, row, judge(row, values)[0]))
 
-        # the sink furthest from its design current
+        # the sink furthest from its design current, and the anchor furthest from its reference
         sinks = figures.get("current.iout_ua")
         if sinks:
             worst["current.iout_ua"] = max(sinks, key=lambda value: abs(value - DESIGN_CURRENT_UA))
+        if ratios.get(crossing.name):
+            worst["anchor"] = max(ratios[crossing.name], key=lambda ratio: abs(math.log(ratio)))
+        if "startup.release_margin_pct" in figures:
+            worst["release"] = figures["startup.release_margin_pct"][0]
 
         line = [crossing.name]
         for figure in ["current.idd_ua", "current.iout_ua", "supply.line_pct_per_v", "compliance.dev_pct",
-                       "startup.err_20us_pct", "startup.zero_state_pct"]:
+                       "startup.err_20us_pct", "startup.zero_state_pct", "anchor", "release"]:
             line.append(f"{worst[figure]:.5g}" if figure in worst else "-")
         line.append(", ".join(missed + failed) or "none")
         line.append(", ".join(stretch_missed) or "none")
         table.append(line)
 
     # table
-    heads = ["crossing", "idd_ua", "iout_ua", "line %/V", "compliance %", "startup %", "zero state %", "missed", "stretch missed"]
+    heads = ["crossing", "idd_ua", "iout_ua", "line %/V", "compliance %", "startup %", "zero state %", "anchor ratio",
+             "release %", "missed", "stretch missed"]
     widths = [max(len(line[index]) for line in [heads] + table) for index in range(len(heads))]
     print()
     for line in [heads] + table:
@@ -408,6 +510,34 @@ def main():
             continue
         worst, where = max(found, key=lambda pair: excess(row, pair[0]))
         print(f"{row['name']}: worst {worst:.5g} {row.get('unit', '')} at {where} ({limit_text(row)})")
+
+    all_ratios = [(ratio, name) for name, found in ratios.items() for ratio in found]
+    if all_ratios:
+        low, high = min(all_ratios), max(all_ratios)
+        print(f"anchor: ratio {low[0]:.5g} at {low[1]} to {high[0]:.5g} at {high[1]} "
+              f"(window {startup_post.WINDOW[0]:g} to {startup_post.WINDOW[1]:g})")
+    else:
+        print("anchor: no ratio")
+
+    margins = [
+        (outcomes[plan[crossing.name]["startup"]].values["release_margin_pct"][0], crossing.name)
+        for crossing in crossings
+        if "release_margin_pct" in outcomes[plan[crossing.name]["startup"]].values
+    ]
+    if margins:
+        low, high = min(margins), max(margins)
+        print(f"release margin: lowest {low[0]:.5g} % at {low[1]}, highest {high[0]:.5g} % at {high[1]} "
+              f"(floor {number(floor)} %, ceiling {number(RELEASE_MARGIN_CEILING_PCT)} %)")
+        for margin, name in margins:
+            # the deck prints 0 when the sense node never crossed VDD/2 in the sweep
+            if margin == 0:
+                print(f"release margin at {name}: the start-up never turned on in the forced-down sweep")
+            elif margin < floor:
+                print(f"release margin at {name}: {margin:.5g} %, under the {number(floor)} % floor")
+            if margin > RELEASE_MARGIN_CEILING_PCT:
+                print(f"release margin at {name}: {margin:.5g} %, over the {number(RELEASE_MARGIN_CEILING_PCT)} % ceiling")
+    else:
+        print("release margin: no figure")
 
     for name, row, worst in stretch_misses:
         print(f"stretch {row['name']} at {name}: {worst:.5g} {row.get('unit', '')} ({limit_text(row)}, gates nothing)")

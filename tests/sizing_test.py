@@ -2,6 +2,7 @@
 """Checks the gm/Id tables and sizing/bias.toml against ngspice, and the sizing script's own rules."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,6 +11,7 @@ from dataclasses import replace
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
 
+import crosscheck  # noqa: E402
 import gmid  # noqa: E402
 import netlist  # noqa: E402
 import size_bias  # noqa: E402
@@ -22,6 +24,8 @@ SIZE_BIAS = os.path.join(ROOT, "sizing", "size_bias.py")
 GM_ID_POINT = {"device": "nfet_01v8", "l": 1.0, "vgs": 0.615, "vds": 0.62}
 LAMBDA_POINT = {"device": "pfet_01v8", "l": 4.0, "vgs": 1.08, "vds": 0.4}
 LAMBDA_STEP_V = 0.01
+# an MSU2 this wide lets the start-up go under the floor
+WIDE_MSU2_UM = 20.0
 
 
 def header(library, title):
@@ -168,6 +172,17 @@ def main():
     except (netlist.RunError, tables.TableError) as err:
         expect("lambda", False, f"did not run ({err})")
 
+    # start-up devices with 2 um fingers against the tables; the drawn narrow ones differ, see docs/sizing.md
+    try:
+        predicted, simulated = crosscheck.startup_check(design, tt, kit, lock, library, os.path.join(RUNS, "startup"))
+        for key in ("msu1_wide_na", "msu2_wide_na"):
+            error = 100 * (predicted[key] / simulated[key] - 1)
+            expect(f"start-up {key}", abs(error) <= 5.0,
+                   f"at tt, x at VDD/2: table {predicted[key]:.1f} nA, ngspice {simulated[key]:.1f} nA "
+                   f"({error:+.2f} %, within 5 %)")
+    except (size_bias.SizingError, tables.TableError, netlist.RunError) as err:
+        expect("start-up devices", False, f"did not run ({err})")
+
     # each budget refuses a design that needs 0.01 uA more than it allows, and takes one that needs less
     try:
         figures = size_bias.predict(kit, design, lock)
@@ -202,6 +217,36 @@ def main():
         expect("12.01 uA against 12 uA", any("tt, past the 12 uA budget" in r for r in reasons),
                "; ".join(reasons) or "accepted")
 
+        # start-up release at tt by hand: MSU1 scaled as W/L from the longest pfet table, times M1's W/L over MSU2's
+        d = design.devices
+        pfet = kit.mos("pfet_01v8", tt)
+        longest = float(pfet.lengths[-1])
+        pull = pfet.density(longest, tt.vdd, tt.vdd / 2) * d["MSU1"].width * longest / d["MSU1"].length
+        by_hand = 100 * pull * (d["M1"].width / d["M1"].length) / (d["MSU2"].width / d["MSU2"].length)
+        by_hand /= figures["tt"]["op"]["i1"]
+        script = figures["tt"]["release_pct"]
+        expect("release at tt", abs(script / by_hand - 1) <= 0.05,
+               f"MSU1 {1e3 * pull:.1f} nA at x = VDD/2; script {script:.2f} %, by hand {by_hand:.2f} % (within 5 %)")
+
+        # MSU2 one grid step either side of each release limit
+        limits = [
+            (targets.release_max_pct, size_bias.MIN_W, d["MSU2"].w, max_release, lambda pct, limit: pct > limit),
+            (targets.release_min_pct, d["MSU2"].w, WIDE_MSU2_UM, min_release, lambda pct, limit: pct < limit),
+        ]
+        for limit, low, high, release, past in limits:
+            try:
+                edge = grid_edge(lambda w: past(release(kit, design, figures, w), limit), low, high)
+                for width in edge:
+                    trial, trial_figures = with_msu2(kit, design, figures, width)
+                    pct = release(kit, design, figures, width)
+                    reasons = [r for r in size_bias.screen(trial, trial_figures, lock, targets) if "start-up lets go" in r]
+                    expect(f"MSU2 {width:g} um against {limit:g} %", bool(reasons) == past(pct, limit),
+                           f"{pct:.4f} %: " + ("; ".join(reasons) or "accepted"))
+                expect(f"both sides of {limit:g} %", past(release(kit, design, figures, edge[0]), limit)
+                       != past(release(kit, design, figures, edge[1]), limit), f"MSU2 {edge[0]:g} and {edge[1]:g} um")
+            except (ValueError, size_bias.SizingError, tables.TableError) as err:
+                expect(f"release against {limit:g} %", False, f"did not run ({err})")
+
     # the same best whatever the order
     small = size_bias.Design("small", "n", {"M1": size_bias.Device("nfet_01v8", 2.0, 4.0, 4)}, {}, 10.0)
     large = size_bias.Design("large", "n", {"M1": size_bias.Device("nfet_01v8", 2.0, 8.0, 4)}, {}, 10.0)
@@ -231,6 +276,23 @@ def main():
         fresh_run.kill()
         expect("bias.toml up to date", False, "size_bias did not finish")
 
+    # a sizing file without MSU2, or with a garbled MSU2, is refused by name
+    with open(size_bias.OUTPUT) as handle:
+        committed = handle.read()
+    damaged = {
+        "sizing without MSU2": committed.replace("[device.MSU2]", "[device.MSU2_spare]"),
+        "sizing with a garbled MSU2": re.sub(r"(\[device\.MSU2\]\n(?:.*\n)*?)w_um = \S+", r'\1w_um = "1.3.35"', committed),
+    }
+    for name, text in damaged.items():
+        path = os.path.join(RUNS, name.replace(" ", "_") + ".toml")
+        with open(path, "w") as handle:
+            handle.write(text)
+        try:
+            size_bias.load_design(path)
+            expect(name, False, "accepted")
+        except size_bias.SizingError as err:
+            expect(name, text != committed and "[device.MSU2]" in str(err), str(err))
+
     # a missing, a garbled or a cut table stops the sizing with its name
     source = tables.TABLES
     victim = "nfet_01v8_ss_m40.csv"
@@ -257,6 +319,39 @@ def main():
         print(f"sizing checks failed: {', '.join(failures)}")
     print(f"sizing: {len(passed)} passed, {len(failures)} failed")
     return 1 if failures else 0
+
+
+def with_msu2(kit, design, figures, width):
+    """The design with MSU2 at another width, and its figures with the release redone at the same operating points."""
+    trial = replace(design, devices=dict(design.devices, MSU2=replace(design.devices["MSU2"], w=width)))
+    return trial, {
+        name: dict(f, release_pct=size_bias.release_threshold(kit, trial, f["corner"], f["op"]))
+        for name, f in figures.items()
+    }
+
+
+def max_release(kit, design, figures, width):
+    return max(f["release_pct"] for f in with_msu2(kit, design, figures, width)[1].values())
+
+
+def min_release(kit, design, figures, width):
+    return min(f["release_pct"] for f in with_msu2(kit, design, figures, width)[1].values())
+
+
+def grid_edge(fails, low, high):
+    """The two neighbouring widths on the 5 nm grid between low and high where fails() changes."""
+    step = size_bias.GRID_UM
+    first, last = round(low / step), round(high / step)
+    at_first = fails(first * step)
+    if fails(last * step) == at_first:
+        raise ValueError(f"no edge between {low:g} and {high:g} um")
+    while last - first > 1:
+        middle = (first + last) // 2
+        if fails(middle * step) == at_first:
+            first = middle
+        else:
+            last = middle
+    return round(first * step, 3), round(last * step, 3)
 
 
 def garble(path):

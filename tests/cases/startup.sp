@@ -62,6 +62,13 @@ if drift > 1e-3
   echo "Error: the forced start has not settled by 30 us (out1 moved by more than 0.1 % in its last 5 us)"
 end
 
+* A block without the net nbias leaves SN on a loose node at 0 V, and the release from zero would
+* then hold pbias alone.
+let nsettled = v(xdut.nbias)[last]
+if nsettled < 0.2
+  echo "Error: nbias is below 0.2 V after the forced start, so it is not a net of the block and the zero-state hold cannot reach it"
+end
+
 * supply ramp from every node at 0 V, read at 20 us
 alterparam mode=0
 reset

@@ -35,10 +35,12 @@ def nominal(sizing_path, corner):
         raise PostError(f"cannot read {sizing_path} ({err.strerror})")
     except tomllib.TOMLDecodeError as err:
         raise PostError(f"{sizing_path} is not TOML ({err})")
-    table = data.get("prediction", {}).get("corner", {})
-    if corner not in table:
+    prediction = data.get("prediction")
+    table = prediction.get("corner") if isinstance(prediction, dict) else None
+    entry = table.get(corner) if isinstance(table, dict) else None
+    if not isinstance(entry, dict):
         raise PostError(f"{sizing_path} predicts no sink current at corner {corner!r}")
-    value = table[corner].get("iout_ua")
+    value = entry.get("iout_ua")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
         raise PostError(f"{sizing_path} gives iout_ua {value!r} at {corner}, not a positive number")
     return float(value)
@@ -46,6 +48,8 @@ def nominal(sizing_path, corner):
 
 def check(values, expected):
     """Refuses an anchor outside WINDOW times the expected current; returns the ratios."""
+    if not values:
+        raise PostError("no anchor_ua values to check")
     ratios = [value / expected for value in values]
     for index, ratio in enumerate(ratios, start=1):
         if not WINDOW[0] <= ratio <= WINDOW[1]:

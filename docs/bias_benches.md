@@ -3,7 +3,7 @@
 The bias block is signed off through five testbenches in tests/cases. Each one instantiates the block as
 `XDUT vdd 0 out1 out2 out3 out4 bias`, with VSS on ground and the supply from {vdd}, and holds every
 output at 0.9 V with its own voltage source through a 0 V ammeter. Signoff supplies the models, the
-corner, `.param vdd` and the cell, so a deck contains only sources, switches and its control block. The
+corner, `.param vdd` and the cell, so a deck contains only its stimulus and its control block. The
 figures are printed as `name = number` lines, one line per output where a row judges each sink.
 
 | bench | deck | rows | prints |
@@ -11,7 +11,7 @@ figures are printed as `name = number` lines, one line per output where a row ju
 | current | tests/cases/current.sp | supply_current, corner_spread, sink_current_tt | idd_ua, then iout_ua for out1 to out4 |
 | supply | tests/cases/supply.sp | line_regulation | line_pct_per_v for out1 to out4 |
 | compliance | tests/cases/compliance.sp | compliance | dev_pct for out1 to out4 |
-| startup | tests/cases/startup.sp | startup, no_zero_state | err_20us_pct, then zero_state_pct, for out1 to out4 |
+| startup | tests/cases/startup.sp | startup, no_zero_state, startup_mismatch, no_zero_state_mismatch, release_margin | anchor_ua, err_20us_pct and zero_state_pct for out1 to out4, then one release_margin_pct |
 | ripple | tests/cases/ripple.sp | ripple | out1_change_pct_at_F for each frequency, then iout_change_pct for out1 to out4 |
 
 The rows line_regulation and compliance carry `at = {vdd = 1.8}`, so those two benches run at 1.8 V
@@ -59,31 +59,71 @@ time. The test below runs both benches in HSPICE mode as well.
 
 ## Start-up
 
-The start-up bench solves the operating point at full VDD first, which gives I_final for each output,
-and then runs two transients.
+The start-up bench runs four transients from one deck. `.param mode` picks the run, and the control
+block moves from one to the next with `alterparam` and `reset`. Switches of 1 ohm closed and 1e15 ohm
+open hold the labelled nets by name (xdut.pbias and xdut.nbias), and every hold lets go at 2 us.
 
-The first starts with every node at 0 V (uic) and ramps VDD from 0 to {vdd} in 10 us. At 20 us
+| mode | run | hold | figure | read at |
+|---|---|---|---|---|
+| 1 | forced start, full VDD, 30 us | pbias at VSS | anchor_ua, per output | 30 us |
+| 0 | VDD ramped from 0 to {vdd} in 10 us, every node at 0 V (uic) | none | err_20us_pct, per output | 20 us |
+| 2 | release from zero, full VDD, 22 us | nbias at VSS, pbias at VDD | zero_state_pct, per output | 22 us, 20 us after the release |
+| 3 | forced-down ramp, full VDD, 310 us | pbias on a ramp through a switch | release_margin_pct, once | where x first rises through VDD/2 |
+
+The forced start runs first and sets I_final for the other three. With pbias pulled to VSS the loop
+starts from a high current, and after the release it settles from above. The current of each output at
+30 us is its I_final, printed in uA as anchor_ua. From it
 
     err_20us_pct = 100 |I(20 us) - I_final| / I_final
+    zero_state_pct = 100 I(22 us) / I_final
+    release_margin_pct = 100 (I1 + I2 + I3 + I4 at t_x) / (sum of the four I_final)
 
-The second (after `alterparam zero=1` and `reset`) keeps VDD at {vdd} and starts from the
-zero-current state. Two switches (1 ohm closed, 1e15 ohm open) tie nbias to ground and pbias to VDD
-through the operating point and open at 1 us. At 21 us, 20 us after the release,
+where t_x is the time at which the start-up's sense node x first rises through VDD/2. In mode 3 pbias
+is held at its I_final value for 10 us and then ramped to VDD in 300 us, about 4 mV/us (from 0.67 V at
+tt), which is slow enough that nbias follows the core current. As the current falls, MSU2 lets go of x
+and MSU1 pulls it up, so release_margin_pct is the current at which the start-up would take over again.
+When x never passes VDD/2, as on a block without the start-up, the margin is printed as 0. A 1e15 ohm
+load from xdut.x to ground keeps that node defined on such a block.
 
-    zero_state_pct = 100 I(21 us) / I_final
+The deck voids the run with an `Error:` line when it would prove nothing:
+
+- out1 moved by more than 0.1 % in the last 5 us of the forced start, so I_final has not settled
+- nbias is below 0.2 V at the end of the forced start, so nbias is not a net of the block and the hold
+  of mode 2 would sit on a loose node
+- the four sinks carry more than 1 % of their normal current while held in mode 2
+- x is already above VDD/2 at the start of mode 3, so the start-up is on at I_final
 
 We hold the labelled nets with switches rather than `.ic`, because on the extracted block `.ic` with
-`uic` would reach only one piece of a net. The switches find the nets by name (xdut.nbias and
-xdut.pbias), and a missing net would leave them on loose nodes at 0 V and at VDD. The deck therefore
-prints an `Error:` line, which voids the run, when nbias is below 0.2 V or pbias is less than 0.2 V
-below VDD at the operating point, or when the four sinks carry more than 1 % of their normal current
-while held.
+`uic` would reach only one piece of a net.
+
+### The post script
+
+Signoff runs tests/cases/startup_post.py after every start-up run, with SIGNOFF_DIR and
+SIGNOFF_CORNER set. It reads the four anchor_ua lines of run.log and divides each by the sink current
+that the sizing predicts at that corner without mismatch, `[prediction.corner.<corner>].iout_ua` of
+sizing/bias.toml, or of the file named by TONMIR_SIZING. The run is refused, with a non-zero exit, when
+any ratio lies outside 0.5 to 2 (both ends are accepted), when an anchor_ua line is missing, extra or
+garbled, or when the sizing cannot be read or has no positive iout_ua at the corner. A passing run
+prints the least and the greatest ratio as two anchor_ratio lines. The window is wide because it only
+has to tell the running state from a false state of the loop. The currents themselves are judged by
+the current rows.
+
+### Why I_final no longer comes from an operating point
+
+Earlier versions of the deck took I_final from an `op` at full VDD. On this block the op can end on a
+solution that no start-up reaches, while the transients settle normally, and every figure divided by
+I_final is then wrong. For example, in a run of `python3 tests/bias_bench.py` on 2026-12-25 before its
+own op decks carried `.nodeset` hints, the op at tt and 1.8 V of the test sizing with MSU2 at 1.335 by
+4 um ended at 133 uA in each sink and 283 uA from VDD. An op of the same deck with pbias printed put
+that state at pbias = -0.68 V. The forced start leaves the solver no such choice, because its op is
+taken with pbias held at VSS and the loop then settles in time. The deck has no `.nodeset`, and the ops
+at the start of modes 1, 2 and 3 are all taken under a hold.
 
 The start-up branch is what starts the block. In the test run below, the copy of the netlist without
-Xmsu1 to Xmsu4 gave zero_state_pct = 0.00045 % and err_20us_pct = 99.9997 % on every output, so the
-block stayed off after the ramp and stayed in the zero-current state after the release. With the
-branch in place the same runs gave 100.001 % and 0.00006 %. Note that the operating point without the
-start-up devices still came out at the normal 5 uA, so I_final is the same in both runs.
+Xmsu1 to Xmsu4 gave err_20us_pct = 99.9997 % and zero_state_pct = 0.00045 % on every output, and
+release_margin_pct = 0, so the block stayed off after the ramp and in the zero-current state after the
+release. Its anchor_ua came out at 5.0009 uA, within 0.0002 % of the block with its start-up, so the
+forced start finds I_final without the start-up's help.
 
 ## Ripple
 
@@ -100,8 +140,7 @@ and so on).
 ## Figures at tt
 
 From `python3 tests/bias_bench.py`, run on 2026-12-25 on the schematic that tonmir writes from
-tests/cases/bias_sizing.toml, at tt, 27 C and VDD 1.8 V. The four outputs gave the same figures to the
-digits shown.
+tests/cases/bias_sizing.toml, with MSU2 as one finger of 1.335/4 um, at tt, 27 C and VDD 1.8 V. The four outputs gave the same figures to the digits shown.
 
 | figure | tt |
 |---|---|
@@ -109,17 +148,19 @@ digits shown.
 | iout_ua | 5.0009 uA |
 | line_pct_per_v | 1.1232 %/V |
 | dev_pct | 0.0685 % |
-| err_20us_pct | 0.00006 % |
-| zero_state_pct | 100.001 % |
-| out1 change at 1, 10, 100, 200 MHz | 0.312, 0.309, 0.148, 0.212 % |
-| iout_change_pct | 0.312 % (at 1 MHz) |
+| anchor_ua | 5.0009 uA |
+| err_20us_pct | 0.00058 % |
+| zero_state_pct | 100.000 % |
+| release_margin_pct | 26.17 % |
+| out1 change at 1, 10, 100, 200 MHz | 0.310, 0.309, 0.148, 0.213 % |
+| iout_change_pct | 0.310 % (at 1 MHz) |
 
 ## Checks of the testbenches
 
 `python3 tests/bias_bench.py` writes the netlist with target/release/tonmir and runs each deck with
 the header `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`, `.temp 27` and
 `.param vdd=1.8`, in a folder of its own under build/tests/bias_bench/ with one ngspice thread. Its
-run of 2026-12-25 took 128 s on one core and passed every check below.
+run of 2026-12-25 (the one above) took 198 s on one core and passed every check below.
 
 | check | expected | result |
 |---|---|---|
@@ -131,12 +172,42 @@ run of 2026-12-25 took 128 s on one core and passed every check below.
 | dev_pct | above 0 and below 0.5 % | 0.0685 % |
 | dev_pct with the cascode gates of sink 1 on out1 instead of vcas | over 10 % on out1, the others unchanged | 99.1 % on out1, 0.0685 % on the others |
 | supply and compliance with `ngbehavior=hsa` | within 1 % of the default mode | equal |
-| err_20us_pct, zero_state_pct | below 1 %, 99 to 101 % | 0.00006 %, 100.001 % |
-| startup without Xmsu1 to Xmsu4 | zero_state_pct below 1 %, err_20us_pct above 90 % | 0.00045 %, 99.9997 % |
+| anchor_ua, err_20us_pct, zero_state_pct | 4.5 to 5.5 uA, below 1 %, 99 to 101 % | 5.0009 uA, 0.00058 %, 100.000 % |
+| release_margin_pct | 1.16 to 50 %, the sizing's window for the release | 26.17 % |
+| anchor_ua against iout_ua of the current bench | within 0.1 % | equal to six digits |
+| release_margin_pct against our own op runs (below) | 0.9 to 1.01 times | 26.17 % against 27.04 %, 0.968 times |
+| startup with `ngbehavior=hsa` | within 0.1 % (anchor_ua) and 0.1 points (the % figures) | worst 0.000002 |
+| startup with `.nodeset` nbias 0.35 V and pbias VDD - 0.3 V, default and HSPICE mode | within 0.001 % (anchor_ua) and 0.001 points (the % figures) of the same mode without hints | worst 0.0001 in both modes (err_20us_pct 0.00069 % against 0.00058 %) |
+| startup_post.py on the run folder at tt with the test sizing | exit 0 | exit 0, anchor_ratio 1.0000 |
+| startup_post.py with a copy of the test sizing whose tt iout_ua puts the anchor at 2.02 times (2.4757 uA) | non-zero exit | exit 1 |
+| the same at 0.495 times (10.1029 uA) | non-zero exit | exit 1 |
+| startup without Xmsu1 to Xmsu4 | zero_state_pct below 1 %, err_20us_pct above 90 %, release_margin_pct 0, anchor_ua within 0.1 % of the block with its start-up | 0.00045 %, 99.9997 %, 0, 5.0009 uA |
 | startup with nbias renamed | the run fails | fails on its own error line |
-| iout_change_pct | 0.01 to 3 %, and the worst of the four frequencies | 0.312 % |
-| out1 at 1 MHz against our own run, read in Python | within 2 % | 0.312 % from the Python reading |
+| iout_change_pct | 0.01 to 3 %, and the worst of the four frequencies | 0.310 % |
+| out1 at 1 MHz against our own run, read in Python | within 2 % | 0.310 % from the Python reading |
 | every bench with bias missing, and with a bias of three ports | the run fails | fails |
 
-The op runs of these second checks use reltol = 1e-6, because the line figure rests on a change of 0.4 %
-and the default tolerances leave about 0.002 % of noise in each current.
+The op runs of these checks use reltol = 1e-6, because the line figure rests on a change of 0.4 % and
+the default tolerances leave about 0.002 % of noise in each current. They carry the same `.nodeset`
+hints as the benches (nbias 0.6 V, pbias VDD - 1.1 V), because without them the op at 1.8 V lands on
+the state at 133 uA described under Start-up.
+
+The second reading of the release margin pins pbias with a plain voltage source and bisects it by
+operating points, 20 steps between VSS (x low) and VDD (x high), on x = VDD/2. The last two points
+are interpolated, and the summed sink current there is taken in % of the summed anchor_ua. In the run
+above x crossed VDD/2 with pbias at 0.7758 V. The ramp of the bench lags a little behind the static
+answer, so it reads a few % low. A window of 0.9 to 1.01 times still catches a margin off by a factor
+of two, or one read on the wrong side of the release (100 % minus the margin). We run these ops in the
+default mode, because in a trial of the same deck in HSPICE mode on 2026-12-25 one of them stopped on
+an overflow in the resistor's model.
+
+The same checks, run on 2026-12-25 with the script's SIZING pointed at the earlier test sizing (MSU2
+as two fingers of 2/1 um) and a folder of their own, also all passed. That run gave release_margin_pct = 3.793 % against 3.872 % from the
+ops (0.980 times), err_20us_pct = 0.000056 % and the same anchor_ua of 5.0009 uA.
+
+The functions of startup_post.py are tested without a simulator by tests/test_startup_post.py
+(`/usr/bin/python3 -m pytest -q tests/test_startup_post.py`, 36 cases, all passing on 2026-12-25).
+They cover ratios exactly at 0.5 and 2, just inside and just past each, every output in turn, low and
+high anchors in both orders, a garbled and a missing anchor_ua line, a missing corner, a sizing that is
+not TOML or has the wrong shape, an iout_ua that is not a positive number, and the environment of the
+script.
