@@ -52,8 +52,8 @@ PC_BIAS_SHARE = 8
 STARTUP_PULLUP_UA = 0.1
 # MSU2 has M1's length and a third of its W/L, so it outpulls MSU1 once M1 carries three times MSU1's current
 STARTUP_SENSE_SHARE = 3
-# highest low state of the loop (ff_cold_low_rhigh, docs/bias.md), in % of I_final
-LOW_STATE_PCT = 0.58
+# highest stall current of the loop (0.597 % at ff_cold_low_rhigh, docs/bias.md), rounded up, in % of I_final
+LOW_STATE_PCT = 0.6
 
 # the cascode's source is the rail's drain, and the tables end at VSB = 0.5 V
 RAIL_VDS_MAX = 0.5

@@ -56,6 +56,11 @@ SEED_LINE = re.compile(r"^(\.option seed=)\d+", re.M)
 # started from xdut.s2 at 1.3e8 V) and ngspice reports no error. We hold every printed operating
 # point to the rails, give or take this much.
 RAIL_SLACK_V = 0.1
+
+# A sample that misses a row is run again with its waveforms written out. A node this far outside the
+# rails marks the resistor's false solution (seen at 5e6 to 6e7 V), so the miss is a failed run. Good
+# samples already take xmsu1.c1_4 to -6 V during the ramp, which is why the bound is not the rails.
+FALSE_SOLUTION_V = 100
 INCLUDE_CELLS = ".include cells.spice"
 
 
@@ -82,6 +87,7 @@ class Sample:
     ratios: list = field(default_factory=list)
     failure: str = ""
     misses: list = field(default_factory=list)
+    trace: str = ""
     seconds: float = 0.0
 
     @property
@@ -363,10 +369,96 @@ def simulate(folder, deck, cells, init):
     return result.stdout, ""
 
 
+# traced rerun
+
+def traced_deck(deck):
+    """The deck with each transient written to trace_N.raw in ASCII, and how many there are."""
+    lines = []
+    count = 0
+    for line in deck.splitlines():
+        lines.append(line)
+        if line.strip() == ".control":
+            lines.append("set filetype=ascii")
+        elif line.strip().startswith("tran "):
+            count += 1
+            lines.append(f"write trace_{count}.raw")
+    return "\n".join(lines) + "\n", count
+
+
+def largest_excursion(path, vdd):
+    """The node furthest outside the rails in an ASCII raw file, as (volts outside, node, value, time)."""
+    worst = (-math.inf, "", 0.0, 0.0)
+    with open(path) as handle:
+        kinds = []
+        names = []
+        for line in handle:
+            if line.startswith("Variables:"):
+                for entry in handle:
+                    if entry.startswith("Values:"):
+                        break
+                    _, name, kind = entry.split()[:3]
+                    names.append(name)
+                    kinds.append(kind)
+                break
+        if not names:
+            raise RunError(f"no variables in {path}")
+
+        index, moment = 0, 0.0
+        for line in handle:
+            words = line.split()
+            if len(words) == 2:
+                index, moment = 0, float(words[1])
+            elif len(words) == 1:
+                index += 1
+                if kinds[index] == "voltage":
+                    value = float(words[0])
+                    excess = max(-value, value - vdd)
+                    if not excess <= worst[0]:
+                        worst = (excess, names[index], value, moment)
+    return worst
+
+
+def trace_verdict(excursions):
+    """Whether the worst excursion is a false solution, and its description."""
+    number, (excess, node, value, moment) = max(excursions, key=lambda item: item[1][0])
+    text = f"{node} at {value:.4g} V at {moment * 1e6:.3g} us of transient {number}"
+    return not excess < FALSE_SOLUTION_V, text
+
+
+def trace(sample, folder, deck, cells, init, vdd, text):
+    """Reruns a sample that missed a row with its waveforms, and fails it if they hold a false solution."""
+    deck, count = traced_deck(deck)
+    traced, failure = simulate(os.path.join(folder, "trace"), deck, cells, init)
+    if failure:
+        sample.trace = f"traced rerun failed ({failure})"
+        return
+    if figure_lines(traced) != figure_lines(text):
+        sample.trace = "traced rerun did not reproduce the figures"
+        return
+
+    # The raw files take about 50 MB a sample, so only the excursions are kept.
+    excursions = []
+    try:
+        for number in range(1, count + 1):
+            path = os.path.join(folder, "trace", f"trace_{number}.raw")
+            excursions.append((number, largest_excursion(path, vdd)))
+            os.remove(path)
+    except (OSError, ValueError, IndexError, RunError) as err:
+        sample.trace = f"traced rerun unreadable ({err})"
+        return
+    false, description = trace_verdict(excursions)
+    if false:
+        sample.failure = f"false solution, {description} (traced rerun)"
+    else:
+        sample.trace = f"traced rerun holds no false solution, largest excursion {description}"
+
+
 def run_sample(corner, seed, template, cells, init, expected, vdd, limits):
     sample = Sample(corner, seed)
     started = time.monotonic()
-    text, failure = simulate(os.path.join(BASE, corner, f"seed_{seed}"), with_seed(template, seed), cells, init)
+    folder = os.path.join(BASE, corner, f"seed_{seed}")
+    deck = with_seed(template, seed)
+    text, failure = simulate(folder, deck, cells, init)
     sample.seconds = time.monotonic() - started
     sample.figures = printed_figures(text)
     if failure:
@@ -376,6 +468,9 @@ def run_sample(corner, seed, template, cells, init, expected, vdd, limits):
         judge(sample, text, expected, vdd, limits)
     except RunError as err:
         sample.failure = str(err)
+        return sample
+    if reasons(sample, limits):
+        trace(sample, folder, deck, cells, init, vdd, text)
     return sample
 
 
@@ -427,22 +522,27 @@ def corner_line(corner, samples, seeds, limits):
     ]
 
 
+def reasons(sample, limits):
+    """Why a sample is listed: its failed run, row 4 misses and a release margin short of its row."""
+    found = [f"run failed: {sample.failure}"] if sample.failure else []
+    found += sample.misses
+    if not sample.failure and margin(sample) < limits.margin_min:
+        found.append(f"release_margin_pct {margin(sample):.4g} (at least {limits.margin_min:g})")
+    if sample.trace:
+        found.append(sample.trace)
+    return found
+
+
 def listed(samples, limits):
-    """Every failed run, row 4 miss and release margin short of its row, one line each."""
     lines = []
     for sample in samples:
-        reasons = []
-        if sample.failure:
-            reasons.append(f"run failed: {sample.failure}")
-        reasons += sample.misses
-        if not sample.failure and margin(sample) < limits.margin_min:
-            reasons.append(f"release_margin_pct {margin(sample):.4g} (at least {limits.margin_min:g})")
-        if reasons:
-            lines.append(f"{sample.corner} seed {sample.seed}: {'; '.join(reasons)} [{figures_text(sample)}]")
+        found = reasons(sample, limits)
+        if found:
+            lines.append(f"{sample.corner} seed {sample.seed}: {'; '.join(found)} [{figures_text(sample)}]")
     return lines
 
 
-def write_csv(path, samples):
+def write_csv(path, samples, limits):
     heads = ["corner", "seed", "result", "detail"]
     for name in ["err_20us_pct", "zero_state_pct", "anchor_ua", "anchor_ratio"]:
         heads += [f"{name}_{output}" for output in range(1, OUTPUTS + 1)]
@@ -451,8 +551,15 @@ def write_csv(path, samples):
         writer = csv.writer(handle)
         writer.writerow(heads)
         for sample in samples:
-            result = "failed" if sample.failure else "misses" if sample.misses else "meets"
-            row = [sample.corner, sample.seed, result, sample.failure or "; ".join(sample.misses)]
+            if sample.failure:
+                result = "failed"
+            elif sample.misses:
+                result = "misses row 4"
+            elif margin(sample) < limits.margin_min:
+                result = "short of release_margin"
+            else:
+                result = "meets"
+            row = [sample.corner, sample.seed, result, "; ".join(reasons(sample, limits))]
             for name in ["err_20us_pct", "zero_state_pct", "anchor_ua"]:
                 row += (sample.figures.get(name, []) + [""] * OUTPUTS)[:OUTPUTS]
             row += sample.ratios or [""] * OUTPUTS
@@ -590,7 +697,7 @@ def main():
     markdown += [f"- {line}" for line in failures] or ["None."]
     with open(os.path.join(BASE, "table.md"), "w") as handle:
         handle.write("\n".join(markdown) + "\n")
-    write_csv(os.path.join(BASE, "samples.csv"), samples)
+    write_csv(os.path.join(BASE, "samples.csv"), samples, limits)
 
     longest = max(samples, key=lambda sample: sample.seconds)
     print(f"\nmc_startup took {time.monotonic() - started:.0f} s, longest run {longest.corner} seed {longest.seed} "

@@ -281,7 +281,7 @@ def main():
         committed = handle.read()
     damaged = {
         "sizing without MSU2": committed.replace("[device.MSU2]", "[device.MSU2_spare]"),
-        "sizing with a garbled MSU2": re.sub(r"(\[device\.MSU2\]\n(?:.*\n)*?)w_um = \S+", r'\1w_um = "1.3.35"', committed),
+        "sizing with a garbled MSU2": re.sub(r"(\[device\.MSU2\]\n(?:.*\n)*?)w_um = \S+", r'\1w_um = "2.66.5"', committed),
     }
     for name, text in damaged.items():
         path = os.path.join(RUNS, name.replace(" ", "_") + ".toml")

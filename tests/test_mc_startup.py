@@ -3,6 +3,7 @@
 
 import os
 import sys
+import tempfile
 import traceback
 
 sys.dont_write_bytecode = True
@@ -151,6 +152,64 @@ def test_failed_run_keeps_its_figures():
     assert "outside the rails" in line
     assert "err_20us_pct 0.04/nan/0.04/0.03 %" in line
     assert "release_margin_pct 17.15 %" in line
+
+
+# traced rerun
+
+RAW = """Title: * run at tt, 1.8 v, 27 c
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(vdd)	voltage
+	2	v(xdut.s2)	voltage
+	3	i(va1)	current
+Values:
+ 0	0.000000000000000e+00
+	1.800000000000000e+00
+	4.600000000000000e-02
+	-5.000000000000000e+03
+ 1	2.000000000000000e-05
+	1.800000000000000e+00
+	{s2}
+	5.000000000000000e-06
+"""
+
+
+def excursion(tmp, s2):
+    path = os.path.join(tmp, "trace_1.raw")
+    with open(path, "w") as handle:
+        handle.write(RAW.format(s2=s2))
+    return mc_startup.largest_excursion(path, 1.8)
+
+
+def test_traced_deck_writes_each_transient():
+    deck = "* run\n.include cells.spice\n.control\ntran 20n 30u\nlet a = 1\ntran 50n 20u uic\n.endc\n.end\n"
+    traced, count = mc_startup.traced_deck(deck)
+    assert count == 2
+    assert traced.splitlines()[3:9] == [
+        "set filetype=ascii", "tran 20n 30u", "write trace_1.raw", "let a = 1", "tran 50n 20u uic", "write trace_2.raw",
+    ]
+
+
+def test_largest_excursion_reads_voltages_only():
+    with tempfile.TemporaryDirectory() as tmp:
+        excess, node, value, moment = excursion(tmp, "6.24e+07")
+        assert (node, value, moment) == ("v(xdut.s2)", 6.24e7, 2e-5)
+        assert excess == 6.24e7 - 1.8
+        assert excursion(tmp, "-5.1")[1:3] == ("v(xdut.s2)", -5.1)
+        assert excursion(tmp, "0.05")[1] == "v(vdd)"
+
+
+def test_false_solution_only_far_outside_the_rails():
+    far = [(2, (5.1, "v(xdut.xmsu1.c1_4)", -5.1, 6.9e-6)), (4, (6.24e7, "v(xdut.s2)", 6.24e7, 3.1e-4))]
+    false, text = mc_startup.trace_verdict(far)
+    assert false and text == "v(xdut.s2) at 6.24e+07 V at 310 us of transient 4"
+    near = [(2, (5.9, "v(xdut.xmsu1.c1_4)", -5.9, 8e-6)), (4, (0.0, "v(vdd)", 1.8, 0.0))]
+    false, text = mc_startup.trace_verdict(near)
+    assert not false and "transient 2" in text
 
 
 # seeds

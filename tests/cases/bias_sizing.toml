@@ -98,7 +98,7 @@ series = 5
 
 [device.MSU2]
 dev = "nfet_01v8"
-w_um = 1.335
+w_um = 2.665
 l_um = 4
 fingers = 1
 
@@ -171,10 +171,10 @@ iout_ua_tt = 5.00136
 iout_ua_min = 3.34612
 iout_ua_max = 7.90041
 rail_vds_over_vdsat_min = 1.89943
-release_pct_tt = 19.1792
-release_pct_min = 8.98224
+release_pct_tt = 9.53271
+release_pct_min = 4.46838
 release_min_corner = "ff_hot_low"
-release_pct_max = 31.4954
+release_pct_max = 15.622
 release_max_corner = "ff_cold_high"
 core_ua_tt = 2.49973
 r_ohm_tt = 23061.9
@@ -184,20 +184,20 @@ vcas_v_tt = 0.833205
 vpc_v_tt = 0.478689
 
 [prediction.corner]
-tt = { line_pct_per_v = 0.2248, compliance_pct = 0.08566, idd_ua = 11.7, iout_ua = 5.001, sigma_pct = 0.9009, offset_pct = 0.0368, rail_vds_over_vdsat = 1.967, release_pct = 19.18 }
-ss_cold_low = { line_pct_per_v = 0.405, compliance_pct = 0.1495, idd_ua = 7.926, iout_ua = 3.39, sigma_pct = 1.143, offset_pct = 0.0585, rail_vds_over_vdsat = 1.991, release_pct = 14.79 }
-ss_hot_low = { line_pct_per_v = 0.173, compliance_pct = 0.08915, idd_ua = 12.52, iout_ua = 5.375, sigma_pct = 0.7405, offset_pct = 0.03587, rail_vds_over_vdsat = 1.899, release_pct = 11.74 }
-ff_cold_high = { line_pct_per_v = 0.3036, compliance_pct = 0.1169, idd_ua = 11.48, iout_ua = 4.879, sigma_pct = 1.064, offset_pct = 0.04886, rail_vds_over_vdsat = 2.044, release_pct = 31.5 }
-ff_hot_high = { line_pct_per_v = 0.1443, compliance_pct = 0.1009, idd_ua = 18.18, iout_ua = 7.786, sigma_pct = 0.6829, offset_pct = 0.03081, rail_vds_over_vdsat = 1.975, release_pct = 18.28 }
-ff_hot_low = { line_pct_per_v = 0.1443, compliance_pct = 0.1009, idd_ua = 18.1, iout_ua = 7.782, sigma_pct = 0.683, offset_pct = 0.03083, rail_vds_over_vdsat = 1.975, release_pct = 8.982 }
-sf_cold_low = { line_pct_per_v = 0.3733, compliance_pct = 0.1271, idd_ua = 9.358, iout_ua = 4.011, sigma_pct = 1.109, offset_pct = 0.05909, rail_vds_over_vdsat = 2.034, release_pct = 11.2 }
-sf_hot_high = { line_pct_per_v = 0.1694, compliance_pct = 0.09002, idd_ua = 14.87, iout_ua = 6.364, sigma_pct = 0.7165, offset_pct = 0.03829, rail_vds_over_vdsat = 1.941, release_pct = 19.78 }
-fs_cold_low = { line_pct_per_v = 0.344, compliance_pct = 0.1337, idd_ua = 9.316, iout_ua = 3.984, sigma_pct = 1.106, offset_pct = 0.04703, rail_vds_over_vdsat = 1.992, release_pct = 15.68 }
-fs_hot_high = { line_pct_per_v = 0.1525, compliance_pct = 0.09009, idd_ua = 14.87, iout_ua = 6.354, sigma_pct = 0.7149, offset_pct = 0.02941, rail_vds_over_vdsat = 1.922, release_pct = 23.2 }
-ss_cold_low_rlow = { line_pct_per_v = 0.3171, compliance_pct = 0.1114, idd_ua = 11.53, iout_ua = 4.943, sigma_pct = 1.042, offset_pct = 0.03886, rail_vds_over_vdsat = 2.023, release_pct = 10.14 }
-ff_hot_high_rhigh = { line_pct_per_v = 0.1684, compliance_pct = 0.08877, idd_ua = 12.45, iout_ua = 5.315, sigma_pct = 0.7525, offset_pct = 0.0429, rail_vds_over_vdsat = 1.901, release_pct = 26.78 }
-ss_hot_high_rlow = { line_pct_per_v = 0.1482, compliance_pct = 0.1084, idd_ua = 18.43, iout_ua = 7.9, sigma_pct = 0.6689, offset_pct = 0.02491, rail_vds_over_vdsat = 1.982, release_pct = 16.54 }
-ff_cold_low_rhigh = { line_pct_per_v = 0.3872, compliance_pct = 0.1408, idd_ua = 7.829, iout_ua = 3.346, sigma_pct = 1.16, offset_pct = 0.06474, rail_vds_over_vdsat = 2.014, release_pct = 16.93 }
+tt = { line_pct_per_v = 0.2248, compliance_pct = 0.08566, idd_ua = 11.7, iout_ua = 5.001, sigma_pct = 0.9009, offset_pct = 0.0368, rail_vds_over_vdsat = 1.967, release_pct = 9.533 }
+ss_cold_low = { line_pct_per_v = 0.405, compliance_pct = 0.1495, idd_ua = 7.926, iout_ua = 3.39, sigma_pct = 1.143, offset_pct = 0.0585, rail_vds_over_vdsat = 1.991, release_pct = 7.361 }
+ss_hot_low = { line_pct_per_v = 0.173, compliance_pct = 0.08915, idd_ua = 12.52, iout_ua = 5.375, sigma_pct = 0.7405, offset_pct = 0.03587, rail_vds_over_vdsat = 1.899, release_pct = 5.843 }
+ff_cold_high = { line_pct_per_v = 0.3036, compliance_pct = 0.1169, idd_ua = 11.48, iout_ua = 4.879, sigma_pct = 1.064, offset_pct = 0.04886, rail_vds_over_vdsat = 2.044, release_pct = 15.62 }
+ff_hot_high = { line_pct_per_v = 0.1443, compliance_pct = 0.1009, idd_ua = 18.18, iout_ua = 7.786, sigma_pct = 0.6829, offset_pct = 0.03081, rail_vds_over_vdsat = 1.975, release_pct = 9.076 }
+ff_hot_low = { line_pct_per_v = 0.1443, compliance_pct = 0.1009, idd_ua = 18.1, iout_ua = 7.782, sigma_pct = 0.683, offset_pct = 0.03083, rail_vds_over_vdsat = 1.975, release_pct = 4.468 }
+sf_cold_low = { line_pct_per_v = 0.3733, compliance_pct = 0.1271, idd_ua = 9.358, iout_ua = 4.011, sigma_pct = 1.109, offset_pct = 0.05909, rail_vds_over_vdsat = 2.034, release_pct = 5.574 }
+sf_hot_high = { line_pct_per_v = 0.1694, compliance_pct = 0.09002, idd_ua = 14.87, iout_ua = 6.364, sigma_pct = 0.7165, offset_pct = 0.03829, rail_vds_over_vdsat = 1.941, release_pct = 9.813 }
+fs_cold_low = { line_pct_per_v = 0.344, compliance_pct = 0.1337, idd_ua = 9.316, iout_ua = 3.984, sigma_pct = 1.106, offset_pct = 0.04703, rail_vds_over_vdsat = 1.992, release_pct = 7.806 }
+fs_hot_high = { line_pct_per_v = 0.1525, compliance_pct = 0.09009, idd_ua = 14.87, iout_ua = 6.354, sigma_pct = 0.7149, offset_pct = 0.02941, rail_vds_over_vdsat = 1.922, release_pct = 11.52 }
+ss_cold_low_rlow = { line_pct_per_v = 0.3171, compliance_pct = 0.1114, idd_ua = 11.53, iout_ua = 4.943, sigma_pct = 1.042, offset_pct = 0.03886, rail_vds_over_vdsat = 2.023, release_pct = 5.048 }
+ff_hot_high_rhigh = { line_pct_per_v = 0.1684, compliance_pct = 0.08877, idd_ua = 12.45, iout_ua = 5.315, sigma_pct = 0.7525, offset_pct = 0.0429, rail_vds_over_vdsat = 1.901, release_pct = 13.3 }
+ss_hot_high_rlow = { line_pct_per_v = 0.1482, compliance_pct = 0.1084, idd_ua = 18.43, iout_ua = 7.9, sigma_pct = 0.6689, offset_pct = 0.02491, rail_vds_over_vdsat = 1.982, release_pct = 8.214 }
+ff_cold_low_rhigh = { line_pct_per_v = 0.3872, compliance_pct = 0.1408, idd_ua = 7.829, iout_ua = 3.346, sigma_pct = 1.16, offset_pct = 0.06474, rail_vds_over_vdsat = 2.014, release_pct = 8.42 }
 
 [capacitor.C]
 dev = "cap_mim_m3_1"

@@ -35,8 +35,24 @@ VPF pforce 0 pwl(0 {pstart} 10u {pstart} 310u {pstop})
 RSENSE xdut.x 0 1e15
 
 .control
+* The kit's res_xhigh_po model turns negative past about 100 V across the body, and a time step can
+* land on that root (s2 at 1e5 V, nbias above VDD). A transient whose labelled nets leave the rails
+* is therefore repeated once with a 5 ns step, and a second miss is an error.
+
 * forced start: pbias held at VSS, then released; the loop settles from above to I_final
 tran 20n 30u
+let top = v(vdd)[0] + 0.1
+set top = $&top
+set rails = "vecmax(v(xdut.nbias)) > $top or vecmax(v(xdut.pbias)) > $top or vecmax(v(xdut.vcas)) > $top or vecmax(v(xdut.iref)) > $top or vecmin(v(xdut.nbias)) < -0.1 or vecmin(v(xdut.pbias)) < -0.1 or vecmin(v(xdut.vcas)) < -0.1 or vecmin(v(xdut.iref)) < -0.1"
+let outside = $rails
+if outside
+  echo "note: the forced start left the rails and is repeated with a 5 ns step"
+  tran 20n 30u 0 5n
+  let outside = $rails
+  if outside
+    echo "Error: the forced start left the rails twice"
+  end
+end
 let last = length(time) - 1
 let ifinal = i(va1)[last]
 set ifinal1 = $&ifinal
@@ -73,6 +89,15 @@ end
 alterparam mode=0
 reset
 tran 50n 20u uic
+let outside = $rails
+if outside
+  echo "note: the supply ramp left the rails and is repeated with a 5 ns step"
+  tran 50n 20u 0 5n uic
+  let outside = $rails
+  if outside
+    echo "Error: the supply ramp left the rails twice"
+  end
+end
 let last = length(time) - 1
 let err1 = 100 * abs(i(va1)[last] - $ifinal1) / $ifinal1
 let err2 = 100 * abs(i(va2)[last] - $ifinal2) / $ifinal2
@@ -87,6 +112,15 @@ echo "err_20us_pct = $&err4"
 alterparam mode=2
 reset
 tran 50n 22u
+let outside = $rails
+if outside
+  echo "note: the release from zero left the rails and is repeated with a 5 ns step"
+  tran 50n 22u 0 5n
+  let outside = $rails
+  if outside
+    echo "Error: the release from zero left the rails twice"
+  end
+end
 let held = abs(i(va1)[0]) + abs(i(va2)[0]) + abs(i(va3)[0]) + abs(i(va4)[0])
 let normal = $ifinal1 + $ifinal2 + $ifinal3 + $ifinal4
 set normal = $&normal
@@ -112,6 +146,15 @@ alterparam pstart=$pfinal
 alterparam pstop=$vtop
 reset
 tran 1u 310u
+let outside = $rails
+if outside
+  echo "note: the forced-down ramp left the rails and is repeated with a 5 ns step"
+  tran 1u 310u 0 5n
+  let outside = $rails
+  if outside
+    echo "Error: the forced-down ramp left the rails twice"
+  end
+end
 let isum = i(va1) + i(va2) + i(va3) + i(va4)
 let ratio = 100 * isum / $normal
 let half = 0.5 * v(vdd)[0]

@@ -5,7 +5,8 @@ sinks. The core runs at 2.5 uA a branch with K = 4, so gm of M1 is 1 / R. The PM
 core current twice into iref (5 uA) and a quarter of that into vcas (1.25 uA), which are the reference
 and bias inputs of a 1:1:1:1:1 wide-swing sink mirror. The core and the PMOS mirror are 4 um long,
 M2 has an NMOS cascode M2c on vcas, and M3 to M6 have low-voltage PMOS cascodes on vpc. A start-up
-branch pulls pbias towards VSS until nbias rises, and a 1 pF MIM array decouples pbias to VDD.
+branch pulls pbias towards VSS until the core carries about a tenth of its current, and a 1 pF MIM
+array decouples pbias to VDD.
 
 Today the block exists as its schematic. `tonmir bias --sizing sizing/bias.toml --out build/bias`
 writes build/bias/bias.spice from the committed sizing (docs/sizing.md), and every part of it is a cell
@@ -27,14 +28,19 @@ in signoff/pending until the extracted block meets it.
 | Xc | bias_c | cap_mim_m3_1 array, 4 units of 11 um | pbias VDD |
 
 The mirror cells keep their own port names, so inside bias_pmir the reference input iref is the net
-pbias of the block and ib is vpc. MSU1 is a weak, always-on PMOS (gate on VSS) that pulls x up. While
-nbias is low, MSU2 is off, x stays high and MSU3 and MSU4 pull pbias and vpc down, which turns the
-PMOS mirror on. Once the core runs, MSU2 pulls x down and the start-up devices are off.
+pbias of the block and ib is vpc. MSU1 is a weak, always-on PMOS (gate on VSS) that pulls x up, so
+the zero-current state always has something to leave by. MSU2 has M1's gate and length and a third of
+M1's W/L, so it copies a third of M1's current. While that copy is below MSU1's pull-up, x stays high and
+MSU3 and MSU4 pull pbias and vpc down, which turns the PMOS mirror on. Once M1 carries about three
+times MSU1's current (11.5 % of its normal current at tt), MSU2 wins, x falls and the start-up devices
+are off. Section Start-up under mismatch gives the threshold at every corner.
 
 ## Devices
 
 Sizes are per finger (sizing/bias.toml). The operating point is one finger's at tt, 27 C, 1.8 V with
-every output at 0.9 V, from `python3 sizing/op_table.py` (2026-12-25) on the schematic.
+every output at 0.9 V, from `python3 sizing/op_table.py` (2026-12-25) on the schematic. The MSU2 row is
+from the run after the start-up repair, the others from the run before it, and every figure they share
+agreed.
 
 | device | fingers x W / L (um) | Id (uA, a finger) | gm/Id (1/V) | vdsat (V) | VDS over vdsat |
 |---|---|---|---|---|---|
@@ -46,7 +52,7 @@ every output at 0.9 V, from `python3 sizing/op_table.py` (2026-12-25) on the sch
 | Mpb | 2 x 1 / 18 | 0.148 | 6.7 | 0.253 | 4.91 |
 | Mnb | 1 x 2 / 4, two in series | 0.296 | 11.8 | 0.106 | 0.32 (the lower of the two) |
 | MSU1 | 1 x 0.42 / 20, five in series | | | | |
-| MSU2 | 2 x 2 / 1 | 0.054 | 12.5 | 0.088 | 0.02 (x held low) |
+| MSU2 | 1 x 2.665 / 4 | 0.108 | 10.7 | 0.106 | 0.07 (x held low) |
 | MSU3, MSU4 | 1 x 0.42 / 1 | off | | | |
 | sink M1, M2 | 12 x 2 / 4 | 0.421 | 17.7 | 0.092 | 2.07 |
 | sink M3, M4 | 8 x 2 / 1 | 0.631 | 20.4 | 0.069 | 6.2 to 10.4 |
@@ -131,6 +137,98 @@ Row 5 agrees within 1 %. Three predictions are off by more than 20 %:
 
 The sizing is not mended for these yet. Tables of narrow fingers, or Mpb drawn with 2 um fingers,
 would settle the first.
+
+## Start-up under mismatch
+
+Row 4 must hold on every die. A review draw of 100 samples at six corners (`signoff sim` of the old
+start-up bench, its fixed seeds) reported sample 39 at sf_cold_low stuck at 5.7 % of its current and
+three dice (ff_cold_low_rhigh sample 32, sf_cold_low sample 75, ss_hot_low sample 89) whose I_final
+sat on a low state. We re-ran each of them with signoff's own deck and its .spiceinit (HSPICE mode,
+which the mismatch draws depend on). In all four the supply ramp and the release from zero settled at
+the normal current. What moved was the old bench's operating point, which gave I_final. At sample 39
+it converged to 72.1 uA a sink with pbias at -0.58 V, so the ramp's normal 4.09 uA read as 5.65 % of
+it (err_20us_pct 94.3). At the other three it converged to a few % of the normal current, so the
+error read 2290 to 4210 %. Neither is a state of the circuit. A sweep with pbias forced shows the
+circuit pushing 1.3 mA into pbias at -0.58 V.
+
+The cause is in the kit's res_xhigh_po model. Its voltage coefficient multiplies the body resistance
+by 1.12 - 0.12 sqrt(1 + (1.30 V Efac)^2), which turns negative at about 100 V across our 15.5 um body,
+so the model has a second root with s2 at 1e4 to 1e8 V. Newton can land there from an operating point
+or from a time step. Every such solution we found had a labelled net outside the rails.
+
+### The bench
+
+The start-up bench no longer solves an operating point. I_final of each output is the current 30 us
+into a forced start, in which pbias is held at VSS for 2 us and then let go, so the loop settles from
+above. The supply ramp and the release from zero are taken against it, as before. The post script
+tests/cases/startup_post.py refuses a run whose anchor lies outside 0.5 to 2 times the sink current
+that the sizing predicts at that corner without mismatch. Each transient is checked on nbias, pbias,
+vcas and iref, and one that leaves the rails by 0.1 V is repeated once with a 5 ns step. A second miss
+is an error. In the signoff run below this retry was needed once, by sample 31 at ss_hot_low, whose
+supply ramp had landed on the resistor's second root. docs/bias_benches.md describes the bench.
+
+### States of the loop
+
+`tests/loop_states.py` breaks the loop at pbias with the start-up held off (x at 0 V), sweeps pbias
+from below VSS to VDD, drops the points where the resistor model's second root shows (s2 between 4e3
+and 2e8 V), and lists every crossing of the forcing current. It also finds the stall current, the
+highest current from which the loop alone does not reach 90 % of its normal value within 10 us (row
+4's ramp leaves 10 us once VDD is up) or within 20 us. Runs of 2026-12-25, `/usr/bin/python3
+tests/loop_states.py --corner C --sample N --jobs 2` (sample 0 has no mismatch):
+
+| die | equilibria | dropped points | stall, 10 us (%) | stall, 20 us (%) |
+|---|---|---|---|---|
+| sf_cold_low, sample 39 | the normal state only, stable | 2 of 1671 | 0.472 | 0.208 |
+| tt, no mismatch | the normal state only, stable | 9 of 1851 | 0.385 | 0.165 |
+| ff_cold_low_rhigh, no mismatch | the normal state only, stable | 5 | 0.560 | 0.247 |
+| ff_cold_low_rhigh, sample 32 | the normal state only, stable | 2 | 0.597 | 0.261 |
+| ss_cold_low, no mismatch | the normal state only, stable | 5 | 0.547 | 0.237 |
+| ss_hot_low, no mismatch | the normal state only, stable | 5 | 0.436 | 0.190 |
+
+The loop has no low equilibrium at any of these dice, and no zero-current one either: with pbias at
+VDD the forcing current is still -4e-11 to -9e-11 A, so leakage drives the loop up, far too slowly to
+count. Sample numbers depend on the netlist, because a change of finger count reshuffles the draws, so
+sample 39 here is not the review's die. That die, on the netlist the review ran (MSU2 of two 2/1 um
+fingers), gave the same picture: the normal state only, stall at 0.464 % (10 us) and 0.204 % (20 us).
+The highest stall current found is 0.597 % of the die's own current, so twice that, 1.2 %, is the
+floor for the start-up's release.
+
+### The start-up
+
+MSU1 stays the pull-up from VDD. MSU2 now has M1's length (4 um) and a third of M1's W/L in one finger
+(2.665 / 4 um), so the release is set by that ratio against MSU1 and scales with the core in every
+corner. The old MSU2 (two fingers of 2 / 1 um, twice M1's W/L) let go at about 4 % at tt. A sixth of
+M1's W/L was tried first, as the plan suggested. It put the release at 26 % at tt, 44.7 % at
+ff_cold_high and 52 to 70 % at five crossings (cold, 1.98 V, high passives), past the rule of half the
+corner's current, and at tt_cold_high_rlow the current bench's operating point found a state with the
+start-up half on (x at 0.75 V), around which a transient oscillated between 1.1 and 8.4 uA. A third
+halves the release and brings it inside the rule everywhere.
+
+The threshold at every locked corner, in % of the corner's own current, as predicted by
+sizing/size_bias.py (docs/sizing.md, The start-up) and as release_margin_pct of the start-up bench
+without mismatch in `signoff run signoff/bias.toml` of 2026-12-25:
+
+| corner | predicted | simulated | corner | predicted | simulated |
+|---|---|---|---|---|---|
+| tt | 9.53 | 11.49 | sf_cold_low | 5.58 | 7.95 |
+| ss_cold_low | 7.38 | 9.61 | sf_hot_high | 9.80 | 11.08 |
+| ss_hot_low | 5.84 | 5.87 | fs_cold_low | 7.82 | 10.60 |
+| ff_cold_high | 15.63 | 21.16 | fs_hot_high | 11.51 | 13.02 |
+| ff_hot_high | 9.06 | 11.33 | ss_cold_low_rlow | 5.05 | 6.54 |
+| ff_hot_low | 4.46 | 5.63 | ff_hot_high_rhigh | 13.29 | 16.65 |
+| ss_hot_high_rlow | 8.20 | 8.30 | ff_cold_low_rhigh | 8.44 | 12.51 |
+
+Every corner lies between 5.6 and 21.2 %, above the 1.2 % floor by at least 4.7 times and below half
+of the corner's current. Over the 40 crossings `make crossings` read 3.97 % (ss_hot_low_rlow) to
+30.94 % (ff_cold_high_rhigh) (docs/crossings.md). The start-up draws MSU1's 108 nA at tt.
+
+### The release margin on every die
+
+The bench's fourth part forces pbias up from its I_final value at about 4 mV/us and reads the summed
+output current at which x passes VDD/2, in % of the summed I_final. Our own row release_margin holds it
+at 1.2 % or more on every one of 40 samples at sf_cold_low, ss_cold_low, ss_hot_low and
+ff_cold_low_rhigh. The ramp lags a little, so it reads 3 to 4 % of its value low against operating
+points bisected on x (tests/bias_bench.py).
 
 ## Planted faults
 

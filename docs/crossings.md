@@ -80,7 +80,10 @@ outside the window is a failed run, and so is one that cannot be checked because
 failed or a figure is missing.
 
 The table gives the anchor ratio furthest from 1 at each crossing. When both benches find the running
-state the ratio is 1 to within 0.01 %, so any other value points at one of the two benches.
+state the ratio is 1 to within 0.02 %, so any value further off points at one of the two benches. The
+small residue comes from the current bench's operating point, which ngspice stops at its default
+tolerances. At ff_cold_low_rlow, for example, it leaves the sinks 0.016 % above the forced start (see
+Results).
 
 ### Release margin
 
@@ -101,64 +104,59 @@ value when x never reached VDD/2 in the sweep) is named as a start-up that never
 ## Results
 
 From `CARGO_HOME=/work/main/.cargo-home taskset -c 0,1 make crossings`, run on 2026-12-25 on the
-schematic that `make bias-cell` writes from sizing/bias.toml, with MSU2 at 1 x 1.335/4 um. The script
-ran with its default of two jobs. All 120 runs finished, and the 40 crossings came out as follows:
-
-| outcome | crossings |
-|---|---|
-| every gating row met | 39 |
-| failed run (anchor outside the window) | 1 (tt_cold_high_rlow) |
-
-So the run did not pass. The run took 192 s of wall time while other ngspice jobs shared the machine,
-and the longest single run was start-up at ff_cold_high_rlow (7.7 s). The self-test (`python3
-tests/crossings.py --self-test`) passed its 9 cases on the same day.
+schematic that `make bias-cell` writes from sizing/bias.toml, with MSU2 at 1 x 2.665/4 um (checked in
+build/bias/bias.spice before the run). The script ran with its default of two jobs. All 120 runs
+finished, every crossing met every gating row, and the script exited with 0. The run took 236 s of
+wall time while other jobs shared the machine, and the longest single run was compliance at
+ss_cold_rhigh_vdd_1.8 (10.9 s). The self-test (`python3 tests/crossings.py --self-test`) passed its 9
+cases on the same day.
 
 Each column gives the worst of the four outputs. The iout_ua column gives the sink furthest from
 5 uA, the anchor column the ratio furthest from 1, and the line and compliance columns are the 1.8 V
-runs. At tt_cold_high_rlow the current figures are those of the wrong state described below.
+runs.
 
 | crossing | idd_ua | iout_ua | line %/V | compliance % | startup % | zero state % | anchor ratio | release % | missed | stretch missed |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold_low_rhigh | 7.9019 | 3.394 | 0.5672 | 0.13429 | 0.0023067 | 100 | 1 | 24.334 | none | corner_spread |
-| tt_cold_low_rlow | 11.555 | 4.9778 | 0.48724 | 0.10143 | 0.010322 | 100 | 1 | 16.592 | none | none |
-| tt_cold_high_rhigh | 8.0234 | 3.4009 | 0.5672 | 0.13429 | 0.00014165 | 100 | 1 | 60.747 | none | corner_spread |
-| tt_cold_high_rlow | 6.2074 | 2.173 | 0.48724 | 0.10143 | 0.00028867 | 100 | - | 41.454 | startup failed: anchor outside the window: out1 settled at 4.987 uA after the forced start, 2.29 times the 2.173 uA expected without mismatch (window 0.5 to 2) | corner_spread |
-| tt_hot_low_rhigh | 12.491 | 5.3836 | 0.33439 | 0.083254 | 1.8364e-05 | 100 | 1 | 16.004 | none | none |
-| tt_hot_low_rlow | 18.367 | 7.9339 | 0.3038 | 0.090211 | 0.0010458 | 100 | 0.99995 | 10.84 | none | corner_spread |
-| tt_hot_high_rhigh | 12.583 | 5.3901 | 0.33439 | 0.083254 | 0.00043291 | 100 | 1 | 32.652 | none | none |
-| tt_hot_high_rlow | 18.464 | 7.9421 | 0.3038 | 0.090211 | 0.00013984 | 100 | 1 | 22.148 | none | corner_spread |
-| ss_cold_low_rhigh | 7.9728 | 3.4273 | 0.51041 | 0.11048 | 0.055675 | 100 | 1 | 22.709 | none | corner_spread |
-| ss_cold_low_rlow | 11.681 | 5.0349 | 0.44653 | 0.084838 | 9.1079e-05 | 100 | 1 | 15.524 | none | none |
-| ss_cold_high_rhigh | 8.0839 | 3.4336 | 0.51041 | 0.11048 | 1.8573e-05 | 99.999 | 1 | 56.691 | none | corner_spread |
-| ss_cold_high_rlow | 11.797 | 5.043 | 0.44653 | 0.084838 | 0.00028671 | 99.999 | 1 | 38.603 | none | none |
-| ss_hot_low_rhigh | 12.586 | 5.4292 | 0.3276 | 0.15505 | 0.00034118 | 100 | 0.99998 | 14.042 | none | none |
-| ss_hot_low_rlow | 18.552 | 8.0185 | 0.30418 | 0.094424 | 0.001328 | 100 | 0.99999 | 9.506 | none | corner_spread |
-| ss_hot_high_rhigh | 12.669 | 5.4355 | 0.3276 | 0.15505 | 0.00018737 | 99.999 | 1 | 29.258 | none | none |
-| ss_hot_high_rlow | 18.642 | 8.0273 | 0.30418 | 0.094424 | 0.00018585 | 99.999 | 1 | 19.757 | none | corner_spread |
-| ff_cold_low_rhigh | 7.8306 | 3.3604 | 0.64328 | 0.16562 | 0.022698 | 100 | 1 | 26.117 | none | corner_spread |
-| ff_cold_low_rlow | 11.433 | 4.9221 | 0.54096 | 0.1234 | 0.00011945 | 100 | 1 | 17.789 | none | none |
-| ff_cold_high_rhigh | 7.965 | 3.3682 | 0.64328 | 0.16562 | 0.00020087 | 99.999 | 1 | 65.48 | none | corner_spread |
-| ff_cold_high_rlow | 11.572 | 4.9317 | 0.54096 | 0.1234 | 0.00012849 | 100 | 1 | 44.699 | none | none |
-| ff_hot_low_rhigh | 12.399 | 5.3395 | 0.35117 | 0.095083 | 1.5956e-05 | 100 | 1 | 17.912 | none | none |
-| ff_hot_low_rlow | 18.19 | 7.8528 | 0.31176 | 0.086653 | 0.00046455 | 100 | 1 | 12.167 | none | corner_spread |
-| ff_hot_high_rhigh | 12.5 | 5.3463 | 0.35117 | 0.095083 | 3.2959e-05 | 100 | 1 | 35.942 | none | none |
-| ff_hot_high_rlow | 18.297 | 7.8617 | 0.31176 | 0.086653 | 4.0381e-05 | 100 | 1 | 24.492 | none | corner_spread |
-| sf_cold_low_rhigh | 7.8795 | 3.3893 | 0.66502 | 0.15356 | 0.027799 | 100 | 1 | 19.593 | none | corner_spread |
-| sf_cold_low_rlow | 11.533 | 4.9732 | 0.5597 | 0.11278 | 0.0024192 | 100 | 1 | 13.468 | none | none |
-| sf_cold_high_rhigh | 7.9973 | 3.3974 | 0.66502 | 0.15356 | 0.00033055 | 100 | 1 | 52.552 | none | corner_spread |
-| sf_cold_high_rlow | 11.656 | 4.9832 | 0.5597 | 0.11278 | 0.0006188 | 100 | 1 | 35.855 | none | none |
-| sf_hot_low_rhigh | 12.475 | 5.3813 | 0.37242 | 0.088579 | 0.010917 | 100 | 1 | 13.422 | none | none |
-| sf_hot_low_rlow | 18.347 | 7.9297 | 0.33428 | 0.085558 | 0.00011002 | 100 | 1 | 9.0975 | none | corner_spread |
-| sf_hot_high_rhigh | 12.565 | 5.3885 | 0.37242 | 0.088579 | 5.5928e-05 | 100 | 1 | 28.67 | none | none |
-| sf_hot_high_rlow | 18.443 | 7.9392 | 0.33428 | 0.085558 | 0.00012802 | 100 | 1 | 19.447 | none | corner_spread |
-| fs_cold_low_rhigh | 7.9224 | 3.3977 | 0.49316 | 0.11909 | 0.0016573 | 100 | 1 | 29.732 | none | corner_spread |
-| fs_cold_low_rlow | 11.577 | 4.9822 | 0.43195 | 0.092227 | 0.007543 | 100 | 1 | 20.272 | none | none |
-| fs_cold_high_rhigh | 8.0482 | 3.4037 | 0.49316 | 0.11909 | 0.00061241 | 100 | 1 | 70.043 | none | corner_spread |
-| fs_cold_high_rlow | 11.708 | 4.9899 | 0.43195 | 0.092227 | 0.00024109 | 99.999 | 1 | 48.254 | none | none |
-| fs_hot_low_rhigh | 12.507 | 5.3862 | 0.30239 | 0.079339 | 0.00023828 | 100 | 1 | 18.874 | none | none |
-| fs_hot_low_rlow | 18.387 | 7.9384 | 0.27824 | 0.086645 | 0.00031613 | 100 | 1 | 12.798 | none | corner_spread |
-| fs_hot_high_rhigh | 12.602 | 5.3921 | 0.30239 | 0.079339 | 2.6006e-05 | 100 | 1 | 37.001 | none | none |
-| fs_hot_high_rlow | 18.489 | 7.9464 | 0.27824 | 0.086645 | 5.794e-05 | 100 | 1 | 25.078 | none | corner_spread |
+| tt_cold_low_rhigh | 7.9019 | 3.394 | 0.5672 | 0.13429 | 0.033215 | 100 | 1 | 11.036 | none | corner_spread |
+| tt_cold_low_rlow | 11.555 | 4.9778 | 0.48724 | 0.10143 | 0.00033235 | 100 | 1 | 7.5134 | none | none |
+| tt_cold_high_rhigh | 8.0234 | 3.4009 | 0.5672 | 0.13429 | 0.00021401 | 100 | 1 | 27.319 | none | corner_spread |
+| tt_cold_high_rlow | 11.682 | 4.9866 | 0.48724 | 0.10143 | 0.00025684 | 100 | 1 | 18.684 | none | none |
+| tt_hot_low_rhigh | 12.491 | 5.3836 | 0.33397 | 0.083254 | 0.00043961 | 100 | 1 | 7.0358 | none | none |
+| tt_hot_low_rlow | 18.367 | 7.9339 | 0.30363 | 0.09021 | 0.00022785 | 100 | 0.99995 | 4.7655 | none | corner_spread |
+| tt_hot_high_rhigh | 12.583 | 5.3901 | 0.33397 | 0.083254 | 0.00010364 | 99.999 | 1 | 14.414 | none | none |
+| tt_hot_high_rlow | 18.464 | 7.9421 | 0.30363 | 0.09021 | 3.0049e-05 | 100 | 1 | 9.7575 | none | corner_spread |
+| ss_cold_low_rhigh | 7.9728 | 3.4273 | 0.51041 | 0.11048 | 0.034215 | 99.996 | 1 | 9.6119 | none | corner_spread |
+| ss_cold_low_rlow | 11.681 | 5.0349 | 0.44653 | 0.084838 | 0.0018597 | 99.999 | 1 | 6.5434 | none | none |
+| ss_cold_high_rhigh | 8.0839 | 3.4336 | 0.51041 | 0.11048 | 0.00036196 | 99.998 | 1 | 23.986 | none | corner_spread |
+| ss_cold_high_rlow | 11.797 | 5.043 | 0.44653 | 0.084838 | 0.00014628 | 99.999 | 1 | 16.295 | none | none |
+| ss_hot_low_rhigh | 12.586 | 5.4292 | 0.32739 | 0.15461 | 0.0050327 | 100 | 0.99998 | 5.8662 | none | none |
+| ss_hot_low_rlow | 18.552 | 8.0185 | 0.30407 | 0.094424 | 0.0014795 | 100 | 0.99999 | 3.9709 | none | corner_spread |
+| ss_hot_high_rhigh | 12.669 | 5.4355 | 0.32739 | 0.15461 | 0.00011536 | 100 | 1 | 12.228 | none | none |
+| ss_hot_high_rlow | 18.642 | 8.0273 | 0.30407 | 0.094424 | 8.6254e-06 | 99.999 | 1 | 8.2957 | none | corner_spread |
+| ff_cold_low_rhigh | 7.8306 | 3.3604 | 0.64328 | 0.16562 | 0.012644 | 100 | 1 | 12.509 | none | corner_spread |
+| ff_cold_low_rlow | 11.434 | 4.9229 | 0.54096 | 0.1234 | 0.0012088 | 100 | 0.99984 | 8.5048 | none | none |
+| ff_cold_high_rhigh | 7.965 | 3.3682 | 0.64328 | 0.16562 | 0.0001316 | 99.999 | 1 | 30.944 | none | corner_spread |
+| ff_cold_high_rlow | 11.572 | 4.9317 | 0.54096 | 0.1234 | 0.0002633 | 100 | 1 | 21.157 | none | none |
+| ff_hot_low_rhigh | 12.399 | 5.3395 | 0.35045 | 0.095083 | 1.5793e-05 | 100 | 1 | 8.289 | none | none |
+| ff_hot_low_rlow | 18.19 | 7.8528 | 0.31144 | 0.086653 | 4.7499e-05 | 100 | 1 | 5.6266 | none | corner_spread |
+| ff_hot_high_rhigh | 12.5 | 5.3463 | 0.35045 | 0.095083 | 9.3068e-05 | 100 | 1 | 16.647 | none | none |
+| ff_hot_high_rlow | 18.297 | 7.8616 | 0.31144 | 0.086653 | 8.3074e-05 | 100 | 1 | 11.326 | none | corner_spread |
+| sf_cold_low_rhigh | 7.8795 | 3.3893 | 0.66502 | 0.15356 | 0.013716 | 100 | 1 | 9.5809 | none | corner_spread |
+| sf_cold_low_rlow | 11.533 | 4.9732 | 0.55975 | 0.11278 | 0.046486 | 100 | 1 | 6.447 | none | none |
+| sf_cold_high_rhigh | 7.9974 | 3.3974 | 0.66502 | 0.15356 | 0.00020162 | 99.999 | 1 | 24.98 | none | corner_spread |
+| sf_cold_high_rlow | 11.656 | 4.9832 | 0.55975 | 0.11278 | 0.00033718 | 100 | 1 | 17.049 | none | none |
+| sf_hot_low_rhigh | 12.475 | 5.3813 | 0.37154 | 0.08848 | 0.0066788 | 100 | 1 | 6.1941 | none | none |
+| sf_hot_low_rlow | 18.347 | 7.9297 | 0.33389 | 0.085401 | 2.5784e-05 | 100 | 1 | 4.2007 | none | corner_spread |
+| sf_hot_high_rhigh | 12.565 | 5.3885 | 0.37154 | 0.08848 | 0.00012592 | 100 | 1 | 13.266 | none | none |
+| sf_hot_high_rlow | 18.443 | 7.9392 | 0.33389 | 0.085401 | 0.00032438 | 100 | 1 | 8.966 | none | corner_spread |
+| fs_cold_low_rhigh | 7.9224 | 3.3977 | 0.49316 | 0.11909 | 0.0090674 | 100 | 1 | 12.508 | none | corner_spread |
+| fs_cold_low_rlow | 11.577 | 4.9822 | 0.43195 | 0.092227 | 0.00098507 | 100 | 1 | 8.5228 | none | none |
+| fs_cold_high_rhigh | 8.0482 | 3.4037 | 0.49316 | 0.11909 | 0.00057905 | 99.999 | 1 | 29.482 | none | corner_spread |
+| fs_cold_high_rlow | 11.708 | 4.9899 | 0.43195 | 0.092227 | 2.428e-05 | 99.999 | 1 | 20.145 | none | none |
+| fs_hot_low_rhigh | 12.507 | 5.3862 | 0.30224 | 0.079339 | 0.00010683 | 100 | 1 | 7.9063 | none | none |
+| fs_hot_low_rlow | 18.387 | 7.9384 | 0.27817 | 0.086645 | 0.00047202 | 100 | 1 | 5.3824 | none | corner_spread |
+| fs_hot_high_rhigh | 12.602 | 5.3921 | 0.30224 | 0.079339 | 0.00012383 | 99.999 | 1 | 15.551 | none | none |
+| fs_hot_high_rlow | 18.489 | 7.9464 | 0.27817 | 0.086645 | 2.1391e-05 | 100 | 1 | 10.527 | none | corner_spread |
 
 The worst figure of each row over the 40 crossings, from the same run:
 
@@ -166,64 +164,35 @@ The worst figure of each row over the 40 crossings, from the same run:
 |---|---|---|---|
 | line_regulation | 0.66502 %/V | sf_cold_low_rhigh (and sf_cold_high_rhigh, same run) | at most 3 %/V |
 | compliance | 0.16562 % | ff_cold_low_rhigh (and ff_cold_high_rhigh, same run) | at most 2 % |
-| startup | 0.055675 % | ss_cold_low_rhigh | at most 10 % |
-| no_zero_state | 99.999 % | ss_cold_high_rhigh (and others at 99.999 %) | at least 90 % |
+| startup | 0.046486 % | sf_cold_low_rlow | at most 10 % |
+| no_zero_state | 99.996 % | ss_cold_low_rhigh | at least 90 % |
 | supply_current | 18.642 uA | ss_hot_high_rlow | at most 35 uA |
-| anchor ratio | 2.29 | tt_cold_high_rlow (failed) | 0.5 to 2 |
-| anchor ratio, other 39 | 0.99995 to 1 | tt_hot_low_rlow (lowest) | 0.5 to 2 |
-| release margin, lowest | 9.0975 % | sf_hot_low_rlow | at least 1.2 % (reported) |
-| release margin, highest | 70.043 % | fs_cold_high_rhigh | at most 50 % (reported) |
+| corner_spread (stretch) | 3.3604 and 8.0273 uA | ff_cold_low_rhigh and ss_hot_high_rlow | 3.75 to 6.25 uA |
+| anchor ratio | 0.99984 | ff_cold_low_rlow | 0.5 to 2 |
+| release margin, lowest | 3.9709 % | ss_hot_low_rlow | at least 1.2 % (reported) |
+| release margin, highest | 30.944 % | ff_cold_high_rhigh | at most 50 % (reported) |
 
-No crossing is under the 1.2 % floor. Five crossings are over the 50 % ceiling, all cold, at 1.98 V and
-with high passives:
+Every crossing lies between the 1.2 % floor and the 50 % ceiling, so the script named none. The margin
+rises with the supply and with R, and falls with temperature. At ff, -40 C and high passives, for
+example, it goes from 12.509 % at 1.62 V to 30.944 % at 1.98 V. The five highest margins are the five
+processes at -40 C, 1.98 V and high passives (23.986 to 30.944 %), and the five lowest are the five
+processes at 110 C, 1.62 V and low passives (3.9709 to 5.6266 %).
 
-| crossing | release margin |
-|---|---|
-| fs_cold_high_rhigh | 70.043 % |
-| ff_cold_high_rhigh | 65.48 % |
-| tt_cold_high_rhigh | 60.747 % |
-| ss_cold_high_rhigh | 56.691 % |
-| sf_cold_high_rhigh | 52.552 % |
-
-The margin rises with the supply and with R, and falls with temperature. For example, at fs, -40 C and
-high passives it goes from 29.732 % at 1.62 V to 70.043 % at 1.98 V. The lowest margins are at 110 C,
-1.62 V and low passives (9.0975 % at sf, 9.506 % at ss).
+The anchor ratio is 1 at 38 crossings, 0.99995 at tt_hot_low_rlow and 0.99984 at ff_cold_low_rlow. We
+looked at the second in side runs on 2026-12-25, in copies of build/crossings/current/ff_cold_low_rlow/
+with every node printed. The deck with `.option reltol=1e-6 abstol=1e-15 vntol=1e-9`, or without the
+nodeset, gives 4.92212 uA a sink, which is exactly the anchor, against the run's 4.92291 uA. Between
+the run's deck and the one without the nodeset, nbias, pbias, vpc and x (4.6 mV) agree to ten digits,
+and only the branch that feeds the sinks' reference moves (iref, and the p-mirror's node xpmir.d2_2 at
+1.4796 against 1.4794 V). So 0.99984 is the tolerance of the operating point and not a second state.
+We did not look into tt_hot_low_rlow, where the previous run of the day gave the same ratio.
 
 ## Where the block misses
 
-### tt_cold_high_rlow
+No crossing missed a gating row, and no run failed.
 
-At tt, -40 C, 1.98 V and low passives the current bench's operating point lands at 2.173 uA a sink and
-6.2074 uA of supply, while the forced start settles at 4.987 uA. The ratio of 2.29 is outside the
-window, so the start-up run fails and the crossing with it. The sinks in this state do not depend on
-R, and x sits at 0.752 V, about three quarters of VDD/2, so the start-up is partly on and holds the
-loop at about 44 % of its current. The release margin at this crossing is 41.454 %, just below that.
-
-This is an unstable equilibrium of the loop, not a settled state. We started a transient from it (the
-run's own run.sp from build/crossings/current/tt_cold_high_rlow/, with `tran 50n 2m 0 50n` added after
-the op, run on 2026-12-25), and the block did not return to 4.987 uA. For the whole 2 ms the sinks
-swung between 1.1 and 8.4 uA and x between 0 and 1.03 V, with the start-up turning on and off every
-few microseconds. Row 4's ramp and the release from zero reach the running state at this crossing
-(0.00028867 % and 100 %), so the oscillation is only entered from this operating point in the runs we
-made. The figures of the current bench at this crossing are not those of the running block, and the
-miss has to be closed in the start-up's sizing or in the current bench, neither of which this script
-touches.
-
-An earlier run of the same command on 2026-12-25, on the committed trial size of MSU2 (1 x 1.33/4 um)
-and before the bench's nbias check was added, failed in the same way at sf_cold_high_rlow (1.896 uA
-against an anchor of 4.983 uA, ratio 2.63). In that run sf_cold_high_rhigh landed in the same wrong
-state (1.896 uA against 3.397 uA) with a ratio of 1.79, which the window lets pass. Note that the
-window is wide enough to miss a wrong operating point at a crossing, so a ratio away from 1 in the table
-should be read as a failure of one of the two benches even when the run passes. That run also printed
-a release margin of 0 at sf_hot_low_rhigh. A rerun of that folder with nbias and x written out showed
-the forced-down sweep jumping to nbias at 2.76 V with VDD at 1.62 V, after which x stayed low, so that
-0 is not a figure of the block. With MSU2 at 1.335 um the same sweep gives 13.422 %.
-
-### Stretch row
-
-The stretch row corner_spread (each sink within 3.75 to 6.25 uA) was missed at 21 of the 40
-crossings. One of them is tt_cold_high_rlow, from the wrong state above. The other 20 fall in two
-groups:
+The stretch row corner_spread (each sink within 3.75 to 6.25 uA) was missed at 20 of the 40
+crossings, in two groups:
 
 | group | crossings | iout_ua |
 |---|---|---|
@@ -232,6 +201,37 @@ groups:
 
 This is how a constant-gm loop behaves. It holds gm at 1 / R, so the current rises as R and the
 mobility fall, which puts the smallest current at -40 C with high R and the largest at 110 C with low
-R. Within each group the process and the supply together move the current by about 2 %.
-The supply current follows the sinks, from 7.8306 uA at ff_cold_low_rhigh to 18.642 uA at
-ss_hot_high_rlow.
+R. Within each group the process and the supply together move the current by about 2 %. The supply
+current follows the sinks, from 7.8306 uA at ff_cold_low_rhigh to 18.642 uA at ss_hot_high_rlow.
+
+## Changes from the earlier runs
+
+The previous run of the same command on 2026-12-25 had MSU2 at 1 x 1.335/4 um, a sixth of M1's W/L.
+It failed at tt_cold_high_rlow, where the current bench's operating point landed with the start-up
+half on (x at 0.752 V, 2.173 uA a sink) while the forced start settled at 4.987 uA, a ratio of 2.29. A
+transient from that point, run the same day, kept swinging between 1.1 and 8.4 uA for 2 ms with the
+start-up turning on and off every few microseconds. The same run put the release margin over the 50 %
+ceiling at the five cold, 1.98 V, high-passive crossings (52.552 % at sf to 70.043 % at fs).
+
+MSU2 is now 1 x 2.665/4 um, a third of M1's W/L (sizing/bias.toml, regenerated on 2026-12-25). It
+outpulls MSU1 at about half the M1 current it needed before, so the start-up lets go at about half its
+old share of I_final. Between the two runs every crossing's release margin fell to 42 to 49 % of its
+old value, and the highest is now 30.944 %. At tt_cold_high_rlow the current bench now lands on the
+running state (4.9866 uA, ratio 1), and a copy of its folder with x printed gives 10.6 mV. In a side
+run on 2026-12-25 we seeded that copy's operating point at the old half-on state (nbias 0.639 V, pbias
+0.818 V, x 0.752 V, vpc 0.404 V, read from the previous run's deck), and it still converged to
+4.98657 uA with x at 10.6 mV. That shows the bench no longer finds the half-on state from there, but
+it does not prove that no such state exists at any crossing. No transient was run this time.
+
+Apart from the start-up figures, the table moved very little. Away from tt_cold_high_rlow, idd_ua and
+iout_ua moved by at most 0.017 %, the line figure by at most 0.24 % (22 crossings) and the compliance
+figure by at most 0.28 % (8 crossings). The zero-state figure moved by a few thousandths of a percent
+at eight crossings. The worst of line_regulation, compliance and supply_current is the same value at
+the same crossing as before.
+
+An even earlier run on 2026-12-25, on the first trial size of MSU2 (1 x 1.33/4 um) and before the
+bench's nbias check was added, failed the same way at sf_cold_high_rlow (1.896 uA against an anchor
+of 4.983 uA, ratio 2.63). In that run sf_cold_high_rhigh landed in the same wrong state with a ratio
+of 1.79, which the window lets pass. Note that the window is wide enough to let a wrong operating
+point through, so a ratio away from 1 in the table should be read as a failure of one of the two
+benches even when the run passes.

@@ -2,7 +2,7 @@
 
 Each finding of the design reviews of the plan has one row here, with the test or run that covers it
 and its state. R1 to R10 come from the first review, C1 to C3 from the second, and L1 from a run of the README's
-commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, and G1 from drawing the guard rings. "Covered" means the
+commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, and M1, M2 and T1 to T5 from the review of the start-up repair and the layout step (T4 and T5 belong to later work). "Covered" means the
 named tests or runs exist and pass in CI. "Open" means nothing covers the finding yet, and the part it
 concerns stands in signoff/pending where the locked pending list has a row for it, or else in the
 open points of docs/bias.md.
@@ -29,6 +29,11 @@ open points of docs/bias.md.
 | S3 | A 50-sample sigma decides the row by the draw | The sizing targets 1.2 % and predicts 1.10 % worst; the bench reads 1.35 % for the worst sink (mean of the four 1.25 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic. No 300-sample run with a new seed is recorded yet | Open: the worst sink misses the 1.2 % target and the 300-sample run is not made (docs/bias.md, Open points) |
 | S4 | The reference-current rule breaks with a PMOS cascode | The reference fingers are the PMOS ones on iref, which are M5c's here, and the width check reads M5c from the sizing (tests/mismatch_test.py) | Covered |
 | F1 | Long L cannot meet row 1 | The block has M2c on vcas and PMOS cascodes on vpc; without them the sizing's candidates read 8 to 20 %/V (docs/sizing.md, run r2-1); the chosen block reads 0.643 %/V worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic |
-| F2 | The pbias-to-nbias start-up injector latches | MSU3 pulls pbias towards VSS (and MSU4 pulls vpc); start-up reads 0.0167 % worst at the locked corners in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic and 0.034 % worst over the 40 crossings | Covered on the schematic without mismatch; see B1 |
-| B1 | Start-up under mismatch | Exploratory transient ramps with mismatch switched on, made while the mismatch bench was written and not kept, ended in a wrong state in 4 of 250 samples at the cold Monte Carlo corners (docs/bias.md, Open points) | Open: no bench or row holds it yet, and the locked pending list has no row for it (docs/bias.md, Open points) |
+| F2 | The pbias-to-nbias start-up injector latches | MSU3 pulls pbias towards VSS (and MSU4 pulls vpc); row 4 is met at the locked corners in `signoff run signoff/bias.toml` and at all 40 crossings, worst 0.0465 % (`make crossings` of 2026-12-25, docs/crossings.md) | Covered on the schematic |
+| B1 | Start-up under mismatch | The rows startup_mismatch, no_zero_state_mismatch and release_margin on 40 samples at the four start-up corners in `signoff run signoff/bias.toml`, and `make mc-startup` with 300 samples and seeds of its own (docs/bias.md, Start-up under mismatch). The four wrong ends of the earlier exploratory runs were not kept and are not reproduced | Covered on the schematic (see M1 to T3) |
 | G1 | A ring on a net of its own shorts two ports through the body | A p-tap ring around NMOS taps the same substrate as the cell's own p-taps, and an n-tap ring's well takes in the PMOS wells, so LVS sees the ring and the bulk as one net whatever the labels say. A ring port VSUB beside the bulk B would be two ports on one net. | src/prim/ring.rs puts such a ring on the inner cell's bulk and refuses any other --net (unit test refusals, CLI test ring_refusals_exit_2_and_write_nothing); a ring around a cell with no tap of that body gets a port of its own and refuses a name that is already a port. LVS of mir_ws_ring (p-tap on B around NMOS) and ring_p (n-tap on B around PMOS) in `signoff run signoff/prims.toml` | Covered for the two ring cells; a ring with a port of its own (VSUB, VDD) is drawn by the unit tests but is in no signoff configuration |
+| M1 | The start-up lets go below a low state that mismatch makes stable (sample 39 at sf_cold_low read err_20us_pct 94.3 and zero_state_pct 5.65) | Re-run of that sample with signoff's own deck and .spiceinit (2026-12-25): the ramp and the release both settled at the normal 4.09 uA, and the old bench's operating point, which gave I_final, sat on a non-physical state at 72.1 uA a sink with pbias at -0.58 V, so 5.65 % was 4.09 / 72.1. tests/loop_states.py finds no low equilibrium of the loop at that die or at tt without mismatch (docs/bias.md, Start-up under mismatch). The rows startup_mismatch and no_zero_state_mismatch hold row 4 on 40 samples at sf_cold_low, ss_cold_low, ss_hot_low and ff_cold_low_rhigh in `signoff run signoff/bias.toml`; `make mc-startup` runs 300 samples with seeds of its own | Covered on the schematic. The finding was a bench fault of the same kind as M2, not a latch; the start-up was still redesigned (T1) |
+| M2 | The start-up bench's I_final can sit on the low equilibrium | tests/cases/startup.sp has no operating point any more: I_final is the settled current of a forced start (T2). tests/bias_bench.py shows that a .nodeset on a low state moves no figure | Covered on the schematic |
+| T1 | A release set by two currents that both scale with the core has no threshold and no current at zero | MSU1 stays a pull-up from VDD that exists at zero current; MSU2 senses nbias at M1's length and a third of its W/L, so the threshold is set by that size against MSU1 (sizing/size_bias.py predicts it at every corner; docs/sizing.md compares it with simulation). The bench's release_margin_pct reads the threshold at every locked corner, and `make crossings` at all 40 crossings (docs/bias.md, docs/crossings.md) | Covered on the schematic. The share is a third, not the sixth first tried: at a sixth the threshold reached 52 to 70 % at five crossings and a half-on equilibrium appeared at tt_cold_high_rlow |
+| T2 | Proving I_final by op and ramp agreeing turns a real latch into a bench error | The forced start (pbias held at VSS for 2 us, then released) is the anchor; tests/cases/startup_post.py refuses an anchor outside 0.5 to 2 times the sizing's current at the corner (tests/test_startup_post.py covers each edge, a garbled value, a missing line and a missing corner); with the start-up removed the bench still reads about 100 % error and 0 % zero state (tests/bias_bench.py and the faults startup_removed and startup_removed_zero_state) | Covered on the schematic |
+| T3 | Forty samples rarely draw a one-in-a-hundred latch | The bench prints release_margin_pct on every sample, and our own row release_margin holds it at the four start-up corners on every one of 40 samples, at least 1.2 %, twice the highest stall current found (no low equilibrium was found). The early-release fault entry startup_early_release is judged by that row | Covered on the schematic for the row. The fault is not caught, because the old release (about 4 % at tt) clears a limit set by the loop's own states; it stands in signoff/pending with its figure |

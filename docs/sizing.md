@@ -6,7 +6,7 @@ the architecture's loop (K = 4, 2.5 uA a core branch, 5 uA into iref and 1.25 uA
 core and the PMOS mirror at L = 4 um, the NMOS cascode M2c and low-voltage PMOS cascodes on M3 to M6.
 It predicts row 1 at 0.55 %/V, row 3 at 0.20 %, row 5 at 18.5 uA and a sink sigma of 1.10 % at the
 worst corner of each (run size-1, listed at the end with the other runs). The start-up lets go of the
-loop at a predicted 9.0 to 31.5 % of the core current over the locked corners (run size-2).
+loop at a predicted 4.5 to 15.6 % of the core current over the locked corners (run size-3).
 
 Three files do the work, and two of their outputs are committed as generated files.
 
@@ -85,7 +85,7 @@ The targets come from the architecture and the reviews, and the limits from the 
 | core branch, sink reference, MWS bias (worst corner) | 4, 8 and 2 uA | architecture, branch budget |
 | start-up pull-up at tt | 0.5 uA | R8 |
 | start-up and PMOS cascode bias together | 2.5 uA at tt, 4 uA worst | architecture, branch budget |
-| start-up release at every corner, in % of that corner's core current | 1.16 to 50 % | twice the highest low state of the loop (0.58 % at ff_cold_low_rhigh, docs/bias.md), and half the core current |
+| start-up release at every corner, in % of that corner's core current | 1.2 to 50 % | twice the highest stall current of the loop (0.597 % at ff_cold_low_rhigh sample 32, rounded up to 0.6 %, docs/bias.md), and half the core current |
 | every core and PMOS device | VDS above vdsat at every corner | |
 
 The architecture's budget table allows 15 uA in total at tt and 25 uA at the worst corner. The
@@ -103,9 +103,9 @@ mirror right at its knee has a gds/Id of 1 to 2 /V (the pfet_01v8 table at L = 4
 which the cascode cannot hide. MWS follows the library's wide-swing rule, two 0.5 um fingers at a
 W/L of the reference rail's over 40, fed at ib = iref/4. MSU1 is a chain of 0.42 um by 20 um pfets
 long enough for about 0.1 uA at tt, since the kit's model bins end at L = 20 um. MSU2 has M1's length
-and a sixth of M1's W/L in one finger (section The start-up). R is res_xhigh_po
-at 1.41 um, wide enough that its own mismatch is about 1 % of R. The 1 pF decoupling capacitor on
-pbias is four 11 um units of cap_mim_m3_1.
+and a third of M1's W/L in one finger (section The start-up). R is res_xhigh_po at 1.41 um, wide
+enough that its own mismatch is about 1 % of R. The 1 pF decoupling capacitor on pbias is four 11 um
+units of cap_mim_m3_1.
 
 ## The chosen devices
 
@@ -126,7 +126,7 @@ that many instances in series inside each finger. Currents and gm/Id are at tt (
 | Mnb | 1 x 2 / 4, chain of 2 | 0.37 | 15.1 | 4.4 | feeds Mpb from nbias |
 | Mpb | 2 x 1 / 18 | 0.37 | 6.1 | 4.8 | diode, makes vpc |
 | MSU1 | 1 x 0.42 / 20, chain of 5 | 0.08 | | | pull-up of x, gate on VSS |
-| MSU2 | 1 x 1.335 / 4 | | | | pulls x down once nbias is up |
+| MSU2 | 1 x 2.665 / 4 | | | | pulls x down once nbias is up |
 | MSU3, MSU4 | 1 x 0.42 / 1 | | | | pull pbias and vpc to VSS while x is high |
 | sink M1, M2 | 12 x 2 / 4 | 5.00 | 17.7 | 1.9 | rails, 96 um2 each |
 | sink M3, M4 | 8 x 2 / 1 | 5.00 | 19.9 | 6.1 | cascodes, gate on vcas |
@@ -134,7 +134,7 @@ that many instances in series inside each finger. Currents and gm/Id are at tt (
 | R | 1.41 um by 15.505 um (11.00 squares) | | | | 22.95 kohm at tt |
 | C | 4 units of 11 um | | | | 0.99 pF, pbias to VDD |
 
-The gate area of the core, mirrors, cascodes and start-up is 600 um2 (run size-2) and that of the
+The gate area of the core, mirrors, cascodes and start-up is 605 um2 (run size-3) and that of the
 sink 567 um2.
 
 ## Predictions
@@ -152,7 +152,7 @@ corner's process, temperature and res. Row 5 and the sigma are taken at the corn
 | mean offset plus 3 sigma (%) | 2.63 | 3.38 | ff_cold_low_rhigh | 4.5 |
 | sink current (uA) | 5.00 | 3.34 to 7.92 | | |
 | rail VDS over vdsat | 1.86 | 1.79 (lowest) | ss_hot_low | 1.2 |
-| start-up release, % of the core current (run size-2) | 19.18 | 8.97 (lowest), 31.52 (highest) | ff_hot_low, ff_cold_high | 1.16 to 50 |
+| start-up release, % of the core current (run size-3) | 9.53 | 4.46 (lowest), 15.63 (highest) | ff_hot_low, ff_cold_high | 1.2 to 50 |
 
 At the other Monte Carlo corners the sigma is 1.08 % (ss_cold_low), 1.05 % (fs_cold_low) and 1.01 %
 (ff_cold_high). The sink current spread of -33 % and +58 % is close to the feasibility study's and
@@ -186,36 +186,36 @@ Each prediction comes from the tables through the following formulas.
   carries that current with VDS = VDD/2, and M1's current as a diode at that gate, over M1's current
   at the corner's operating point.
 
-Four devices lie off the tables' grid. MWS (0.5 um), Mpb (1 um), MSU1 (0.42 um) and MSU2 (1.335 um)
-have narrower fingers than the tables' 2 um, and their currents are taken as the 2 um density times
-their width. For the start-up devices this is the main error of the prediction (section The start-up).
-MWS (6.665 um) lies between two table lengths, and Mpb and MSU1 are longer than 8 um, so their
-currents are scaled from the next longer (or the longest) table length as W/L. The predicted vcas
-comes out 12 to 36 mV low (run cross-1), which puts the predicted rail VDS on the safe side. vpc is
-not compared in the cross-check.
+Four devices lie off the tables' grid. MWS (0.5 um), Mpb (1 um) and MSU1 (0.42 um) have narrower
+fingers than the tables' 2 um and MSU2 (2.665 um) a wider one, and their currents are taken as the
+2 um density times their width. For the start-up devices this is the main error of the prediction
+(section The start-up). MWS (6.665 um) lies between two table lengths, and Mpb and MSU1 are longer
+than 8 um, so their currents are scaled from the next longer (or the longest) table length as W/L.
+The predicted vcas comes out 12 to 36 mV low (run cross-1), which puts the predicted rail VDS on the
+safe side. vpc is not compared in the cross-check.
 
 ## Long L against PMOS cascodes
 
 The design review (R2) expected long L to bring row 1 under 1.5 %/V and asked for PMOS cascodes only if
 it could not. The feasibility study had already shown that the NMOS cascode M2c is needed first. The
 table compares our own candidates, each sized by the rules above. The worst figure is predicted over
-all 14 corners (run size-1, gate areas from run size-2), and the simulated ones come from the
+all 14 corners (run size-1, gate areas from run size-3), and the simulated ones come from the
 schematic at the three locked corners with nominal res (run r2-1, predicted figure first).
 
 | core | cascodes | row 1 worst, predicted (%/V) | tt | sf_cold_low | fs_cold_low | gate (um2) | current sigma (%) |
 |---|---|---|---|---|---|---|---|
-| L = 1 | none | 19.99 | 16.27 / 16.17 | 19.99 / 19.89 | 19.24 / 19.14 | 99 | 6.3 |
-| L = 2 | none | 15.57 | 12.17 / 12.18 | 15.51 / 15.56 | 15.10 / 15.13 | 156 | 4.2 |
-| L = 4 | none | 11.06 | 8.54 / 8.55 | 10.93 / 11.06 | 10.72 / 10.81 | 496 | 2.3 |
-| L = 8 | none | 8.46 | 6.52 / 6.28 | 8.31 / 8.16 | 8.19 / 8.03 | 1856 | 1.5 |
-| L = 1 | M2c | 6.05 | 5.30 / 5.25 | 5.83 / 5.73 | 6.05 / 5.82 | 115 | 6.7 |
-| L = 2 | M2c | 3.01 | 2.52 / 2.48 | 2.89 / 2.81 | 3.00 / 2.80 | 172 | 4.4 |
-| L = 4 | M2c | 2.62 | 2.00 / 1.94 | 2.45 / 2.36 | 2.51 / 2.30 | 512 | 2.4 |
-| L = 8 | M2c | 1.55 | 1.07 / 1.01 | 1.43 / 1.34 | 1.45 / 1.26 | 1872 | 1.5 |
+| L = 1 | none | 19.99 | 16.27 / 16.17 | 19.99 / 19.89 | 19.24 / 19.14 | 100 | 6.3 |
+| L = 2 | none | 15.57 | 12.17 / 12.18 | 15.51 / 15.56 | 15.10 / 15.13 | 157 | 4.2 |
+| L = 4 | none | 11.06 | 8.54 / 8.55 | 10.93 / 11.06 | 10.72 / 10.81 | 501 | 2.3 |
+| L = 8 | none | 8.46 | 6.52 / 6.28 | 8.31 / 8.16 | 8.19 / 8.03 | 1877 | 1.5 |
+| L = 1 | M2c | 6.05 | 5.30 / 5.25 | 5.83 / 5.73 | 6.05 / 5.82 | 116 | 6.7 |
+| L = 2 | M2c | 3.01 | 2.52 / 2.48 | 2.89 / 2.81 | 3.00 / 2.80 | 173 | 4.4 |
+| L = 4 | M2c | 2.62 | 2.00 / 1.94 | 2.45 / 2.36 | 2.51 / 2.30 | 517 | 2.4 |
+| L = 8 | M2c | 1.55 | 1.07 / 1.01 | 1.43 / 1.34 | 1.45 / 1.26 | 1893 | 1.5 |
 | L = 1 | M2c and PMOS | 0.68 | 0.41 / 0.71 | 0.64 / 1.02 | 0.59 / 0.75 | 232 | 6.6 |
-| L = 2 | M2c and PMOS | 0.59 | 0.33 / 0.51 | 0.55 / 0.73 | 0.53 / 0.57 | 260 | 4.4 |
-| L = 4 | M2c and PMOS | 0.55 | 0.30 / 0.40 | 0.51 / 0.61 | 0.48 / 0.46 | 600 | 2.4 |
-| L = 8 | M2c and PMOS | 0.52 | 0.27 / 0.52 | 0.48 / 0.90 | 0.45 / 0.95 | 1934 | 1.5 |
+| L = 2 | M2c and PMOS | 0.59 | 0.33 / 0.51 | 0.55 / 0.73 | 0.53 / 0.57 | 262 | 4.4 |
+| L = 4 | M2c and PMOS | 0.55 | 0.30 / 0.40 | 0.51 / 0.61 | 0.48 / 0.46 | 605 | 2.4 |
+| L = 8 | M2c and PMOS | 0.52 | 0.27 / 0.52 | 0.48 / 0.90 | 0.45 / 0.95 | 1956 | 1.5 |
 
 Long L alone never gets near the goal, since M2's drain follows pbias and so VDD. With M2c, L = 8 um
 just misses it by prediction (1.55 %/V) and meets it in simulation (1.34 %/V at the worst corner we
@@ -231,77 +231,91 @@ twice its prediction and worse than L = 4 um.
 ## The start-up
 
 MSU1 keeps its size, five 0.42 um by 20 um pfets in series with the gate on VSS. The tables put it at
-83 nA at tt with x at VSS. MSU2 has M1's length and a sixth of M1's total W/L in a single finger.
-With M1 at 4 x 2/4 um (W/L 2), that gives W/L 1/3, or 1.335 um by 4 um on the 5 nm grid. MSU2 and M1
-share nbias, so MSU2 outpulls MSU1 once M1 carries about six times MSU1's current, near a fifth of the
-core current at tt. Below that current x rises and MSU3 and MSU4 pull pbias and vpc down again. The
-earlier MSU2 of two 2 um by 1 um fingers had twice M1's W/L and let go at about 1.7 % of the core
+83 nA at tt with x at VSS. MSU2 has M1's length and a third of M1's total W/L in a single finger.
+With M1 at 4 x 2/4 um (W/L 2), that gives W/L 2/3, or 2.665 um by 4 um on the 5 nm grid. MSU2 and M1
+share nbias, so MSU2 outpulls MSU1 once M1 carries about three times MSU1's current, near a tenth of
+the core current at tt. Below that current x rises and MSU3 and MSU4 pull pbias and vpc down again.
+The original MSU2 of two 2 um by 1 um fingers had twice M1's W/L and let go at about 1.7 % of the core
 current by the square law.
+
+The repair first gave MSU2 a sixth of M1's W/L (1.335 um by 4 um). On the schematic that MSU2 let go
+at 44.7 % at ff_cold_high (run su-1), close to the 50 % ceiling, and at 52.6 to 70.0 %, past it, at
+the five crossings that pair -40 C with 1.98 V and high passives. At tt_cold_high_rlow the current bench's operating point landed with the
+start-up half on (x at 0.75 V), and a transient from there kept swinging as the start-up turned on
+and off (docs/crossings.md). A third of M1's W/L halves the threshold, and every crossing now lets go
+between 4.0 and 30.9 %.
 
 We call the M1 current at which x passes VDD/2 the release threshold, in % of the corner's own M1
 current at its operating point. The script refuses a design whose threshold lies above 50 % or below
-1.16 % at any locked corner. The floor keeps the start-up on, with a factor of two to spare, in every
-state from which the loop alone would not reach 90 % within 10 us (up to 0.58 % of its current), and
+1.2 % at any locked corner. The floor keeps the start-up on, with a factor of two to spare, in every
+state from which the loop alone would not reach 90 % within 10 us (up to 0.597 % of its current), and
 the ceiling keeps it well off at the operating point. Because the start-up bench reads the release
 where x passes VDD/2, the prediction takes MSU1 and MSU2 there and not with x at VSS as in row 5.
 
 | corner | release (%) | corner | release (%) |
 |---|---|---|---|
-| tt | 19.18 | sf_cold_low | 11.22 |
-| ss_cold_low | 14.83 | sf_hot_high | 19.75 |
-| ss_hot_low | 11.73 | fs_cold_low | 15.72 |
-| ff_cold_high | 31.52 | fs_hot_high | 23.17 |
-| ff_hot_high | 18.25 | ss_cold_low_rlow | 10.15 |
-| ff_hot_low | 8.97 | ff_hot_high_rhigh | 26.76 |
-| ss_hot_high_rlow | 16.51 | ff_cold_low_rhigh | 16.97 |
+| tt | 9.53 | sf_cold_low | 5.58 |
+| ss_cold_low | 7.38 | sf_hot_high | 9.80 |
+| ss_hot_low | 5.84 | fs_cold_low | 7.82 |
+| ff_cold_high | 15.63 | fs_hot_high | 11.51 |
+| ff_hot_high | 9.06 | ss_cold_low_rlow | 5.05 |
+| ff_hot_low | 4.46 | ff_hot_high_rhigh | 13.29 |
+| ss_hot_high_rlow | 8.20 | ff_cold_low_rhigh | 8.44 |
 
-These are the predictions of run size-2. The threshold is lowest at ff_hot_low, where a hot fast core
-meets MSU1 at the low supply (60 nA at x = VDD/2, run su-2), and highest at ff_cold_high, where the
-high supply drives MSU1 hardest (133 nA). MSU1 itself is weakest at sf_cold_low (39 nA).
+These are the predictions of run size-3. The threshold is highest at ff_cold_high, where the high
+supply drives MSU1 hardest (133 nA at x = VDD/2, run su-4). It is lowest at ff_hot_low, which is the
+corner we watch for the floor. There MSU1 sees only 1.62 V (60 nA) while the hot fast core runs M1 at
+3.9 uA, so the pull-up is weakest against the core current. MSU1 alone is weakest at sf_cold_low
+(39 nA, run su-2), but the cold core runs M1 at only 2.0 uA there, so that threshold is 5.58 %.
 
-We ran the start-up bench on the schematic at tt, at the lowest and the highest prediction and at the
-weakest MSU1 (run su-1). `crosscheck.py --startup` sets the script's currents beside ngspice's for the
-same devices at the same voltages, and works the release formula again with ngspice's currents in
-place of the tables (run su-2). Each current is at x = VDD/2 and, for MSU2, at the predicted release
-gate. The 2 um rows are the same devices drawn with 2 um fingers and scaled back to the drawn width.
+We ran the start-up bench on the schematic at tt, ff_hot_low, ff_cold_high and ss_cold_low (run su-3).
+`crosscheck.py --startup` sets the script's currents beside ngspice's for the same devices at the same
+voltages, and works the release formula again with ngspice's currents in place of the tables (run
+su-4). Each current is at x = VDD/2 and, for MSU2, at the predicted release gate. The 2 um rows are
+the same devices drawn with 2 um fingers and scaled back to the drawn width. At ss_cold_low
+crosscheck.py stops on the kit's model check (Pclm of MSU1's bin is negative at -40 C), so that column
+comes from the same deck run with `set ng_nomodcheck`, as signoff runs it (run su-5).
 
-| figure | tt | ff_hot_low | sf_cold_low | ff_cold_high |
+| figure | tt | ff_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
-| release, predicted (%) | 19.18 | 8.97 | 11.22 | 31.52 |
-| release, the formula with ngspice's devices (%) | 27.02 | 12.68 | 17.34 | 46.43 |
-| release_margin_pct of the start-up bench (%) | 26.02 | 12.17 | 16.61 | 44.70 |
-| MSU1 predicted, and MSU2 at the predicted gate (nA) | 82.5 | 60.0 | 38.8 | 133.0 |
-| MSU1 as drawn (nA) | 107.4 | 80.8 | 58.5 | 188.8 |
-| MSU1 with 2 um fingers (nA) | 80.7 | 58.1 | 37.3 | 131.7 |
-| MSU2 as drawn (nA) | 76.6 | 57.3 | 38.1 | 129.4 |
-| MSU2 with a 2 um finger (nA) | 82.6 | 60.0 | 38.7 | 133.3 |
+| release, predicted (%) | 9.53 | 4.46 | 7.38 | 15.63 |
+| release, the formula with ngspice's devices (%) | 11.99 | 5.89 | 10.19 | 22.00 |
+| release_margin_pct of the start-up bench (%) | 11.49 | 5.63 | 9.61 | 21.16 |
+| bench over prediction | 1.21 | 1.26 | 1.30 | 1.35 |
+| MSU1 predicted, and MSU2 at the predicted gate (nA) | 82.5 | 60.0 | 42.9 | 133.0 |
+| MSU1 as drawn (nA) | 107.4 | 80.8 | 62.1 | 188.8 |
+| MSU1 with 2 um fingers (nA) | 80.7 | 58.1 | 41.4 | 131.7 |
+| MSU2 as drawn (nA) | 85.5 | 61.3 | 45.0 | 134.4 |
+| MSU2 with a 2 um finger (nA) | 82.4 | 60.0 | 42.8 | 132.7 |
 
-The bench reads 1.36 to 1.48 times the prediction, and nearly all of that comes from MSU1's narrow
-fingers. The script takes the 2 um table density times 0.42 um, but the drawn chain carries 30 %
-(tt) to 51 % (sf_cold_low) more. The same chain with 2 um fingers comes within 1 to 4 % of the
-prediction, so treating the five segments as one 100 um device scaled from the 8 um table holds, and
-the narrow width is what the tables miss. MSU2's single 1.335 um finger carries 1.5 to 7 % less than a
-2 um finger at the same bias, which raises the threshold a little further, while the 2 um finger
-agrees with the table within 0.2 %.
+The bench reads 1.21 to 1.35 times the prediction, and nearly all of that comes from MSU1's narrow
+fingers. The script takes the 2 um table density times 0.42 um, but the drawn chain carries 30 % (tt)
+to 45 % (ss_cold_low) more, and 51 % at sf_cold_low (run su-2). The same chain with 2 um fingers comes
+within 1 to 4 % of the prediction, so treating the five segments as one 100 um device scaled from the
+8 um table holds, and the narrow width is what the tables miss. MSU2 now works the other way. Its
+single 2.665 um finger carries 1.3 to 5.1 % more than a 2 um finger at the same bias (the 1.335 um
+finger carried 1.5 to 7 % less), which lowers the threshold a little and takes back part of MSU1's
+excess. The 2 um finger agrees with the table within 0.2 %.
 
-With ngspice's device currents the formula lies 3.8 to 4.4 % above the bench. Copies of the bench
-deck at tt and ff_hot_low with the currents of M1, MSU1 and MSU2 saved (run probe-1) account for the
-rest. The summed outputs follow M1's own current through the forced sweep (26.02 against 25.91 % at
-tt). When x passes VDD/2 it is still rising, so MSU2 carries 3 to 4 % less than MSU1 (104.0 against
-106.9 nA at tt). M1's normal current in the bench is 2.52 uA against the predicted 2.50 uA. The same
-run gave MSU1 107.7 nA at tt with x at VSS, against the 82.8 nA in row 5's prediction. That is about
-25 nA of the 60 nA by which the simulated supply current lies above the prediction at tt (run
-cross-1).
+With ngspice's device currents the formula still lies above the bench, which reads 3.8 to 5.7 % lower.
+Copies of the bench deck at the same four corners with the currents of M1, MSU1 and MSU2 saved (run
+probe-2) account for most of that. When x passes VDD/2 it is still rising, so MSU2 carries 2.5 to
+4.7 % less than MSU1 (102.9 against 106.4 nA at tt). The summed outputs run about 1 % above M1's own
+share (11.49 against 11.37 % at tt), and M1's normal current in the bench is 2.52 uA against the
+predicted 2.50 uA. MSU1 carries 0.7 to 1.4 % less in the bench deck than in crosscheck's, which we did
+not look into. An earlier run gave MSU1 107.7 nA at tt with x at VSS, against the 82.8 nA in row 5's
+prediction (run probe-1, MSU1 alone, so it holds for either MSU2). That is about 25 nA of the 60 nA by
+which the simulated supply current lies above the prediction at tt (run cross-1).
 
-The 50 % ceiling is therefore nearer than the script's 31.5 % suggests. At ff_cold_high the bench
-reads 44.7 %. The floor is far off, with 12.2 % at
-ff_hot_low. The bench was run without mismatch (`--samples 0`), and the other ten locked corners were
-not simulated for the release.
+Note that the script screens the prediction, so its 50 % ceiling would pass a design that simulates at
+up to about 68 % at ff_cold_high. The margin comes from the size of MSU2, with the bench at 21.2 % at
+ff_cold_high and 5.6 % at ff_hot_low. The bench was run without mismatch (`--samples 0`), and the other
+ten locked corners were not simulated for the release here.
 
 ## Checks against ngspice
 
-tests/sizing_test.py is meant for `make test` and takes about 80 s on two cores of a shared machine
-(run test-2). It runs a fresh sizing beside its other checks and fails when that differs from the
+tests/sizing_test.py is meant for `make test` and takes about 50 s on two cores of a shared machine
+(run test-3). It runs a fresh sizing beside its other checks and fails when that differs from the
 committed bias.toml.
 
 | check | table or prediction | ngspice | limit |
@@ -310,7 +324,7 @@ committed bias.toml.
 | core current of the chosen design at tt, vcas and vpc held at their predicted values | 2.500 uA | 2.510 uA (-0.42 %) | 10 % |
 | gds/Id of pfet_01v8, L = 4 um, VSG 1.08 V, VSD 0.4 V, against a drain sweep of +-10 mV | 0.0244 /V | 0.0234 /V (+4.1 %) | 10 % |
 | MSU1 with 2 um fingers at tt, x at VDD/2, scaled to 0.42 um | 82.5 nA | 80.7 nA (+2.2 %) | 5 % |
-| a 2 um finger of MSU2's length at the predicted release gate, tt, scaled to 1.335 um | 82.5 nA | 82.6 nA (-0.1 %) | 5 % |
+| a 2 um finger of MSU2's length at the predicted release gate, tt, scaled to 2.665 um | 82.5 nA | 82.4 nA (+0.1 %) | 5 % |
 
 The same script holds the sizing's own rules. Every budget refuses the chosen design when set 0.01 uA
 under what the design needs and accepts it 0.01 uA above, and 12.01 uA at tt is refused against
@@ -320,11 +334,14 @@ the table's name, and no bias.toml is written. A sizing file without MSU2, or wi
 width, is refused with the device's name.
 
 For the start-up, the release at tt is set beside a hand calculation from the same tables, MSU1's
-82.5 nA times M1's W/L over MSU2's, which gives 19.78 % against the script's 19.18 % (limit 5 %). The
-difference is MSU2's higher VDS, which lets it carry 3.1 % more than M1 at the same gate. MSU2 is then
-moved along the 5 nm grid to each limit. At 0.845 um the release reaches 50.11 % at ff_cold_high and
-the design is refused, and at 0.85 um (49.81 %) it is accepted. At 10.115 um the lowest release is
-1.1604 % at ff_hot_low and the design is accepted, and at 10.12 um (1.1599 %) it is refused.
+82.5 nA times M1's W/L over MSU2's, which gives 9.91 % against the script's 9.53 % (limit 5 %). The
+difference is MSU2's higher VDS, which lets it carry 4.0 % more than M1 at the same gate (0.52 V).
+MSU2 is then moved along the 5 nm grid to each limit, with every other device as sized. At 0.845 um
+the release reaches 50.11 % at ff_cold_high and the design is refused, and at 0.85 um (49.81 %) it is
+accepted. At 9.78 um the lowest release is 1.2006 % at ff_hot_low and the design is accepted, and
+at 9.785 um (1.1999 %) it is refused (run test-4, `python3 tests/sizing_test.py` of 2026-12-25, after
+the floor moved from 1.16 to 1.2 % with the stall current of the last loop-state runs). These edges
+do not depend on MSU2's own size.
 
 The whole chosen block was also simulated at the five locked corners with nominal res (run cross-1).
 
@@ -365,8 +382,14 @@ on a machine that other jobs were using at the same time.
 | cross-1 | `python3 sizing/crosscheck.py --corner tt --corner sf_cold_low --corner fs_cold_low --corner sf_hot_high --corner fs_hot_high` | 28 s |
 | r2-1 | `for v in L1_plain L2_plain L4_plain L8_plain L1_n L2_n L4_n L8_n L1_np L2_np L4_np L8_np; do python3 sizing/crosscheck.py --variant $v --corner tt --corner sf_cold_low --corner fs_cold_low; done` | 3 min 23 s |
 | test-1 | `python3 tests/sizing_test.py` | 45 s wall, 45 s CPU |
-| size-2 | `python3 sizing/size_bias.py`, every figure of size-1 unchanged apart from MSU2, the gate areas and the new start-up release | 47 s |
-| su-1 | `make bias-cell`, then `signoff sim signoff/bias.toml startup --corner tt,ff_hot_low,sf_cold_low,ff_cold_high --schematic --samples 0 -j 2 --out build/signoff/release` | 23 s |
-| su-2 | `python3 sizing/crosscheck.py --startup --corner tt --corner ff_hot_low --corner sf_cold_low --corner ff_cold_high` | 2 s |
+| size-2 | `python3 sizing/size_bias.py` with MSU2 at a sixth of M1's W/L (1.335/4 um), every figure of size-1 unchanged apart from MSU2, the gate areas and the new start-up release | 47 s |
+| su-1 | `make bias-cell`, then `signoff sim signoff/bias.toml startup --corner tt,ff_hot_low,sf_cold_low,ff_cold_high --schematic --samples 0 -j 2 --out build/signoff/release`, MSU2 at 1.335/4 um | 23 s |
+| su-2 | `python3 sizing/crosscheck.py --startup --corner tt --corner ff_hot_low --corner sf_cold_low --corner ff_cold_high`, MSU2 at 1.335/4 um | 2 s |
 | probe-1 | `ngspice -b` in a scratch folder on copies of su-1's deck at tt and ff_hot_low, forced sweep only, with the currents of M1, MSU1 and MSU2 saved, and on a deck of MSU1 alone with x at VSS at tt (neither deck is kept) | about 10 s |
-| test-2 | `python3 tests/sizing_test.py` | 80 s wall, 76 s CPU |
+| test-2 | `python3 tests/sizing_test.py`, MSU2 at 1.335/4 um | 80 s wall, 76 s CPU |
+| size-3 | `python3 sizing/size_bias.py` with MSU2 at a third of M1's W/L (2.665/4 um), every figure of size-1 unchanged apart from MSU2, the gate areas and the start-up release; repeated with `--out build/sizing/size3.toml`, which wrote a file identical to bias.toml | 44 s |
+| su-3 | `CARGO_HOME=/work/main/.cargo-home make bias-cell`, then `signoff sim signoff/bias.toml startup --corner tt,ff_cold_high,ff_hot_low,ss_cold_low --schematic --samples 0 -j 2 --out build/signoff/release3`; the same command with `-j 4 --out build/signoff/rel3` gave the same four release figures | 11 s |
+| su-4 | `python3 sizing/crosscheck.py --startup --corner tt --corner ff_hot_low --corner ff_cold_high --corner ss_cold_low`, which stopped at ss_cold_low on the model check and exited with 1 | 24 s |
+| su-5 | crosscheck's start-up check called from a scratch script that adds `set ng_nomodcheck` to the .spiceinit, at ss_cold_low and tt (tt the same as su-4 to the digit; the script is not kept) | about 5 s |
+| probe-2 | `ngspice -b` on copies of su-3's decks at its four corners, with 0 V sources in series with M1's source, MSU1's drain and MSU2's source, each current read where x first rises through VDD/2 (the decks are not kept) | about 40 s |
+| test-3 | `python3 tests/sizing_test.py`, 31 checks passed | 49 s wall, 70 s CPU |
