@@ -457,6 +457,16 @@ def main():
         reason="not a net of the block",
     )
 
+    # a rail bound that every run crosses: the retry with a 5 ns step crosses it too, so the run fails
+    tight_text = benches["startup"].replace("vecmin(v(xdut.nbias)) < -0.1", "vecmin(v(xdut.nbias)) < 10", 1)
+    if tight_text == benches["startup"]:
+        expect("startup outside the rails", False, "the deck has no rail check on nbias to tighten")
+    else:
+        refused(
+            "startup outside the rails", tight_text, schematic, FIGURES["startup"],
+            reason="left the rails twice",
+        )
+
     # ripple, with our own reading of out1 at 1 MHz
     ripple = attempt("ripple", benches["ripple"], schematic, FIGURES["ripple"])
     if ripple:

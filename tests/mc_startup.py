@@ -372,17 +372,22 @@ def simulate(folder, deck, cells, init):
 # traced rerun
 
 def traced_deck(deck):
-    """The deck with each transient written to trace_N.raw in ASCII, and how many there are."""
+    """The deck with each tran written to trace_N.raw in ASCII, and for each N its transient (the
+    deck's analyses, counted by reset) and command."""
     lines = []
-    count = 0
+    trans = []
+    transient = 1
     for line in deck.splitlines():
         lines.append(line)
-        if line.strip() == ".control":
+        command = line.strip()
+        if command == ".control":
             lines.append("set filetype=ascii")
-        elif line.strip().startswith("tran "):
-            count += 1
-            lines.append(f"write trace_{count}.raw")
-    return "\n".join(lines) + "\n", count
+        elif command == "reset":
+            transient += 1
+        elif command.startswith("tran "):
+            trans.append((transient, command))
+            lines.append(f"write trace_{len(trans)}.raw")
+    return "\n".join(lines) + "\n", trans
 
 
 def largest_excursion(path, vdd):
@@ -419,15 +424,16 @@ def largest_excursion(path, vdd):
 
 
 def trace_verdict(excursions):
-    """Whether the worst excursion is a false solution, and its description."""
-    number, (excess, node, value, moment) = max(excursions, key=lambda item: item[1][0])
-    text = f"{node} at {value:.4g} V at {moment * 1e6:.3g} us of transient {number}"
+    """Whether the worst excursion is a false solution, and its description; excursions holds
+    (transient, command, excursion) of the tran whose waveforms each transient's figures read."""
+    transient, command, (excess, node, value, moment) = max(excursions, key=lambda item: item[2][0])
+    text = f"{node} at {value:.4g} V at {moment * 1e6:.3g} us of transient {transient} ({command})"
     return not excess < FALSE_SOLUTION_V, text
 
 
 def trace(sample, folder, deck, cells, init, vdd, text):
     """Reruns a sample that missed a row with its waveforms, and fails it if they hold a false solution."""
-    deck, count = traced_deck(deck)
+    deck, trans = traced_deck(deck)
     traced, failure = simulate(os.path.join(folder, "trace"), deck, cells, init)
     if failure:
         sample.trace = f"traced rerun failed ({failure})"
@@ -436,15 +442,27 @@ def trace(sample, folder, deck, cells, init, vdd, text):
         sample.trace = "traced rerun did not reproduce the figures"
         return
 
-    # The raw files take about 50 MB a sample, so only the excursions are kept.
+    # The deck repeats a transient that left the rails, so each transient's figures read the last tran
+    # that ran in it. The raw files take about 50 MB a sample, so only the excursions are kept.
+    last = {}
+    for number, (transient, command) in enumerate(trans, start=1):
+        path = os.path.join(folder, "trace", f"trace_{number}.raw")
+        if os.path.isfile(path):
+            last[transient] = (command, path)
     excursions = []
     try:
-        for number in range(1, count + 1):
-            path = os.path.join(folder, "trace", f"trace_{number}.raw")
-            excursions.append((number, largest_excursion(path, vdd)))
-            os.remove(path)
+        for transient, (command, path) in sorted(last.items()):
+            excursions.append((transient, command, largest_excursion(path, vdd)))
     except (OSError, ValueError, IndexError, RunError) as err:
         sample.trace = f"traced rerun unreadable ({err})"
+        return
+    finally:
+        for number in range(1, len(trans) + 1):
+            path = os.path.join(folder, "trace", f"trace_{number}.raw")
+            if os.path.isfile(path):
+                os.remove(path)
+    if not excursions:
+        sample.trace = "traced rerun wrote no waveforms"
         return
     false, description = trace_verdict(excursions)
     if false:
@@ -614,12 +632,14 @@ def main():
 
     with open(sizing) as handle:
         sizing_text = handle.read()
+    with open(DECK) as handle:
+        deck_text = handle.read()
     cells = setups[CORNERS[0]][1]
     if any(setup[1] != cells for setup in setups.values()):
         print("mc_startup: signoff's cells differ between corners, so the schematic changed while we set up")
         return 1
     design = (f"cells.spice {digest(cells)} from {os.path.relpath(SCHEMATIC, ROOT)}, "
-              f"sizing {digest(sizing_text)}, MSU2 {subckt_devices(cells, 'bias_msu2')}")
+              f"sizing {digest(sizing_text)}, deck {digest(deck_text)}, MSU2 {subckt_devices(cells, 'bias_msu2')}")
     print(f"mc_startup: {design}")
 
     # replay of signoff's own seeds

@@ -185,13 +185,16 @@ def excursion(tmp, s2):
     return mc_startup.largest_excursion(path, 1.8)
 
 
-def test_traced_deck_writes_each_transient():
-    deck = "* run\n.include cells.spice\n.control\ntran 20n 30u\nlet a = 1\ntran 50n 20u uic\n.endc\n.end\n"
-    traced, count = mc_startup.traced_deck(deck)
-    assert count == 2
-    assert traced.splitlines()[3:9] == [
-        "set filetype=ascii", "tran 20n 30u", "write trace_1.raw", "let a = 1", "tran 50n 20u uic", "write trace_2.raw",
+def test_traced_deck_writes_each_tran():
+    deck = ("* run\n.include cells.spice\n.control\ntran 20n 30u\nif outside\n  tran 20n 30u 0 5n\nend\n"
+            "reset\ntran 50n 20u uic\n.endc\n.end\n")
+    traced, trans = mc_startup.traced_deck(deck)
+    assert trans == [(1, "tran 20n 30u"), (1, "tran 20n 30u 0 5n"), (2, "tran 50n 20u uic")]
+    assert traced.splitlines()[3:12] == [
+        "set filetype=ascii", "tran 20n 30u", "write trace_1.raw", "if outside", "  tran 20n 30u 0 5n",
+        "write trace_2.raw", "end", "reset", "tran 50n 20u uic",
     ]
+    assert traced.splitlines()[12] == "write trace_3.raw"
 
 
 def test_largest_excursion_reads_voltages_only():
@@ -204,10 +207,11 @@ def test_largest_excursion_reads_voltages_only():
 
 
 def test_false_solution_only_far_outside_the_rails():
-    far = [(2, (5.1, "v(xdut.xmsu1.c1_4)", -5.1, 6.9e-6)), (4, (6.24e7, "v(xdut.s2)", 6.24e7, 3.1e-4))]
+    far = [(2, "tran 50n 20u uic", (5.1, "v(xdut.xmsu1.c1_4)", -5.1, 6.9e-6)),
+           (4, "tran 1u 310u", (6.24e7, "v(xdut.s2)", 6.24e7, 3.1e-4))]
     false, text = mc_startup.trace_verdict(far)
-    assert false and text == "v(xdut.s2) at 6.24e+07 V at 310 us of transient 4"
-    near = [(2, (5.9, "v(xdut.xmsu1.c1_4)", -5.9, 8e-6)), (4, (0.0, "v(vdd)", 1.8, 0.0))]
+    assert false and text == "v(xdut.s2) at 6.24e+07 V at 310 us of transient 4 (tran 1u 310u)"
+    near = [(2, "tran 50n 20u uic", (5.9, "v(xdut.xmsu1.c1_4)", -5.9, 8e-6)), (4, "tran 1u 310u", (0.0, "v(vdd)", 1.8, 0.0))]
     false, text = mc_startup.trace_verdict(near)
     assert not false and "transient 2" in text
 

@@ -77,34 +77,42 @@ the vpc branch and 0.08 uA in MSU1, 11.70 uA in all (the current bench reads 11.
 
 ## Rows at every corner
 
-From `signoff run signoff/bias.toml` on 2026-12-25 (via `make bias`), on the schematic. Each figure is
-the worst of the four outputs. The line and compliance rows run at 1.8 V at each corner's process,
-temperature and passives. Sigma and band come from 50 Monte Carlo samples at the five corners that the
-specification names for them.
+From `signoff run signoff/bias.toml -j 5` on 2026-12-25, after the start-up repair, on the schematic.
+Each figure is the worst of the four outputs. The line and compliance rows run at 1.8 V at each
+corner's process, temperature and passives. Release is the start-up bench's release_margin_pct without
+mismatch. Sigma and band come from 50 Monte Carlo samples at the five corners that the specification
+names for them, and the rows under mismatch at the four start-up corners from 40 samples (below).
 
-| corner | line (%/V) | compliance (%) | start-up (%) | zero state (%) | IDD (uA) | sinks (uA) | ripple (%) | sigma, worst sink (%) | band, 3 sigma (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.398 | 0.085 | 0.00031 | 100.00 | 11.76 | 5.048 | 0.277 | 1.07 | 96.74 to 103.13 |
-| ss_cold_low | 0.510 | 0.110 | 0.0167 | 99.99 | 7.97 | 3.427 | 0.410 | 1.34 | 95.88 to 103.94 |
-| ss_hot_low | 0.327 | 0.155 | 0.00475 | 100.00 | 12.59 | 5.429 | 0.256 | | |
-| ff_cold_high | 0.541 | 0.123 | 1.54e-05 | 100.00 | 11.57 | 4.932 | 0.347 | 1.25 | 96.18 to 103.68 |
-| ff_hot_high | 0.311 | 0.087 | 7.01e-05 | 100.00 | 18.30 | 7.862 | 0.179 | | |
-| ff_hot_low | 0.311 | 0.087 | 9.01e-05 | 100.00 | 18.19 | 7.853 | 0.204 | | |
-| sf_cold_low | 0.613 | 0.134 | 0.0041 | 100.00 | 9.37 | 4.037 | 0.442 | | |
-| sf_hot_high | 0.351 | 0.084 | 0.000149 | 100.00 | 14.96 | 6.426 | 0.199 | | |
-| fs_cold_low | 0.463 | 0.106 | 0.000403 | 100.00 | 9.42 | 4.046 | 0.379 | 1.31 | 95.99 to 103.83 |
-| fs_hot_high | 0.290 | 0.078 | 2.22e-05 | 100.00 | 15.00 | 6.430 | 0.197 | | |
-| ss_cold_low_rlow | 0.447 | 0.085 | 0.00044 | 100.00 | 11.68 | 5.035 | 0.370 | | |
-| ff_hot_high_rhigh | 0.350 | 0.095 | 0.000184 | 100.00 | 12.50 | 5.346 | 0.261 | | |
-| ss_hot_high_rlow | 0.304 | 0.094 | 0.000593 | 100.00 | 18.64 | 8.027 | 0.145 | | |
-| ff_cold_low_rhigh | 0.643 | 0.166 | 0.0143 | 99.99 | 7.83 | 3.360 | 0.468 | 1.35 | 95.91 to 103.98 |
-| limit | 3 | 2 | 10 | at least 90 | 35 | 3.75 to 6.25 (stretch) | none (stretch) | 1.5 | 95.5 to 104.5 |
+| corner | line (%/V) | compliance (%) | start-up (%) | zero state (%) | release (%) | IDD (uA) | sinks (uA) | ripple (%) | sigma, worst sink (%) | band, 3 sigma (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.398 | 0.085 | 0.000219 | 100.000 | 11.49 | 11.76 | 5.048 | 0.278 | 1.11 | 96.62 to 103.28 |
+| ss_cold_low | 0.510 | 0.110 | 0.0342 | 99.996 | 9.61 | 7.97 | 3.427 | 0.411 | 1.40 | 95.73 to 104.14 |
+| ss_hot_low | 0.327 | 0.155 | 0.00503 | 100.000 | 5.87 | 12.59 | 5.429 | 0.256 | | |
+| ff_cold_high | 0.541 | 0.123 | 0.000263 | 100.000 | 21.16 | 11.57 | 4.932 | 0.348 | 1.30 | 96.03 to 103.86 |
+| ff_hot_high | 0.311 | 0.087 | 8.31e-05 | 100.000 | 11.33 | 18.30 | 7.862 | 0.179 | | |
+| ff_hot_low | 0.311 | 0.087 | 4.75e-05 | 100.000 | 5.63 | 18.19 | 7.853 | 0.204 | | |
+| sf_cold_low | 0.613 | 0.134 | 0.0202 | 100.000 | 7.95 | 9.37 | 4.037 | 0.443 | | |
+| sf_hot_high | 0.351 | 0.084 | 0.000168 | 100.000 | 11.08 | 14.96 | 6.426 | 0.199 | | |
+| fs_cold_low | 0.463 | 0.113 | 0.00196 | 100.000 | 10.60 | 9.42 | 4.046 | 0.379 | 1.36 | 95.84 to 104.02 |
+| fs_hot_high | 0.290 | 0.078 | 0.000833 | 100.000 | 13.02 | 15.00 | 6.430 | 0.197 | | |
+| ss_cold_low_rlow | 0.447 | 0.085 | 0.00186 | 100.000 | 6.54 | 11.68 | 5.035 | 0.370 | | |
+| ff_hot_high_rhigh | 0.350 | 0.095 | 9.31e-05 | 100.000 | 16.65 | 12.50 | 5.346 | 0.261 | | |
+| ss_hot_high_rlow | 0.304 | 0.094 | 8.63e-06 | 100.000 | 8.30 | 18.64 | 8.027 | 0.142 | | |
+| ff_cold_low_rhigh | 0.643 | 0.166 | 0.0126 | 100.000 | 12.51 | 7.83 | 3.360 | 0.469 | 1.41 | 95.74 to 104.19 |
+| limit | 3 | 2 | 10 | at least 90 | at least 1.2 (our own row, on samples) | 35 | 3.75 to 6.25 (stretch) | none (stretch) | 1.5 | 95.5 to 104.5 |
+
+Under mismatch, at sf_cold_low, ss_cold_low, ss_hot_low and ff_cold_low_rhigh with 40 samples each,
+the worst start-up error was 0.157 % (sf_cold_low sample 32), the lowest zero-state figure 99.999 %
+(ff_cold_low_rhigh sample 37) and the lowest release margin 5.08 % (ss_hot_low sample 31). That sample's
+supply ramp was the one run of the 174 that needed the bench's retry with a 5 ns step.
 
 Every binding row is met on the schematic at every corner, and sink_current_tt reads 5.048 uA. The
 stretch row corner_spread misses at seven corners (3.36 to 8.03 uA), as the architecture expects of a
-loop that holds gm at 1 / R. The band has the thinnest margin, 95.88 % against 95.5 % for out2 at
-ss_cold_low. The lowest mean less five sigma (the goals, which signoff computes only from the extracted
-block) is 93.2 % for out2 on these figures.
+loop that holds gm at 1 / R. The band has the thinnest margin, 95.73 % against 95.5 % for out2 at
+ss_cold_low. The new MSU2 has one finger where the old one had two, so the Monte Carlo draws of every
+later device moved, and with them sigma and band (out2 at ff_cold_low_rhigh read 1.35 % before the
+repair and 1.41 % now). The lowest mean less five sigma (the goals, which signoff computes only from
+the extracted block) is 92.9 % for out2 on these figures.
 
 The benches are described in docs/bias_benches.md (current, supply, compliance, start-up, ripple) and
 docs/mismatch.md (the Monte Carlo bench).
@@ -303,15 +311,22 @@ Every wide-swing mirror is sized for ib = iref/4. A single nfet_01v8 sized for 0
 These are held by no row that signoff can list, because its lock check accepts only the pending rows
 of the locked list, so they are kept here and in docs/review.md.
 
-- Start-up under mismatch. Exploratory transient runs made while the mismatch bench was written (not
-  kept in the repository) ramped VDD with mismatch switched on. With 0.02 us steps, 4 of 250 samples
-  at the cold Monte Carlo corners ended in a wrong state, three near 8 nA and one at 82 uA. The rows
-  startup and no_zero_state are judged without mismatch and pass. Whether the start-up branch turns
-  off too early under mismatch, or the transient is numerical, is not settled.
-- Every operating point of the benches needs `.nodeset` hints near the running state, because the loop
-  also has an unstable equilibrium at a fraction of its current, which a plain operating point found
-  at ff_hot_low.
-- The worst sink's sigma (1.35 %) misses the sizing's 1.2 % target of review case S3, and the sizing's
+- The operating points of the current, supply and compliance benches still need `.nodeset` hints
+  near the running state. What a plain operating point found at ff_hot_low, and what the old start-up
+  bench's found under mismatch, was the res_xhigh_po model's second root (section Start-up under
+  mismatch), not a state of the loop. Those benches do not yet check their nets against the rails as
+  the start-up bench does.
+- Exploratory runs (scratch decks, not kept) released the loop from a held pbias at every 50 mV
+  between the normal state and VDD at tt_cold_high_rlow and fs_cold_high_rhigh, 300 us each. From the
+  lowest currents, where the start-up fires, the sinks still swung by 5 to 50 % between 200 and 300 us,
+  with the chosen MSU2 (a third of M1's W/L) as much as with the old one or with a sixth or a half,
+  and less (5 %) with MSU3 and MSU4 at 4 um instead of 1 um.
+  One such run ended at 70 % of the normal current while every probed net sat at its normal voltage,
+  which points at the simulator rather than the circuit. Row 4 itself was met at every crossing and
+  on every sample. Whether the loop rings after a start-up kick is not settled.
+- The early-release fault is not caught (section Planted faults): the old start-up let go at about
+  4 % at tt, which already clears twice the highest stall current of the loop.
+- The worst sink's sigma misses the sizing's 1.2 % target of review case S3, and the sizing's
   predictions of rows 1 and 3 are off by more than 20 % (above). Neither is mended yet.
 - The resistor is a single segment of 15.5 um. A segmented layout needs a length that divides on the
   5 nm grid.
