@@ -241,50 +241,56 @@ points bisected on x (tests/bias_bench.py).
 ## Planted faults
 
 Each fault is a patch to a copy of the generator, applied by signoff, and the block's schematic is
-rebuilt with `make bias-cell`. Results from the signoff run above, except sink1_halved, whose run
-there gave no value (see the last paragraph) and which is taken from the clean-clone CI run of
-2026-12-25 (docs/budget.md).
+rebuilt with `make bias-cell`. Results from the signoff run above (after the start-up repair).
 
 | entry | patch | row | result on the schematic |
 |---|---|---|---|
 | startup_removed | MSU1 to MSU4 left out | startup | caught, 99.9999 % at ff_cold_high |
-| startup_removed_zero_state | the same | no_zero_state | caught, 0.0004 % |
-| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 47.9 to 52.1 % over the five corners |
-| (no entry) | the same | compliance | miss, 0.166 % against 2 % in the run above, where it was an entry named sink1_halved_compliance |
+| startup_removed_zero_state | the same | no_zero_state | caught, 0.00038 % at ss_cold_low_rlow |
+| startup_early_release | MSU2 drawn as before the repair, two fingers of 2 / 1 um | release_margin | miss, lowest 1.89 % at sf_cold_low (1.89 to 4.60 % over the four corners) against at least 1.2 % |
+| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 47.7 to 52.2 % over the five corners |
+| sink1_halved_compliance | the same | compliance | miss, 0.166 % against 2 % |
 | sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.302 % against 2 % |
-| sink1_cascode_halved_band | the same | ratio_band_out1 | caught, 95.06 % at ff_cold_low_rhigh |
-| sink1_cascode_gate | sink 1's cascode gate on out1 instead of vcas | compliance | caught, 99.98 % |
+| sink1_cascode_halved_band | the same | ratio_band_out1 | caught, 94.90 % at ff_cold_low_rhigh |
+| sink1_cascode_gate | sink 1's cascode gate on out1 instead of vcas | compliance | caught, 99.98 % at fs_cold_low |
 
-The two misses are the ones review case S1 expects: compliance is taken about each output's own
-current at 0.9 V, so a steady offset divides out. The design is not weakened to catch them.
-sink1_cascode_halved stays an entry and a listed miss in signoff/pending. The compliance entry of the
-whole-sink halving could not stay: signoff's lock check accepts only the pending rows of the locked
-list, which has no row for it, and an entry that misses without a pending row fails the run. It was
-run once as an entry (the run above) and is recorded here and in docs/review.md instead. The halved cascode is caught by the
-band row, but only at one corner and 0.44 points past its limit, so another seed could let it pass.
+The two compliance misses are the ones the plan and review case S1 expect: compliance is taken about
+each output's own current at 0.9 V, so a sink halved as a whole, which keeps its current density, and
+the steady offset of a halved cascode both divide out. Both stay entries and listed misses in
+signoff/pending, and the design is not weakened to catch them. The halved cascode is caught by the
+band row, but only at one corner and 0.6 points past its limit, so another seed could let it pass.
 
-In the first signoff run the mismatch bench refused every sample of sink1_halved, because it accepted a
-sink only within half to twice its design current and the halved sink sits at exactly half. The bench
-now accepts 0.2 to 5 times a sink's share of the reference (docs/mismatch.md).
+The early-release fault is a miss for a reason of its own. The old start-up let go at 1.9 to 4.6 % of
+the die's current, and the release_margin row asks for twice the highest stall current of the loop,
+1.2 %, because the loop has no low state above it (section Start-up under mismatch). The 5.7 % low
+state that the plan expected the old start-up to let go below was the old bench's false operating
+point. So the row does not separate the old start-up from the new one, and we do not raise its limit
+past what the loop's states support. The entry stays and is listed in signoff/pending with its figure.
+
+In the first signoff run of the block the mismatch bench refused every sample of sink1_halved, because
+it accepted a sink only within half to twice its design current and the halved sink sits at exactly
+half. The bench now accepts 0.2 to 5 times a sink's share of the reference (docs/mismatch.md).
 
 ## Crossings
 
 `make crossings` (tests/crossings.py) runs the current, supply, compliance and start-up benches on the
 schematic at all 40 crossings of the ranges: five processes, 1.62 and 1.98 V, -40 and 110 C, passives
-high and low. In its run of 2026-12-25 (`taskset -c 0,1 python3 tests/crossings.py --jobs 2`) the block
-started and met every binding row at every crossing. The worst figures were:
+high and low. In its run of 2026-12-25 after the start-up repair (`taskset -c 0,1 make crossings`, two
+jobs) the block started and met every binding row at every crossing, and every forced-start anchor lay
+within 0.02 % of the current bench's sink current. The worst figures were:
 
 | row | worst | crossing | limit |
 |---|---|---|---|
 | line_regulation | 0.665 %/V | sf_cold_low_rhigh | 3 %/V |
 | compliance | 0.166 % | ff_cold_low_rhigh | 2 % |
-| startup | 0.0343 % | sf_cold_low_rhigh | 10 % |
-| no_zero_state | 99.989 % | ff_cold_low_rhigh | at least 90 % |
+| startup | 0.0465 % | sf_cold_low_rlow | 10 % |
+| no_zero_state | 99.996 % | ss_cold_low_rhigh | at least 90 % |
 | supply_current | 18.64 uA | ss_hot_high_rlow | 35 uA |
+| release (our own row's figure, without mismatch) | 3.97 to 30.94 % | ss_hot_low_rlow, ff_cold_high_rhigh | 1.2 to 50 % |
 
-corner_spread misses at the 20 crossings that are cold with high passives (3.36 to 3.43 uA) or hot with
-low passives (7.85 to 8.03 uA). The full table of all 40 crossings is in docs/crossings.md, from the
-same run. No crossing needed to become a corner of signoff/bias.toml.
+corner_spread misses at the 20 crossings that are cold with high passives or hot with low passives.
+The full table of all 40 crossings is in docs/crossings.md, from the same run. No crossing needed to
+become a corner of signoff/bias.toml.
 
 ## Rules the block keeps
 
