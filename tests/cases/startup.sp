@@ -30,23 +30,28 @@ SF xdut.pbias pforce hforce 0 swhold
 VPF pforce 0 pwl(0 {pstart} 10u {pstart} 310u {pstop})
 .model swhold sw vt=0.5 vh=0 ron=1 roff=1e15
 
-* The start-up's sense node. A block without it leaves this load on a loose node at 0 V, so the
-* sweep never sees the start-up turn on and the margin reads 0.
+* The start-up's sense node and M2's source. A block without one of them leaves its load on a loose
+* node at 0 V, so the sweep never sees the start-up turn on (the margin reads 0) or the rail check
+* has one net less to look at.
 RSENSE xdut.x 0 1e15
+RSOURCE xdut.s2 0 1e15
 
 .control
-* The kit's res_xhigh_po model turns negative past about 100 V across the body, and a time step can
-* land on that root (s2 at 1e5 V, nbias above VDD). A transient whose labelled nets leave the rails
-* is therefore repeated once with a 5 ns step, and a second miss is an error.
+* The kit's res_xhigh_po model turns negative past about 100 V across the body, and an operating
+* point or a time step can land on that root (s2 far outside the rails, nbias above VDD). A transient
+* whose probed nets leave the rails is therefore repeated once with a finer step (5 ns, or 50 ns for
+* the slow ramp) and its operating point solved by gmin stepping alone, and a second miss is an error. The bound is 0.3 V past either
+* rail, because x and the cascode nodes kick a little below VSS on a real ramp, and x is left out.
 
 * forced start: pbias held at VSS, then released; the loop settles from above to I_final
 tran 20n 30u
-let top = v(vdd)[0] + 0.1
+let top = v(vdd)[0] + 0.3
 set top = $&top
-set rails = "vecmax(v(xdut.nbias)) > $top or vecmax(v(xdut.pbias)) > $top or vecmax(v(xdut.vcas)) > $top or vecmax(v(xdut.iref)) > $top or vecmin(v(xdut.nbias)) < -0.1 or vecmin(v(xdut.pbias)) < -0.1 or vecmin(v(xdut.vcas)) < -0.1 or vecmin(v(xdut.iref)) < -0.1"
+set rails = "vecmax(v(xdut.nbias)) > $top or vecmax(v(xdut.pbias)) > $top or vecmax(v(xdut.vcas)) > $top or vecmax(v(xdut.iref)) > $top or vecmax(v(xdut.s2)) > $top or vecmin(v(xdut.nbias)) < -0.3 or vecmin(v(xdut.pbias)) < -0.3 or vecmin(v(xdut.vcas)) < -0.3 or vecmin(v(xdut.iref)) < -0.3 or vecmin(v(xdut.s2)) < -0.3"
 let outside = $rails
 if outside
   echo "note: the forced start left the rails and is repeated with a 5 ns step"
+  option noopiter
   tran 20n 30u 0 5n
   let outside = $rails
   if outside
@@ -92,6 +97,7 @@ tran 50n 20u uic
 let outside = $rails
 if outside
   echo "note: the supply ramp left the rails and is repeated with a 5 ns step"
+  option noopiter
   tran 50n 20u 0 5n uic
   let outside = $rails
   if outside
@@ -115,6 +121,7 @@ tran 50n 22u
 let outside = $rails
 if outside
   echo "note: the release from zero left the rails and is repeated with a 5 ns step"
+  option noopiter
   tran 50n 22u 0 5n
   let outside = $rails
   if outside
@@ -148,8 +155,9 @@ reset
 tran 1u 310u
 let outside = $rails
 if outside
-  echo "note: the forced-down ramp left the rails and is repeated with a 5 ns step"
-  tran 1u 310u 0 5n
+  echo "note: the forced-down ramp left the rails and is repeated with a 50 ns step"
+  option noopiter
+  tran 1u 310u 0 50n
   let outside = $rails
   if outside
     echo "Error: the forced-down ramp left the rails twice"

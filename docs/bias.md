@@ -71,6 +71,7 @@ agreed.
 | vcas | labelled net | cascode gate of the sink mirror (drain of M6c and MWS) and gate of M2c |
 | iref | labelled net | drain of M5c, the reference input of the sink mirror |
 | vpc | net | gate of the PMOS cascodes |
+| x | net | start-up sense node (drain of MSU1 and MSU2, gate of MSU3 and MSU4), probed by the start-up bench for the release margin, so the layout must label it as well |
 
 The design currents at tt are 2 x 2.5 uA in the core, 5 uA into iref, 1.25 uA into vcas, 0.37 uA in
 the vpc branch and 0.08 uA in MSU1, 11.70 uA in all (the current bench reads 11.76 uA).
@@ -171,9 +172,12 @@ into a forced start, in which pbias is held at VSS for 2 us and then let go, so 
 above. The supply ramp and the release from zero are taken against it, as before. The post script
 tests/cases/startup_post.py refuses a run whose anchor lies outside 0.5 to 2 times the sink current
 that the sizing predicts at that corner without mismatch. Each transient is checked on nbias, pbias,
-vcas and iref, and one that leaves the rails by 0.1 V is repeated once with a 5 ns step. A second miss
-is an error. In the signoff run below this retry was needed once, by sample 31 at ss_hot_low, whose
-supply ramp had landed on the resistor's second root. docs/bias_benches.md describes the bench.
+vcas, iref and s2, and one that goes more than 0.3 V past either rail is repeated once with a finer
+time step and its operating point solved by gmin stepping alone. A second miss is an error. The bound
+leaves room for the small kicks below VSS of a real ramp (x reached -0.14 V on one), while every false
+solution we saw had a net volts or more outside. In the signoff run below this retry was needed once,
+by sample 31 at ss_hot_low, whose supply ramp had landed on the resistor's second root.
+docs/bias_benches.md describes the bench.
 
 ### States of the loop
 

@@ -92,6 +92,17 @@ The deck voids the run with an `Error:` line when it would prove nothing:
   of mode 2 would sit on a loose node
 - the four sinks carry more than 1 % of their normal current while held in mode 2
 - x is already above VDD/2 at the start of mode 3, so the start-up is on at I_final
+- a transient left the rails twice (below)
+
+Every transient is checked on nbias, pbias, vcas, iref and s2 (M2's source, held defined by a 1e15 ohm
+load like x). The kit's res_xhigh_po model lowers its body resistance with the voltage across it and
+turns negative at about 100 V, so ngspice can land on a second root with s2 at 1e4 to 1e8 V, or with
+pbias at -0.58 V and 72 uA a sink, from an operating point or from a time step. A transient whose
+probed nets go more than 0.3 V past either rail is repeated once with `option noopiter` (its operating
+point by gmin stepping alone) and a finer step (5 ns, or 50 ns for the 310 us ramp), and printed as a
+`note:` line. A second miss is an `Error:` line. x is not checked, because it kicks to about -0.14 V
+below VSS on a real supply ramp. The test case "startup outside the rails" tightens the bound on nbias
+so that every run crosses it, and the run must fail.
 
 We hold the labelled nets with switches rather than `.ic`, because on the extracted block `.ic` with
 `uic` would reach only one piece of a net.
