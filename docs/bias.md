@@ -121,14 +121,14 @@ docs/mismatch.md (the Monte Carlo bench).
 ## Predictions against simulation
 
 The sizing's predictions at tt and at each row's worst corner, from `python3 sizing/size_bias.py` (run
-size-1 of docs/sizing.md), beside the signoff run above.
+size-1 of docs/sizing.md, unchanged in these figures by the later runs), beside the signoff run above.
 
 | figure | predicted tt | simulated tt | predicted worst | simulated worst |
 |---|---|---|---|---|
 | row 1, line regulation (%/V) | 0.30 | 0.398 | 0.55 (ss_cold_low) | 0.643 (ff_cold_low_rhigh) |
 | row 3, compliance (%) | 0.11 | 0.085 | 0.20 (ss_cold_low) | 0.166 (ff_cold_low_rhigh) |
 | row 5, current into VDD (uA) | 11.70 | 11.76 | 18.46 (ss_hot_high_rlow) | 18.64 (ss_hot_high_rlow) |
-| sink sigma (%) | 0.86 | 0.93 to 1.07 | 1.10 (ff_cold_low_rhigh) | 1.18 to 1.35 (ff_cold_low_rhigh) |
+| sink sigma (%) | 0.86 | 0.82 to 1.11 | 1.10 (ff_cold_low_rhigh) | 1.05 to 1.41 (ff_cold_low_rhigh) |
 
 Row 5 agrees within 1 %. Three predictions are off by more than 20 %:
 
@@ -139,10 +139,11 @@ Row 5 agrees within 1 %. Three predictions are off by more than 20 %:
   Row 1 is still five times under its limit.
 - Row 3 at tt is 29 % high. The cause is not established. Both figures are under a tenth of the
   limit.
-- Sigma of the worst of the four sinks is 22 % above its prediction at ff_cold_low_rhigh. The mean
-  over the four sinks is 1.25 %, 14 % above, and a 50-sample sigma has a standard error of about 10 %,
-  so part of the gap is the draw. The sizing's target of 1.2 % at the worst Monte Carlo corner (review
-  case S3) is missed by the worst sink (1.35 %) while the row's 1.5 % is met.
+- Sigma of the worst of the four sinks is 28 % above its prediction at ff_cold_low_rhigh. The mean
+  over the four sinks is 1.23 %, 12 % above, and a 50-sample sigma has a standard error of about 10 %,
+  so part of the gap is the draw (the run before the start-up repair, with other draws, read 1.18 to
+  1.35 %). The sizing's target of 1.2 % at the worst Monte Carlo corner (review case S3) is missed by
+  the worst sink (1.41 %) while the row's 1.5 % is met.
 
 The sizing is not mended for these yet. Tables of narrow fingers, or Mpb drawn with 2 um fingers,
 would settle the first.

@@ -11,10 +11,10 @@ open points of docs/bias.md.
 |---|---|---|---|
 | R1 | Shared diffusion joins nets | Unit tests in src/prim/mos.rs: joining_strip_is_refused_with_position, dummy_on_two_nets_is_refused, dummy_gate_off_bulk_is_refused, gate_on_a_strip_net_is_refused, different_sources_break_with_dummies, no_conductor_carries_two_nets, lone_gate_bus_keeps_the_tap_clear_of_poly_contacts; in src/prim/mirror.rs wide_swing_nets and cascode_and_simple_nets (every finger's nets in the netlist). LVS and DRC in `signoff run signoff/prims.toml` on pair_n, pair_p, pair_n_abab, the two-row pair_n2, and the mirrors mir_simple_n, mir_cas_n, mir_ws and mir_ws_p, whose cascode rows share no net between devices and are parted by diffusion breaks with a dummy on each side. `make check-rings` (checks/rings_dummies.py, in CI) proves on every built cell, from KLayout's connectivity, the asked-for dummies at both ends of every matched row, each gate tied to the bulk and no dummy joining two nets; tests/test_rings_dummies.py has its failing cases (a missing end dummy at either end, a dummy gate on a signal net or on a tap that is not the bulk net, a dummy across two nets, a dummy with diffusion on one side only, unequal dummy counts in both orders). | Covered, with one change to the plan: signoff's LVS did not drop our dummies (gate on B, drain and source on S) as shorted devices, so the subcircuits list every dummy (XDUM) and LVS matches them device for device. A diode-connected device (M1 of the simple mirror, M3 of the cascode mirror, MWS) is allowed only where the mirror names the net as joined outside the row; the row check still refuses a gate on a strip net otherwise. |
 | R2 | Row 1 out of reach with short, uncascoded devices | sizing/size_bias.py predicts row 1 from its tables for every candidate (docs/sizing.md, Long L against PMOS cascodes, with the simulated figures of run r2-1); the chosen core is L = 4 um with M2c and PMOS cascodes. The supply bench reads 0.643 %/V worst (ff_cold_low_rhigh) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic, and the 40 crossings 0.665 %/V worst (docs/crossings.md) | Covered on the schematic; the extracted block is pending (layout) |
-| R3 | A sink halved as a whole cannot fail row 3 or the sigma rows | Fault entries of signoff/bias.toml with patches: sink1_halved (ratio_band_out1, caught with a mean of 50.2 %), sink1_cascode_halved (compliance, a miss at 0.302 %; the same row reads 0.166 % with the whole sink halved, run once as an entry and dropped because the locked pending list has no row for it), sink1_cascode_halved_band (ratio_band_out1, caught at 95.06 %), sink1_cascode_gate (compliance, caught at 99.98 %), in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic (docs/bias.md, Planted faults). For the primitive, tests/mirror_bench.py reads an output 2 % wider as a 2.03 % error on that output alone | Covered, with the compliance misses that S1 expects: sink1_cascode_halved listed in signoff/pending, the whole-sink one recorded in docs/bias.md |
+| R3 | A sink halved as a whole cannot fail row 3 or the sigma rows | Fault entries of signoff/bias.toml with patches: sink1_halved (ratio_band_out1, caught with a 3 sigma band of 47.7 to 52.2 %), sink1_halved_compliance (compliance, a miss at 0.166 %), sink1_cascode_halved (compliance, a miss at 0.302 %), sink1_cascode_halved_band (ratio_band_out1, caught at 94.90 %), sink1_cascode_gate (compliance, caught at 99.98 %), in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic after the start-up repair (docs/bias.md, Planted faults). For the primitive, tests/mirror_bench.py reads an output 2 % wider as a 2.03 % error on that output alone | Covered, with the two compliance misses that S1 and the plan expect, both listed in signoff/pending |
 | R4 | Benches did not print the figures the lock reads | tests/cases/supply.sp, compliance.sp, startup.sp, current.sp, ripple.sp and the command tests/cases/mismatch.py print exactly the figures of the rows; every row has a value in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic; tests/bias_bench.py and tests/mismatch_test.py check them on known netlists | Covered on the schematic |
 | R5 | The zero-state figure could not fail | startup.sp holds nbias at 0 V and pbias at VDD through switches and refuses a run where the sinks carry current while held or the nets are missing; with the start-up devices removed (fault startup_removed_zero_state) zero_state_pct reads 0.0004 % and the row fails, in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic |
-| R6 | Mismatch judged at tt only | The Monte Carlo rows run at tt, ss_cold_low, fs_cold_low, ff_cold_high and ff_cold_low_rhigh, 50 samples each; the sizing predicts sigma at each (1.10 % worst) and the bench reads 1.35 % worst (out2, ff_cold_low_rhigh) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic; the sizing's 1.2 % target (S3) is missed by the worst sink |
+| R6 | Mismatch judged at tt only | The Monte Carlo rows run at tt, ss_cold_low, fs_cold_low, ff_cold_high and ff_cold_low_rhigh, 50 samples each; the sizing predicts sigma at each (1.10 % worst) and the bench reads 1.41 % worst (out2, ff_cold_low_rhigh) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic after the start-up repair | Covered on the schematic; the sizing's 1.2 % target (S3) is missed by the worst sink |
 | R7 | Pending wildcards hide regressions | signoff/pending names every failing item of signoff/prims.toml and signoff/bias.toml by full key, and prims now has none: every cell is drawn and `signoff run signoff/prims.toml` ends SIGNOFF PASS. Every cell is configured (layout = "" until drawn), every row and goal of both limits files is in a configuration, and every planted fault of the plan is a [[fault]] entry, so signoff itself keeps the list complete. `signoff lock` passes. | Covered, with three limits. Stretch rows and cells with no layout are only noted by signoff, and a pending row under which nothing fails is refused, so they cannot stand there by key. trim, ptat and bias-sg13g2 stay as NAME:* rows because they have no configuration yet. |
 | R8 | Supply current has no margin at the fast hot corner | The sizing holds 12 uA at tt and 23 uA worst (tests/sizing_test.py refuses each budget 0.01 uA short); the current bench reads 11.76 uA at tt and 18.64 uA worst (ss_hot_high_rlow) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic, and 18.64 uA over the 40 crossings | Covered on the schematic |
 | R9 | Compliance fails at the fast hot corners if sized at tt | Sink rails of 12 x 2 / 4 um (96 um2) at gm/Id 17.7 at tt (`python3 sizing/op_table.py`), rail VDS over vdsat 2.07 at tt; compliance reads 0.166 % worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic. For the primitive mir_ws the mirror bench prints rail_vds_over_vdsat, 1.49, 1.73 and 1.30 at its three corners (docs/mirrors.md) | Covered on the schematic |
@@ -24,9 +24,9 @@ open points of docs/bias.md.
 | C3 | The wide-swing mirror cell does not say what current ib needs | The subcircuit header of every wide-swing mirror and the README state ib = iref/4 (1.25 uA at iref = 5 uA), MWS is sized for it (src/prim/mirror.rs, MWS_SCALE), and the mirror bench feeds ib = 1.25 uA. mirror_ratio is met at tt, ss_cold_low and ff_hot_high on the extracted mir_ws (worst 0.18 %, `signoff run signoff/prims.toml`). The one-device simulation `make review-mws` stands as before | Covered for the primitive; the bias block must feed ib = iref/4 when it is built |
 | L1 | The LEF views were discarded by OpenROAD's reader and drew a message from Magic's `lef read`: lef21 3.0.0-pre.2 ends the MACRO line with a semicolon | src/write/lef.rs drops that semicolon (unit tests macro_line_has_no_semicolon, other_lines_keep_their_semicolons); `make check-lef` (tests/lef_readers.py, in `make test`) reads the kit's technology LEF and every built cell's LEF into OpenROAD and into Magic, and fails on its own bad cases (the old MACRO line, a garbled LEF, a missing LEF, a pin missing, another macro name) | Covered for every cell of CELLS in the Makefile: pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, with pins on met1 to met4 |
 | H1 | The ratio error of a mirror should agree with a hand calculation | Our own row mirror_hand_check in signoff/prims.toml: the simulated error of out1 of the extracted mir_simple_n over 100 lambda (0.9 V - VGS), lambda from a dc sweep of one finger, within 0.7 to 1.4 at tt (0.9996 in `signoff sim signoff/prims.toml mirror_hand`, docs/mirrors.md). tests/mirror_bench.py shows that half-width outputs put it far outside | Covered |
-| S1 | The cascode-halved fault cannot fail row 3 | Each halving fault has an entry for ratio_band_out1 and for compliance, and sink1_cascode_gate shows that compliance can fail (99.98 %); the compliance figures of the halvings are misses (0.166 % and 0.302 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered, the misses recorded in docs/bias.md (one of them in signoff/pending) |
-| S2 | The worst corners of the stack and of mismatch were not locked | ss_hot_high_rlow and ff_cold_low_rhigh are corners of every bench run; ss_hot_high_rlow gives the highest current (18.64 uA) and ff_cold_low_rhigh the largest sigma (1.35 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic; `make crossings` runs the current, compliance, supply and start-up benches at all 40 crossings (docs/crossings.md) | Covered on the schematic |
-| S3 | A 50-sample sigma decides the row by the draw | The sizing targets 1.2 % and predicts 1.10 % worst; the bench reads 1.35 % for the worst sink (mean of the four 1.25 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic. No 300-sample run with a new seed is recorded yet | Open: the worst sink misses the 1.2 % target and the 300-sample run is not made (docs/bias.md, Open points) |
+| S1 | The cascode-halved fault cannot fail row 3 | Each halving fault has an entry for ratio_band_out1 and for compliance, and sink1_cascode_gate shows that compliance can fail (99.98 %); the compliance figures of the halvings are misses (0.166 % and 0.302 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered, both misses listed in signoff/pending and recorded in docs/bias.md |
+| S2 | The worst corners of the stack and of mismatch were not locked | ss_hot_high_rlow and ff_cold_low_rhigh are corners of every bench run; ss_hot_high_rlow gives the highest current (18.64 uA) and ff_cold_low_rhigh the largest sigma (1.41 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic; `make crossings` runs the current, compliance, supply and start-up benches at all 40 crossings (docs/crossings.md) | Covered on the schematic |
+| S3 | A 50-sample sigma decides the row by the draw | The sizing targets 1.2 % and predicts 1.10 % worst; the bench reads 1.41 % for the worst sink (mean of the four 1.23 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic after the start-up repair. No 300-sample run of the mismatch bench with a new seed is recorded yet | Open: the worst sink misses the 1.2 % target and the 300-sample run is not made (docs/bias.md, Open points) |
 | S4 | The reference-current rule breaks with a PMOS cascode | The reference fingers are the PMOS ones on iref, which are M5c's here, and the width check reads M5c from the sizing (tests/mismatch_test.py) | Covered |
 | F1 | Long L cannot meet row 1 | The block has M2c on vcas and PMOS cascodes on vpc; without them the sizing's candidates read 8 to 20 %/V (docs/sizing.md, run r2-1); the chosen block reads 0.643 %/V worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic |
 | F2 | The pbias-to-nbias start-up injector latches | MSU3 pulls pbias towards VSS (and MSU4 pulls vpc); row 4 is met at the locked corners in `signoff run signoff/bias.toml` and at all 40 crossings, worst 0.0465 % (`make crossings` of 2026-12-25, docs/crossings.md) | Covered on the schematic |
