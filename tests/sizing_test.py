@@ -217,16 +217,16 @@ def main():
         expect("12.01 uA against 12 uA", any("tt, past the 12 uA budget" in r for r in reasons),
                "; ".join(reasons) or "accepted")
 
-        # start-up release at tt by hand: MSU1 scaled as W/L from the longest pfet table, times M1's W/L over MSU2's
+        # start-up release at tt in closed form: MSU1 scaled as W/L from the longest pfet table, times M1's W/L over MSU2's
         d = design.devices
         pfet = kit.mos("pfet_01v8", tt)
         longest = float(pfet.lengths[-1])
         pull = pfet.density(longest, tt.vdd, tt.vdd / 2) * d["MSU1"].width * longest / d["MSU1"].length
-        by_hand = 100 * pull * (d["M1"].width / d["M1"].length) / (d["MSU2"].width / d["MSU2"].length)
-        by_hand /= figures["tt"]["op"]["i1"]
+        closed_form = 100 * pull * (d["M1"].width / d["M1"].length) / (d["MSU2"].width / d["MSU2"].length)
+        closed_form /= figures["tt"]["op"]["i1"]
         script = figures["tt"]["release_pct"]
-        expect("release at tt", abs(script / by_hand - 1) <= 0.05,
-               f"MSU1 {1e3 * pull:.1f} nA at x = VDD/2; script {script:.2f} %, by hand {by_hand:.2f} % (within 5 %)")
+        expect("release at tt", abs(script / closed_form - 1) <= 0.05,
+               f"MSU1 {1e3 * pull:.1f} nA at x = VDD/2; script {script:.2f} %, closed form {closed_form:.2f} % (within 5 %)")
 
         # MSU2 one grid step either side of each release limit
         limits = [
