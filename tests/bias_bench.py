@@ -458,7 +458,7 @@ def main():
     )
 
     # a rail bound that every run crosses: the retry with a 5 ns step crosses it too, so the run fails
-    tight_text = benches["startup"].replace("vecmin(v(xdut.nbias)) < -0.1", "vecmin(v(xdut.nbias)) < 10", 1)
+    tight_text = benches["startup"].replace("vecmin(v(xdut.nbias)) < -0.3", "vecmin(v(xdut.nbias)) < 10", 1)
     if tight_text == benches["startup"]:
         expect("startup outside the rails", False, "the deck has no rail check on nbias to tighten")
     else:
