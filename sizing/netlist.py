@@ -90,8 +90,10 @@ def run(folder, deck):
     """Runs one deck in a fresh folder with one thread and returns ngspice's output."""
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
+    # ng_nomodcheck as in signoff's runs: MSU1's model bin has a negative Pclm at -40 C, which the
+    # model check would stop on
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+        handle.write("set num_threads=1\nset ng_nomodcheck\n")
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck)
     try:

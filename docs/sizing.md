@@ -273,8 +273,10 @@ We ran the start-up bench on the schematic at tt, ff_hot_low, ff_cold_high and s
 voltages, and works the release formula again with ngspice's currents in place of the tables (run
 su-4). Each current is at x = VDD/2 and, for MSU2, at the predicted release gate. The 2 um rows are
 the same devices drawn with 2 um fingers and scaled back to the drawn width. At ss_cold_low
-crosscheck.py stops on the kit's model check (Pclm of MSU1's bin is negative at -40 C), so that column
-comes from the same deck run with `set ng_nomodcheck`, as signoff runs it (run su-5).
+crosscheck.py stopped on the kit's model check (Pclm of MSU1's bin is negative at -40 C), so that
+column came from the same deck run with `set ng_nomodcheck`, as signoff runs it (run su-5). The
+sizing's ngspice runs now set it too, and `python3 sizing/crosscheck.py --startup --corner
+ss_cold_low` gives the same 10.19 % (2026-12-25).
 
 | figure | tt | ff_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
