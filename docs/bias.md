@@ -243,6 +243,35 @@ at 1.2 % or more on every one of 40 samples at sf_cold_low, ss_cold_low, ss_hot_
 ff_cold_low_rhigh. The ramp lags a little, so it reads 3 to 4 % of its value low against operating
 points bisected on x (tests/bias_bench.py).
 
+### 300 samples with seeds of their own
+
+`make mc-startup JOBS=4` (tests/mc_startup.py, outside CI) ran the start-up bench on the schematic
+with seeds 3001 to 3300 at each corner, 1500 runs in 34 minutes on four cores (2026-12-25, the design
+and deck of this section). It takes signoff's own deck for the corner and changes only the seed, and it
+applies the post script's anchor window and a rail check of its own on every operating point that a
+run prints.
+
+| corner | samples | meet row 4 and release_margin | failed runs | worst start-up (%) | lowest zero state (%) | lowest release margin (%) | anchor ratio |
+|---|---|---|---|---|---|---|---|
+| sf_cold_low | 300 | 299 | 1 (seed 3213) | 0.168 | 100.0 | 6.86 (seed 3246) | 0.90 to 1.11 |
+| ss_cold_low | 300 | 299 | 1 (seed 3206) | 0.163 | 100.0 | 8.28 (seed 3246) | 0.90 to 1.12 |
+| ss_hot_low | 300 | 300 | 0 | 0.0091 | 99.99 | 5.32 (seed 3246) | 0.93 to 1.08 |
+| ff_cold_low_rhigh | 300 | 300 | 0 | 0.038 | 99.99 | 10.77 (seed 3246) | 0.89 to 1.12 |
+| tt | 300 | 300 | 0 | 0.0012 | 100.0 | 10.19 (seed 3246) | 0.92 to 1.10 |
+
+No sample that ran to the end missed row 4 or came near the 1.2 % floor. Seed 3246 gives the lowest
+margin everywhere, because a seed draws the same normalised mismatch at every corner. The two failed
+runs are listed misses:
+
+- ss_cold_low seed 3206. The forced start's first operating point sat on the resistor model's second
+  root (s2 at -2.61 V). The deck caught it and its retries gave normal figures (start-up 0.028 %, zero
+  state 100 %, release 9.96 %), but the runner counts any printed operating point outside the rails as
+  a failed run, so this die stays listed.
+- sf_cold_low seed 3213. The forced-down ramp left the rails and its retry with a 50 ns step stalled
+  on time steps at nbias, so the run hit the runner's 600 s guard and gave no figures. An earlier run
+  of the same die with the deck before the s2 check gave a start-up error of 0.003 % and a zero state
+  of 100 %. Under signoff such a run would end at the bench's time-out and fail its rows.
+
 ## Planted faults
 
 Each fault is a patch to a copy of the generator, applied by signoff, and the block's schematic is

@@ -36,4 +36,4 @@ open points of docs/bias.md.
 | M2 | The start-up bench's I_final can sit on the low equilibrium | tests/cases/startup.sp has no operating point any more: I_final is the settled current of a forced start (T2). tests/bias_bench.py shows that a .nodeset on a low state moves no figure | Covered on the schematic |
 | T1 | A release set by two currents that both scale with the core has no threshold and no current at zero | MSU1 stays a pull-up from VDD that exists at zero current; MSU2 senses nbias at M1's length and a third of its W/L, so the threshold is set by that size against MSU1 (sizing/size_bias.py predicts it at every corner; docs/sizing.md compares it with simulation). The bench's release_margin_pct reads the threshold at every locked corner, and `make crossings` at all 40 crossings (docs/bias.md, docs/crossings.md) | Covered on the schematic. The share is a third, not the sixth first tried: at a sixth the threshold reached 52 to 70 % at five crossings and a half-on equilibrium appeared at tt_cold_high_rlow |
 | T2 | Proving I_final by op and ramp agreeing turns a real latch into a bench error | The forced start (pbias held at VSS for 2 us, then released) is the anchor; tests/cases/startup_post.py refuses an anchor outside 0.5 to 2 times the sizing's current at the corner (tests/test_startup_post.py covers each edge, a garbled value, a missing line and a missing corner); with the start-up removed the bench still reads about 100 % error and 0 % zero state (tests/bias_bench.py and the faults startup_removed and startup_removed_zero_state) | Covered on the schematic |
-| T3 | Forty samples rarely draw a one-in-a-hundred latch | The bench prints release_margin_pct on every sample, and our own row release_margin holds it at the four start-up corners on every one of 40 samples, at least 1.2 %, twice the highest stall current found (no low equilibrium was found). The early-release fault entry startup_early_release is judged by that row | Covered on the schematic for the row. The fault is not caught, because the old release (about 4 % at tt) clears a limit set by the loop's own states; it stands in signoff/pending with its figure |
+| T3 | Forty samples rarely draw a one-in-a-hundred latch | The bench prints release_margin_pct on every sample, and our own row release_margin holds it at the four start-up corners on every one of 40 samples, at least 1.2 %, twice the highest stall current found (no low equilibrium was found). The early-release fault entry startup_early_release is judged by that row. `make mc-startup` (seeds 3001 to 3300, 2026-12-25): 1498 of 1500 runs met row 4 and the row, lowest margin 5.32 % (ss_hot_low seed 3246); two runs failed on the resistor model's second root and are listed in docs/bias.md | Covered on the schematic for the row, with the two failed runs of the 300-sample run listed. The fault is not caught, because the old release (about 4 % at tt) clears a limit set by the loop's own states; it stands in signoff/pending with its figure |
