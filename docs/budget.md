@@ -16,6 +16,15 @@ row from earlier timed runs.
 | margin | 10 | |
 | whole .ci/run | 80 | 19 min 5 s wall, 33 CPU-minutes (29 min 16 s user, 3 min 50 s system), in the latest run below, with fourteen cells (the two ring cells new), the ring and dummy check, the bias block's schematic with its benches, Monte Carlo and faults, and every test script of `make test`. The run before the rings took 19 min 14 s and 33 CPU-minutes |
 
+After the start-up repair the start-up bench runs four transients (one of them a 310 us ramp) instead
+of an operating point and two, about 5 CPU-seconds a run, and it runs 160 more times for the three rows
+held on 40 samples, plus the early-release and whole-sink compliance entries. A clean-clone .ci/run of
+2026-12-25 at that state took 32 min 30 s wall and 77 CPU-minutes (70 min 57 s user, 6 min 25 s
+system), pinned to four cores (taskset -c 4,5,6,7), not two: 401 s wall for the spec check of
+`signoff run signoff/bias.toml` and 1016 s for its 11 fault entries, and 241 s for tests/bias_bench.py.
+That is close to the 80 CPU-minute ceiling above and within the plan's 120. It was not timed on two
+cores, so the two-core wall time is not known; at 77 CPU-minutes it cannot be under 39 minutes.
+
 The runs were made on a fresh clone with an empty HOME, pinned to two cores:
 
 ```

@@ -18,7 +18,7 @@ open points of docs/bias.md.
 | R7 | Pending wildcards hide regressions | signoff/pending names every failing item of signoff/prims.toml and signoff/bias.toml by full key, and prims now has none: every cell is drawn and `signoff run signoff/prims.toml` ends SIGNOFF PASS. Every cell is configured (layout = "" until drawn), every row and goal of both limits files is in a configuration, and every planted fault of the plan is a [[fault]] entry, so signoff itself keeps the list complete. `signoff lock` passes. | Covered, with three limits. Stretch rows and cells with no layout are only noted by signoff, and a pending row under which nothing fails is refused, so they cannot stand there by key. trim, ptat and bias-sg13g2 stay as NAME:* rows because they have no configuration yet. |
 | R8 | Supply current has no margin at the fast hot corner | The sizing holds 12 uA at tt and 23 uA worst (tests/sizing_test.py refuses each budget 0.01 uA short); the current bench reads 11.76 uA at tt and 18.64 uA worst (ss_hot_high_rlow) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic, and 18.64 uA over the 40 crossings | Covered on the schematic |
 | R9 | Compliance fails at the fast hot corners if sized at tt | Sink rails of 12 x 2 / 4 um (96 um2) at gm/Id 17.7 at tt (`python3 sizing/op_table.py`), rail VDS over vdsat 2.07 at tt; compliance reads 0.166 % worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic. For the primitive mir_ws the mirror bench prints rail_vds_over_vdsat, 1.49, 1.73 and 1.30 at its three corners (docs/mirrors.md) | Covered on the schematic |
-| R10 | CI budget given on 8 cores and without the faults | docs/budget.md: the latest clean-clone .ci/run of 2026-12-25 pinned to two cores took 19 min 5 s wall and 33 CPU-minutes, with fourteen cells, the ring and dummy check, the bias block's benches at 14 corners, Monte Carlo at 5 corners and its 9 fault entries. Fault builds remake only their own cell (`make pair_n`, `make mir_ws_ring`, `make bias-cell`) | Covered for what exists; the layout's DRC, LVS and extraction are still to be measured |
+| R10 | CI budget given on 8 cores and without the faults | docs/budget.md: the latest clean-clone .ci/run of 2026-12-25 pinned to two cores took 19 min 5 s wall and 33 CPU-minutes, with fourteen cells, the ring and dummy check, the bias block's benches at 14 corners, Monte Carlo at 5 corners and its 9 fault entries. Fault builds remake only their own cell (`make pair_n`, `make mir_ws_ring`, `make bias-cell`) and, after the start-up repair, 32 min 30 s wall and 77 CPU-minutes pinned to four cores (docs/budget.md) | Covered for what exists, though the run after the start-up repair was timed on four cores, not two; the layout's DRC, LVS and extraction are still to be measured |
 | C1 | No binding row holds the sinks to 5 uA at tt | Our own row sink_current_tt in signoff/bias.toml; 5.048 uA in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic; pending for the extracted block |
 | C2 | The mismatch bench has no defined way to read the reference current | tests/cases/mismatch.py sums the drain currents of the PMOS fingers whose drain is on iref (M5c), found by net and type in the hierarchy or the flat netlist, and fails when their width is not M5c's; tests/mismatch_test.py covers a missing finger, a renamed net, an NMOS-only iref and a flat copy (docs/mismatch.md) | Covered |
 | C3 | The wide-swing mirror cell does not say what current ib needs | The subcircuit header of every wide-swing mirror and the README state ib = iref/4 (1.25 uA at iref = 5 uA), MWS is sized for it (src/prim/mirror.rs, MWS_SCALE), and the mirror bench feeds ib = 1.25 uA. mirror_ratio is met at tt, ss_cold_low and ff_hot_high on the extracted mir_ws (worst 0.18 %, `signoff run signoff/prims.toml`). The one-device simulation `make review-mws` stands as before | Covered for the primitive; the bias block must feed ib = iref/4 when it is built |
