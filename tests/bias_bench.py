@@ -29,8 +29,8 @@ FIGURES = {
 
 # Our own decks for the hand checks. The op runs get tight tolerances, because the line figure
 # rests on a change of 0.4 % and the default ones leave about 0.002 % of noise in each current.
-# They carry the benches' hints, because without them the op at 1.8 V of the block with MSU2 at
-# 1.335 by 4 um ends at pbias -0.68 V with 133 uA in each sink.
+# They carry the benches' hints, because a plain op can land on the res_xhigh_po model's second
+# root (with MSU2 at 1.335 by 4 um it ended at pbias -0.68 V with 133 uA in each sink).
 HAND_OP = """* hand_op: sink currents and supply current of bias at one supply
 VDD vdd 0 {vdd}
 VO1 h1 0 0.9

@@ -30,6 +30,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, CASES)
 import startup_post  # noqa: E402
 from bench_post import PostError  # noqa: E402
+from spice_run import BenchError, read_figures  # noqa: E402
 
 CORNERS = ["sf_cold_low", "ss_cold_low", "ss_hot_low", "ff_cold_low_rhigh", "tt"]
 FIRST_SEED = 3001
@@ -177,21 +178,11 @@ def read_log(text, vdd):
     if not all(math.isfinite(value) for value in anchors):
         raise RunError(f"anchor_ua is {anchors}")
 
-    figures = {"anchor_ua": anchors}
-    for name, count in FIGURES.items():
-        found = re.findall(rf"^{name} = (.*)$", text, re.M)
-        if len(found) != count:
-            raise RunError(f"expected {count} {name} line(s), found {len(found)}")
-        values = []
-        for entry in found:
-            try:
-                value = float(entry.strip())
-            except ValueError:
-                raise RunError(f"unparsed {name} value '{entry.strip()}'")
-            if not math.isfinite(value):
-                raise RunError(f"{name} is {entry.strip()}")
-            values.append(value)
-        figures[name] = values
+    try:
+        figures = read_figures(text, FIGURES, "the run log")
+    except BenchError as err:
+        raise RunError(str(err))
+    figures["anchor_ua"] = anchors
     return figures
 
 

@@ -12,17 +12,22 @@ class PostError(Exception):
     pass
 
 
-def figure(name):
-    """The one positive value that the deck printed as `name = value` in $SIGNOFF_DIR/run.log."""
+def run_log():
+    """The path and text of $SIGNOFF_DIR/run.log."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise PostError("SIGNOFF_DIR is not set")
     log = os.path.join(folder, "run.log")
     try:
         with open(log) as handle:
-            text = handle.read()
+            return log, handle.read()
     except OSError as err:
         raise PostError(f"cannot read {log} ({err.strerror})")
+
+
+def figure(name):
+    """The one positive value that the deck printed as `name = value` in $SIGNOFF_DIR/run.log."""
+    log, text = run_log()
     found = re.findall(rf"^{name} = (.*)$", text, re.M)
     if len(found) != 1:
         raise PostError(f"expected one {name} line in {log}, found {len(found)}")

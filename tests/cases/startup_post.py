@@ -6,7 +6,7 @@ import re
 import sys
 import tomllib
 
-from bench_post import ROOT, PostError
+from bench_post import ROOT, PostError, run_log
 
 OUTPUTS = 4
 WINDOW = (0.5, 2.0)
@@ -62,16 +62,10 @@ def check(values, expected):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
         corner = os.environ.get("SIGNOFF_CORNER")
-        if not folder or not corner:
+        if not os.environ.get("SIGNOFF_DIR") or not corner:
             raise PostError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
-        log = os.path.join(folder, "run.log")
-        try:
-            with open(log) as handle:
-                text = handle.read()
-        except OSError as err:
-            raise PostError(f"cannot read {log} ({err.strerror})")
+        _, text = run_log()
         sizing = os.environ.get("TONMIR_SIZING") or os.path.join(ROOT, "sizing", "bias.toml")
         ratios = check(anchors(text), nominal(sizing, corner))
     except PostError as err:
