@@ -119,6 +119,11 @@ echo "release_ua = $&release_ua"
 # so they must not move any figure.
 LOW_NODESET = ".nodeset v(xdut.nbias)=0.35 v(xdut.pbias)={vdd - 0.3}\n"
 
+# Hints at the resistor model's second root: where sample 47 of a signoff draw landed, and a harder
+# push on the four segments of the test sizing
+FALSE_ROOT = os.path.join(CASES, "startup_false_root.sp")
+STRONG_PUSH = os.path.join(CASES, "startup_strong_push.sp")
+
 HAND_RIPPLE = """* hand_ripple: out1 of bias under 30 mV peak-to-peak at 1 MHz, written out for the test
 VDD vdd 0 sin({vdd} 15m 1meg)
 VO1 h1 0 0.9
@@ -361,6 +366,73 @@ def main():
             f"figures) of the default mode, worst {worst:.2g}",
         )
 
+    def with_hints(hints):
+        text = benches["startup"].replace("\n.control\n", "\n" + hints + ".control\n")
+        return text if text.count(hints) == 1 else None
+
+    def moved(values, reference):
+        """Worst change of the anchor in %, of err_20us_pct and zero_state_pct in points, and of the margin."""
+        anchor = max(abs(value / base - 1) * 100 for value, base in zip(values["anchor_ua"], reference["anchor_ua"]))
+        points = max(
+            abs(value - base)
+            for name in ["err_20us_pct", "zero_state_pct"]
+            for value, base in zip(values[name], reference[name])
+        )
+        margin = abs(values["release_margin_pct"][0] - reference["release_margin_pct"][0])
+        return anchor, points, margin
+
+    # Hints at the operating point that sample 47 landed on. The anchor settles to about 1e-5 of its
+    # value, and the hints move where it starts from, so the tolerances are 0.01 % on the anchor,
+    # 0.01 points on the % figures and 0.05 points on the margin. A run on the second root gives an
+    # error or a figure off by whole percent.
+    try:
+        false_root = read_deck(FALSE_ROOT)
+    except ToolError as err:
+        false_root = None
+        expect("startup false root", False, str(err))
+    for mode, init, reference in [("", (), startup), (" hspice mode", ["set ngbehavior=hsa"], startup_hspice)]:
+        name = f"startup false root{mode}"
+        text = with_hints(false_root) if false_root else None
+        if false_root and text is None:
+            expect(name, False, "the deck has no single .control line to put the hints before")
+            continue
+        hinted = attempt(name, text, schematic, FIGURES["startup"], init=init) if text else None
+        if hinted and reference:
+            anchor, points, margin = moved(hinted, reference)
+            expect(
+                name,
+                anchor < 0.01 and points < 0.01 and margin < 0.05,
+                f"anchor_ua {listed(hinted['anchor_ua'], 6)} uA, err_20us_pct {listed(hinted['err_20us_pct'])} %, "
+                f"zero_state_pct {listed(hinted['zero_state_pct'], 6)} %, release_margin_pct "
+                f"{hinted['release_margin_pct'][0]:.6g} % with hints from {os.path.basename(FALSE_ROOT)}; moved by "
+                f"{anchor:.2g} % (anchor, 0.01 allowed), {points:.2g} points (0.01) and {margin:.2g} points (margin, 0.05)",
+            )
+
+    # A harder push, probed once: in the default mode the operating point of the forced start
+    # overflows in the resistor's expression, so the run ends as an error rather than a figure
+    try:
+        strong = read_deck(STRONG_PUSH)
+    except ToolError as err:
+        strong = None
+        expect("startup strong push", False, str(err))
+    text = with_hints(strong) if strong else None
+    if strong and text is None:
+        expect("startup strong push", False, "the deck has no single .control line to put the hints before")
+    elif text:
+        folder = os.path.join(BASE, "startup_strong_push")
+        try:
+            pushed = run_deck(folder, text, schematic, FIGURES["startup"])
+            anchor, points, margin = moved(pushed, startup) if startup else (math.inf,) * 3
+            listed_miss(
+                "startup strong push",
+                anchor < 0.01 and points < 0.01 and margin < 0.05,
+                f"gave figures moved by {anchor:.2g} %, {points:.2g} and {margin:.2g} points",
+            )
+        except BenchError as err:
+            listed_miss("startup strong push", False, f"ended as an error, with no figure ({err})")
+        except ToolError as err:
+            expect("startup strong push", False, f"could not run ({err})")
+
     hinted_text = benches["startup"].replace("\n.control\n", "\n" + LOW_NODESET + ".control\n")
     if hinted_text.count(LOW_NODESET) != 1:
         expect("startup low nodeset", False, "the deck has no single .control line to put the hints before")
@@ -370,7 +442,7 @@ def main():
             hinted = attempt(name, hinted_text, schematic, FIGURES["startup"], init=init)
             if hinted and reference:
                 worst = apart(hinted, reference)
-                listed_miss(
+                expect(
                     name,
                     worst < 0.001,
                     f"anchor_ua {listed(hinted['anchor_ua'], 6)} uA, err_20us_pct {listed(hinted['err_20us_pct'])} %, "

@@ -59,18 +59,18 @@ time. The test below runs both benches in HSPICE mode as well.
 
 ## Start-up
 
-The start-up bench runs four transients from one deck. `.param mode` picks the run, and the control
+The start-up bench runs three transients from one deck. `.param mode` picks the run, and the control
 block moves from one to the next with `alterparam` and `reset`. Switches of 1 ohm closed and 1e15 ohm
-open hold the labelled nets by name (xdut.pbias and xdut.nbias), and every hold lets go at 2 us.
+open hold the labelled nets by name (xdut.pbias and xdut.nbias), and the holds of modes 1 and 2 let go
+at 2 us. Every transient uses Gear integration (below).
 
-| mode | run | hold | figure | read at |
+| mode | run | hold | figures | read at |
 |---|---|---|---|---|
-| 1 | forced start, full VDD, 30 us | pbias at VSS | anchor_ua, per output | 30 us |
+| 1 | forced start, full VDD, then the forced-down ramp, 340 us in all | pbias at VSS until 2 us; pbias on a ramp from 30 us | anchor_ua per output, then release_margin_pct once | 30 us, and where x first rises through VDD/2 |
 | 0 | VDD ramped from 0 to {vdd} in 10 us, every node at 0 V (uic) | none | err_20us_pct, per output | 20 us |
 | 2 | release from zero, full VDD, 22 us | nbias at VSS, pbias at VDD | zero_state_pct, per output | 22 us, 20 us after the release |
-| 3 | forced-down ramp, full VDD, 310 us | pbias on a ramp through a switch | release_margin_pct, once | where x first rises through VDD/2 |
 
-The forced start runs first and sets I_final for the other three. With pbias pulled to VSS the loop
+The forced start runs first and sets I_final for the other figures. With pbias pulled to VSS the loop
 starts from a high current, and after the release it settles from above. The current of each output at
 30 us is its I_final, printed in uA as anchor_ua. From it
 
@@ -78,34 +78,90 @@ starts from a high current, and after the release it settles from above. The cur
     zero_state_pct = 100 I(22 us) / I_final
     release_margin_pct = 100 (I1 + I2 + I3 + I4 at t_x) / (sum of the four I_final)
 
-where t_x is the time at which the start-up's sense node x first rises through VDD/2. In mode 3 pbias
-is held at its I_final value for 10 us and then ramped to VDD in 300 us, about 4 mV/us (from 0.67 V at
-tt), which is slow enough that nbias follows the core current. As the current falls, MSU2 lets go of x
-and MSU1 pulls it up, so release_margin_pct is the current at which the start-up would take over again.
-When x never passes VDD/2, as on a block without the start-up, the margin is printed as 0. A 1e15 ohm
-load from xdut.x to ground keeps that node defined on such a block.
+where t_x is the time at which the start-up's sense node x first rises through VDD/2 after 30 us. The
+forced-down ramp continues the same transient. A unity-gain buffer and a 1 pF capacitor track pbias
+through 1 Mohm until 30 us and then hold it, and a source built on the held value forces pbias from
+30 us on: at its settled value until 40 us, then up to VDD by 340 us, about 4 mV/us (from 0.67 V at
+tt), which is slow enough that nbias follows the core current. Because the source starts at the value
+that pbias already has, closing the switch does not kick the loop. As the current falls, MSU2 lets go
+of x and MSU1 pulls it up, so release_margin_pct is the current at which the start-up would take over
+again. When x never passes VDD/2, as on a block without the start-up, the margin is printed as 0. A
+1e15 ohm load from xdut.x to ground keeps that node defined on such a block.
 
 The deck voids the run with an `Error:` line when it would prove nothing:
 
-- out1 moved by more than 0.1 % in the last 5 us of the forced start, so I_final has not settled
-- nbias is below 0.2 V at the end of the forced start, so nbias is not a net of the block and the hold
-  of mode 2 would sit on a loose node
+- out1 moved by more than 0.1 % between 25 and 30 us, so I_final has not settled
+- nbias is below 0.2 V at 30 us, so nbias is not a net of the block and the hold of mode 2 would sit on
+  a loose node
+- x is already above VDD/2 at 30 us, so the start-up is on at I_final
 - the four sinks carry more than 1 % of their normal current while held in mode 2
-- x is already above VDD/2 at the start of mode 3, so the start-up is on at I_final
 - a transient left the rails twice (below)
 
-Every transient is checked on nbias, pbias, vcas, iref and s2 (M2's source, held defined by a 1e15 ohm
-load like x). The kit's res_xhigh_po model lowers its body resistance with the voltage across it and
-turns negative at about 100 V, so ngspice can land on a second root with s2 at 1e4 to 1e8 V, or with
-pbias at -0.58 V and 72 uA a sink, from an operating point or from a time step. A transient whose
-probed nets go more than 0.3 V past either rail is repeated once with `option noopiter` (its operating
-point by gmin stepping alone) and a finer step (5 ns, or 50 ns for the 310 us ramp), and printed as a
-`note:` line. A second miss is an `Error:` line. x is not checked, because it kicks to about -0.14 V
-below VSS on a real supply ramp. The test case "startup outside the rails" tightens the bound on nbias
-so that every run crosses it, and the run must fail.
+### The resistor's second root
+
+The kit's res_xhigh_po model lowers its body resistance with the voltage across it and turns negative at
+about 100 V, so ngspice can land on a second root with s2 at 1e4 to 1e8 V, or with pbias at -0.58 V and
+72 uA a sink, from an operating point or from a time step. Every solution of that kind we have seen had
+a probed net far outside the rails, and some had every output current at its normal value, so the
+figures alone do not show it. The bench keeps three defences.
+
+1. No operating point is solved for the forced-down ramp, because it continues the forced start. The
+   earlier deck ran the ramp as a transient of its own, whose operating point with pbias held at its
+   I_final value landed on the root for about one run in 600 (sample 47 of `signoff sim
+   signoff/bias.toml startup --schematic --corner ff_cold_low_rhigh --samples 100 --seed 61231` had s2
+   at 1.39e8 V with normal output currents, and both tries left the rails). In the same run with this
+   deck, that sample gave a start-up error of 0.00015 %, a zero state of 99.9999 % and a release margin
+   of 11.83 %, and none of the 100 samples lost a figure (2026-12-26).
+2. The two operating points that remain (the forced start and the release from zero) are solved with s2
+   held at VSS through a switch that lets go at 0.5 us. In both the loop carries no current through R,
+   so the hold carries none in the running solution, while a solution on the second root of a
+   one-segment resistor would need about an ampere through it. The supply ramp starts from 0 V with
+   uic and solves no operating point.
+3. Every transient is checked on nbias, pbias, vcas, iref and s2 (M2's source, held defined by a 1e15
+   ohm load like x). One whose probed nets go more than 0.3 V past either rail is repeated once with
+   `option noopiter` (its operating point by gmin stepping alone) and a finer step (5 ns, or 50 ns for
+   the 340 us run), and printed as a `note:` line. A second miss is an `Error:` line, never a figure.
+   x is not checked, because it kicks to about -0.14 V below VSS on a real supply ramp.
+
+The hold of s2 narrows the root and does not remove it. In the 300-sample run of docs/bias.md one die
+still landed there in both operating points, with about 0.7 A through the hold, and the retry gave its
+figures. On the four-segment resistor of the test sizing,
+hints that put s2 and the first segment's first node at 100 V, with every other net at its running
+value, still drive the forced start's operating point to an overflow in the resistor's expression in
+the default mode, and the run ends as an error (the case "startup strong push" below, a listed miss).
 
 We hold the labelled nets with switches rather than `.ic`, because on the extracted block `.ic` with
 `uic` would reach only one piece of a net.
+
+### Time steps and Gear integration
+
+The forced start and the ramp run as `tran 1u 340u` (no step over 1 us), the supply ramp and the
+release from zero as `tran 200n 20u` and `tran 200n 22u`. Steps are otherwise set by ngspice's local
+truncation error. With the trapezoidal rule, the default, the stiff nodes of the block ring from step to
+step once the steps grow, and the output currents alternate between two values on consecutive points
+(3.997963 and 3.997975 uA at the end of the earlier deck's supply ramp for the test sizing at tt,
+-40 C, 1.62 V, in our own harness). At some dice the swing is much larger: err_20us_pct of the earlier
+deck read 0.186 % at sf_cold_low sample 19, and 0.00013 % for the same die and steps with Gear
+integration. Gear integration (`.option method=gear`) damps the ringing, and with it the figures no
+longer depend on the step.
+
+Each figure of this deck was compared with two fine-step runs of the earlier deck (forced start at
+20 ns, supply ramp and release at 50 ns, forced-down ramp at 1 us), one with the trapezoidal rule as it
+was and one with Gear integration, in `signoff sim` at the 14 corners without mismatch and on the 40
+Monte Carlo samples of each of the four start-up corners (2026-12-26, the same netlist and seeds as
+signoff's):
+
+| figure | tolerance | against fine-step Gear, worst | against fine-step trapezoidal, worst |
+|---|---|---|---|
+| anchor_ua | 0.01 % | 0.0003 % | 0.0003 % |
+| err_20us_pct | 0.01 points | 0.00003 points | 0.19 points (the ringing; 0.031 at the corners) |
+| zero_state_pct | 0.01 points | 0.0002 points | 0.01 points |
+| release_margin_pct | 2 % of the figure | 0.42 % | 1.3 % |
+
+The lowest release margin of those 160 samples, 5.08 % at ss_hot_low sample 31, reads the same in all
+three runs. The tolerances keep a 10 % start-up error from ever reading as 5 %, and a release at
+1.2 % from reading as 2.4 %. A run of the deck takes 2.3 to 2.6 s on one core, against 4.6 to 7.0 s
+for the earlier deck.
 
 ### The post script
 
@@ -119,7 +175,7 @@ prints the least and the greatest ratio as two anchor_ratio lines. The window is
 has to tell the running state from a false state of the loop. The currents themselves are judged by
 the current rows.
 
-### Why I_final no longer comes from an operating point
+### Why I_final does not come from an operating point
 
 Earlier versions of the deck took I_final from an `op` at full VDD. On this block the op can end on a
 solution that no start-up reaches, while the transients settle normally, and every figure divided by
@@ -127,8 +183,7 @@ I_final is then wrong. For example, in a run of `python3 tests/bias_bench.py` on
 own op decks carried `.nodeset` hints, the op at tt and 1.8 V of the test sizing with MSU2 at 1.335 by
 4 um ended at 133 uA in each sink and 283 uA from VDD. An op of the same deck with pbias printed put
 that state at pbias = -0.68 V. The forced start leaves the solver no such choice, because its op is
-taken with pbias held at VSS and the loop then settles in time. The deck has no `.nodeset`, and the ops
-at the start of modes 1, 2 and 3 are all taken under a hold.
+taken with pbias held at VSS and the loop then settles in time. The deck has no `.nodeset`.
 
 The start-up branch is what starts the block. In the test run below, the copy of the netlist without
 Xmsu1 to Xmsu4 gave err_20us_pct = 99.9997 % and zero_state_pct = 0.00045 % on every output, and
@@ -150,20 +205,20 @@ and so on).
 
 ## Figures at tt
 
-From `python3 tests/bias_bench.py`, run on 2026-12-25 on the schematic that tonmir writes from
+From `python3 tests/bias_bench.py`, run on 2026-12-26 on the schematic that tonmir writes from
 tests/cases/bias_sizing.toml, with MSU2 as one finger of 2.665/4 um (a third of M1's W/L), at tt,
 27 C and VDD 1.8 V. The four outputs gave the same figures to the digits shown.
 
 | figure | tt |
 |---|---|
 | idd_ua | 11.648 uA |
-| iout_ua | 5.0009 uA |
+| iout_ua | 5.00092 uA |
 | line_pct_per_v | 1.1232 %/V |
-| dev_pct | 0.0685 % |
-| anchor_ua | 5.0009 uA |
-| err_20us_pct | 0.00126 % |
-| zero_state_pct | 100.000 % |
-| release_margin_pct | 11.58 % |
+| dev_pct | 0.0684 % |
+| anchor_ua | 5.00092 uA |
+| err_20us_pct | 0.000067 % |
+| zero_state_pct | 99.9999 % |
+| release_margin_pct | 11.63 % |
 | out1 change at 1, 10, 100, 200 MHz | 0.309, 0.310, 0.148, 0.212 % |
 | iout_change_pct | 0.310 % (at 10 MHz) |
 
@@ -172,43 +227,41 @@ tests/cases/bias_sizing.toml, with MSU2 as one finger of 2.665/4 um (a third of 
 `python3 tests/bias_bench.py` writes the netlist with target/release/tonmir and runs each deck with
 the header `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`, `.temp 27` and
 `.param vdd=1.8`, in a folder of its own under build/tests/bias_bench/ with one ngspice thread. Its
-run of 2026-12-25 (the one above) took 241 s on one core of a shared machine. It passed every check
-below except the two runs with low `.nodeset` hints, which missed by a hair (see below the table).
+run of 2026-12-26 (`taskset -c 2 python3 tests/bias_bench.py`, with the start-up and compliance decks
+described above) took 166 s on one core. It passed every check below except the strong push, which is
+a listed miss (see The resistor's second root).
 
 | check | expected | result |
 |---|---|---|
-| iout_ua | 4.5 to 5.5 uA, the window of sink_current_tt | 5.0009 uA |
+| iout_ua | 4.5 to 5.5 uA, the window of sink_current_tt | 5.00092 uA |
 | idd_ua | within 5 % of the design currents' 11.70 uA | 11.648 uA |
 | iout_ua and idd_ua against our own op run at 1.8 V | within 0.01 % | equal |
 | line_pct_per_v | 0.1 to 3 %/V | 1.1232 %/V |
 | line_pct_per_v against our own op runs at 1.62, 1.8 and 1.98 V | within 1 % | 1.1232 %/V from the op runs |
-| dev_pct | above 0 and below 0.5 % | 0.0685 % |
-| dev_pct with the cascode gates of sink 1 on out1 instead of vcas | over 10 % on out1, the others unchanged | 99.1 % on out1, 0.0685 % on the others |
+| dev_pct | above 0 and below 0.5 % | 0.0684 % |
+| dev_pct with the cascode gates of sink 1 on out1 instead of vcas | over 10 % on out1, the others unchanged | 99.11 % on out1, 0.0684 % on the others |
 | supply and compliance with `ngbehavior=hsa` | within 1 % of the default mode | equal |
-| anchor_ua, err_20us_pct, zero_state_pct | 4.5 to 5.5 uA, below 1 %, 99 to 101 % | 5.0009 uA, 0.00126 %, 100.000 % |
-| release_margin_pct | 1.2 to 50 %, the sizing's window for the release | 11.58 % |
+| anchor_ua, err_20us_pct, zero_state_pct | 4.5 to 5.5 uA, below 1 %, 99 to 101 % | 5.00092 uA, 0.000067 %, 99.9999 % |
+| release_margin_pct | 1.2 to 50 %, the sizing's window for the release | 11.63 % |
 | anchor_ua against iout_ua of the current bench | within 0.1 % | equal to six digits |
-| release_margin_pct against our own op runs (below) | 0.9 to 1.01 times | 11.58 % against 12.00 %, 0.965 times |
-| startup with `ngbehavior=hsa` | within 0.1 % (anchor_ua) and 0.1 points (the % figures) | worst 0.00000003 |
-| startup with `.nodeset` nbias 0.35 V and pbias VDD - 0.3 V, default and HSPICE mode | within 0.001 % (anchor_ua) and 0.001 points (the % figures) of the same mode without hints | missed, worst 0.0011 in both modes (err_20us_pct 0.00013 % against 0.00126 %) |
+| release_margin_pct against our own op runs (below) | 0.9 to 1.01 times | 11.63 % against 12.00 %, 0.969 times |
+| startup with `ngbehavior=hsa` | within 0.1 % (anchor_ua) and 0.1 points (the % figures) | worst 2e-10 |
+| startup with `.nodeset` nbias 0.35 V and pbias VDD - 0.3 V, default and HSPICE mode | within 0.001 % (anchor_ua) and 0.001 points (the % figures) of the same mode without hints | worst 9e-10 (default) and 2e-10 (HSPICE mode) |
+| startup with the `.nodeset` of tests/cases/startup_false_root.sp (where sample 47 landed), default and HSPICE mode | within 0.01 % (anchor_ua), 0.01 points (err_20us_pct, zero_state_pct) and 0.05 points (release_margin_pct) | 0.0014 %, 0.0014 points and 0.0026 points in both modes |
+| startup with the `.nodeset` of tests/cases/startup_strong_push.sp | the same, or an error and no figure | listed miss, an error (`out of range for ^`) in the default mode |
 | startup_post.py on the run folder at tt with the test sizing | exit 0 | exit 0, anchor_ratio 1.0000 |
 | startup_post.py with a copy of the test sizing whose tt iout_ua puts the anchor at 2.02 times (2.4757 uA) | non-zero exit | exit 1 |
 | the same at 0.495 times (10.1029 uA) | non-zero exit | exit 1 |
-| startup without Xmsu1 to Xmsu4 | zero_state_pct below 1 %, err_20us_pct above 90 %, release_margin_pct 0, anchor_ua within 0.1 % of the block with its start-up | 0.00045 %, 99.9997 %, 0, 5.0009 uA |
+| startup without Xmsu1 to Xmsu4 | zero_state_pct below 1 %, err_20us_pct above 90 %, release_margin_pct 0, anchor_ua within 0.1 % of the block with its start-up | 0.00045 %, 99.9997 %, 0, 5.00091 uA |
 | startup with nbias renamed | the run fails | fails on its own error line |
 | iout_change_pct | 0.01 to 3 %, and the worst of the four frequencies | 0.310 % (at 10 MHz) |
 | out1 at 1 MHz against our own run, read in Python | within 2 % | 0.309 % from the Python reading |
 | every bench with bias missing, and with a bias of three ports | the run fails | fails |
 
-The two runs with low hints are kept as a listed miss: tests/bias_bench.py prints them as MISS
-(listed) and does not fail on them. ngspice applies a `.nodeset` to the first point of a
-`uic` transient as well, so the hinted supply ramp (mode 0) starts with nbias at 0.34 V and pbias at
-1.01 V instead of at 0 V. Both ramps have settled by 20 us, but they end 0.0011 points apart, just past
-the check's 0.001. With the 1.335/4 um MSU2 the two ramps ended 0.0001 points apart. Every other
-figure of the hinted runs (anchor_ua, zero_state_pct, release_margin_pct) agrees with the run without
-hints to six digits, so neither run found a low state. We checked the start of the ramp in a scratch
-copy of the deck on 2026-12-25, with mode 0 alone and with and without the hints (the copy is not
-kept).
+The runs with low hints used to miss the 0.001-point check by a hair, because ngspice applies a
+`.nodeset` to the first point of a `uic` transient as well and the hinted supply ramp started off
+zero. Every op of the bench is now taken with pbias and s2 held, so the hints reach no figure, and both
+runs pass (2026-12-26).
 
 The op runs of these checks use reltol = 1e-6, because the line figure rests on a change of 0.4 % and
 the default tolerances leave about 0.002 % of noise in each current. They carry the same `.nodeset`
