@@ -5,6 +5,8 @@ TONMIR := target/release/tonmir
 CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p mir_ws_ring ring_p rbeta res_wide cdec cap_small
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTEST ?= /usr/bin/python3 -m pytest
+MC_STARTUP_SEED = 52817
+MC_STARTUP_CORNERS = sf_cold_low,ss_cold_low,ss_hot_low,ff_cold_low_rhigh,tt
 MIRROR_RING_SED = sed -e '1s|.*|* mirror_ring: the mirror bench on mir_ws_ring (written from mirror.sp by make tests/cases/mirror_ring.sp)|' \
 	-e 's|^XDUT \(.*\) mir_ws$$|XDUT \1 mir_ws_ring|'
 
@@ -24,9 +26,15 @@ bias: bias-cell
 crossings: bias-cell
 	python3 tests/crossings.py
 
-# Start-up bench at 300 Monte Carlo samples a corner, seeds 3001 to 3300 (not run in CI); make mc-startup JOBS=3
+# Start-up bench on 300 Monte Carlo samples at five corners, as a table for docs/bias.md (not run in CI); make mc-startup JOBS=3
+# signoff empties build/mc_startup when it starts and refuses a folder with files it did not write,
+# so the log is kept beside the folder during the run and moved in afterwards. The table is printed
+# even when signoff fails, because a lost run or a missed row is what it reports.
 mc-startup: bias-cell
-	python3 tests/mc_startup.py $(if $(JOBS),--jobs $(JOBS))
+	bash -c 'set -o pipefail; signoff sim signoff/bias.toml startup --schematic --corner $(MC_STARTUP_CORNERS) \
+		--samples 300 --seed $(MC_STARTUP_SEED) --out build/mc_startup $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/mc_startup.sim.txt'; \
+	status=$$?; \
+	mv build/mc_startup.sim.txt build/mc_startup/sim.txt && python3 tests/startup_table.py build/mc_startup && exit $$status
 
 # The block's schematic, from sizing/bias.toml as sizing/size_bias.py wrote it
 bias-cell: tonmir
@@ -49,7 +57,7 @@ test:
 	python3 tests/sizing_test.py
 	python3 tests/bias_bench.py
 	python3 tests/mismatch_test.py
-	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_mc_startup.py
+	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py
 	python3 tests/crossings.py --self-test
 	$(MAKE) cells
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTEST) -q tests/test_rings_dummies.py
