@@ -78,7 +78,8 @@ the vpc branch and 0.08 uA in MSU1, 11.70 uA in all (the current bench reads 11.
 
 ## Rows at every corner
 
-From `signoff run signoff/bias.toml -j 5` on 2026-12-25, after the start-up repair, on the schematic.
+From `taskset -c 0,1 signoff run signoff/bias.toml` on 2026-12-26, with the start-up and compliance
+benches of docs/bias_benches.md, on the schematic.
 Each figure is the worst of the four outputs. The line and compliance rows run at 1.8 V at each
 corner's process, temperature and passives. Release is the start-up bench's release_margin_pct without
 mismatch. Sigma and band come from 50 Monte Carlo samples at the five corners that the specification
@@ -86,26 +87,27 @@ names for them, and the rows under mismatch at the four start-up corners from 40
 
 | corner | line (%/V) | compliance (%) | start-up (%) | zero state (%) | release (%) | IDD (uA) | sinks (uA) | ripple (%) | sigma, worst sink (%) | band, 3 sigma (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.398 | 0.085 | 0.000219 | 100.000 | 11.49 | 11.76 | 5.048 | 0.278 | 1.11 | 96.62 to 103.28 |
-| ss_cold_low | 0.510 | 0.110 | 0.0342 | 99.996 | 9.61 | 7.97 | 3.427 | 0.411 | 1.40 | 95.73 to 104.14 |
-| ss_hot_low | 0.327 | 0.155 | 0.00503 | 100.000 | 5.87 | 12.59 | 5.429 | 0.256 | | |
-| ff_cold_high | 0.541 | 0.123 | 0.000263 | 100.000 | 21.16 | 11.57 | 4.932 | 0.348 | 1.30 | 96.03 to 103.86 |
-| ff_hot_high | 0.311 | 0.087 | 8.31e-05 | 100.000 | 11.33 | 18.30 | 7.862 | 0.179 | | |
-| ff_hot_low | 0.311 | 0.087 | 4.75e-05 | 100.000 | 5.63 | 18.19 | 7.853 | 0.204 | | |
-| sf_cold_low | 0.613 | 0.134 | 0.0202 | 100.000 | 7.95 | 9.37 | 4.037 | 0.443 | | |
-| sf_hot_high | 0.351 | 0.084 | 0.000168 | 100.000 | 11.08 | 14.96 | 6.426 | 0.199 | | |
-| fs_cold_low | 0.463 | 0.113 | 0.00196 | 100.000 | 10.60 | 9.42 | 4.046 | 0.379 | 1.36 | 95.84 to 104.02 |
-| fs_hot_high | 0.290 | 0.078 | 0.000833 | 100.000 | 13.02 | 15.00 | 6.430 | 0.197 | | |
-| ss_cold_low_rlow | 0.447 | 0.085 | 0.00186 | 100.000 | 6.54 | 11.68 | 5.035 | 0.370 | | |
-| ff_hot_high_rhigh | 0.350 | 0.095 | 9.31e-05 | 100.000 | 16.65 | 12.50 | 5.346 | 0.261 | | |
-| ss_hot_high_rlow | 0.304 | 0.094 | 8.63e-06 | 100.000 | 8.30 | 18.64 | 8.027 | 0.142 | | |
-| ff_cold_low_rhigh | 0.643 | 0.166 | 0.0126 | 100.000 | 12.51 | 7.83 | 3.360 | 0.469 | 1.41 | 95.74 to 104.19 |
-| limit | 3 | 2 | 10 | at least 90 | at least 1.2 (our own row, on samples) | 35 | 3.75 to 6.25 (stretch) | none (stretch) | 1.5 | 95.5 to 104.5 |
+| tt | 0.398 | 0.085 | 6.87e-05 | 100.0000 | 11.48 | 11.76 | 5.048 | 0.278 | 1.11 | 96.62 to 103.28 |
+| ss_cold_low | 0.510 | 0.110 | 0.000127 | 99.9999 | 9.65 | 7.97 | 3.427 | 0.411 | 1.40 | 95.73 to 104.14 |
+| ss_hot_low | 0.327 | 0.073 | 4.67e-05 | 100.0000 | 5.87 | 12.59 | 5.429 | 0.256 | | |
+| ff_cold_high | 0.541 | 0.123 | 8.51e-05 | 99.9999 | 21.16 | 11.57 | 4.932 | 0.348 | 1.30 | 96.03 to 103.86 |
+| ff_hot_high | 0.311 | 0.086 | 3.62e-05 | 100.0000 | 11.34 | 18.30 | 7.862 | 0.179 | | |
+| ff_hot_low | 0.311 | 0.086 | 3.79e-05 | 100.0000 | 5.64 | 18.19 | 7.853 | 0.204 | | |
+| sf_cold_low | 0.613 | 0.134 | 7.68e-05 | 99.9999 | 7.93 | 9.37 | 4.037 | 0.443 | | |
+| sf_hot_high | 0.351 | 0.083 | 9.57e-06 | 100.0000 | 11.13 | 14.96 | 6.426 | 0.199 | | |
+| fs_cold_low | 0.463 | 0.106 | 0.000117 | 100.0000 | 10.57 | 9.42 | 4.046 | 0.379 | 1.36 | 95.84 to 104.02 |
+| fs_hot_high | 0.290 | 0.078 | 4.93e-05 | 100.0000 | 13.06 | 15.00 | 6.430 | 0.197 | | |
+| ss_cold_low_rlow | 0.447 | 0.085 | 4.38e-05 | 100.0000 | 6.56 | 11.68 | 5.035 | 0.370 | | |
+| ff_hot_high_rhigh | 0.350 | 0.095 | 7.63e-05 | 99.9999 | 16.69 | 12.50 | 5.346 | 0.261 | | |
+| ss_hot_high_rlow | 0.304 | 0.091 | 7.58e-06 | 100.0000 | 8.29 | 18.64 | 8.027 | 0.142 | | |
+| ff_cold_low_rhigh | 0.643 | 0.166 | 8.34e-05 | 100.0000 | 12.49 | 7.83 | 3.360 | 0.469 | 1.41 | 95.74 to 104.19 |
+| limit | 3 | 2 | 10 | at least 90 | at least 1.2 (our own rows) | 35 | 3.75 to 6.25 (stretch) | none (stretch) | 1.5 | 95.5 to 104.5 |
 
 Under mismatch, at sf_cold_low, ss_cold_low, ss_hot_low and ff_cold_low_rhigh with 40 samples each,
-the worst start-up error was 0.157 % (sf_cold_low sample 32), the lowest zero-state figure 99.999 %
-(ff_cold_low_rhigh sample 37) and the lowest release margin 5.08 % (ss_hot_low sample 31). That sample's
-supply ramp was the one run of the 174 that needed the bench's retry with a 5 ns step.
+the worst start-up error was 0.000169 % (ff_cold_low_rhigh sample 38), the lowest zero-state figure
+99.9998 % (ff_cold_low_rhigh sample 34) and the lowest release margin 5.08 % (ss_hot_low sample 31).
+One run of the 174 needed the bench's retry: the supply ramp of sf_cold_low sample 25, repeated with a
+5 ns step.
 
 Every binding row is met on the schematic at every corner, and sink_current_tt reads 5.048 uA. The
 stretch row corner_spread misses at seven corners (3.36 to 8.03 uA), as the architecture expects of a
@@ -168,17 +170,27 @@ or from a time step. Every such solution we found had a labelled net outside the
 
 ### The bench
 
-The start-up bench no longer solves an operating point. I_final of each output is the current 30 us
-into a forced start, in which pbias is held at VSS for 2 us and then let go, so the loop settles from
-above. The supply ramp and the release from zero are taken against it, as before. The post script
-tests/cases/startup_post.py refuses a run whose anchor lies outside 0.5 to 2 times the sink current
-that the sizing predicts at that corner without mismatch. Each transient is checked on nbias, pbias,
-vcas, iref and s2, and one that goes more than 0.3 V past either rail is repeated once with a finer
-time step and its operating point solved by gmin stepping alone. A second miss is an error. The bound
-leaves room for the small kicks below VSS of a real ramp (x reached -0.14 V on one), while every false
-solution we saw had a net volts or more outside. In the signoff run below this retry was needed once,
-by sample 31 at ss_hot_low, whose supply ramp had landed on the resistor's second root.
-docs/bias_benches.md describes the bench.
+The start-up bench takes I_final from a forced start rather than from an operating point. I_final of
+each output is the current 30 us into a transient in which pbias is held at VSS for 2 us and then let
+go, so the loop settles from above. The supply ramp and the release from zero are taken against it.
+The post script tests/cases/startup_post.py refuses a run whose anchor lies outside 0.5 to 2 times the
+sink current that the sizing predicts at that corner without mismatch.
+
+The forced-down ramp that reads the release margin continues the forced start in the same transient,
+so no operating point is solved for it. The first version of the repaired bench ran it as a transient
+of its own, and about one run in 600 lost its figures there: the operating point with pbias held at
+its I_final value landed on the resistor's second root (sample 47 of `signoff sim signoff/bias.toml
+startup --schematic --corner ff_cold_low_rhigh --samples 100 --seed 61231` had s2 at 1.39e8 V while
+every output carried its normal current). With the present deck that sample gives a start-up error of
+0.00015 %, a zero state of 99.9999 % and a release margin of 11.83 %, and every one of the 100 samples
+gives its figures (2026-12-26). The two operating points that remain, of the forced start and of the
+release from zero, are solved with s2 held at VSS, where it sits in both. Each transient is checked on
+nbias, pbias, vcas, iref and s2, and one that goes more than 0.3 V past either rail is repeated once
+with a finer time step and its operating point solved by gmin stepping alone. A second miss is an
+error, never a figure. The bound leaves room for the small kicks below VSS of a real ramp (x reached
+-0.14 V on one), while every false solution we saw had a net volts or more outside.
+docs/bias_benches.md describes the bench, its Gear integration and its comparison with the
+fine-step runs of the earlier deck.
 
 ### States of the loop
 
@@ -197,6 +209,7 @@ tests/loop_states.py --corner C --sample N --jobs 2` (sample 0 has no mismatch):
 | ff_cold_low_rhigh, sample 32 | the normal state only, stable | 2 | 0.597 | 0.261 |
 | ss_cold_low, no mismatch | the normal state only, stable | 5 | 0.547 | 0.237 |
 | ss_hot_low, no mismatch | the normal state only, stable | 5 | 0.436 | 0.190 |
+| sf_cold_low, no mismatch (run of 2026-12-26) | the normal state only, stable | 3 of 1671 | 0.468 | 0.207 |
 
 The loop has no low equilibrium at any of these dice, and no zero-current one either: with pbias at
 VDD the forcing current is still -4e-11 to -9e-11 A, so leakage drives the loop up, far too slowly to
@@ -219,21 +232,21 @@ halves the release and brings it inside the rule everywhere.
 
 The threshold at every locked corner, in % of the corner's own current, as predicted by
 sizing/size_bias.py (docs/sizing.md, The start-up) and as release_margin_pct of the start-up bench
-without mismatch in `signoff run signoff/bias.toml` of 2026-12-25:
+without mismatch in `signoff run signoff/bias.toml` of 2026-12-26:
 
 | corner | predicted | simulated | corner | predicted | simulated |
 |---|---|---|---|---|---|
-| tt | 9.53 | 11.49 | sf_cold_low | 5.58 | 7.95 |
-| ss_cold_low | 7.38 | 9.61 | sf_hot_high | 9.80 | 11.08 |
-| ss_hot_low | 5.84 | 5.87 | fs_cold_low | 7.82 | 10.60 |
-| ff_cold_high | 15.63 | 21.16 | fs_hot_high | 11.51 | 13.02 |
-| ff_hot_high | 9.06 | 11.33 | ss_cold_low_rlow | 5.05 | 6.54 |
-| ff_hot_low | 4.46 | 5.63 | ff_hot_high_rhigh | 13.29 | 16.65 |
-| ss_hot_high_rlow | 8.20 | 8.30 | ff_cold_low_rhigh | 8.44 | 12.51 |
+| tt | 9.53 | 11.48 | sf_cold_low | 5.58 | 7.93 |
+| ss_cold_low | 7.38 | 9.65 | sf_hot_high | 9.80 | 11.13 |
+| ss_hot_low | 5.84 | 5.87 | fs_cold_low | 7.82 | 10.57 |
+| ff_cold_high | 15.63 | 21.16 | fs_hot_high | 11.51 | 13.06 |
+| ff_hot_high | 9.06 | 11.34 | ss_cold_low_rlow | 5.05 | 6.56 |
+| ff_hot_low | 4.46 | 5.64 | ff_hot_high_rhigh | 13.29 | 16.69 |
+| ss_hot_high_rlow | 8.20 | 8.29 | ff_cold_low_rhigh | 8.44 | 12.49 |
 
 Every corner lies between 5.6 and 21.2 %, above the 1.2 % floor by at least 4.7 times and below half
-of the corner's current. Over the 40 crossings `make crossings` read 3.97 % (ss_hot_low_rlow) to
-30.94 % (ff_cold_high_rhigh) (docs/crossings.md). The start-up draws MSU1's 108 nA at tt.
+of the corner's current. Over the 40 crossings `make crossings` of 2026-12-26 read 3.97 % (ss_hot_low_rlow)
+to 30.97 % (ff_cold_high_rhigh) (docs/crossings.md). The start-up draws MSU1's 108 nA at tt.
 
 ### The release margin on every die
 
@@ -243,45 +256,47 @@ at 1.2 % or more on every one of 40 samples at sf_cold_low, ss_cold_low, ss_hot_
 ff_cold_low_rhigh. The ramp lags a little, so it reads 3 to 4 % of its value low against operating
 points bisected on x (tests/bias_bench.py).
 
-### 300 samples with seeds of their own
+### 300 samples with a seed of their own
 
-`make mc-startup JOBS=4` (tests/mc_startup.py, outside CI) ran the start-up bench on the schematic
-with seeds 3001 to 3300 at each corner, 1500 runs in 34 minutes on four cores (2026-12-25, the design
-and deck of this section). It takes signoff's own deck for the corner and changes only the seed, and it
-applies the post script's anchor window and a rail check of its own on every operating point that a
-run prints.
+`make mc-startup` (outside CI) runs `signoff sim signoff/bias.toml startup --schematic --corner
+sf_cold_low,ss_cold_low,ss_hot_low,ff_cold_low_rhigh,tt --samples 300 --seed 52817 --out
+build/mc_startup`, and tests/startup_table.py writes the table below from that run's
+spec/values.csv and run folders. Seed 52817 is used by no other file of the project. Its run of
+2026-12-26, with the deck and netlist of this section, took 14 min 17 s on six cores (77 CPU-minutes).
+The table is generated by tests/startup_table.py; the sample numbers are signoff's.
 
-| corner | samples | meet row 4 and release_margin | failed runs | worst start-up (%) | lowest zero state (%) | lowest release margin (%) | anchor ratio |
-|---|---|---|---|---|---|---|---|
-| sf_cold_low | 300 | 299 | 1 (seed 3213) | 0.168 | 100.0 | 6.86 (seed 3246) | 0.90 to 1.11 |
-| ss_cold_low | 300 | 299 | 1 (seed 3206) | 0.163 | 100.0 | 8.28 (seed 3246) | 0.90 to 1.12 |
-| ss_hot_low | 300 | 300 | 0 | 0.0091 | 99.99 | 5.32 (seed 3246) | 0.93 to 1.08 |
-| ff_cold_low_rhigh | 300 | 300 | 0 | 0.038 | 99.99 | 10.77 (seed 3246) | 0.89 to 1.12 |
-| tt | 300 | 300 | 0 | 0.0012 | 100.0 | 10.19 (seed 3246) | 0.92 to 1.10 |
+| corner | samples | met row 4 and release margin | lost runs | worst start-up (%) | lowest zero state (%) | lowest release margin (%) |
+|---|---|---|---|---|---|---|
+| ff_cold_low_rhigh | 300 | 300 | 0 | 0.000165688 (528170223) | 99.9998 (528170036) | 10.6523 (528170031) |
+| sf_cold_low | 300 | 300 | 0 | 0.000140035 (528170222) | 99.9999 (528170001) | 6.81576 (528170172) |
+| ss_cold_low | 300 | 300 | 0 | 0.000162918 (528170269) | 99.9998 (528170023) | 8.23892 (528170172) |
+| ss_hot_low | 300 | 300 | 0 | 0.000104161 (528170218) | 99.9999 (528170001) | 5.27319 (528170031) |
+| tt | 300 | 300 | 0 | 0.000113814 (528170011) | 99.9999 (528170002) | 10.1108 (528170172) |
 
-No sample that ran to the end missed row 4 or came near the 1.2 % floor. Seed 3246 gives the lowest
-margin everywhere, because a seed draws the same normalised mismatch at every corner. The two failed
-runs are listed misses:
+Every sample met row 4 and the release margin, and no run was lost.
 
-- ss_cold_low seed 3206. The forced start's first operating point sat on the resistor model's second
-  root (s2 at -2.61 V). The deck caught it and its retries gave normal figures (start-up 0.028 %, zero
-  state 100 %, release 9.96 %), but the runner counts any printed operating point outside the rails as
-  a failed run, so this die stays listed.
-- sf_cold_low seed 3213. The forced-down ramp left the rails and its retry with a 50 ns step stalled
-  on time steps at nbias, so the run hit the runner's 600 s guard and gave no figures. An earlier run
-  of the same die with the deck before the s2 check gave a start-up error of 0.003 % and a zero state
-  of 100 %. Under signoff such a run would end at the bench's time-out and fail its rows.
+Five of the 1500 runs needed the bench's retry, and each gave its figures with it: the supply ramp of
+three (a time step on the resistor's second root), and at ff_cold_low_rhigh sample 528170031 the
+operating points of both the forced start and the release from zero, which landed on a root with s2
+at -0.69 V, 103 V across the resistor body and about 0.7 A through the hold of s2. The same draw with a
+scratch copy of the deck without the hold (2026-12-26, not kept) also gave every figure, after seven
+retries in six runs: that die landed there too, with s2 at -2.69 V and the current through the
+junctions of M2, and one more die (sf_cold_low sample 528170036) landed in its forced start. The hold
+narrows the root but does not shut it out, and the retry is what recovers such a run.
+The earlier 300-sample run (seeds 3001 to 3300 through a runner of our own, with the bench before this
+repair) lost two runs of 1500, both on the second root.
 
 ## Planted faults
 
 Each fault is a patch to a copy of the generator, applied by signoff, and the block's schematic is
-rebuilt with `make bias-cell`. Results from the signoff run above (after the start-up repair).
+rebuilt with `make bias-cell`. Results from the signoff run above (2026-12-26, two cores).
 
 | entry | patch | row | result on the schematic |
 |---|---|---|---|
 | startup_removed | MSU1 to MSU4 left out | startup | caught, 99.9999 % at ff_cold_high |
 | startup_removed_zero_state | the same | no_zero_state | caught, 0.00038 % at ss_cold_low_rlow |
-| startup_early_release | MSU2 drawn as before the repair, two fingers of 2 / 1 um | release_margin | miss, lowest 1.89 % at sf_cold_low (1.89 to 4.60 % over the four corners) against at least 1.2 % |
+| startup_early_release | MSU2 drawn as before the repair, two fingers of 2 / 1 um | release_margin_corners | miss, lowest 2.21 % at ss_hot_low (2.21 to 3.76 % over the five corners) against at least 1.2 % |
+| startup_release_below_stall | MSU2 as eight fingers of 5 / 0.5 um (W/L 80, forty times M1's) | release_margin_corners | caught, 0.170 % at ss_hot_low (0.170 to 0.449 % over the five corners) |
 | sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 47.7 to 52.2 % over the five corners |
 | sink1_halved_compliance | the same | compliance | miss, 0.166 % against 2 % |
 | sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.302 % against 2 % |
@@ -294,12 +309,19 @@ the steady offset of a halved cascode both divide out. Both stay entries and lis
 signoff/pending, and the design is not weakened to catch them. The halved cascode is caught by the
 band row, but only at one corner and 0.6 points past its limit, so another seed could let it pass.
 
-The early-release fault is a miss for a reason of its own. The old start-up let go at 1.9 to 4.6 % of
-the die's current, and the release_margin row asks for twice the highest stall current of the loop,
+The early-release fault is a miss for a reason of its own. The old start-up lets go at 2.2 to 3.8 %
+of the corner's current, and the release rows ask for twice the highest stall current of the loop,
 1.2 %, because the loop has no low state above it (section Start-up under mismatch). The 5.7 % low
 state that the plan expected the old start-up to let go below was the old bench's false operating
-point. So the row does not separate the old start-up from the new one, and we do not raise its limit
+point. So the rows do not separate the old start-up from the new one, and we do not raise their limit
 past what the loop's states support. The entry stays and is listed in signoff/pending with its figure.
+An early release that is a defect, one under the stall current, is the entry
+startup_release_below_stall. Its MSU2 lets go at 0.17 to 0.45 % at the five corners, under the stall
+current of each (0.39 to 0.56 % at 10 us after release, tests/loop_states.py), while in the probe that led
+to this entry row 4 still read at most 3.2 % (sf_cold_low), so row 4 alone would pass it. Both entries name our own row
+release_margin_corners, which runs five start-up benches without mismatch, instead of the 160 runs
+of release_margin (787 s in the two-core clean-clone CI run at commit 9646570, 21 s in the signoff
+run above).
 
 In the first signoff run of the block the mismatch bench refused every sample of sink1_halved, because
 it accepted a sink only within half to twice its design current and the halved sink sits at exactly
@@ -309,18 +331,19 @@ half. The bench now accepts 0.2 to 5 times a sink's share of the reference (docs
 
 `make crossings` (tests/crossings.py) runs the current, supply, compliance and start-up benches on the
 schematic at all 40 crossings of the ranges: five processes, 1.62 and 1.98 V, -40 and 110 C, passives
-high and low. In its run of 2026-12-25 after the start-up repair (`taskset -c 0,1 make crossings`, two
-jobs) the block started and met every binding row at every crossing, and every forced-start anchor lay
-within 0.02 % of the current bench's sink current. The worst figures were:
+high and low. In its run of 2026-12-26 (`make bias-cell`, then
+`taskset -c 3-6 python3 tests/crossings.py --jobs 4`, with that day's start-up and compliance benches)
+the block started and met every binding row at every crossing, and every forced-start anchor lay within
+0.02 % of the current bench's sink current. The worst figures were:
 
 | row | worst | crossing | limit |
 |---|---|---|---|
-| line_regulation | 0.665 %/V | sf_cold_low_rhigh | 3 %/V |
-| compliance | 0.166 % | ff_cold_low_rhigh | 2 % |
-| startup | 0.0465 % | sf_cold_low_rlow | 10 % |
-| no_zero_state | 99.996 % | ss_cold_low_rhigh | at least 90 % |
-| supply_current | 18.64 uA | ss_hot_high_rlow | 35 uA |
-| release (our own row's figure, without mismatch) | 3.97 to 30.94 % | ss_hot_low_rlow, ff_cold_high_rhigh | 1.2 to 50 % |
+| line_regulation | 0.66502 %/V | sf_cold_low_rhigh | 3 %/V |
+| compliance | 0.16558 % | ff_cold_low_rhigh | 2 % |
+| startup | 0.00015627 % | ff_cold_high_rhigh | 10 % |
+| no_zero_state | 100 % | all 40 | at least 90 % |
+| supply_current | 18.642 uA | ss_hot_high_rlow | 35 uA |
+| release (our own row's figure, without mismatch) | 3.966 to 30.974 % | ss_hot_low_rlow, ff_cold_high_rhigh | 1.2 to 50 % |
 
 corner_spread misses at the 20 crossings that are cold with high passives or hot with low passives.
 The full table of all 40 crossings is in docs/crossings.md, from the same run. No crossing needed to
@@ -364,8 +387,11 @@ of the locked list, so they are kept here and in docs/review.md.
   One such run ended at 70 % of the normal current while every probed net sat at its normal voltage,
   which points at the simulator rather than the circuit. Row 4 itself was met at every crossing and
   on every sample. Whether the loop rings after a start-up kick is not settled.
-- The early-release fault is not caught (section Planted faults): the old start-up let go at about
-  4 % at tt, which already clears twice the highest stall current of the loop.
+- The early-release fault is not caught (section Planted faults): the old start-up lets go at 2.2 to
+  3.8 %, which already clears twice the highest stall current of the loop.
+- The start-up bench's holds narrow the resistor model's second root but do not shut it out. Five of
+  the 1500 runs of `make mc-startup` needed the bench's retry, and a harder push towards the root on
+  the test sizing ends as an error (tests/bias_bench.py, startup strong push, a listed miss).
 - The worst sink's sigma misses the sizing's 1.2 % target of review case S3, and the sizing's
   predictions of rows 1 and 3 are off by more than 20 % (above). Neither is mended yet.
 - The resistor is a single segment of 15.5 um. A segmented layout needs a length that divides on the

@@ -37,13 +37,31 @@ where the 0.36 V is read back from the supply at the two samples.
 
 ## Compliance
 
-The compliance bench runs four transients, one per output. The output under test ramps from 0.9 V
-down to 0.4 V in 100 us and then up to 1.4 V in 200 us, while the other three stay at 0.9 V. The first
-point of each run is the operating point with every output at 0.9 V, and over the whole run
+The compliance bench runs four transients, one per output. The output under test holds 0.9 V for
+10 us, ramps down to 0.4 V by 110 us and then up to 1.4 V by 310 us, while the other three stay at
+0.9 V. Its current at 10 us is the reference, and over the rest of the run
 
     dev_pct = 100 max |I(V) - I(0.9 V)| / I(0.9 V)
 
 At 5 mV/us the charging current of the output node stays below 0.1 nA, which is 0.002 % of 5 uA.
+
+The reference used to be the first point, the operating point itself. In the first microsecond after
+it the sinks move by up to 0.15 % (ss_hot_low) before they settle, and the earlier bench took that kick
+as its figure at ss_hot_low (0.155 %). The 10 us hold keeps it out. Each run is `tran 4u 310u`, where
+the earlier bench let ngspice take its default step.
+
+We compared the bench with the earlier one and with a copy of itself at `tran 1u 310u`, in `signoff
+sim` at the 14 corners (2026-12-26, with the same netlist). The tolerance is 5 % of the figure.
+
+| corner | earlier bench | this bench |
+|---|---|---|
+| ff_cold_low_rhigh (worst) | 0.1656 % | 0.1656 % |
+| ss_hot_low | 0.1546 % (the kick) | 0.0733 % |
+| fs_cold_low | 0.1128 % | 0.1057 % |
+
+At the other 11 corners the two benches agree within 0.6 %, and the copy at 1 us agrees with the bench
+within 2.6 % at every corner (0.0750 % at ss_hot_low). Compliance has no Monte Carlo row, so no sample
+was compared. A run takes about 3.8 s on one core, against 5.1 s before.
 
 ## Why the sweeps are transients
 
@@ -228,8 +246,12 @@ tests/cases/bias_sizing.toml, with MSU2 as one finger of 2.665/4 um (a third of 
 the header `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`, `.temp 27` and
 `.param vdd=1.8`, in a folder of its own under build/tests/bias_bench/ with one ngspice thread. Its
 run of 2026-12-26 (`taskset -c 2 python3 tests/bias_bench.py`, with the start-up and compliance decks
-described above) took 166 s on one core. It passed every check below except the strong push, which is
-a listed miss (see The resistor's second root).
+described above) took 166 s on one core, against 241 s for the run of 2026-12-25 with the earlier decks. It passed
+every check below except the strong push, which is a listed miss (see The resistor's second root).
+Against that earlier run, the figures of its slowest benches moved within the tolerances above:
+anchor_ua agrees to the five digits recorded then (5.0009 uA), err_20us_pct moved by 0.0012 points,
+zero_state_pct by less than 0.001 points, release_margin_pct by 0.4 % of its value (11.58 to 11.63 %)
+and dev_pct by 0.15 % (0.0685 to 0.0684 %).
 
 | check | expected | result |
 |---|---|---|

@@ -291,7 +291,9 @@ ss_cold_low` gives the same 10.19 % (2026-12-25).
 | MSU2 with a 2 um finger (nA) | 82.4 | 60.0 | 42.8 | 132.7 |
 
 The bench reads 1.21 to 1.35 times the prediction, and nearly all of that comes from MSU1's narrow
-fingers. The script takes the 2 um table density times 0.42 um, but the drawn chain carries 30 % (tt)
+fingers. The start-up bench of 2026-12-26 (one transient for the forced start and the ramp, Gear
+integration) reads 11.48, 5.64, 9.65 and 21.16 % at the same corners in `signoff run
+signoff/bias.toml` of that day, the same ratios to within 0.01. The script takes the 2 um table density times 0.42 um, but the drawn chain carries 30 % (tt)
 to 45 % (ss_cold_low) more, and 51 % at sf_cold_low (run su-2). The same chain with 2 um fingers comes
 within 1 to 4 % of the prediction, so treating the five segments as one 100 um device scaled from the
 8 um table holds, and the narrow width is what the tables miss. MSU2 now works the other way. Its
