@@ -2,7 +2,7 @@
 
 Each finding of the design reviews of the plan has one row here, with the test or run that covers it
 and its state. R1 to R10 come from the first review, C1 to C3 from the second, and L1 from a run of the README's
-commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, and M1, M2 and T1 to T5 from the review of the start-up repair and the layout step (T4 and T5 belong to later work). "Covered" means the
+commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, M1, M2 and T1 to T5 from the review of the start-up repair and the layout step (T4 belongs to later work), and P1 to P3 from the draws made after the start-up repair. "Covered" means the
 named tests or runs exist and pass in CI. "Open" means nothing covers the finding yet, and the part it
 concerns stands in signoff/pending where the locked pending list has a row for it, or else in the
 open points of docs/bias.md.
@@ -18,7 +18,7 @@ open points of docs/bias.md.
 | R7 | Pending wildcards hide regressions | signoff/pending names every failing item of signoff/prims.toml and signoff/bias.toml by full key, and prims now has none: every cell is drawn and `signoff run signoff/prims.toml` ends SIGNOFF PASS. Every cell is configured (layout = "" until drawn), every row and goal of both limits files is in a configuration, and every planted fault of the plan is a [[fault]] entry, so signoff itself keeps the list complete. `signoff lock` passes. | Covered, with three limits. Stretch rows and cells with no layout are only noted by signoff, and a pending row under which nothing fails is refused, so they cannot stand there by key. trim, ptat and bias-sg13g2 stay as NAME:* rows because they have no configuration yet. |
 | R8 | Supply current has no margin at the fast hot corner | The sizing holds 12 uA at tt and 23 uA worst (tests/sizing_test.py refuses each budget 0.01 uA short); the current bench reads 11.76 uA at tt and 18.64 uA worst (ss_hot_high_rlow) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic, and 18.64 uA over the 40 crossings | Covered on the schematic |
 | R9 | Compliance fails at the fast hot corners if sized at tt | Sink rails of 12 x 2 / 4 um (96 um2) at gm/Id 17.7 at tt (`python3 sizing/op_table.py`), rail VDS over vdsat 2.07 at tt; compliance reads 0.166 % worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic. For the primitive mir_ws the mirror bench prints rail_vds_over_vdsat, 1.49, 1.73 and 1.30 at its three corners (docs/mirrors.md) | Covered on the schematic |
-| R10 | CI budget given on 8 cores and without the faults | docs/budget.md: the latest clean-clone .ci/run of 2026-12-25 pinned to two cores took 19 min 5 s wall and 33 CPU-minutes, with fourteen cells, the ring and dummy check, the bias block's benches at 14 corners, Monte Carlo at 5 corners and its 9 fault entries. Fault builds remake only their own cell (`make pair_n`, `make mir_ws_ring`, `make bias-cell`) and, after the start-up repair, 32 min 30 s wall and 77 CPU-minutes pinned to four cores (docs/budget.md) | Covered for what exists, though the run after the start-up repair was timed on four cores, not two; the layout's DRC, LVS and extraction are still to be measured |
+| R10 | CI budget given on 8 cores and without the faults | docs/budget.md: the clean-clone .ci/run of 2026-12-26 pinned to two cores (taskset -c 0,1) took 24 min 34 s wall and 42 CPU-minutes, with fourteen cells, the ring and dummy check, the bias block's benches at 14 corners, Monte Carlo at 5 corners, the three rows on 40 samples and its 12 fault entries; `signoff run signoff/bias.toml` took 16 min 51 s of it. Fault builds remake only their own cell (`make pair_n`, `make mir_ws_ring`, `make bias-cell`) | Covered for what exists; the layout's DRC, LVS and extraction are still to be measured, and the extracted block is projected over the hour (T5) |
 | C1 | No binding row holds the sinks to 5 uA at tt | Our own row sink_current_tt in signoff/bias.toml; 5.048 uA in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic; pending for the extracted block |
 | C2 | The mismatch bench has no defined way to read the reference current | tests/cases/mismatch.py sums the drain currents of the PMOS fingers whose drain is on iref (M5c), found by net and type in the hierarchy or the flat netlist, and fails when their width is not M5c's; tests/mismatch_test.py covers a missing finger, a renamed net, an NMOS-only iref and a flat copy (docs/mismatch.md) | Covered |
 | C3 | The wide-swing mirror cell does not say what current ib needs | The subcircuit header of every wide-swing mirror and the README state ib = iref/4 (1.25 uA at iref = 5 uA), MWS is sized for it (src/prim/mirror.rs, MWS_SCALE), and the mirror bench feeds ib = 1.25 uA. mirror_ratio is met at tt, ss_cold_low and ff_hot_high on the extracted mir_ws (worst 0.18 %, `signoff run signoff/prims.toml`). The one-device simulation `make review-mws` stands as before | Covered for the primitive; the bias block must feed ib = iref/4 when it is built |
@@ -29,11 +29,15 @@ open points of docs/bias.md.
 | S3 | A 50-sample sigma decides the row by the draw | The sizing targets 1.2 % and predicts 1.10 % worst; the bench reads 1.41 % for the worst sink (mean of the four 1.23 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic after the start-up repair. No 300-sample run of the mismatch bench with a new seed is recorded yet | Open: the worst sink misses the 1.2 % target and the 300-sample run is not made (docs/bias.md, Open points) |
 | S4 | The reference-current rule breaks with a PMOS cascode | The reference fingers are the PMOS ones on iref, which are M5c's here, and the width check reads M5c from the sizing (tests/mismatch_test.py) | Covered |
 | F1 | Long L cannot meet row 1 | The block has M2c on vcas and PMOS cascodes on vpc; without them the sizing's candidates read 8 to 20 %/V (docs/sizing.md, run r2-1); the chosen block reads 0.643 %/V worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic |
-| F2 | The pbias-to-nbias start-up injector latches | MSU3 pulls pbias towards VSS (and MSU4 pulls vpc); row 4 is met at the locked corners in `signoff run signoff/bias.toml` and at all 40 crossings, worst 0.0465 % (`make crossings` of 2026-12-25, docs/crossings.md) | Covered on the schematic |
+| F2 | The pbias-to-nbias start-up injector latches | MSU3 pulls pbias towards VSS (and MSU4 pulls vpc); row 4 is met at the locked corners in `signoff run signoff/bias.toml` and at all 40 crossings, worst 0.00016 % (`make crossings` of 2026-12-26, docs/crossings.md) | Covered on the schematic |
 | B1 | Start-up under mismatch | The rows startup_mismatch, no_zero_state_mismatch and release_margin on 40 samples at the four start-up corners in `signoff run signoff/bias.toml`, and `make mc-startup` with 300 samples and seeds of its own (docs/bias.md, Start-up under mismatch). The four wrong ends of the earlier exploratory runs were not kept and are not reproduced | Covered on the schematic (see M1 to T3) |
 | G1 | A ring on a net of its own shorts two ports through the body | A p-tap ring around NMOS taps the same substrate as the cell's own p-taps, and an n-tap ring's well takes in the PMOS wells, so LVS sees the ring and the bulk as one net whatever the labels say. A ring port VSUB beside the bulk B would be two ports on one net. | src/prim/ring.rs puts such a ring on the inner cell's bulk and refuses any other --net (unit test refusals, CLI test ring_refusals_exit_2_and_write_nothing); a ring around a cell with no tap of that body gets a port of its own and refuses a name that is already a port. LVS of mir_ws_ring (p-tap on B around NMOS) and ring_p (n-tap on B around PMOS) in `signoff run signoff/prims.toml` | Covered for the two ring cells; a ring with a port of its own (VSUB, VDD) is drawn by the unit tests but is in no signoff configuration |
 | M1 | The start-up lets go below a low state that mismatch makes stable (sample 39 at sf_cold_low read err_20us_pct 94.3 and zero_state_pct 5.65) | Re-run of that sample with signoff's own deck and .spiceinit (2026-12-25): the ramp and the release both settled at the normal 4.09 uA, and the old bench's operating point, which gave I_final, sat on a non-physical state at 72.1 uA a sink with pbias at -0.58 V, so 5.65 % was 4.09 / 72.1. tests/loop_states.py finds no low equilibrium of the loop at that die or at tt without mismatch (docs/bias.md, Start-up under mismatch). The rows startup_mismatch and no_zero_state_mismatch hold row 4 on 40 samples at sf_cold_low, ss_cold_low, ss_hot_low and ff_cold_low_rhigh in `signoff run signoff/bias.toml`; `make mc-startup` runs 300 samples with seeds of its own | Covered on the schematic. The finding was a bench fault of the same kind as M2, not a latch; the start-up was still redesigned (T1) |
 | M2 | The start-up bench's I_final can sit on the low equilibrium | tests/cases/startup.sp has no operating point any more: I_final is the settled current of a forced start (T2). tests/bias_bench.py shows that a .nodeset on a low state moves no figure | Covered on the schematic |
 | T1 | A release set by two currents that both scale with the core has no threshold and no current at zero | MSU1 stays a pull-up from VDD that exists at zero current; MSU2 senses nbias at M1's length and a third of its W/L, so the threshold is set by that size against MSU1 (sizing/size_bias.py predicts it at every corner; docs/sizing.md compares it with simulation). The bench's release_margin_pct reads the threshold at every locked corner, and `make crossings` at all 40 crossings (docs/bias.md, docs/crossings.md) | Covered on the schematic. The share is a third, not the sixth first tried: at a sixth the threshold reached 52 to 70 % at five crossings and a half-on equilibrium appeared at tt_cold_high_rlow |
 | T2 | Proving I_final by op and ramp agreeing turns a real latch into a bench error | The forced start (pbias held at VSS for 2 us, then released) is the anchor; tests/cases/startup_post.py refuses an anchor outside 0.5 to 2 times the sizing's current at the corner (tests/test_startup_post.py covers each edge, a garbled value, a missing line and a missing corner); with the start-up removed the bench still reads about 100 % error and 0 % zero state (tests/bias_bench.py and the faults startup_removed and startup_removed_zero_state) | Covered on the schematic |
-| T3 | Forty samples rarely draw a one-in-a-hundred latch | The bench prints release_margin_pct on every sample, and our own row release_margin holds it at the four start-up corners on every one of 40 samples, at least 1.2 %, twice the highest stall current found (no low equilibrium was found). The early-release fault entry startup_early_release is judged by that row. `make mc-startup` (seeds 3001 to 3300, 2026-12-25): 1498 of 1500 runs met row 4 and the row, lowest margin 5.32 % (ss_hot_low seed 3246); two runs failed on the resistor model's second root and are listed in docs/bias.md | Covered on the schematic for the row, with the two failed runs of the 300-sample run listed. The fault is not caught, because the old release (about 4 % at tt) clears a limit set by the loop's own states; it stands in signoff/pending with its figure |
+| T3 | Forty samples rarely draw a one-in-a-hundred latch | The bench prints release_margin_pct on every sample, and our own row release_margin holds it at the four start-up corners on every one of 40 samples, at least 1.2 %, twice the highest stall current found (no low equilibrium was found). `make mc-startup` (`signoff sim` with seed 52817, 2026-12-26): 1500 of 1500 runs met row 4 and the row, lowest margin 5.27 % (ss_hot_low sample 528170031), no run lost (docs/bias.md) | Covered on the schematic. The early-release faults are judged by our own row release_margin_corners (P3) |
+| T5 | The fault share cannot hold on the extracted block, and one planned entry cannot be caught | The early-release entries name our own five-run row release_margin_corners instead of the 160-run release_margin; the start-up and compliance benches take the steps their figures need, compared with fine-step runs within the tolerances of docs/bias_benches.md; the halved sink has no sigma entry, and its band entry stays the row-2 catch. `signoff run signoff/bias.toml` took 16 min 51 s on two cores in the clean-clone run of 2026-12-26 (33 min 24 s at commit 9646570). docs/budget.md projects the extracted block from the mirror's measured ratio (11.6 times the transient analysis, 1.7 times the rest) | Open: the projection puts the extracted block's CI run at about 72 minutes on two cores, over the hour; shared fault extraction and a merged-finger extracted netlist are not built yet |
+| P1 | A die gives no figure: the forced-down ramp's own operating point, with pbias held at its I_final value, can land on the resistor model's second root, and its retry landed there too (sample 47 of `signoff sim signoff/bias.toml startup --schematic --corner ff_cold_low_rhigh --samples 100 --seed 61231`, about one run in 600) | The ramp now continues the forced start in one transient, so no operating point is solved for it, and the two operating points left are solved with s2 held at VSS (tests/cases/startup.sp, docs/bias_benches.md). The same `signoff sim` run gives figures on all 100 samples, sample 47 among them (2026-12-26); `make mc-startup` with seed 52817 lost no run of 1500. tests/bias_bench.py: hints at the operating point that sample 47 landed on move no figure beyond 0.0014 % (startup false root, default and HSPICE mode), and a run that leaves the rails twice is an error (startup outside the rails) | Covered on the schematic. The root is not shut out: five of the 1500 runs needed the bench's retry, and a harder push on the four-segment resistor of the test sizing ends as an error (startup strong push, a listed miss) |
+| P2 | The 300-sample runner replayed signoff's decks with other seeds and kept its own copy of signoff's rules for voiding a run | `make mc-startup` calls `signoff sim ... --samples 300 --seed 52817 --out build/mc_startup`, and tests/startup_table.py only reads the run's spec/values.csv and run folders (tests/test_startup_table.py: a missing or garbled file or line, a miss of each row in either order and just past each limit, lost runs). tests/mc_startup.py is removed | Covered |
+| P3 | The early-release fault is no defect: the old MSU2 lets go at 1.9 % and up, above the 1.2 % floor, and row 4 alone does not see a start-up that lets go under the stall current | The fault startup_release_below_stall draws MSU2 at W/L 80 and is judged by our own row release_margin_corners (release_margin_pct without mismatch at the four start-up corners and tt, at least 1.2 %); it lets go at 0.17 to 0.45 %, under the stall current of each of those corners, and is caught in `signoff run signoff/bias.toml`. startup_early_release names the same row and stays a listed miss (2.2 to 3.8 %) | Covered on the schematic |
