@@ -449,6 +449,7 @@ def main():
             values = {key: 0.625e-6 for key in names if key.startswith("finger")}
             values.update({key: 5e-6 for key in names if key.startswith("sink")})
             values["supply[last]"] = 1.8
+            values["source[last]"] = 0.05
             return values
 
         env = {"VDD": 1.8, "HEADER": "header.spice", "NETLIST": "bias.spice"}
@@ -476,12 +477,13 @@ def main():
         env = {"VDD": 1.8, "HEADER": "header.spice", "NETLIST": "bias.spice"}
         fingers = [bench.Finger("p", "iref", "d", 2.0, 1, f"@m.f{index}[id]", f"f{index}") for index in range(8)]
 
-        def stand_in(reference_ua, sink1_share):
+        def stand_in(reference_ua, sink1_share, source_v=0.05):
             def simulate(env, name, text, names):
                 values = {key: reference_ua * 1e-6 / 8 for key in names if key.startswith("finger")}
                 values.update({key: reference_ua * 1e-6 for key in names if key.startswith("sink")})
                 values["sink1[last]"] = sink1_share * reference_ua * 1e-6
                 values["supply[last]"] = 1.8
+                values["source[last]"] = source_v
                 return values
             return simulate
 
@@ -494,10 +496,15 @@ def main():
             ("sink just under 0.2 of its share", 5, 0.199, False),
             ("sink just under 5 times its share", 5, 4.99, True),
             ("sink just over 5 times its share", 5, 5.01, False),
+            ("M2's source just above VSS - 0.3 V", 5, 1.0, True, -0.29),
+            ("M2's source just under VSS - 0.3 V", 5, 1.0, False, -0.31),
+            ("M2's source just under VDD + 0.3 V", 5, 1.0, True, 2.09),
+            ("M2's source just over VDD + 0.3 V", 5, 1.0, False, 2.11),
+            ("M2's source on the resistor's second root", 5, 1.0, False, 1.9e8),
         ]
         outcomes = []
-        for name, reference_ua, share, accepted in cases:
-            bench.simulate = stand_in(reference_ua, share)
+        for name, reference_ua, share, accepted, *source in cases:
+            bench.simulate = stand_in(reference_ua, share, *source)
             try:
                 bench.operating_point(env, [], fingers, 5, 1)
                 outcomes.append((name, accepted))

@@ -12,6 +12,8 @@ from dataclasses import dataclass
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CELL = "bias"
 REFERENCE_NET = "iref"
+SOURCE_NET = "xdut.s2"
+RAIL_MARGIN_V = 0.3
 PORTS = {"vdd": "vdd", "vss": "0", "out1": "out1", "out2": "out2", "out3": "out3", "out4": "out4"}
 OUTPUTS = 4
 HOLD_V = 0.9
@@ -298,11 +300,14 @@ def sweep_deck(env, ports, reference, step_mv):
         f"VHOLD hold 0 {HOLD_V}",
     ]
     lines += [f"VA{output} hold out{output} 0" for output in range(1, OUTPUTS + 1)]
-    lines += [f"XDUT {nodes} {CELL}", ".control", "save v(vdd) " + " ".join(probes + currents)]
+    # A dc point on the res_xhigh_po model's second root puts M2's source near 1e8 V (3 of 1500 dice
+    # at seed 40637). The clamps shut that root out and carry about 1e-14 A at the running state.
+    lines += [f"XDUT {nodes} {CELL}", f"DHIGH {SOURCE_NET} vdd clamp", f"DLOW 0 {SOURCE_NET} clamp", ".model clamp d is=1e-14"]
+    lines += [".control", "save v(vdd) " + f"v({SOURCE_NET}) " + " ".join(probes + currents)]
     lines += [f"dc VDD 0 {env['VDD']!r} {env['VDD'] / points!r}", "let last = length(v(vdd)) - 1", "let supply = v(vdd)"]
     lines += [f"let finger{index} = {probe}" for index, probe in enumerate(probes, 1)]
     lines += [f"let sink{output} = {current}" for output, current in enumerate(currents, 1)]
-    lines += ["print supply[last]"]
+    lines += [f"let source = v({SOURCE_NET})", "print supply[last]", "print source[last]"]
     lines += [f"print finger{index}[last]" for index in range(1, len(probes) + 1)]
     lines += [f"print sink{output}[last]" for output in range(1, OUTPUTS + 1)]
     lines += [".endc", ".end"]
@@ -359,7 +364,7 @@ def simulate(env, name, text, names):
 
 def operating_point(env, ports, reference, design_ua, design_ratio):
     """The reference and sink currents at full VDD, reached by sweeping VDD up from 0 V."""
-    names = ["supply[last]"] + [f"finger{index}[last]" for index in range(1, len(reference) + 1)]
+    names = ["supply[last]", "source[last]"] + [f"finger{index}[last]" for index in range(1, len(reference) + 1)]
     names += [f"sink{output}[last]" for output in range(1, OUTPUTS + 1)]
     misses = []
     for step_mv in SWEEP_STEPS_MV:
@@ -367,6 +372,8 @@ def operating_point(env, ports, reference, design_ua, design_ratio):
             values = simulate(env, f"mismatch_{step_mv}mv", sweep_deck(env, ports, reference, step_mv), names)
             if abs(values["supply[last]"] - env["VDD"]) > 1e-6:
                 raise Attempt(f"the sweep ended at {values['supply[last]']} V, not {env['VDD']} V")
+            if not -RAIL_MARGIN_V < values["source[last]"] < env["VDD"] + RAIL_MARGIN_V:
+                raise Attempt(f"M2's source is at {values['source[last]']:.4g} V, outside the rails")
 
             # ngspice gives id of a conducting PMOS as positive, whichever diffusion it lists first
             reference_a = sum(values[f"finger{index}[last]"] for index in range(1, len(reference) + 1))

@@ -87,6 +87,19 @@ miss, the run fails with the reason of each.
 The bench runs ngspice without the `ngbehavior=hsa` of signoff's own decks, because in that mode a dc
 sweep solves every point from scratch.
 
+Three dice of 1500 in `signoff sim signoff/bias.toml mismatch --schematic --samples 300 --seed 40637`
+(2026-12-26, rails of 12 x 2/4 um) still ended on a false solution at every step size, with the
+reference at 0.47 to 1.1 uA. In the first of them (ff_cold_high sample 406370083) M2's source s2 sat at
+1.9e8 V, on the res_xhigh_po model's second root, the same root that the start-up bench shuts out with
+its holds (docs/bias_benches.md). A dc sweep has no time in which to let go of a hold, so the deck
+clamps s2 to the rails with two diodes of the testbench (IS = 1e-14 A), one to VDD and one from VSS,
+and a run whose s2 ends more than 0.3 V outside the rails is a miss like the others. At the running
+state the clamps carry about 1e-14 A against the core's 2.5 uA. With them the three dice gave figures
+at the first step (20 mV), and on the other 345 dice of a second run at ff_cold_high and
+ff_cold_low_rhigh (`--samples 174`, same seed) every ratio and iref_ua moved by at most 1.3e-6 of its
+value. The clamps sit on the net xdut.s2, so a block without that net would leave them on a loose node,
+where they do nothing.
+
 The bench does not judge start-up. With the start-up devices Xmsu1 to Xmsu4 removed, the sweep still
 reaches the running state (case "start-up removed" below), so start-up is left to the rows startup and
 no_zero_state.
@@ -97,7 +110,8 @@ no_zero_state.
 tests/cases/bias_sizing.toml and runs the bench on it and on copies, each in its own folder under
 build/tests/mismatch. It runs without signoff, with a header of the kit's tt section (tt_mm and
 `.option seed` for the cases with mismatch), and took 15 s. The results below are from the run
-of 2026-12-25.
+of 2026-12-25. The run of 2026-12-26, with the clamps on s2, passed all 19 checks and gave the same
+schematic figures (100.0305 % on every sink, iref 4.9994 uA).
 
 | case | expected | result |
 |---|---|---|
@@ -116,6 +130,7 @@ of 2026-12-25.
 | M5c as M devices, half on pieces iref__N | 8 PMOS, 16 um, probes @m.xdut.NAME[id] | as expected (netlist only) |
 | first sweep missing, then all three | the next step is used, then the run fails | 10 mV used, then refused (stand-in simulator) |
 | reference at 1.01 and 0.99 times a third of the design current, and at 0.99 and 1.01 times three times it; sink 1 at 0.201, 0.199, 4.99 and 5.01 times its share | accepted inside each edge, refused past it | as expected at all eight edges (stand-in simulator) |
+| M2's source at -0.29 and -0.31 V, at 2.09 and 2.11 V (VDD 1.8 V), and at 1.9e8 V | accepted inside each edge, refused past it and on the root | as expected at all five (stand-in simulator, run of 2026-12-26) |
 
 The widths alone promise 2.00 % for a sink 2 % wider, while the sink moved 2.27 %. The kit adds a
 narrow-width term at W = 2 um and L = 4 um, and two replica fingers of W = 2 and 2.04 um at the gate
