@@ -7,10 +7,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTEST ?= /usr/bin/python3 -m pytest
 MC_STARTUP_SEED = 52817
 MC_STARTUP_CORNERS = sf_cold_low,ss_cold_low,ss_hot_low,ff_cold_low_rhigh,tt
+MC_MISMATCH_SEED = 40637
 MIRROR_RING_SED = sed -e '1s|.*|* mirror_ring: the mirror bench on mir_ws_ring (written from mirror.sp by make tests/cases/mirror_ring.sp)|' \
 	-e 's|^XDUT \(.*\) mir_ws$$|XDUT \1 mir_ws_ring|'
 
-.PHONY: all bias bias-cell crossings mc-startup bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
+.PHONY: all bias bias-cell crossings mc-startup mc bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
 
 all: cells
 
@@ -36,6 +37,13 @@ mc-startup: bias-cell
 	status=$$?; \
 	mv build/mc_startup.sim.txt build/mc_startup/sim.txt && python3 tests/startup_table.py build/mc_startup && exit $$status
 
+# Mismatch bench on 300 Monte Carlo samples at its five corners, with sigma, mean and mean less 5 sigma of each sink (not run in CI); make mc JOBS=6
+mc: bias-cell
+	bash -c 'set -o pipefail; signoff sim signoff/bias.toml mismatch --schematic \
+		--samples 300 --seed $(MC_MISMATCH_SEED) --out build/mc_mismatch $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/mc_mismatch.sim.txt'; \
+	status=$$?; \
+	mv build/mc_mismatch.sim.txt build/mc_mismatch/sim.txt && python3 tests/mismatch_table.py build/mc_mismatch && exit $$status
+
 # The block's schematic, from sizing/bias.toml as sizing/size_bias.py wrote it
 bias-cell: tonmir
 	$(TONMIR) bias --sizing sizing/bias.toml --out build/bias
@@ -57,7 +65,7 @@ test:
 	python3 tests/sizing_test.py
 	python3 tests/bias_bench.py
 	python3 tests/mismatch_test.py
-	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py
+	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py tests/test_mismatch_table.py tests/test_area.py
 	python3 tests/crossings.py --self-test
 	$(MAKE) cells
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTEST) -q tests/test_rings_dummies.py

@@ -16,7 +16,7 @@ block follows. Everything that is not built or not met yet is listed in signoff/
 | command | what it does |
 |---|---|
 | `make bias` | the main job: writes the bias block's schematic from the committed sizing (sizing/bias.toml), runs `signoff run signoff/bias.toml` on it at every locked corner and in Monte Carlo, and prints the table of rows and signoff/pending. The block's layout does not exist yet, so every row is judged on the schematic. |
-| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, of the start-up bench's post script, of the loop-state runner and of the 300-sample table script, the crossings' self-test, `make check-rings` and `make check-lef` (below) |
+| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, of the start-up bench's post script, of the loop-state runner, of the two 300-sample table scripts and of the area estimate, the crossings' self-test, `make check-rings` and `make check-lef` (below) |
 
 CI (.ci/run) calls `make test`, builds every cell and the block's schematic from source with `make cells bias-cell`, runs `make check-rings`,
 `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
@@ -184,8 +184,11 @@ file is written by `python3 sizing/size_bias.py` from the gm/Id tables of `pytho
 `make crossings` runs four of its benches at all 40 crossings of the specification's ranges
 (docs/crossings.md). `make mc-startup` runs the start-up bench on 300 Monte Carlo samples at each of
 the four start-up corners and tt through `signoff sim`, with a seed of its own, and tests/startup_table.py
-turns the run into the table of docs/bias.md. `tests/loop_states.py` lists the loop's equilibria and
-stall current for one die (docs/bias.md, Start-up under mismatch). Neither runs in CI.
+turns the run into the table of docs/bias.md. `make mc` does the same for the mismatch bench at its
+five corners (tests/mismatch_table.py), and sizing/mismatch_runs.toml keeps its sigma figures, which
+scale the sizing's prediction. `tests/loop_states.py` lists the loop's equilibria and stall current for
+one die (docs/bias.md, Start-up under mismatch). None of these runs in CI. `python3 sizing/area.py`
+estimates the block's area from the sizing.
 The layout of the block is not drawn yet.
 
 ## Sign-off
