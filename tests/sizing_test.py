@@ -247,6 +247,92 @@ def main():
             except (ValueError, size_bias.SizingError, tables.TableError) as err:
                 expect(f"release against {limit:g} %", False, f"did not run ({err})")
 
+    # recorded Monte Carlo runs: the committed file, then damaged copies refused by name
+    try:
+        runs = size_bias.read_runs(lock, size_bias.Targets())
+        expect("mismatch runs", True, f"{len(runs)} runs read from sizing/mismatch_runs.toml")
+    except size_bias.SizingError as err:
+        runs = None
+        expect("mismatch runs", False, str(err))
+    with open(size_bias.RUNS) as handle:
+        recorded = handle.read()
+    first_sigma = re.search(r"^sigma_pct = \[[^\]]*\]", recorded, flags=re.M)
+    damaged_runs = {
+        "runs file missing": None,
+        "runs file garbled": recorded.replace("[[run]]", "[[run]", 1),
+        "run with three sinks": first_sigma and recorded.replace(first_sigma.group(0), "sigma_pct = [1.0, 1.0, 1.0]", 1),
+        "run of 299 samples": re.sub(r"^samples = \d+", "samples = 299", recorded, count=1, flags=re.M),
+        "run with a negative sigma": first_sigma and recorded.replace(first_sigma.group(0), "sigma_pct = [1.0, -1.0, 1.0, 1.0]", 1),
+        "runs without tt": re.sub(r'^corner = "tt"', 'corner = "nokit"', recorded, flags=re.M),
+    }
+    for name, text in damaged_runs.items():
+        path = os.path.join(RUNS, name.replace(" ", "_") + ".toml")
+        if text is not None:
+            with open(path, "w") as handle:
+                handle.write(text)
+        try:
+            size_bias.read_runs(lock, size_bias.Targets(), path)
+            expect(name, False, "accepted")
+        except size_bias.SizingError as err:
+            expect(name, text != recorded and os.path.basename(path) in str(err), str(err))
+    folder = os.path.join(RUNS, "runs_cli")
+    os.makedirs(folder)
+    result = subprocess.run(
+        [sys.executable, SIZE_BIAS, "--runs", os.path.join(folder, "none.toml"), "--out", os.path.join(folder, "bias.toml")],
+        capture_output=True, text=True, timeout=600,
+    )
+    expect("size_bias without runs", result.returncode == 2 and "none.toml" in result.stderr
+           and not os.path.exists(os.path.join(folder, "bias.toml")), f"exit {result.returncode}: {result.stderr.strip()}")
+
+    if figures and runs:
+        cascode = design.sink["M3"]
+        try:
+            scales = size_bias.sigma_scales(kit, lock, design, cascode, runs)
+            expect("chosen sink", not size_bias.screen_sink(figures, lock, targets, scales),
+                   "the sink in sizing/bias.toml passes its own screen with the recorded runs: "
+                   + ", ".join(f"{name} {scales[name]:.3f}" for name in lock.mc_corners))
+
+            # the worst sink sets the scale whichever it is, and a corner keeps its larger ratio
+            rail = design.sink["M1"]
+            at_corner = [r for r in runs if r.corner == "ff_cold_low_rhigh"]
+            same = [r for r in at_corner if (r.rail_l, r.rail_fingers) == (rail.l, rail.fingers)]
+            base = (same or at_corner)[0]
+            rising = replace(base, sigma_pct=(1.0, 1.1, 1.2, 1.3))
+            falling = replace(base, sigma_pct=(1.3, 1.2, 1.1, 1.0))
+            lower = replace(base, sigma_pct=(1.0, 1.0, 1.0, 1.0))
+            one = size_bias.sigma_scales(kit, lock, design, cascode, (rising,))["ff_cold_low_rhigh"]
+            other = size_bias.sigma_scales(kit, lock, design, cascode, (falling,))["ff_cold_low_rhigh"]
+            both = size_bias.sigma_scales(kit, lock, design, cascode, (lower, rising))["ff_cold_low_rhigh"]
+            back = size_bias.sigma_scales(kit, lock, design, cascode, (rising, lower))["ff_cold_low_rhigh"]
+            predicted = figures["ff_cold_low_rhigh"]["sigma_pct"] if same else None
+            expect("scale of the worst sink", abs(one - other) < 1e-12 and abs(both - one) < 1e-12 and abs(back - one) < 1e-12,
+                   f"{one:.4f} with sink 4 worst, {other:.4f} with sink 1 worst, {both:.4f} and {back:.4f} with a lower run beside it")
+            if predicted:
+                expect("scale against the prediction", abs(one * predicted - 1.3) < 1e-9,
+                       f"{one:.4f} x {predicted:.4f} % = {one * predicted:.4f} % against the run's 1.3 %")
+
+            # each target just either side, the other targets opened wide
+            worst = max(lock.mc_corners, key=lambda name: scales[name] * figures[name]["sigma_pct"])
+            raw = figures[worst]["sigma_pct"]
+            offset = abs(figures[worst]["offset_pct"])
+            loose = replace(targets, sigma_tt_pct=100.0, sigma_cold_pct=100.0, band_cold_pct=100.0, offset_pct=100.0)
+            edges = [
+                ("sigma", "sigma_cold_pct", lambda k: k * raw, "(scaled) at the worst"),
+                ("band", "band_cold_pct", lambda k: offset + 3 * k * raw, "(scaled), over"),
+            ]
+            for label, field, figure, words in edges:
+                limit = getattr(targets, field)
+                for step, past in ((0.999, False), (1.001, True)):
+                    # a flat scale puts the same corner at the worst
+                    k = step * limit / figure(1.0) if label == "sigma" else step * (limit - offset) / (3 * raw)
+                    flat = {name: k * raw / figures[name]["sigma_pct"] if name == worst else 0.0 for name in lock.mc_corners}
+                    reasons = size_bias.screen_sink(figures, lock, replace(loose, **{field: limit}), flat)
+                    hit = any(words in r for r in reasons)
+                    expect(f"{label} {'past' if past else 'under'} {limit:g} %", hit == past,
+                           f"{figure(k):.4f} %: " + ("; ".join(reasons) or "accepted"))
+        except (size_bias.SizingError, tables.TableError, StopIteration) as err:
+            expect("sigma scale", False, f"did not run ({err})")
+
     # the same best whatever the order
     small = size_bias.Design("small", "n", {"M1": size_bias.Device("nfet_01v8", 2.0, 4.0, 4)}, {}, 10.0)
     large = size_bias.Design("large", "n", {"M1": size_bias.Device("nfet_01v8", 2.0, 8.0, 4)}, {}, 10.0)

@@ -2,7 +2,7 @@
 
 Each finding of the design reviews of the plan has one row here, with the test or run that covers it
 and its state. R1 to R10 come from the first review, C1 to C3 from the second, and L1 from a run of the README's
-commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, M1, M2 and T1 to T5 from the review of the start-up repair and the layout step (T4 belongs to later work), and P1 to P3 from the draws made after the start-up repair. "Covered" means the
+commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, M1, M2 and T1 to T5 from the review of the start-up repair and the layout step, and P1 to P3 from the draws made after the start-up repair. "Covered" means the
 named tests or runs exist and pass in CI. "Open" means nothing covers the finding yet, and the part it
 concerns stands in signoff/pending where the locked pending list has a row for it, or else in the
 open points of docs/bias.md.
@@ -11,22 +11,22 @@ open points of docs/bias.md.
 |---|---|---|---|
 | R1 | Shared diffusion joins nets | Unit tests in src/prim/mos.rs: joining_strip_is_refused_with_position, dummy_on_two_nets_is_refused, dummy_gate_off_bulk_is_refused, gate_on_a_strip_net_is_refused, different_sources_break_with_dummies, no_conductor_carries_two_nets, lone_gate_bus_keeps_the_tap_clear_of_poly_contacts; in src/prim/mirror.rs wide_swing_nets and cascode_and_simple_nets (every finger's nets in the netlist). LVS and DRC in `signoff run signoff/prims.toml` on pair_n, pair_p, pair_n_abab, the two-row pair_n2, and the mirrors mir_simple_n, mir_cas_n, mir_ws and mir_ws_p, whose cascode rows share no net between devices and are parted by diffusion breaks with a dummy on each side. `make check-rings` (checks/rings_dummies.py, in CI) proves on every built cell, from KLayout's connectivity, the asked-for dummies at both ends of every matched row, each gate tied to the bulk and no dummy joining two nets; tests/test_rings_dummies.py has its failing cases (a missing end dummy at either end, a dummy gate on a signal net or on a tap that is not the bulk net, a dummy across two nets, a dummy with diffusion on one side only, unequal dummy counts in both orders). | Covered, with one change to the plan: signoff's LVS did not drop our dummies (gate on B, drain and source on S) as shorted devices, so the subcircuits list every dummy (XDUM) and LVS matches them device for device. A diode-connected device (M1 of the simple mirror, M3 of the cascode mirror, MWS) is allowed only where the mirror names the net as joined outside the row; the row check still refuses a gate on a strip net otherwise. |
 | R2 | Row 1 out of reach with short, uncascoded devices | sizing/size_bias.py predicts row 1 from its tables for every candidate (docs/sizing.md, Long L against PMOS cascodes, with the simulated figures of run r2-1); the chosen core is L = 4 um with M2c and PMOS cascodes. The supply bench reads 0.643 %/V worst (ff_cold_low_rhigh) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic, and the 40 crossings 0.665 %/V worst (docs/crossings.md) | Covered on the schematic; the extracted block is pending (layout) |
-| R3 | A sink halved as a whole cannot fail row 3 or the sigma rows | Fault entries of signoff/bias.toml with patches: sink1_halved (ratio_band_out1, caught with a 3 sigma band of 47.7 to 52.2 %), sink1_halved_compliance (compliance, a miss at 0.166 %), sink1_cascode_halved (compliance, a miss at 0.302 %), sink1_cascode_halved_band (ratio_band_out1, caught at 94.90 %), sink1_cascode_gate (compliance, caught at 99.98 %), in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic after the start-up repair (docs/bias.md, Planted faults). For the primitive, tests/mirror_bench.py reads an output 2 % wider as a 2.03 % error on that output alone | Covered, with the two compliance misses that S1 and the plan expect, both listed in signoff/pending |
+| R3 | A sink halved as a whole cannot fail row 3 or the sigma rows | Fault entries of signoff/bias.toml with patches: sink1_halved (ratio_band_out1, caught with a 3 sigma band of 48.97 to 51.07 %), sink1_halved_compliance (compliance, a miss at 0.107 %), sink1_cascode_halved (compliance, a miss at 0.188 %), sink1_cascode_halved_band (ratio_band_out1, a miss at 97.34 %), sink1_cascode_gate (compliance, caught at 99.98 %), in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um (docs/bias.md, Planted faults). For the primitive, tests/mirror_bench.py reads an output 2 % wider as a 2.03 % error on that output alone | Covered for the halved sink; the halved cascode is caught by no row since the rails were resized (T4), a listed miss in signoff/pending with the two compliance misses that S1 and the plan expect |
 | R4 | Benches did not print the figures the lock reads | tests/cases/supply.sp, compliance.sp, startup.sp, current.sp, ripple.sp and the command tests/cases/mismatch.py print exactly the figures of the rows; every row has a value in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic; tests/bias_bench.py and tests/mismatch_test.py check them on known netlists | Covered on the schematic |
 | R5 | The zero-state figure could not fail | startup.sp holds nbias at 0 V and pbias at VDD through switches and refuses a run where the sinks carry current while held or the nets are missing; with the start-up devices removed (fault startup_removed_zero_state) zero_state_pct reads 0.0004 % and the row fails, in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic |
-| R6 | Mismatch judged at tt only | The Monte Carlo rows run at tt, ss_cold_low, fs_cold_low, ff_cold_high and ff_cold_low_rhigh, 50 samples each; the sizing predicts sigma at each (1.10 % worst) and the bench reads 1.41 % worst (out2, ff_cold_low_rhigh) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic after the start-up repair | Covered on the schematic; the sizing's 1.2 % target (S3) is missed by the worst sink |
+| R6 | Mismatch judged at tt only | The Monte Carlo rows run at tt, ss_cold_low, fs_cold_low, ff_cold_high and ff_cold_low_rhigh, 50 samples each; the sizing predicts sigma at each and scales it by 300-sample runs (0.66 % worst), and the bench reads 0.70 % worst (out2, ff_cold_low_rhigh) in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um; `make mc` reads 0.654 % worst on 300 samples | Covered on the schematic |
 | R7 | Pending wildcards hide regressions | signoff/pending names every failing item of signoff/prims.toml and signoff/bias.toml by full key, and prims now has none: every cell is drawn and `signoff run signoff/prims.toml` ends SIGNOFF PASS. Every cell is configured (layout = "" until drawn), every row and goal of both limits files is in a configuration, and every planted fault of the plan is a [[fault]] entry, so signoff itself keeps the list complete. `signoff lock` passes. | Covered, with three limits. Stretch rows and cells with no layout are only noted by signoff, and a pending row under which nothing fails is refused, so they cannot stand there by key. trim, ptat and bias-sg13g2 stay as NAME:* rows because they have no configuration yet. |
 | R8 | Supply current has no margin at the fast hot corner | The sizing holds 12 uA at tt and 23 uA worst (tests/sizing_test.py refuses each budget 0.01 uA short); the current bench reads 11.76 uA at tt and 18.64 uA worst (ss_hot_high_rlow) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic, and 18.64 uA over the 40 crossings | Covered on the schematic |
-| R9 | Compliance fails at the fast hot corners if sized at tt | Sink rails of 12 x 2 / 4 um (96 um2) at gm/Id 17.7 at tt (`python3 sizing/op_table.py`), rail VDS over vdsat 2.07 at tt; compliance reads 0.166 % worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic. For the primitive mir_ws the mirror bench prints rail_vds_over_vdsat, 1.49, 1.73 and 1.30 at its three corners (docs/mirrors.md) | Covered on the schematic |
+| R9 | Compliance fails at the fast hot corners if sized at tt | Sink rails of 20 x 2 / 8 um (320 um2) at gm/Id 16.8 at tt (`python3 sizing/op_table.py`), rail VDS over vdsat 2.21 at tt; compliance reads 0.106 % worst in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um. For the primitive mir_ws the mirror bench prints rail_vds_over_vdsat, 1.49, 1.73 and 1.30 at its three corners (docs/mirrors.md) | Covered on the schematic |
 | R10 | CI budget given on 8 cores and without the faults | docs/budget.md: the clean-clone .ci/run of 2026-12-26 pinned to two cores (taskset -c 0,1) took 24 min 34 s wall and 42 CPU-minutes, with fourteen cells, the ring and dummy check, the bias block's benches at 14 corners, Monte Carlo at 5 corners, the three rows on 40 samples and its 12 fault entries; `signoff run signoff/bias.toml` took 16 min 51 s of it. Fault builds remake only their own cell (`make pair_n`, `make mir_ws_ring`, `make bias-cell`) | Covered for what exists; the layout's DRC, LVS and extraction are still to be measured, and the extracted block is projected over the hour (T5) |
 | C1 | No binding row holds the sinks to 5 uA at tt | Our own row sink_current_tt in signoff/bias.toml; 5.048 uA in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic; pending for the extracted block |
 | C2 | The mismatch bench has no defined way to read the reference current | tests/cases/mismatch.py sums the drain currents of the PMOS fingers whose drain is on iref (M5c), found by net and type in the hierarchy or the flat netlist, and fails when their width is not M5c's; tests/mismatch_test.py covers a missing finger, a renamed net, an NMOS-only iref and a flat copy (docs/mismatch.md) | Covered |
 | C3 | The wide-swing mirror cell does not say what current ib needs | The subcircuit header of every wide-swing mirror and the README state ib = iref/4 (1.25 uA at iref = 5 uA), MWS is sized for it (src/prim/mirror.rs, MWS_SCALE), and the mirror bench feeds ib = 1.25 uA. mirror_ratio is met at tt, ss_cold_low and ff_hot_high on the extracted mir_ws (worst 0.18 %, `signoff run signoff/prims.toml`). The one-device simulation `make review-mws` stands as before | Covered for the primitive; the bias block must feed ib = iref/4 when it is built |
 | L1 | The LEF views were discarded by OpenROAD's reader and drew a message from Magic's `lef read`: lef21 3.0.0-pre.2 ends the MACRO line with a semicolon | src/write/lef.rs drops that semicolon (unit tests macro_line_has_no_semicolon, other_lines_keep_their_semicolons); `make check-lef` (tests/lef_readers.py, in `make test`) reads the kit's technology LEF and every built cell's LEF into OpenROAD and into Magic, and fails on its own bad cases (the old MACRO line, a garbled LEF, a missing LEF, a pin missing, another macro name) | Covered for every cell of CELLS in the Makefile: pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, with pins on met1 to met4 |
 | H1 | The ratio error of a mirror should agree with a hand calculation | Our own row mirror_hand_check in signoff/prims.toml: the simulated error of out1 of the extracted mir_simple_n over 100 lambda (0.9 V - VGS), lambda from a dc sweep of one finger, within 0.7 to 1.4 at tt (0.9996 in `signoff sim signoff/prims.toml mirror_hand`, docs/mirrors.md). tests/mirror_bench.py shows that half-width outputs put it far outside | Covered |
-| S1 | The cascode-halved fault cannot fail row 3 | Each halving fault has an entry for ratio_band_out1 and for compliance, and sink1_cascode_gate shows that compliance can fail (99.98 %); the compliance figures of the halvings are misses (0.166 % and 0.302 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered, both misses listed in signoff/pending and recorded in docs/bias.md |
-| S2 | The worst corners of the stack and of mismatch were not locked | ss_hot_high_rlow and ff_cold_low_rhigh are corners of every bench run; ss_hot_high_rlow gives the highest current (18.64 uA) and ff_cold_low_rhigh the largest sigma (1.41 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic; `make crossings` runs the current, compliance, supply and start-up benches at all 40 crossings (docs/crossings.md) | Covered on the schematic |
-| S3 | A 50-sample sigma decides the row by the draw | The sizing targets 1.2 % and predicts 1.10 % worst; the bench reads 1.41 % for the worst sink (mean of the four 1.23 %) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic after the start-up repair. No 300-sample run of the mismatch bench with a new seed is recorded yet | Open: the worst sink misses the 1.2 % target and the 300-sample run is not made (docs/bias.md, Open points) |
+| S1 | The cascode-halved fault cannot fail row 3 | Each halving fault has an entry for ratio_band_out1 and for compliance, and sink1_cascode_gate shows that compliance can fail (99.98 %); the compliance figures of the halvings are misses (0.107 % and 0.188 %), and with the rails of T4 the halved cascode's band entry misses too (97.34 %), in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um | Covered as S1 expects for compliance; the three misses are listed in signoff/pending and recorded in docs/bias.md |
+| S2 | The worst corners of the stack and of mismatch were not locked | ss_hot_high_rlow and ff_cold_low_rhigh are corners of every bench run; ss_hot_high_rlow gives the highest current (18.59 uA) and ff_cold_low_rhigh the largest sigma (0.70 %) in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um; `make crossings` runs the current, compliance, supply and start-up benches at all 40 crossings (docs/crossings.md) | Covered on the schematic |
+| S3 | A 50-sample sigma decides the row by the draw | The rails are sized on 300-sample runs of the mismatch bench (`make mc`, seed 40637, sizing/mismatch_runs.toml), which scale the VT0 prediction by 1.14 to 1.15; the sizing holds the scaled sigma to 1.2 % at every Monte Carlo corner. `make mc` of 2026-12-26 on the rails of 20 x 2/8 um reads 0.654 % worst (ff_cold_low_rhigh) and lost no run (docs/bias.md, Mismatch on 300 samples) | Covered on the schematic |
 | S4 | The reference-current rule breaks with a PMOS cascode | The reference fingers are the PMOS ones on iref, which are M5c's here, and the width check reads M5c from the sizing (tests/mismatch_test.py) | Covered |
 | F1 | Long L cannot meet row 1 | The block has M2c on vcas and PMOS cascodes on vpc; without them the sizing's candidates read 8 to 20 %/V (docs/sizing.md, run r2-1); the chosen block reads 0.643 %/V worst in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic |
 | F2 | The pbias-to-nbias start-up injector latches | MSU3 pulls pbias towards VSS (and MSU4 pulls vpc); row 4 is met at the locked corners in `signoff run signoff/bias.toml` and at all 40 crossings, worst 0.00016 % (`make crossings` of 2026-12-26, docs/crossings.md) | Covered on the schematic |
@@ -37,7 +37,8 @@ open points of docs/bias.md.
 | T1 | A release set by two currents that both scale with the core has no threshold and no current at zero | MSU1 stays a pull-up from VDD that exists at zero current; MSU2 senses nbias at M1's length and a third of its W/L, so the threshold is set by that size against MSU1 (sizing/size_bias.py predicts it at every corner; docs/sizing.md compares it with simulation). The bench's release_margin_pct reads the threshold at every locked corner, and `make crossings` at all 40 crossings (docs/bias.md, docs/crossings.md) | Covered on the schematic. The share is a third, not the sixth first tried: at a sixth the threshold reached 52 to 70 % at five crossings and a half-on equilibrium appeared at tt_cold_high_rlow |
 | T2 | Proving I_final by op and ramp agreeing turns a real latch into a bench error | The forced start (pbias held at VSS for 2 us, then released) is the anchor; tests/cases/startup_post.py refuses an anchor outside 0.5 to 2 times the sizing's current at the corner (tests/test_startup_post.py covers each edge, a garbled value, a missing line and a missing corner); with the start-up removed the bench still reads about 100 % error and 0 % zero state (tests/bias_bench.py and the faults startup_removed and startup_removed_zero_state) | Covered on the schematic |
 | T3 | Forty samples rarely draw a one-in-a-hundred latch | The bench prints release_margin_pct on every sample, and our own row release_margin holds it at the four start-up corners on every one of 40 samples, at least 1.2 %, twice the highest stall current found (no low equilibrium was found). `make mc-startup` (`signoff sim` with seed 52817, 2026-12-26): 1500 of 1500 runs met row 4 and the row, lowest margin 5.27 % (ss_hot_low sample 528170031), no run lost (docs/bias.md) | Covered on the schematic. The early-release faults are judged by our own row release_margin_corners (P3) |
+| T4 | Row 2's margins lie within one extracted re-draw | The sink rails are sized on simulated sigma: `make mc` (300 samples at the five Monte Carlo corners, seed 40637) read 1.226 % worst on the rails of 12 x 2/4 um, so the sizing picked 20 x 2/8 um, which read 0.654 % worst and at most 2.01 % for \|mean - 100\| + 3 sigma at ff_cold_low_rhigh (2026-12-26, docs/bias.md, Mismatch on 300 samples). The 16 x 2/4 um rail that the finding names was refused by the sizing: its gm/Id of 18.7 is over R9's 18, and with that ceiling at 19 it predicted row 1 at 1.65 %/V against the 1.5 %/V target, because MWS follows the rail and lowers vcas, the gate of M2c (docs/sizing.md, Sigma against 300 samples). Every binding row is met on the schematic in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um, and at all 40 crossings | Covered on the schematic; the area estimate rises to about 10000 um2, past the 8000 um2 stretch row (docs/bias.md, Area) |
 | T5 | The fault share cannot hold on the extracted block, and one planned entry cannot be caught | The early-release entries name our own five-run row release_margin_corners instead of the 160-run release_margin; the start-up and compliance benches take the steps their figures need, compared with fine-step runs within the tolerances of docs/bias_benches.md; the halved sink has no sigma entry, and its band entry stays the row-2 catch. `signoff run signoff/bias.toml` took 16 min 51 s on two cores in the clean-clone run of 2026-12-26 (33 min 24 s at commit 9646570). docs/budget.md projects the extracted block from the mirror's measured ratio (11.6 times the transient analysis, 1.7 times the rest) | Open: the projection puts the extracted block's CI run at about 72 minutes on two cores, over the hour; shared fault extraction and a merged-finger extracted netlist are not built yet |
 | P1 | A die gives no figure: the forced-down ramp's own operating point, with pbias held at its I_final value, can land on the resistor model's second root, and its retry landed there too (sample 47 of `signoff sim signoff/bias.toml startup --schematic --corner ff_cold_low_rhigh --samples 100 --seed 61231`, about one run in 600) | The ramp now continues the forced start in one transient, so no operating point is solved for it, and the two operating points left are solved with s2 held at VSS (tests/cases/startup.sp, docs/bias_benches.md). The same `signoff sim` run gives figures on all 100 samples, sample 47 among them (2026-12-26); `make mc-startup` with seed 52817 lost no run of 1500. tests/bias_bench.py: hints at the operating point that sample 47 landed on move no figure beyond 0.0014 % (startup false root, default and HSPICE mode), and a run that leaves the rails twice is an error (startup outside the rails) | Covered on the schematic. The root is not shut out: five of the 1500 runs needed the bench's retry, and a harder push on the four-segment resistor of the test sizing ends as an error (startup strong push, a listed miss) |
 | P2 | The 300-sample runner replayed signoff's decks with other seeds and kept its own copy of signoff's rules for voiding a run | `make mc-startup` calls `signoff sim ... --samples 300 --seed 52817 --out build/mc_startup`, and tests/startup_table.py only reads the run's spec/values.csv and run folders (tests/test_startup_table.py: a missing or garbled file or line, a miss of each row in either order and just past each limit, lost runs). tests/mc_startup.py is removed | Covered |
-| P3 | The early-release fault is no defect: the old MSU2 lets go at 1.9 % and up, above the 1.2 % floor, and row 4 alone does not see a start-up that lets go under the stall current | The fault startup_release_below_stall draws MSU2 at W/L 80 and is judged by our own row release_margin_corners (release_margin_pct without mismatch at the four start-up corners and tt, at least 1.2 %); it lets go at 0.17 to 0.45 %, under the stall current of each of those corners, and is caught in `signoff run signoff/bias.toml`. startup_early_release names the same row and stays a listed miss (2.2 to 3.8 %) | Covered on the schematic |
+| P3 | The early-release fault is no defect: the old MSU2 lets go at 1.9 % and up, above the 1.2 % floor, and row 4 alone does not see a start-up that lets go under the stall current | The fault startup_release_below_stall draws MSU2 at W/L 160 and is judged by our own row release_margin_corners (release_margin_pct without mismatch at the four start-up corners and tt, at least 1.2 %); it lets go at 0.14 to 0.31 %, under the stall current of each of those corners (`signoff sim` of a patched copy, 2026-12-26; the W/L 80 of the first patch read 0.27 to 0.62 % once the rails were resized). startup_early_release names the same row and stays a listed miss (2.37 to 4.02 %) | Covered on the schematic; the stall currents were found on the rails of 12 x 2/4 um and not again |

@@ -4,8 +4,10 @@ Every device of the bias block is sized by a script from gm/Id tables of the kit
 the result is written to sizing/bias.toml, which the block generator reads. The chosen design keeps
 the architecture's loop (K = 4, 2.5 uA a core branch, 5 uA into iref and 1.25 uA into ib) with the
 core and the PMOS mirror at L = 4 um, the NMOS cascode M2c and low-voltage PMOS cascodes on M3 to M6.
-It predicts row 1 at 0.55 %/V, row 3 at 0.20 %, row 5 at 18.5 uA and a sink sigma of 1.10 % at the
-worst corner of each (run size-1, listed at the end with the other runs). The start-up lets go of the
+The sink rails are 20 fingers of 2/8 um, picked on simulated sigma (section Sigma against 300
+samples). The design predicts row 1 at 0.41 %/V, row 3 at 0.13 %, row 5 at 18.4 uA and a sink sigma of
+0.66 % at the worst Monte Carlo corner, scaled by the recorded runs (run size-5, listed at the end with
+the other runs). The start-up lets go of the
 loop at a predicted 4.5 to 15.6 % of the core current over the locked corners (run size-3).
 
 Three files do the work, and two of their outputs are committed as generated files.
@@ -14,6 +16,7 @@ Three files do the work, and two of their outputs are committed as generated fil
 |---|---|
 | sizing/gmid.py | sweeps nfet_01v8, pfet_01v8 and res_xhigh_po in ngspice and writes sizing/tables |
 | sizing/size_bias.py | picks every device from targets, predicts the rows and writes sizing/bias.toml |
+| sizing/mismatch_runs.toml | the 300-sample runs of the mismatch bench that scale the sigma prediction (written from `make mc`, not generated) |
 | sizing/crosscheck.py | simulates a sized block at one corner and sets the predictions beside the simulation, or with `--startup` the start-up devices and their release |
 
 Both generated outputs start with a line saying which script wrote them, and neither may be edited
@@ -64,7 +67,9 @@ row 1 and then to the name, so the order in which candidates are listed never ch
 2. The sink. Rails of every table length of 2 um or more whose tt gm/Id lies near 16 to 18 are
    judged, smallest first, until one passes. Their finger count goes in steps of four. The reference
    and the four output rails are five equal devices in one common-centroid row of two-finger units,
-   and each of them needs an even number of those units.
+   and each of them needs an even number of those units. A rail that passes the sink's own targets is
+   then judged with the core once more, because MWS follows the rail's W/L and sets vcas, which is
+   also the gate of the core cascode M2c (see Sigma against 300 samples).
 3. The whole design is predicted once more and screened against every target. A design that fails
    stops the script with its reasons and writes nothing.
 
@@ -75,8 +80,9 @@ The targets come from the architecture and the reviews, and the limits from the 
 | row 1, predicted at every corner | 1.5 %/V | design review of the first plan, R2 (the lock's limit is 3 %/V) |
 | core length | 4 um or more | R2, which calls for long L |
 | sink rail gm/Id at tt | 16 to 18 | R9 |
-| sink sigma at tt | under 1 % | R9 |
-| sink sigma at the Monte Carlo corners | 1.2 % | architecture, The bias block, and the schematic-step review, S3 |
+| sink sigma at tt, scaled | under 1 % | R9 |
+| sink sigma at the Monte Carlo corners, scaled | 1.2 % | architecture, The bias block, and the schematic-step review, S3 |
+| mean offset and 3 sigma, scaled, at the Monte Carlo corners | 4.0 % | architecture, Row 2 margin after extraction, and review T4 |
 | sink offset at the Monte Carlo corners | 0.9 % | schematic-step review, S3 |
 | mean and 3 sigma of each sink | within the band rows (95.5 to 104.5 %) | lock |
 | row 3 at every corner | 2 % | lock |
@@ -110,54 +116,57 @@ units of cap_mim_m3_1.
 ## The chosen devices
 
 W and L are per finger in um. A device of n fingers is n kit instances in parallel, and a chain is
-that many instances in series inside each finger. Currents and gm/Id are at tt (run size-1).
+that many instances in series inside each finger. Currents and gm/Id are at tt (run size-5).
 
 | device | fingers x W / L | Id (uA) | gm/Id | VDS / vdsat | role |
 |---|---|---|---|---|---|
 | M1 | 4 x 2 / 4 | 2.50 | 16.1 | 6.1 | diode at nbias |
-| M2 | 16 x 2 / 4 | 2.50 | 20.6 | 2.0 | K = 4, source on R |
-| M2c | 8 x 2 / 1 | 2.50 | 21.6 | 7.7 | NMOS cascode, gate on vcas |
+| M2 | 16 x 2 / 4 | 2.50 | 20.7 | 2.35 | K = 4, source on R |
+| M2c | 8 x 2 / 1 | 2.50 | 21.6 | 7.3 | NMOS cascode, gate on vcas |
 | M3, M4 | 8 x 2 / 4 | 2.50 | 11.9 | 1.6 | PMOS mirror |
 | M5 | 16 x 2 / 4 | 5.00 | 11.9 | 1.6 | into iref |
 | M6 | 4 x 2 / 4 | 1.25 | 11.9 | 1.6 | into ib (vcas) |
 | M3c, M4c | 4 x 2 / 1 | 2.50 | 14.3 | 7.9 to 8.3 | PMOS cascodes, gate on vpc |
 | M5c | 8 x 2 / 1 | 5.00 | 14.3 | 8.5 | |
-| M6c | 2 x 2 / 1 | 1.25 | 14.3 | 6.8 | |
+| M6c | 2 x 2 / 1 | 1.25 | 14.3 | 6.6 | |
 | Mnb | 1 x 2 / 4, chain of 2 | 0.37 | 15.1 | 4.4 | feeds Mpb from nbias |
 | Mpb | 2 x 1 / 18 | 0.37 | 6.1 | 4.8 | diode, makes vpc |
 | MSU1 | 1 x 0.42 / 20, chain of 5 | 0.08 | | | pull-up of x, gate on VSS |
 | MSU2 | 1 x 2.665 / 4 | | | | pulls x down once nbias is up |
 | MSU3, MSU4 | 1 x 0.42 / 1 | | | | pull pbias and vpc to VSS while x is high |
-| sink M1, M2 | 12 x 2 / 4 | 5.00 | 17.7 | 1.9 | rails, 96 um2 each |
-| sink M3, M4 | 8 x 2 / 1 | 5.00 | 19.9 | 6.1 | cascodes, gate on vcas |
-| sink MWS | 2 x 0.5 / 6.665 | 1.25 | 7.1 | 3.4 | diode at vcas |
-| R | 1.41 um by 15.505 um (11.00 squares) | | | | 22.95 kohm at tt |
+| sink M1, M2 | 20 x 2 / 8 | 5.00 | 16.8 | 2.0 | rails, 320 um2 each |
+| sink M3, M4 | 8 x 2 / 1 | 5.00 | 19.9 | 5.7 | cascodes, gate on vcas |
+| sink MWS | 2 x 0.5 / 8 | 1.25 | 6.5 | 3.2 | diode at vcas |
+| R | 1.41 um by 15.58 um (11.05 squares) | | | | 23.06 kohm at tt |
 | C | 4 units of 11 um | | | | 0.99 pF, pbias to VDD |
 
 The gate area of the core, mirrors, cascodes and start-up is 605 um2 (run size-3) and that of the
-sink 567 um2.
+sink 1688 um2 (run size-5). `python3 sizing/area.py` estimates the layout from these areas
+(docs/bias.md, Area).
 
 ## Predictions
 
-From run size-1. Row 1 is taken at VDD 1.8 V and row 3 at 1.8 V, as their benches run, each with the
-corner's process, temperature and res. Row 5 and the sigma are taken at the corner's own VDD.
+From run size-5. Row 1 is taken at VDD 1.8 V and row 3 at 1.8 V, as their benches run, each with the
+corner's process, temperature and res. Row 5 and the sigma are taken at the corner's own VDD. The
+sigma rows give the VT0 prediction and, below it, the same scaled by the recorded runs.
 
 | figure | tt | worst | worst corner | limit |
 |---|---|---|---|---|
-| row 1 line regulation (%/V) | 0.30 | 0.55 | ss_cold_low | 3.0 |
-| row 3 compliance (%) | 0.11 | 0.20 | ss_cold_low | 2.0 |
-| row 5 current into VDD (uA) | 11.70 | 18.46 | ss_hot_high_rlow | 35 |
-| sink sigma, ratio to the reference (%) | 0.86 | 1.10 | ff_cold_low_rhigh | 1.5 |
-| sink offset, mean ratio less 100 (%) | 0.05 | 0.09 | ff_cold_low_rhigh | |
-| mean offset plus 3 sigma (%) | 2.63 | 3.38 | ff_cold_low_rhigh | 4.5 |
-| sink current (uA) | 5.00 | 3.34 to 7.92 | | |
-| rail VDS over vdsat | 1.86 | 1.79 (lowest) | ss_hot_low | 1.2 |
-| start-up release, % of the core current (run size-3) | 9.53 | 4.46 (lowest), 15.63 (highest) | ff_hot_low, ff_cold_high | 1.2 to 50 |
+| row 1 line regulation (%/V) | 0.23 | 0.41 | ss_cold_low | 3.0 |
+| row 3 compliance (%) | 0.06 | 0.13 | ss_cold_low | 2.0 |
+| row 5 current into VDD (uA) | 11.70 | 18.43 | ss_hot_high_rlow | 35 |
+| sink sigma, ratio to the reference (%) | 0.45 | 0.58 | ff_cold_low_rhigh | 1.5 |
+| the same, scaled | 0.51 | 0.66 | ff_cold_low_rhigh | 1.2 (our target) |
+| sink offset, mean ratio less 100 (%) | 0.03 | 0.06 | ff_cold_low_rhigh | |
+| mean offset plus 3 sigma, scaled (%) | 1.56 | 2.02 | ff_cold_low_rhigh | 4.0 (our target), 4.5 |
+| sink current (uA) | 5.00 | 3.35 to 7.90 | | |
+| rail VDS over vdsat | 2.00 | 1.91 (lowest) | ss_hot_low | 1.2 |
+| start-up release, % of the core current | 9.53 | 4.47 (lowest), 15.62 (highest) | ff_hot_low, ff_cold_high | 1.2 to 50 |
 
-At the other Monte Carlo corners the sigma is 1.08 % (ss_cold_low), 1.05 % (fs_cold_low) and 1.01 %
-(ff_cold_high). The sink current spread of -33 % and +58 % is close to the feasibility study's and
+At the other Monte Carlo corners the VT0 sigma is 0.57 % (ss_cold_low), 0.55 % (fs_cold_low) and
+0.53 % (ff_cold_high). The sink current spread of -33 % and +58 % is close to the feasibility study's and
 misses the corner_spread stretch row, as the architecture (section The bias block) expects. The script
-also prints the absolute sigma of a sink's current from mismatch (2.4 % at tt), which no row holds but
+also prints the absolute sigma of a sink's current from mismatch (2.3 % at tt), which no row holds but
 which grows to 6.6 % with a 1 um core. bias.toml lists every figure at every corner under
 [prediction.corner].
 
@@ -189,10 +198,56 @@ Each prediction comes from the tables through the following formulas.
 Four devices lie off the tables' grid. MWS (0.5 um), Mpb (1 um) and MSU1 (0.42 um) have narrower
 fingers than the tables' 2 um and MSU2 (2.665 um) a wider one, and their currents are taken as the
 2 um density times their width. For the start-up devices this is the main error of the prediction
-(section The start-up). MWS (6.665 um) lies between two table lengths, and Mpb and MSU1 are longer
-than 8 um, so their currents are scaled from the next longer (or the longest) table length as W/L.
+(section The start-up). Mpb and MSU1 are longer than 8 um, so their currents are scaled from the
+longest table length as W/L.
 The predicted vcas comes out 12 to 36 mV low (run cross-1), which puts the predicted rail VDS on the
 safe side. vpc is not compared in the cross-check.
+
+## Sigma against 300 samples
+
+The mismatch prediction counts the VT0 spread of the rails and the sink cascodes, and on the schematic
+it reads low. With 50 samples a sink's sigma carries about 10 % of sampling error, so the rails are
+sized on 300-sample runs of the mismatch bench instead (`make mc`, seed 40637, all five Monte Carlo
+corners). sizing/mismatch_runs.toml records each corner of each run with its rail and the sigma of
+the four sinks. At each corner the script takes the worst sink over the prediction for the same rail,
+and keeps the largest ratio over the runs, so a later run can raise a corner's scale but never lower
+it. The scaled sigma is then held to 1.2 % at every Monte Carlo corner (and 1 % at tt), and the
+predicted offset plus three scaled sigma to 4.0 %. The script stops with exit 2, and writes nothing,
+when the file is missing or garbled, a run has fewer than 300 samples or other than four sinks, or a
+Monte Carlo corner has no run.
+
+| rail | run | corner | predicted (%) | mean of the four sinks (%) | worst sink (%) | worst over predicted |
+|---|---|---|---|---|---|---|
+| 12 x 2/4 um | mc-1 | tt | 0.858 | 0.930 | 0.963 | 1.122 |
+| 12 x 2/4 um | mc-1 | ff_cold_low_rhigh | 1.097 | 1.183 | 1.226 | 1.118 |
+| 20 x 2/8 um | mc-2 | tt | 0.446 | 0.487 | 0.511 | 1.146 |
+| 20 x 2/8 um | mc-2 | ff_cold_low_rhigh | 0.575 | 0.625 | 0.654 | 1.137 |
+
+The standard error of a sigma from 300 samples is sigma / sqrt(2 x 299), 4.1 % of its value. The
+worst of four sinks reads 3.5 to 4.8 % above their mean, about one standard error, which is what
+picking the worst of four draws adds. The mean of the four sinks lies 8 to 9 % above the prediction
+at both corners and for both rails, twice the standard error of one sink, so that part is the
+prediction's own bias and not the draw. We have not traced it further. The scale now in use is 1.14 to
+1.15 at the five corners (sizing/bias.toml, [prediction.sigma_scale]).
+
+The 12 x 2/4 um rail scales to 1.25 % at ff_cold_low_rhigh and is refused, as mc-1 itself shows
+(1.226 % for sink 2, and 1.217 % at ss_cold_low). The next rail by area, 16 x 2/4 um, runs at gm/Id 18.7
+at tt, over the 16 to 18 of R9. In a scratch copy of the script with that ceiling at 19 (run size-6) it
+passed the sink's own targets at 1.12 % scaled, but the whole design then predicted row 1 at
+1.65 %/V against the 1.5 %/V target. MWS follows the rail's W/L, so a wider rail lowers vcas (by about
+40 mV), and vcas is also the gate of M2c, which leaves M2 less VDS (0.120 V at ss_cold_low against
+0.143 V). The script now judges each rail that passes its own targets together with the core, for this
+reason. The next rail, 16 x 2/8 um, runs at gm/Id 15.7 and is refused by R9's floor. 20 x 2/8 um passes
+everything: gm/Id 16.8, a W/L of 5 against the old 6 (so vcas rises and row 1 improves to 0.41 %/V
+predicted), and 0.66 % scaled sigma at the worst corner, which mc-2 confirms at 0.654 %. It costs 1600
+um2 of rail gate against 480 um2.
+
+Two fixes to the solver came with this. The reference side of the wide-swing mirror is solved for the
+rail's VDS on a bracket whose top can put the cascode's VDS under the tables' 50 mV, where the sink
+cascode carries next to nothing, and the solver now treats it so instead of stopping. And the loop
+current is solved in log(I), where exp(log(I)) is not always I, so a root that sat exactly on the
+bracket's end was lost while R was trimmed for the 16-finger rail. The bracket is now widened by
+1e-6 in log(I).
 
 ## Long L against PMOS cascodes
 
@@ -345,7 +400,8 @@ the release reaches 50.11 % at ff_cold_high and the design is refused, and at 0.
 accepted. At 9.78 um the lowest release is 1.2006 % at ff_hot_low and the design is accepted, and
 at 9.785 um (1.1999 %) it is refused (run test-4, `python3 tests/sizing_test.py` of 2026-12-25, after
 the floor moved from 1.16 to 1.2 % with the stall current of the last loop-state runs). These edges
-do not depend on MSU2's own size.
+do not depend on MSU2's own size. With the sink rails of 20 x 2/8 um they lie at 0.845 and 0.85 um
+(50.07 and 49.78 %) and at 9.795 and 9.8 um (1.2005 and 1.1999 %) (run test-5).
 
 The whole chosen block was also simulated at the five locked corners with nominal res (run cross-1).
 
@@ -397,3 +453,16 @@ on a machine that other jobs were using at the same time.
 | su-5 | crosscheck's start-up check called from a scratch script that adds `set ng_nomodcheck` to the .spiceinit, at ss_cold_low and tt (tt the same as su-4 to the digit; the script is not kept) | about 5 s |
 | probe-2 | `ngspice -b` on copies of su-3's decks at its four corners, with 0 V sources in series with M1's source, MSU1's drain and MSU2's source, each current read where x first rises through VDD/2 (the decks are not kept) | about 40 s |
 | test-3 | `python3 tests/sizing_test.py`, 31 checks passed | 49 s wall, 70 s CPU |
+
+Runs of 2026-12-26, from the repository root on a machine with 8 cores, where `make mc` used six
+(`JOBS=6`, pinned with `taskset -c 2-7`):
+
+| run | command | time |
+|---|---|---|
+| mc-0 | `signoff sim signoff/bias.toml mismatch --schematic --samples 300 --seed 40637 --out build/mc_mismatch_r12 -j 6`, rails of 12 x 2/4 um, before the bench's clamps on s2; lost 3 runs of 1500 (docs/mismatch.md) | about 9 min |
+| mc-1 | `make mc JOBS=6`, rails of 12 x 2/4 um, with the clamps; no run lost | about 10 min |
+| size-4 | `python3 sizing/size_bias.py` with mc-1 alone in sizing/mismatch_runs.toml; picked 20 x 2/8 um | 47 s |
+| mc-2 | `make mc JOBS=6`, rails of 20 x 2/8 um; every sink met 1.2 % and 4.0 % at every corner, no run lost | about 11 min |
+| size-5 | `python3 sizing/size_bias.py` with mc-1 and mc-2; the same devices as size-4, only the scales and scaled figures changed; this wrote the committed sizing/bias.toml | 47 s |
+| size-6 | size-4 in a scratch copy of the script with the sink gm/Id ceiling at 19 instead of 18 (not kept) | 47 s |
+| test-5 | `python3 tests/sizing_test.py`, 46 checks passed | 44 s wall |
