@@ -38,26 +38,25 @@ are off. Section Start-up under mismatch gives the threshold at every corner.
 ## Devices
 
 Sizes are per finger (sizing/bias.toml). The operating point is one finger's at tt, 27 C, 1.8 V with
-every output at 0.9 V, from `python3 sizing/op_table.py` (2026-12-25) on the schematic. The MSU2 row is
-from the run after the start-up repair, the others from the run before it, and every figure they share
-agreed.
+every output at 0.9 V, from `python3 sizing/op_table.py` (2026-12-26) on the schematic with the sink
+rails of 20 x 2/8 um.
 
 | device | fingers x W / L (um) | Id (uA, a finger) | gm/Id (1/V) | vdsat (V) | VDS over vdsat |
 |---|---|---|---|---|---|
-| M1 | 4 x 2 / 4 | 0.631 | 16.1 | 0.106 | 6.07 |
-| M2 | 16 x 2 / 4 | 0.158 | 21.0 | 0.067 | 2.39 |
-| M2c | 8 x 2 / 1 | 0.315 | 22.0 | 0.059 | 7.85 |
+| M1 | 4 x 2 / 4 | 0.630 | 16.1 | 0.106 | 6.07 |
+| M2 | 16 x 2 / 4 | 0.157 | 21.0 | 0.067 | 2.74 |
+| M2c | 8 x 2 / 1 | 0.315 | 22.0 | 0.059 | 7.43 |
 | M3, M4, M5, M6 | 8, 8, 16, 4 x 2 / 4 | 0.315 | 11.5 | 0.134 | 1.20 |
-| M3c, M4c, M5c, M6c | 4, 4, 8, 2 x 2 / 1 | 0.631 | 14.8 | 0.107 | 7.6 to 9.5 |
+| M3c, M4c, M5c, M6c | 4, 4, 8, 2 x 2 / 1 | 0.630 | 14.8 | 0.107 | 7.3 to 9.6 |
 | Mpb | 2 x 1 / 18 | 0.148 | 6.7 | 0.253 | 4.91 |
-| Mnb | 1 x 2 / 4, two in series | 0.296 | 11.8 | 0.106 | 0.32 (the lower of the two) |
+| Mnb | 1 x 2 / 4, two in series | 0.295 | 11.8 | 0.106 | 0.32 (the lower of the two) |
 | MSU1 | 1 x 0.42 / 20, five in series | | | | |
 | MSU2 | 1 x 2.665 / 4 | 0.108 | 10.7 | 0.106 | 0.07 (x held low) |
 | MSU3, MSU4 | 1 x 0.42 / 1 | off | | | |
-| sink M1, M2 | 12 x 2 / 4 | 0.421 | 17.7 | 0.092 | 2.07 |
-| sink M3, M4 | 8 x 2 / 1 | 0.631 | 20.4 | 0.069 | 6.2 to 10.4 |
-| sink MWS | 2 x 0.5 / 6.665 | 0.631 | 6.6 | 0.256 | 3.24 |
-| R | res_xhigh_po, 1.41 um by 15.505 um, one segment | | | | 22.95 kohm at tt |
+| sink M1, M2 | 20 x 2 / 8 | 0.252 | 16.8 | 0.097 | 2.21 to 2.23 |
+| sink M3, M4 | 8 x 2 / 1 | 0.630 | 20.4 | 0.068 | 5.9 to 10.0 |
+| sink MWS | 2 x 0.5 / 8 | 0.630 | 6.0 | 0.279 | 3.07 |
+| R | res_xhigh_po, 1.41 um by 15.58 um, one segment | | | | 23.06 kohm at tt |
 | C | 4 units of 11 um | | | | 0.995 pF |
 
 ## Ports, nets and currents
@@ -78,8 +77,9 @@ the vpc branch and 0.08 uA in MSU1, 11.70 uA in all (the current bench reads 11.
 
 ## Rows at every corner
 
-From `taskset -c 0,1 signoff run signoff/bias.toml` on 2026-12-26, with the start-up and compliance
-benches of docs/bias_benches.md, on the schematic.
+From `taskset -c 0,1 signoff run signoff/bias.toml` on 2026-12-26, with the sink rails of 20 x 2/8 um
+and the start-up and compliance benches of docs/bias_benches.md, on the schematic. Other runs shared
+the machine's other cores.
 Each figure is the worst of the four outputs. The line and compliance rows run at 1.8 V at each
 corner's process, temperature and passives. Release is the start-up bench's release_margin_pct without
 mismatch. Sigma and band come from 50 Monte Carlo samples at the five corners that the specification
@@ -87,35 +87,36 @@ names for them, and the rows under mismatch at the four start-up corners from 40
 
 | corner | line (%/V) | compliance (%) | start-up (%) | zero state (%) | release (%) | IDD (uA) | sinks (uA) | ripple (%) | sigma, worst sink (%) | band, 3 sigma (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.398 | 0.085 | 6.87e-05 | 100.0000 | 11.48 | 11.76 | 5.048 | 0.278 | 1.11 | 96.62 to 103.28 |
-| ss_cold_low | 0.510 | 0.110 | 0.000127 | 99.9999 | 9.65 | 7.97 | 3.427 | 0.411 | 1.40 | 95.73 to 104.14 |
-| ss_hot_low | 0.327 | 0.073 | 4.67e-05 | 100.0000 | 5.87 | 12.59 | 5.429 | 0.256 | | |
-| ff_cold_high | 0.541 | 0.123 | 8.51e-05 | 99.9999 | 21.16 | 11.57 | 4.932 | 0.348 | 1.30 | 96.03 to 103.86 |
-| ff_hot_high | 0.311 | 0.086 | 3.62e-05 | 100.0000 | 11.34 | 18.30 | 7.862 | 0.179 | | |
-| ff_hot_low | 0.311 | 0.086 | 3.79e-05 | 100.0000 | 5.64 | 18.19 | 7.853 | 0.204 | | |
-| sf_cold_low | 0.613 | 0.134 | 7.68e-05 | 99.9999 | 7.93 | 9.37 | 4.037 | 0.443 | | |
-| sf_hot_high | 0.351 | 0.083 | 9.57e-06 | 100.0000 | 11.13 | 14.96 | 6.426 | 0.199 | | |
-| fs_cold_low | 0.463 | 0.106 | 0.000117 | 100.0000 | 10.57 | 9.42 | 4.046 | 0.379 | 1.36 | 95.84 to 104.02 |
-| fs_hot_high | 0.290 | 0.078 | 4.93e-05 | 100.0000 | 13.06 | 15.00 | 6.430 | 0.197 | | |
-| ss_cold_low_rlow | 0.447 | 0.085 | 4.38e-05 | 100.0000 | 6.56 | 11.68 | 5.035 | 0.370 | | |
-| ff_hot_high_rhigh | 0.350 | 0.095 | 7.63e-05 | 99.9999 | 16.69 | 12.50 | 5.346 | 0.261 | | |
-| ss_hot_high_rlow | 0.304 | 0.091 | 7.58e-06 | 100.0000 | 8.29 | 18.64 | 8.027 | 0.142 | | |
-| ff_cold_low_rhigh | 0.643 | 0.166 | 8.34e-05 | 100.0000 | 12.49 | 7.83 | 3.360 | 0.469 | 1.41 | 95.74 to 104.19 |
+| tt | 0.359 | 0.052 | 3.63e-05 | 100.0000 | 11.70 | 11.74 | 5.039 | 0.443 | 0.55 | 98.27 to 101.54 |
+| ss_cold_low | 0.454 | 0.070 | 2.79e-05 | 100.0000 | 9.93 | 7.96 | 3.423 | 0.629 | 0.69 | 97.80 to 101.96 |
+| ss_hot_low | 0.307 | 0.050 | 8.2e-05 | 99.9999 | 6.03 | 12.56 | 5.417 | 0.386 | | |
+| ff_cold_high | 0.464 | 0.076 | 2.07e-05 | 100.0000 | 21.45 | 11.56 | 4.927 | 0.541 | 0.64 | 97.97 to 101.83 |
+| ff_hot_high | 0.287 | 0.061 | 2.68e-05 | 100.0000 | 11.52 | 18.26 | 7.844 | 0.295 | | |
+| ff_hot_low | 0.287 | 0.061 | 2.65e-05 | 100.0000 | 5.77 | 18.15 | 7.836 | 0.355 | | |
+| sf_cold_low | 0.521 | 0.083 | 0.000123 | 99.9999 | 8.20 | 9.37 | 4.037 | 0.694 | | |
+| sf_hot_high | 0.323 | 0.055 | 1.97e-05 | 100.0000 | 11.34 | 14.93 | 6.413 | 0.326 | | |
+| fs_cold_low | 0.413 | 0.067 | 0.000104 | 99.9999 | 10.80 | 9.40 | 4.039 | 0.585 | 0.67 | 97.87 to 101.90 |
+| fs_hot_high | 0.271 | 0.055 | 5.91e-05 | 100.0000 | 13.28 | 14.96 | 6.415 | 0.312 | | |
+| ss_cold_low_rlow | 0.409 | 0.052 | 6.36e-05 | 100.0000 | 6.76 | 11.66 | 5.025 | 0.640 | | |
+| ff_hot_high_rhigh | 0.310 | 0.058 | 4.09e-05 | 100.0000 | 16.94 | 12.48 | 5.338 | 0.403 | | |
+| ss_hot_high_rlow | 0.296 | 0.090 | 6.52e-05 | 100.0000 | 8.45 | 18.59 | 8.004 | 0.225 | | |
+| ff_cold_low_rhigh | 0.534 | 0.106 | 0.000133 | 99.9999 | 12.78 | 7.84 | 3.362 | 0.679 | 0.70 | 97.80 to 102.01 |
 | limit | 3 | 2 | 10 | at least 90 | at least 1.2 (our own rows) | 35 | 3.75 to 6.25 (stretch) | none (stretch) | 1.5 | 95.5 to 104.5 |
 
 Under mismatch, at sf_cold_low, ss_cold_low, ss_hot_low and ff_cold_low_rhigh with 40 samples each,
-the worst start-up error was 0.000169 % (ff_cold_low_rhigh sample 38), the lowest zero-state figure
-99.9998 % (ff_cold_low_rhigh sample 34) and the lowest release margin 5.08 % (ss_hot_low sample 31).
-One run of the 174 needed the bench's retry: the supply ramp of sf_cold_low sample 25, repeated with a
-5 ns step.
+the worst start-up error was 0.000166 % (ss_cold_low sample 39), the lowest zero-state figure 99.9998 %
+(ff_cold_low_rhigh sample 32) and the lowest release margin 5.36 % (ss_hot_low sample 31). No run of
+the 174 needed the bench's retry.
 
-Every binding row is met on the schematic at every corner, and sink_current_tt reads 5.048 uA. The
-stretch row corner_spread misses at seven corners (3.36 to 8.03 uA), as the architecture expects of a
-loop that holds gm at 1 / R. The band has the thinnest margin, 95.73 % against 95.5 % for out2 at
-ss_cold_low. The new MSU2 has one finger where the old one had two, so the Monte Carlo draws of every
-later device moved, and with them sigma and band (out2 at ff_cold_low_rhigh read 1.35 % before the
-repair and 1.41 % now). The lowest mean less five sigma (the goals, which signoff computes only from
-the extracted block) is 92.9 % for out2 on these figures.
+Every binding row is met on the schematic at every corner, and sink_current_tt reads 5.039 uA. The
+stretch row corner_spread misses at seven corners (3.36 to 8.00 uA), as the architecture expects of a
+loop that holds gm at 1 / R. With the rails of 20 x 2/8 um the worst sigma is 0.70 % (out2 at
+ff_cold_low_rhigh), where the rails of 12 x 2/4 um read 1.41 %, and the band lies within 97.80 to
+102.01 %. Row 1 improved from 0.643 to 0.534 %/V and row 3 from 0.166 to 0.106 %, because the rails'
+lower W/L raises vcas (0.833 V predicted at tt against 0.806 V), which gives M2 and the rails more VDS. The ripple,
+a stretch row without a limit, rose from 0.469 to 0.694 % worst (sf_cold_low), which we take to come
+from the rails' larger gate capacitance on iref. The lowest mean less five sigma (the goals, which
+signoff computes only from the extracted block) is 96.39 % for out2 on these figures.
 
 The benches are described in docs/bias_benches.md (current, supply, compliance, start-up, ripple) and
 docs/mismatch.md (the Monte Carlo bench).
@@ -123,32 +124,87 @@ docs/mismatch.md (the Monte Carlo bench).
 ## Predictions against simulation
 
 The sizing's predictions at tt and at each row's worst corner, from `python3 sizing/size_bias.py` (run
-size-1 of docs/sizing.md, unchanged in these figures by the later runs), beside the signoff run above.
+size-5 of docs/sizing.md), beside the signoff run above.
 
 | figure | predicted tt | simulated tt | predicted worst | simulated worst |
 |---|---|---|---|---|
-| row 1, line regulation (%/V) | 0.30 | 0.398 | 0.55 (ss_cold_low) | 0.643 (ff_cold_low_rhigh) |
-| row 3, compliance (%) | 0.11 | 0.085 | 0.20 (ss_cold_low) | 0.166 (ff_cold_low_rhigh) |
-| row 5, current into VDD (uA) | 11.70 | 11.76 | 18.46 (ss_hot_high_rlow) | 18.64 (ss_hot_high_rlow) |
-| sink sigma (%) | 0.86 | 0.82 to 1.11 | 1.10 (ff_cold_low_rhigh) | 1.05 to 1.41 (ff_cold_low_rhigh) |
+| row 1, line regulation (%/V) | 0.23 | 0.359 | 0.41 (ss_cold_low) | 0.534 (ff_cold_low_rhigh) |
+| row 3, compliance (%) | 0.06 | 0.052 | 0.13 (ss_cold_low) | 0.106 (ff_cold_low_rhigh) |
+| row 5, current into VDD (uA) | 11.70 | 11.74 | 18.43 (ss_hot_high_rlow) | 18.59 (ss_hot_high_rlow) |
+| sink sigma (%), VT0 alone | 0.45 | 0.46 to 0.55 | 0.58 (ff_cold_low_rhigh) | 0.57 to 0.70 (ff_cold_low_rhigh) |
+| sink sigma (%), scaled | 0.51 | | 0.66 (ff_cold_low_rhigh) | 0.59 to 0.65 on 300 samples |
 
-Row 5 agrees within 1 %. Three predictions are off by more than 20 %:
+Row 5 agrees within 1 %. Two predictions are off by more than 20 %:
 
-- Row 1 at tt is 25 % low. The sizing reads Mpb, whose fingers are 1 um wide, from tables swept at
-  2 um. It predicts M3 to M6 at 1.64 times their saturation voltage (size-1), while the schematic has
-  them at 1.20 with vpc at 0.556 V (`python3 sizing/op_table.py`), so vpc sits higher than the sizing
-  assumes. Near that knee the PMOS gds/Id is larger and the cascodes pass more of it to the outputs.
-  Row 1 is still five times under its limit.
-- Row 3 at tt is 29 % high. The cause is not established. Both figures are under a tenth of the
+- Row 1 at tt is 36 % low. The sizing reads Mpb, whose fingers are 1 um wide, from tables swept at
+  2 um. It predicts M3 to M6 at 1.64 times their saturation voltage, while the schematic has them at
+  1.20 with vpc at 0.556 V (`python3 sizing/op_table.py`), so vpc sits higher than the sizing assumes.
+  Near that knee the PMOS gds/Id is larger and the cascodes pass more of it to the outputs. Row 1 is
+  still more than five times under its limit.
+- Row 3 at tt is 24 % high. The cause is not established. Both figures are under a twentieth of the
   limit.
-- Sigma of the worst of the four sinks is 28 % above its prediction at ff_cold_low_rhigh. The mean
-  over the four sinks is 1.23 %, 12 % above, and a 50-sample sigma has a standard error of about 10 %,
-  so part of the gap is the draw (the run before the start-up repair, with other draws, read 1.18 to
-  1.35 %). The sizing's target of 1.2 % at the worst Monte Carlo corner (review case S3) is missed by
-  the worst sink (1.41 %) while the row's 1.5 % is met.
 
-The sizing is not mended for these yet. Tables of narrow fingers, or Mpb drawn with 2 um fingers,
-would settle the first.
+The VT0 prediction of sigma reads 8 to 9 % under the mean of the four sinks on 300 samples, and the
+sizing now scales it by the recorded runs (docs/sizing.md, Sigma against 300 samples). The sizing is
+not mended for the other two. Tables of narrow fingers, or Mpb drawn with 2 um fingers, would settle
+the first.
+
+## Mismatch on 300 samples
+
+`make mc` (outside CI) runs `signoff sim signoff/bias.toml mismatch --schematic --samples 300 --seed
+40637 --out build/mc_mismatch` at the five Monte Carlo corners of the rows, and tests/mismatch_table.py
+writes the table of each corner and sink from that run's spec/values.csv and run folders. Seed 40637 is
+used by no other run of the project. Its run of 2026-12-26 on the rails of 20 x 2/8 um (run mc-2 of
+docs/sizing.md, about 11 minutes on six cores) lost no run, and every sink met the sizing's targets of
+1.2 % sigma and 4.0 % for |mean - 100| + 3 sigma at every corner. The table below is from the script's
+output, per corner, with the worst sink of each figure.
+
+| corner | mean sigma of the four sinks (%) | worst sigma (%) | worst \|mean - 100\| + 3 sigma (%) |
+|---|---|---|---|
+| tt | 0.4874 | 0.5106 (sink 4) | 1.5508 (sink 4) |
+| ss_cold_low | 0.6192 | 0.6484 (sink 4) | 1.9696 (sink 2) |
+| fs_cold_low | 0.6002 | 0.6285 (sink 4) | 1.9116 (sink 4) |
+| ff_cold_high | 0.5738 | 0.6008 (sink 4) | 1.8309 (sink 2) |
+| ff_cold_low_rhigh | 0.6251 | 0.6543 (sink 4) | 2.0085 (sink 2) |
+
+The lowest mean less five sigma, the figure of the goals, is 96.73 % (sink 4 at ff_cold_low_rhigh).
+The same command on the earlier rails of 12 x 2/4 um (run mc-1) read 1.226 % for sink 2 at
+ff_cold_low_rhigh and 1.217 % at ss_cold_low, past the 1.2 % target, with |mean - 100| + 3 sigma up to
+3.77 %. Those two runs scale the sizing's prediction (docs/sizing.md, Sigma against 300 samples). A
+first run on the 12 x 2/4 um rails, before the mismatch bench clamped M2's source, lost three runs of
+1500 on the resistor model's second root (docs/mismatch.md, Operating point).
+
+## Area
+
+`python3 sizing/area.py` estimates the layout from the gate areas of sizing/bias.toml. Each group takes
+2.5 times its gate area as a near-square block with 1.5 um of dummies and taps on each edge, one 2 um
+ring encloses the NMOS groups and one the PMOS groups, and the resistor and the MIM capacitor are
+blocks of their own, as in the feasibility study's estimate (section Mismatch and area). On the
+sizing of 2026-12-26:
+
+| group | devices | gate area (um2) | layout (um2) |
+|---|---|---:|---:|
+| NMOS core | M1, M2 | 160.0 | 529 |
+| core cascode | M2c | 16.0 | 87 |
+| PMOS mirror | M3, M4, M5, M6 | 288.0 | 890 |
+| PMOS cascodes | M3c, M4c, M5c, M6c | 36.0 | 156 |
+| cascode bias, NMOS | Mnb | 16.0 | 87 |
+| cascode bias, PMOS | Mpb | 36.0 | 156 |
+| start-up, PMOS | MSU1 | 42.0 | 175 |
+| start-up, NMOS | MSU2, MSU3, MSU4 | 11.5 | 70 |
+| sink rails | sink M1, 4 x sink M2 | 1600.0 | 4388 |
+| sink cascodes | sink M3, 4 x sink M4 | 80.0 | 294 |
+| MWS | sink MWS | 8.0 | 56 |
+| guard ring, NMOS | 2 um around 5511 um2 |  | 610 |
+| guard ring, PMOS | 2 um around 1377 um2 |  | 313 |
+| resistor | res_xhigh_po 1.41 x 15.58 um |  | 188 |
+| MIM capacitor | cap_mim_m3_1, 4 x 11 um square |  | 676 |
+| total |  | 2293.5 | 8675 |
+| total, 15 % routing |  |  | 9977 |
+
+About 10000 um2 lies under the 15000 um2 of row 6 and over the 8000 um2 of the stretch row
+area_stretch. The rails of 20 x 2/8 um take 4388 um2 of it, against 1417 um2 for the earlier
+12 x 2/4 um rails (6332 um2 in all). Signoff measures the area from the layout, which is not drawn yet.
 
 ## Start-up under mismatch
 
@@ -261,67 +317,81 @@ points bisected on x (tests/bias_bench.py).
 `make mc-startup` (outside CI) runs `signoff sim signoff/bias.toml startup --schematic --corner
 sf_cold_low,ss_cold_low,ss_hot_low,ff_cold_low_rhigh,tt --samples 300 --seed 52817 --out
 build/mc_startup`, and tests/startup_table.py writes the table below from that run's
-spec/values.csv and run folders. Seed 52817 is used by no other file of the project. Its run of
-2026-12-26, with the deck and netlist of this section, took 14 min 17 s on six cores (77 CPU-minutes).
-The table is generated by tests/startup_table.py; the sample numbers are signoff's.
+spec/values.csv and run folders; the sample numbers are signoff's. Seed 52817 is used by no other file
+of the project. Its run of 2026-12-26 on the sink rails of 20 x 2/8 um (`make mc-startup JOBS=6`,
+about 13 minutes on six cores) gave:
 
 | corner | samples | met row 4 and release margin | lost runs | worst start-up (%) | lowest zero state (%) | lowest release margin (%) |
 |---|---|---|---|---|---|---|
-| ff_cold_low_rhigh | 300 | 300 | 0 | 0.000165688 (528170223) | 99.9998 (528170036) | 10.6523 (528170031) |
-| sf_cold_low | 300 | 300 | 0 | 0.000140035 (528170222) | 99.9999 (528170001) | 6.81576 (528170172) |
-| ss_cold_low | 300 | 300 | 0 | 0.000162918 (528170269) | 99.9998 (528170023) | 8.23892 (528170172) |
-| ss_hot_low | 300 | 300 | 0 | 0.000104161 (528170218) | 99.9999 (528170001) | 5.27319 (528170031) |
-| tt | 300 | 300 | 0 | 0.000113814 (528170011) | 99.9999 (528170002) | 10.1108 (528170172) |
+| ff_cold_low_rhigh | 300 | 300 | 0 | 0.000167185 (528170091) | 99.9998 (528170010) | 10.9449 (528170172) |
+| sf_cold_low | 300 | 300 | 0 | 0.000143027 (528170088) | 99.9999 (528170001) | 7.05017 (528170172) |
+| ss_cold_low | 300 | 300 | 0 | 0.000167998 (528170068) | 99.9998 (528170068) | 8.51331 (528170172) |
+| ss_hot_low | 300 | 300 | 0 | 0.000104601 (528170049) | 99.9999 (528170002) | 5.44315 (528170172) |
+| tt | 300 | 300 | 0 | 0.000114596 (528170248) | 99.9999 (528170002) | 10.3181 (528170172) |
 
-Every sample met row 4 and the release margin, and no run was lost.
+Every sample met row 4 and the release margin, and no run was lost. Seven of the 1500 runs needed the
+bench's retry of the supply ramp with a 5 ns step, and each gave its figures with it.
 
-Five of the 1500 runs needed the bench's retry, and each gave its figures with it: the supply ramp of
-three (a time step on the resistor's second root), and at ff_cold_low_rhigh sample 528170031 the
-operating points of both the forced start and the release from zero, which landed on a root with s2
-at -0.69 V, 103 V across the resistor body and about 0.7 A through the hold of s2. The same draw with a
-scratch copy of the deck without the hold (2026-12-26, not kept) also gave every figure, after seven
-retries in six runs: that die landed there too, with s2 at -2.69 V and the current through the
+The same command on the rails of 12 x 2/4 um, earlier the same day (14 min 17 s on six cores, 77
+CPU-minutes), also met every sample and lost no run, with the lowest release margin 5.27 % at
+ss_hot_low. Five of its runs needed the retry: the supply ramp of three, and at ff_cold_low_rhigh
+sample 528170031 the operating points of both the forced start and the release from zero, which landed
+on a root with s2 at -0.69 V, 103 V across the resistor body and about 0.7 A through the hold of s2. The
+same draw with a scratch copy of the deck without the hold (not kept) also gave every figure, after
+seven retries in six runs: that die landed there too, with s2 at -2.69 V and the current through the
 junctions of M2, and one more die (sf_cold_low sample 528170036) landed in its forced start. The hold
-narrows the root but does not shut it out, and the retry is what recovers such a run.
-The earlier 300-sample run (seeds 3001 to 3300 through a runner of our own, with the bench before this
-repair) lost two runs of 1500, both on the second root.
+narrows the root but does not shut it out, and the retry is what recovers such a run. The earlier
+300-sample run (seeds 3001 to 3300 through a runner of our own, with the bench before this repair) lost
+two runs of 1500, both on the second root.
 
 ## Planted faults
 
 Each fault is a patch to a copy of the generator, applied by signoff, and the block's schematic is
-rebuilt with `make bias-cell`. Results from the signoff run above (2026-12-26, two cores).
+rebuilt with `make bias-cell`. Results from the signoff run above (2026-12-26, two cores, sink rails of
+20 x 2/8 um), except startup_release_below_stall, whose patch was strengthened after that run (below).
 
 | entry | patch | row | result on the schematic |
 |---|---|---|---|
 | startup_removed | MSU1 to MSU4 left out | startup | caught, 99.9999 % at ff_cold_high |
 | startup_removed_zero_state | the same | no_zero_state | caught, 0.00038 % at ss_cold_low_rlow |
-| startup_early_release | MSU2 drawn as before the repair, two fingers of 2 / 1 um | release_margin_corners | miss, lowest 2.21 % at ss_hot_low (2.21 to 3.76 % over the five corners) against at least 1.2 % |
-| startup_release_below_stall | MSU2 as eight fingers of 5 / 0.5 um (W/L 80, forty times M1's) | release_margin_corners | caught, 0.170 % at ss_hot_low (0.170 to 0.449 % over the five corners) |
-| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 47.7 to 52.2 % over the five corners |
-| sink1_halved_compliance | the same | compliance | miss, 0.166 % against 2 % |
-| sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.302 % against 2 % |
-| sink1_cascode_halved_band | the same | ratio_band_out1 | caught, 94.90 % at ff_cold_low_rhigh |
+| startup_early_release | MSU2 drawn as before the repair, two fingers of 2 / 1 um | release_margin_corners | miss, lowest 2.37 % at ss_hot_low (2.37 to 4.02 % over the five corners) against at least 1.2 % |
+| startup_release_below_stall | MSU2 as sixteen fingers of 5 / 0.5 um (W/L 160, eighty times M1's) | release_margin_corners | caught, 0.141 % at ss_hot_low (0.141 to 0.312 % over the five corners) |
+| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 48.97 to 51.07 % over the five corners |
+| sink1_halved_compliance | the same | compliance | miss, 0.107 % against 2 % |
+| sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.188 % against 2 % |
+| sink1_cascode_halved_band | the same | ratio_band_out1 | miss, lowest edge 97.34 % at ff_cold_low_rhigh against at least 95.5 % |
 | sink1_cascode_gate | sink 1's cascode gate on out1 instead of vcas | compliance | caught, 99.98 % at fs_cold_low |
 
-The two compliance misses are the ones the plan and review case S1 expect: compliance is taken about
-each output's own current at 0.9 V, so a sink halved as a whole, which keeps its current density, and
-the steady offset of a halved cascode both divide out. Both stay entries and listed misses in
-signoff/pending, and the design is not weakened to catch them. The halved cascode is caught by the
-band row, but only at one corner and 0.6 points past its limit, so another seed could let it pass.
+The compliance misses are the ones the plan and review case S1 expect: compliance is taken about each
+output's own current at 0.9 V, so a sink halved as a whole, which keeps its current density, and the
+steady offset of a halved cascode both divide out. The halved cascode was caught by the band row on
+the rails of 12 x 2/4 um, at one corner and 0.6 points past its limit. On the rails of 20 x 2/8 um the
+sink's sigma is about half (0.45 to 0.57 % for sink 1), the halved cascode moves the mean of sink 1 by
+about 1 % (99.02 % at ff_cold_low_rhigh, against 99.97 % without the fault), and the band's lower edge
+stays at 97.34 %. No row catches a halved cascode now. All three stay entries and listed misses in
+signoff/pending, and the design is not weakened to catch them.
 
-The early-release fault is a miss for a reason of its own. The old start-up lets go at 2.2 to 3.8 %
+The early-release fault is a miss for a reason of its own. The old start-up lets go at 2.4 to 4.0 %
 of the corner's current, and the release rows ask for twice the highest stall current of the loop,
 1.2 %, because the loop has no low state above it (section Start-up under mismatch). The 5.7 % low
 state that the plan expected the old start-up to let go below was the old bench's false operating
 point. So the rows do not separate the old start-up from the new one, and we do not raise their limit
 past what the loop's states support. The entry stays and is listed in signoff/pending with its figure.
+
 An early release that is a defect, one under the stall current, is the entry
-startup_release_below_stall. Its MSU2 lets go at 0.17 to 0.45 % at the five corners, under the stall
-current of each (0.39 to 0.56 % at 10 us after release, tests/loop_states.py), while in the probe that led
-to this entry row 4 still read at most 3.2 % (sf_cold_low), so row 4 alone would pass it. Both entries name our own row
-release_margin_corners, which runs five start-up benches without mismatch, instead of the 160 runs
-of release_margin (787 s in the two-core clean-clone CI run at commit 9646570, 21 s in the signoff
-run above).
+startup_release_below_stall. Its first patch drew MSU2 at W/L 80 and let go at 0.17 to 0.45 % on the
+rails of 12 x 2/4 um, but at 0.27 to 0.62 % on the rails of 20 x 2/8 um (the signoff run above), which
+is over the stall current at ff_cold_low_rhigh and tt. The margin is read on the outputs, and at a few
+tens of nA a sink the larger rails, whose gates hold about three times the old capacitance, may lag
+the core on the forced-down ramp. No run has checked that. The patch now draws W/L 160. Copied to a scratch tree and run with
+`signoff sim signoff/bias.toml startup --schematic --samples 0` at the five corners (2026-12-26), it
+lets go at 0.141 % (ss_hot_low), 0.206 % (sf_cold_low), 0.245 % (tt), 0.273 % (ss_cold_low) and
+0.312 % (ff_cold_low_rhigh), under the stall current of each (0.39 to 0.56 % at 10 us after release,
+tests/loop_states.py on the rails of 12 x 2/4 um, not run again on the new rails). In the probe that led
+to this entry row 4 still read at most 3.2 % (sf_cold_low), so row 4 alone would pass such a start-up.
+Both early-release entries name our own row release_margin_corners, which runs five start-up benches
+without mismatch, instead of the 160 runs of release_margin (787 s in the two-core clean-clone CI run
+at commit 9646570, 21 s in the signoff runs of 2026-12-26).
 
 In the first signoff run of the block the mismatch bench refused every sample of sink1_halved, because
 it accepted a sink only within half to twice its design current and the halved sink sits at exactly
@@ -331,23 +401,24 @@ half. The bench now accepts 0.2 to 5 times a sink's share of the reference (docs
 
 `make crossings` (tests/crossings.py) runs the current, supply, compliance and start-up benches on the
 schematic at all 40 crossings of the ranges: five processes, 1.62 and 1.98 V, -40 and 110 C, passives
-high and low. In its run of 2026-12-26 (`make bias-cell`, then
-`taskset -c 3-6 python3 tests/crossings.py --jobs 4`, with that day's start-up and compliance benches)
-the block started and met every binding row at every crossing, and every forced-start anchor lay within
-0.02 % of the current bench's sink current. The worst figures were:
+high and low. In its run of 2026-12-26 on the sink rails of 20 x 2/8 um (`make bias-cell`, then
+`taskset -c 2-7 python3 tests/crossings.py --jobs 6`) the block started and met every binding row at
+every crossing, and every forced-start anchor lay within 0.005 % of the current bench's sink current.
+The worst figures were:
 
 | row | worst | crossing | limit |
 |---|---|---|---|
-| line_regulation | 0.66502 %/V | sf_cold_low_rhigh | 3 %/V |
-| compliance | 0.16558 % | ff_cold_low_rhigh | 2 % |
-| startup | 0.00015627 % | ff_cold_high_rhigh | 10 % |
+| line_regulation | 0.55606 %/V | sf_cold_low_rhigh | 3 %/V |
+| compliance | 0.1062 % | ff_cold_low_rhigh | 2 % |
+| startup | 0.00014381 % | tt_cold_low_rhigh | 10 % |
 | no_zero_state | 100 % | all 40 | at least 90 % |
-| supply_current | 18.642 uA | ss_hot_high_rlow | 35 uA |
-| release (our own row's figure, without mismatch) | 3.966 to 30.974 % | ss_hot_low_rlow, ff_cold_high_rhigh | 1.2 to 50 % |
+| supply_current | 18.591 uA | ss_hot_high_rlow | 35 uA |
+| release (our own row's figure, without mismatch) | 4.0806 to 31.379 % | ss_hot_low_rlow, ff_cold_high_rhigh | 1.2 to 50 % |
 
-corner_spread misses at the 20 crossings that are cold with high passives or hot with low passives.
-The full table of all 40 crossings is in docs/crossings.md, from the same run. No crossing needed to
-become a corner of signoff/bias.toml.
+corner_spread misses at the 20 crossings that are cold with high passives or hot with low passives. On
+the 12 x 2/4 um rails, earlier the same day, the worst line and compliance figures were 0.66502 %/V and
+0.16558 % at the same crossings. docs/crossings.md holds the full table of the 20 x 2/8 um run and how
+it moved against that one. No crossing needed to become a corner of signoff/bias.toml.
 
 ## Rules the block keeps
 
@@ -392,7 +463,10 @@ of the locked list, so they are kept here and in docs/review.md.
 - The start-up bench's holds narrow the resistor model's second root but do not shut it out. Five of
   the 1500 runs of `make mc-startup` needed the bench's retry, and a harder push towards the root on
   the test sizing ends as an error (tests/bias_bench.py, startup strong push, a listed miss).
-- The worst sink's sigma misses the sizing's 1.2 % target of review case S3, and the sizing's
-  predictions of rows 1 and 3 are off by more than 20 % (above). Neither is mended yet.
+- The sizing's predictions of rows 1 and 3 are off by more than 20 % (section Predictions against
+  simulation), and its VT0 sigma reads 8 to 9 % under the mean of the four sinks, which the recorded
+  300-sample runs now scale. None of these gaps is traced to its cause yet.
+- No row catches a halved sink cascode since the rails were resized (section Planted faults).
+- The area estimate (about 10000 um2) is past the 8000 um2 of the stretch row area_stretch.
 - The resistor is a single segment of 15.5 um. A segmented layout needs a length that divides on the
   5 nm grid.

@@ -82,8 +82,8 @@ failed or a figure is missing.
 The table gives the anchor ratio furthest from 1 at each crossing. When both benches find the running
 state the ratio is 1 to within 0.02 %, so any value further off points at one of the two benches. The
 small residue comes from the current bench's operating point, which ngspice stops at its default
-tolerances. At ff_cold_low_rlow, for example, it leaves the sinks 0.016 % above the forced start (see
-Results).
+tolerances. On the 12 x 2/4 um sink rails, for example, it left the sinks at ff_cold_low_rlow 0.016 %
+above the forced start (see Results).
 
 ### Release margin
 
@@ -103,13 +103,14 @@ value when x never reached VDD/2 in the sweep) is named as a start-up that never
 
 ## Results
 
-The figures below come from `taskset -c 3-6 python3 tests/crossings.py --jobs 4`, run on 2026-12-26
-with that day's start-up and compliance benches, on the schematic that `make bias-cell` writes from
-sizing/bias.toml. The sizing is the one of the 2026-12-25 run, with MSU2 at 1 x 2.665/4 um. All 120
-runs finished, every crossing met every gating row, and the script exited with 0. With four jobs the
-pass took 41 s of wall time, and the longest single run was compliance at fs_cold_rhigh_vdd_1.8
-(3.4 s). The self-test was not re-run on 2026-12-26. Its last run, on 2026-12-25, passed its 9
-cases.
+The figures below come from `taskset -c 2-7 python3 tests/crossings.py --jobs 6`, run on 2026-12-26
+on the schematic that `make bias-cell` writes from sizing/bias.toml. In that sizing the sink rails are
+20 fingers of 2/8 um, MWS is 2 x 0.5/8 um and R is 1.41 x 15.58 um, as `python3 sizing/size_bias.py`
+wrote them that day, and MSU2 is still 1 x 2.665/4 um. The benches are the ones of the run on the
+12 x 2/4 um rails earlier the same day. All 120 runs finished, every crossing met every gating row,
+and the script exited with 0. With six jobs the pass took 34 s of wall time, and the longest single run
+was compliance at tt_cold_rlow_vdd_1.8 (4.2 s). The self-test was not re-run on 2026-12-26. Its last
+run, on 2026-12-25, passed its 9 cases.
 
 Each column gives the worst of the four outputs. The iout_ua column gives the sink furthest from
 5 uA, the anchor column the ratio furthest from 1, and the line and compliance columns are the 1.8 V
@@ -117,106 +118,133 @@ runs.
 
 | crossing | idd_ua | iout_ua | line %/V | compliance % | startup % | zero state % | anchor ratio | release % | missed | stretch missed |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold_low_rhigh | 7.9019 | 3.394 | 0.5672 | 0.13427 | 2.5888e-05 | 100 | 1 | 11.016 | none | corner_spread |
-| tt_cold_low_rlow | 11.555 | 4.9778 | 0.48724 | 0.1014 | 1.9685e-05 | 100 | 1 | 7.4812 | none | none |
-| tt_cold_high_rhigh | 8.0234 | 3.4009 | 0.5672 | 0.13427 | 1.7466e-05 | 100 | 1 | 27.237 | none | corner_spread |
-| tt_cold_high_rlow | 11.682 | 4.9866 | 0.48724 | 0.1014 | 2.9637e-05 | 100 | 1 | 18.557 | none | none |
-| tt_hot_low_rhigh | 12.491 | 5.3836 | 0.33397 | 0.083039 | 2.9225e-05 | 100 | 1 | 7.041 | none | none |
-| tt_hot_low_rlow | 18.367 | 7.9339 | 0.30363 | 0.083325 | 9.076e-06 | 100 | 0.99995 | 4.772 | none | corner_spread |
-| tt_hot_high_rhigh | 12.583 | 5.3901 | 0.33397 | 0.083039 | 1.705e-05 | 100 | 1 | 14.416 | none | none |
-| tt_hot_high_rlow | 18.464 | 7.9421 | 0.30363 | 0.083325 | 2.7014e-05 | 100 | 1 | 9.7719 | none | corner_spread |
-| ss_cold_low_rhigh | 7.9728 | 3.4273 | 0.51041 | 0.11045 | 0.00012727 | 100 | 1 | 9.6462 | none | corner_spread |
-| ss_cold_low_rlow | 11.681 | 5.0349 | 0.44653 | 0.084799 | 4.3814e-05 | 100 | 1 | 6.5618 | none | none |
-| ss_cold_high_rhigh | 8.0839 | 3.4336 | 0.51041 | 0.11045 | 1.0341e-05 | 100 | 1 | 23.966 | none | corner_spread |
-| ss_cold_high_rlow | 11.797 | 5.043 | 0.44653 | 0.084799 | 2.0638e-05 | 100 | 1 | 16.321 | none | none |
-| ss_hot_low_rhigh | 12.586 | 5.4292 | 0.32739 | 0.073282 | 4.6699e-05 | 100 | 0.99998 | 5.8651 | none | none |
-| ss_hot_low_rlow | 18.552 | 8.0185 | 0.30407 | 0.091344 | 2.7212e-05 | 100 | 0.99999 | 3.966 | none | corner_spread |
-| ss_hot_high_rhigh | 12.669 | 5.4355 | 0.32739 | 0.073282 | 7.304e-06 | 100 | 1 | 12.268 | none | none |
-| ss_hot_high_rlow | 18.642 | 8.0273 | 0.30407 | 0.091344 | 7.5771e-06 | 100 | 1 | 8.2863 | none | corner_spread |
-| ff_cold_low_rhigh | 7.8306 | 3.3604 | 0.64328 | 0.16558 | 8.3374e-05 | 100 | 1 | 12.486 | none | corner_spread |
-| ff_cold_low_rlow | 11.434 | 4.9229 | 0.54096 | 0.12335 | 6.4204e-06 | 100 | 0.99984 | 8.5213 | none | none |
-| ff_cold_high_rhigh | 7.965 | 3.3682 | 0.64328 | 0.16558 | 0.00015627 | 100 | 1 | 30.974 | none | corner_spread |
-| ff_cold_high_rlow | 11.572 | 4.9317 | 0.54096 | 0.12335 | 8.5089e-05 | 100 | 1 | 21.157 | none | none |
-| ff_hot_low_rhigh | 12.399 | 5.3395 | 0.35045 | 0.094779 | 9.2591e-05 | 100 | 1 | 8.2978 | none | none |
-| ff_hot_low_rlow | 18.19 | 7.8528 | 0.31144 | 0.086203 | 3.7941e-05 | 100 | 1 | 5.635 | none | corner_spread |
-| ff_hot_high_rhigh | 12.5 | 5.3463 | 0.35045 | 0.094779 | 7.6255e-05 | 100 | 1 | 16.693 | none | none |
-| ff_hot_high_rlow | 18.297 | 7.8616 | 0.31144 | 0.086203 | 3.6247e-05 | 100 | 1 | 11.34 | none | corner_spread |
-| sf_cold_low_rhigh | 7.8795 | 3.3893 | 0.66502 | 0.15353 | 6.2129e-05 | 100 | 1 | 9.4576 | none | corner_spread |
-| sf_cold_low_rlow | 11.533 | 4.9732 | 0.55975 | 0.11274 | 3.0085e-05 | 100 | 1 | 6.4388 | none | none |
-| sf_cold_high_rhigh | 7.9974 | 3.3974 | 0.66502 | 0.15353 | 8.8087e-05 | 100 | 1 | 24.941 | none | corner_spread |
-| sf_cold_high_rlow | 11.656 | 4.9832 | 0.55975 | 0.11274 | 2.6635e-05 | 100 | 1 | 16.992 | none | none |
-| sf_hot_low_rhigh | 12.475 | 5.3813 | 0.37154 | 0.088322 | 9.8447e-05 | 100 | 1 | 6.1982 | none | none |
-| sf_hot_low_rlow | 18.347 | 7.9297 | 0.33389 | 0.08487 | 5.2721e-05 | 100 | 1 | 4.1989 | none | corner_spread |
-| sf_hot_high_rhigh | 12.565 | 5.3885 | 0.37154 | 0.088322 | 3.8001e-05 | 100 | 1 | 13.27 | none | none |
-| sf_hot_high_rlow | 18.443 | 7.9392 | 0.33389 | 0.08487 | 2.2258e-05 | 100 | 1 | 8.9961 | none | corner_spread |
-| fs_cold_low_rhigh | 7.9224 | 3.3977 | 0.49316 | 0.11905 | 1.4828e-05 | 100 | 1 | 12.591 | none | corner_spread |
-| fs_cold_low_rlow | 11.577 | 4.9822 | 0.43195 | 0.092193 | 3.1839e-05 | 100 | 1 | 8.5808 | none | none |
-| fs_cold_high_rhigh | 8.0482 | 3.4037 | 0.49316 | 0.11905 | 9.8817e-05 | 100 | 1 | 29.494 | none | corner_spread |
-| fs_cold_high_rlow | 11.708 | 4.9899 | 0.43195 | 0.092193 | 5.0057e-05 | 100 | 1 | 20.11 | none | none |
-| fs_hot_low_rhigh | 12.507 | 5.3862 | 0.30224 | 0.07866 | 6.9178e-05 | 100 | 1 | 7.9321 | none | none |
-| fs_hot_low_rlow | 18.387 | 7.9384 | 0.27817 | 0.085908 | 1.3176e-05 | 100 | 1 | 5.371 | none | corner_spread |
-| fs_hot_high_rhigh | 12.602 | 5.3921 | 0.30224 | 0.07866 | 4.0401e-05 | 100 | 1 | 15.589 | none | none |
-| fs_hot_high_rlow | 18.489 | 7.9464 | 0.27817 | 0.085908 | 6.6216e-05 | 100 | 1 | 10.557 | none | corner_spread |
+| tt_cold_low_rhigh | 7.8994 | 3.3922 | 0.48864 | 0.08561 | 0.00014381 | 100 | 1 | 11.299 | none | corner_spread |
+| tt_cold_low_rlow | 11.541 | 4.971 | 0.43269 | 0.062599 | 5.8229e-05 | 100 | 1 | 7.6961 | none | none |
+| tt_cold_high_rhigh | 8.0187 | 3.3982 | 0.48864 | 0.08561 | 6.1591e-05 | 100 | 1 | 27.628 | none | corner_spread |
+| tt_cold_high_rlow | 11.666 | 4.9788 | 0.43269 | 0.062599 | 5.7363e-05 | 100 | 1 | 18.846 | none | none |
+| tt_hot_low_rhigh | 12.47 | 5.3737 | 0.30501 | 0.052456 | 4.6777e-06 | 100 | 1 | 7.2096 | none | none |
+| tt_hot_low_rlow | 18.322 | 7.9137 | 0.28778 | 0.067201 | 5.4853e-05 | 100 | 0.99995 | 4.8952 | none | corner_spread |
+| tt_hot_high_rhigh | 12.561 | 5.3796 | 0.30501 | 0.052456 | 7.4626e-05 | 100 | 1 | 14.66 | none | none |
+| tt_hot_high_rlow | 18.419 | 7.9215 | 0.28778 | 0.067201 | 1.18e-05 | 100 | 1 | 9.9491 | none | corner_spread |
+| ss_cold_low_rhigh | 7.9642 | 3.423 | 0.45427 | 0.070035 | 2.7922e-05 | 100 | 1 | 9.9339 | none | corner_spread |
+| ss_cold_low_rlow | 11.659 | 5.0252 | 0.40877 | 0.052294 | 6.3569e-05 | 100 | 1 | 6.7628 | none | none |
+| ss_cold_high_rhigh | 8.0737 | 3.4286 | 0.45427 | 0.070035 | 4.558e-05 | 100 | 1 | 24.396 | none | corner_spread |
+| ss_cold_high_rlow | 11.774 | 5.0325 | 0.40877 | 0.052294 | 7.8752e-05 | 100 | 1 | 16.605 | none | none |
+| ss_hot_low_rhigh | 12.56 | 5.4171 | 0.30687 | 0.049612 | 8.2016e-05 | 100 | 0.99999 | 6.0268 | none | none |
+| ss_hot_low_rlow | 18.501 | 7.996 | 0.2956 | 0.0902 | 6.6315e-06 | 100 | 0.99999 | 4.0806 | none | corner_spread |
+| ss_hot_high_rhigh | 12.642 | 5.423 | 0.30687 | 0.049612 | 6.6285e-05 | 100 | 1 | 12.493 | none | none |
+| ss_hot_high_rlow | 18.591 | 8.0044 | 0.2956 | 0.0902 | 6.5162e-05 | 100 | 1 | 8.4532 | none | corner_spread |
+| ff_cold_low_rhigh | 7.8362 | 3.3619 | 0.53377 | 0.1062 | 0.00013344 | 100 | 1 | 12.784 | none | corner_spread |
+| ff_cold_low_rlow | 11.428 | 4.9191 | 0.46386 | 0.076441 | 2.393e-05 | 100 | 1 | 8.7326 | none | none |
+| ff_cold_high_rhigh | 7.9675 | 3.3684 | 0.53377 | 0.1062 | 8.5787e-05 | 100 | 1 | 31.379 | none | corner_spread |
+| ff_cold_high_rlow | 11.565 | 4.9273 | 0.46386 | 0.076441 | 2.066e-05 | 100 | 1 | 21.453 | none | none |
+| ff_hot_low_rhigh | 12.385 | 5.3325 | 0.30996 | 0.05814 | 6.7584e-05 | 100 | 1 | 8.4753 | none | none |
+| ff_hot_low_rlow | 18.154 | 7.8358 | 0.28747 | 0.061254 | 2.6535e-05 | 100 | 1 | 5.7661 | none | corner_spread |
+| ff_hot_high_rhigh | 12.485 | 5.3385 | 0.30996 | 0.05814 | 4.0862e-05 | 100 | 1 | 16.941 | none | none |
+| ff_hot_high_rlow | 18.259 | 7.8439 | 0.28747 | 0.061254 | 2.6836e-05 | 100 | 1 | 11.523 | none | corner_spread |
+| sf_cold_low_rhigh | 7.8848 | 3.3907 | 0.55606 | 0.096771 | 0.00012005 | 100 | 1 | 9.7705 | none | corner_spread |
+| sf_cold_low_rlow | 11.527 | 4.9695 | 0.48643 | 0.068898 | 3.535e-05 | 100 | 1 | 6.6617 | none | none |
+| sf_cold_high_rhigh | 7.9996 | 3.3975 | 0.55606 | 0.096771 | 2.1813e-05 | 100 | 1 | 25.355 | none | corner_spread |
+| sf_cold_high_rlow | 11.647 | 4.9782 | 0.48643 | 0.068898 | 6.8147e-05 | 100 | 1 | 17.3 | none | none |
+| sf_hot_low_rhigh | 12.46 | 5.3733 | 0.33477 | 0.054637 | 1.4128e-05 | 100 | 1 | 6.3782 | none | none |
+| sf_hot_low_rlow | 18.307 | 7.9112 | 0.31493 | 0.064736 | 5.682e-05 | 100 | 1 | 4.3296 | none | corner_spread |
+| sf_hot_high_rhigh | 12.547 | 5.3797 | 0.33477 | 0.054637 | 1.2758e-05 | 100 | 1 | 13.513 | none | none |
+| sf_hot_high_rlow | 18.402 | 7.9201 | 0.31493 | 0.064736 | 8.186e-06 | 100 | 1 | 9.1744 | none | corner_spread |
+| fs_cold_low_rhigh | 7.914 | 3.3935 | 0.4351 | 0.076598 | 6.837e-06 | 100 | 1 | 12.865 | none | corner_spread |
+| fs_cold_low_rlow | 11.557 | 4.9729 | 0.39054 | 0.05739 | 1.6379e-05 | 100 | 1 | 8.776 | none | none |
+| fs_cold_high_rhigh | 8.0382 | 3.3988 | 0.4351 | 0.076598 | 8.1668e-06 | 100 | 1 | 29.911 | none | corner_spread |
+| fs_cold_high_rlow | 11.686 | 4.9799 | 0.39054 | 0.05739 | 7.9531e-05 | 100 | 1 | 20.409 | none | none |
+| fs_hot_low_rhigh | 12.482 | 5.3747 | 0.27909 | 0.050857 | 1.5853e-05 | 100 | 1 | 8.0807 | none | none |
+| fs_hot_low_rlow | 18.34 | 7.9169 | 0.26497 | 0.073364 | 3.3007e-05 | 100 | 1 | 5.484 | none | corner_spread |
+| fs_hot_high_rhigh | 12.576 | 5.3801 | 0.27909 | 0.050857 | 3.2494e-05 | 100 | 1 | 15.827 | none | none |
+| fs_hot_high_rlow | 18.44 | 7.9244 | 0.26497 | 0.073364 | 5.5347e-05 | 100 | 1 | 10.735 | none | corner_spread |
 
 The worst figure of each row over the 40 crossings, from the same run:
 
 | row | worst | crossing | limit |
 |---|---|---|---|
-| line_regulation | 0.66502 %/V | sf_cold_low_rhigh (and sf_cold_high_rhigh, same run) | at most 3 %/V |
-| compliance | 0.16558 % | ff_cold_low_rhigh (and ff_cold_high_rhigh, same run) | at most 2 % |
-| startup | 0.00015627 % | ff_cold_high_rhigh | at most 10 % |
+| line_regulation | 0.55606 %/V | sf_cold_low_rhigh (and sf_cold_high_rhigh, same run) | at most 3 %/V |
+| compliance | 0.1062 % | ff_cold_low_rhigh (and ff_cold_high_rhigh, same run) | at most 2 % |
+| startup | 0.00014381 % | tt_cold_low_rhigh | at most 10 % |
 | no_zero_state | 100 % | all 40 crossings | at least 90 % |
-| supply_current | 18.642 uA | ss_hot_high_rlow | at most 35 uA |
-| corner_spread (stretch) | 3.3604 and 8.0273 uA | ff_cold_low_rhigh and ss_hot_high_rlow | 3.75 to 6.25 uA |
-| anchor ratio | 0.99984 | ff_cold_low_rlow | 0.5 to 2 |
-| release margin, lowest | 3.966 % | ss_hot_low_rlow | at least 1.2 % (reported) |
-| release margin, highest | 30.974 % | ff_cold_high_rhigh | at most 50 % (reported) |
+| supply_current | 18.591 uA | ss_hot_high_rlow | at most 35 uA |
+| corner_spread (stretch) | 3.3619 and 8.0044 uA | ff_cold_low_rhigh and ss_hot_high_rlow | 3.75 to 6.25 uA |
+| anchor ratio | 0.99995 | tt_hot_low_rlow | 0.5 to 2 |
+| release margin, lowest | 4.0806 % | ss_hot_low_rlow | at least 1.2 % (reported) |
+| release margin, highest | 31.379 % | ff_cold_high_rhigh | at most 50 % (reported) |
 
 Every crossing lies between the 1.2 % floor and the 50 % ceiling, so the script named none. The margin
 rises with the supply and with R, and falls with temperature. At ff, -40 C and high passives, for
-example, it goes from 12.486 % at 1.62 V to 30.974 % at 1.98 V. The five highest margins are the five
-processes at -40 C, 1.98 V and high passives (23.966 to 30.974 %), and the five lowest are the five
-processes at 110 C, 1.62 V and low passives (3.966 to 5.635 %).
+example, it goes from 12.784 % at 1.62 V to 31.379 % at 1.98 V. The five highest margins are the five
+processes at -40 C, 1.98 V and high passives (24.396 to 31.379 %), and the five lowest are the five
+processes at 110 C, 1.62 V and low passives (4.0806 to 5.7661 %).
 
-The anchor ratio reads 1 at 36 crossings. The other four are 0.99984 at ff_cold_low_rlow, 0.99995 at
-tt_hot_low_rlow, 0.99998 at ss_hot_low_rhigh and 0.99999 at ss_hot_low_rlow, the same values as in the
-2026-12-25 run. The first of them was traced in side runs on 2026-12-25, in copies of
-build/crossings/current/ff_cold_low_rlow/ with every node printed. The deck with `.option reltol=1e-6
-abstol=1e-15 vntol=1e-9`, or without the nodeset, gave 4.92212 uA a sink, which is the anchor, against
-that run's 4.92291 uA. Between the run's deck and the one without the nodeset, nbias, pbias, vpc and x
-(4.6 mV) agreed to ten digits, and only the branch that feeds the sinks' reference moved (iref, and the
-p-mirror's node xpmir.d2_2 at 1.4796 against 1.4794 V). So 0.99984 is the tolerance of the operating
-point and not a second state. No side runs were made for the other three.
+The anchor ratio reads 1 at 37 crossings. The other three are 0.99995 at tt_hot_low_rlow and 0.99999
+at ss_hot_low_rhigh and ss_hot_low_rlow. On the 12 x 2/4 um rails, in the 2026-12-25 run and in the
+first run of 2026-12-26, ff_cold_low_rlow read 0.99984, and it reads 1 on the new rails. That value was
+traced in side runs on 2026-12-25, in copies of build/crossings/current/ff_cold_low_rlow/ with every
+node printed. The deck with `.option reltol=1e-6 abstol=1e-15 vntol=1e-9`, or without the nodeset, gave
+4.92212 uA a sink, which is the anchor, against that run's 4.92291 uA. Between the run's deck and the
+one without the nodeset, nbias, pbias, vpc and x (4.6 mV) agreed to ten digits, and only the branch
+that feeds the sinks' reference moved (iref, and the p-mirror's node xpmir.d2_2 at 1.4796 against
+1.4794 V). So 0.99984 was the tolerance of the operating point and not a second state. No side runs
+were made for the other three.
 
 ## Where the block misses
 
-In the 2026-12-26 run no crossing missed a gating row, and no run failed.
+In the run on the 20 x 2/8 um rails no crossing missed a gating row, and no run failed.
 
 The stretch row corner_spread (each sink within 3.75 to 6.25 uA) was missed at 20 of the 40
 crossings, in two groups:
 
 | group | crossings | iout_ua |
 |---|---|---|
-| cold, passives high | all 10 | 3.3604 (ff_cold_low_rhigh) to 3.4336 (ss_cold_high_rhigh) |
-| hot, passives low | all 10 | 7.8528 (ff_hot_low_rlow) to 8.0273 (ss_hot_high_rlow) |
+| cold, passives high | all 10 | 3.3619 (ff_cold_low_rhigh) to 3.4286 (ss_cold_high_rhigh) |
+| hot, passives low | all 10 | 7.8358 (ff_hot_low_rlow) to 8.0044 (ss_hot_high_rlow) |
 
 This is how a constant-gm loop behaves. It holds gm at 1 / R, so the current rises as R and the
 mobility fall, which puts the smallest current at -40 C with high R and the largest at 110 C with low
 R. Within each group the process and the supply together move the current by about 2 %. The supply
-current follows the sinks, from 7.8306 uA at ff_cold_low_rhigh to 18.642 uA at ss_hot_high_rlow.
+current follows the sinks, from 7.8362 uA at ff_cold_low_rhigh to 18.591 uA at ss_hot_high_rlow.
 
 ## Changes from the earlier runs
 
-On 2026-12-26 two testbenches changed and the sizing did not. The start-up bench now runs the forced
-start and the forced-down ramp in one transient, with Gear integration and a 1 us print step, so the
-ramp no longer starts from an operating point of its own, where the resistor model's second root could
-be reached. The compliance bench holds each output at 0.9 V for 10 us before its ramp, prints every
-4 us and takes its 0.9 V reference at 10 us. docs/bias_benches.md describes both benches.
+Later on 2026-12-26 the sink rails went from 12 x 2/4 um to 20 fingers of 2/8 um, chosen on 300-sample
+Monte Carlo runs (docs/sizing.md, Sigma against 300 samples). MWS became 2 x 0.5/8 um and R
+1.41 x 15.58 um, and the benches did not change. Against the 12 x 2/4 um run of the same day, the
+zero-state figure and both missed columns are the same at every crossing. The other columns moved:
 
-Against the 2026-12-25 run, idd_ua, iout_ua, the line figure, the anchor ratio and both missed columns
-are the same at every crossing. The other four columns moved:
+| column | crossings changed | largest move, 12 x 2/4 um to 20 x 2/8 um |
+|---|---|---|
+| idd_ua | 40, 36 down and 4 up | 18.552 to 18.501 at ss_hot_low_rlow (and 18.642 to 18.591 at ss_hot_high_rlow) |
+| iout_ua | 40, 36 down and 4 up | 8.0273 to 8.0044 at ss_hot_high_rlow |
+| line %/V | 40, all down | 0.64328 to 0.53377 at ff_cold_low_rhigh and ff_cold_high_rhigh |
+| compliance % | 40, all down | 0.16558 to 0.1062 at ff_cold_low_rhigh and ff_cold_high_rhigh |
+| startup % | 40, 20 down and 20 up | 2.5888e-05 to 0.00014381 at tt_cold_low_rhigh |
+| anchor ratio | 2, both up | 0.99984 to 1 at ff_cold_low_rlow |
+| release % | 40, all up | 23.966 to 24.396 at ss_cold_high_rhigh |
 
-| column | crossings changed | largest move, 2026-12-25 to 2026-12-26 |
+Line regulation and compliance fell at every crossing, as expected of the new rails. MWS follows the
+rail's W/L, so the rails' lower W/L (5 against 6) raises vcas, and vcas is also the gate of the core
+cascode M2c, which gives M2 and the rails more VDS. The line figure fell by 8.5 to 17 % of its value at
+-40 C and by 2.8 to 12 % at 110 C. The compliance figure fell by 32 to 39 % everywhere except at 110 C
+with low passives, where the fall ranges from 29 % at ff to 1.3 % at ss (0.091344 to 0.0902 %). The
+worst of both columns stayed at the same crossings. The sink and supply currents fell by at most
+0.29 %, most at 110 C with low passives, and rose by at most 0.072 % at ff and sf with -40 C and high
+passives. The release margin rose by 1.3 to 3.5 % of its value, with its lowest and highest still at
+ss_hot_low_rlow and ff_cold_high_rhigh. The start-up figure stayed in the same range (4.6777e-06 to
+0.00014381 % against 6.4204e-06 to 0.00015627 %), and its worst moved to tt_cold_low_rhigh.
+
+Earlier on 2026-12-26 two testbenches changed and the sizing did not. The start-up bench now runs the
+forced start and the forced-down ramp in one transient, with Gear integration and a 1 us print step, so
+the ramp no longer starts from an operating point of its own, where the resistor model's second root
+could be reached. The compliance bench holds each output at 0.9 V for 10 us before its ramp, prints
+every 4 us and takes its 0.9 V reference at 10 us. docs/bias_benches.md describes both benches.
+
+Against the 2026-12-25 run, the 12 x 2/4 um run of 2026-12-26 kept idd_ua, iout_ua, the line figure,
+the anchor ratio and both missed columns the same at every crossing. The other four columns moved:
+
+| column | crossings changed | largest move, 2026-12-25 to the 12 x 2/4 um run of 2026-12-26 |
 |---|---|---|
 | compliance % | 40, all down | 0.15461 to 0.073282 at ss_hot_low_rhigh and ss_hot_high_rhigh |
 | startup % | 40, 35 down and 5 up | 0.046486 to 3.0085e-05 at sf_cold_low_rlow |
@@ -227,15 +255,15 @@ The compliance figure fell to less than half at ss_hot with high passives, by 7.
 passives (0.09021 to 0.083325 %) and by 3.3 % at ss_hot with low passives (0.094424 to 0.091344 %).
 Everywhere else it moved by at most 0.86 % of its value. The old ss_hot figure with high passives was
 the kick in the first microsecond after the operating point, which the 10 us hold now keeps out of the
-figure. The worst compliance figure is still at ff_cold_low_rhigh, 0.16562 % before and 0.16558 % now.
+figure. The worst compliance figure stayed at ff_cold_low_rhigh, 0.16562 % before and 0.16558 % after.
 
 The start-up figure fell most where it was largest. The 11 figures of 0.001 % or more in the old table
-(0.0012088 to 0.046486 %, all at 1.62 V) are now 6.4204e-06 to 0.00012727 %, which fits the ringing
+(0.0012088 to 0.046486 %, all at 1.62 V) became 6.4204e-06 to 0.00012727 %, which fits the ringing
 of the trapezoidal rule that Gear integration removes. Five small figures rose, and the highest of them
-(0.0001316 to 0.00015627 % at ff_cold_high_rhigh) is now the worst of the column. The zero-state
-figure reads 100 % at every crossing, to the table's five digits, where 11 crossings read 99.996 to
+(0.0001316 to 0.00015627 % at ff_cold_high_rhigh) became the worst of the column. The zero-state
+figure read 100 % at every crossing, to the table's five digits, where 11 crossings read 99.996 to
 99.999 % before. The release margin moved by at most 1.3 % of its value (9.5809 to 9.4576 % at
-sf_cold_low_rhigh), and its lowest and highest are still at ss_hot_low_rlow and ff_cold_high_rhigh.
+sf_cold_low_rhigh), and its lowest and highest stayed at ss_hot_low_rlow and ff_cold_high_rhigh.
 
 Before that, a run of `make crossings` on 2026-12-25 had MSU2 at 1 x 1.335/4 um, a sixth of M1's W/L.
 It failed at tt_cold_high_rlow, where the current bench's operating point landed with the start-up
@@ -247,8 +275,8 @@ ceiling at the five cold, 1.98 V, high-passive crossings (52.552 % at sf to 70.0
 MSU2 is now 1 x 2.665/4 um, a third of M1's W/L (sizing/bias.toml, regenerated on 2026-12-25). It
 outpulls MSU1 at about half the M1 current it needed before, so the start-up lets go at about half its
 old share of I_final. Between the two runs every crossing's release margin fell to 42 to 49 % of its
-old value, and the highest became 30.944 %. At tt_cold_high_rlow the current bench now lands on the
-running state (4.9866 uA, ratio 1), and a copy of its folder with x printed gives 10.6 mV. A side run
+old value, and the highest became 30.944 %. At tt_cold_high_rlow the current bench then landed on the
+running state (4.9866 uA, ratio 1), and a copy of its folder with x printed gave 10.6 mV. A side run
 on 2026-12-25 seeded that copy's operating point at the old half-on state (nbias 0.639 V, pbias
 0.818 V, x 0.752 V, vpc 0.404 V, read from the previous run's deck), and it still converged to
 4.98657 uA with x at 10.6 mV. That shows the bench no longer finds the half-on state from there, but
