@@ -15,20 +15,28 @@ HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 The clean-clone run of 2026-12-26 at commit 73671ab (the start-up and compliance benches of
 docs/bias_benches.md, the early-release entries on release_margin_corners) passed in 24 min 34 s, with
 2241 s of user and 283 s of system time, 42 CPU-minutes. The same run at commit 9646570, before these
-changes, took 41 min 36 s. Group times are read from the run's log and the times of its build folders.
+changes, took 41 min 36 s. The run at commit d70fe95, with the sink rails of 20 x 2/8 um (docs/sizing.md,
+Sigma against 300 samples), passed in 27 min 13 s, with 2504 s of user and 309 s of system time, 47
+CPU-minutes. Group times are read from each run's log and the times of its build folders.
 
-| part | plan (CPU-minutes) | 9646570 (wall) | 73671ab (wall) |
-|---|---|---|---|
-| crate build and `make test` (tests/bias_bench.py within it) | 8 | about 7 min (210 s) | 6 min 50 s (194 s) |
-| cells, the block's schematic and `make check-rings` | | | 2 s |
-| `signoff run signoff/prims.toml` (14 cells, 3 faults) | 6 | | 49 s |
-| bias block: DRC, LVS, extraction | 6 | no layout | no layout |
-| `signoff run signoff/bias.toml`, rows | 15 + 12 + 12 | 709 s | 451 s |
-| `signoff run signoff/bias.toml`, fault entries (11, then 12) | 45 | 1295 s | 560 s |
-| `signoff run signoff/bias.toml`, whole | | 33 min 24 s | 16 min 51 s |
-| whole .ci/run | 120 | 41 min 36 s | 24 min 34 s |
+| part | plan (CPU-minutes) | 9646570 (wall) | 73671ab (wall) | d70fe95 (wall) |
+|---|---|---|---|---|
+| crate build and `make test` (tests/bias_bench.py within it) | 8 | about 7 min (210 s) | 6 min 50 s (194 s) | 7 min 12 s (194 s) |
+| cells, the block's schematic and `make check-rings` | | | 2 s | 1 s |
+| `signoff run signoff/prims.toml` (14 cells, 3 faults) | 6 | | 49 s | 47 s |
+| bias block: DRC, LVS, extraction | 6 | no layout | no layout | no layout |
+| `signoff run signoff/bias.toml`, rows | 15 + 12 + 12 | 709 s | 451 s | 516 s |
+| `signoff run signoff/bias.toml`, fault entries (11, then 12) | 45 | 1295 s | 560 s | 637 s |
+| `signoff run signoff/bias.toml`, whole | | 33 min 24 s | 16 min 51 s | 19 min 14 s |
+| whole .ci/run | 120 | 41 min 36 s | 24 min 34 s | 27 min 13 s |
 
-The bias sign-off is within the 18 minutes that the plan allows it on the schematic.
+The bias sign-off met the 18 minutes that the plan allows it on the schematic at 73671ab and misses
+them at d70fe95 by 74 s. The rails of 20 x 2/8 um add 40 fingers to the block, and a run of the
+mismatch bench, which is mostly the loading of the models and the netlist, takes about 20 % longer
+(1.22 to 1.48 s against 1.08 to 1.14 s on the rails of 12 x 2/4 um, four runs of each netlist
+alternated on one core, 2026-12-26). The mismatch bench runs 750 times in the sign-off, 500 of them in the two Monte Carlo
+fault entries. The same runs on one core read 1.5 to 1.9 s a few minutes earlier, so a single timed
+run of the machine carries some tens of percent of noise.
 
 The crate build includes fetching and compiling the crates from crates.io into the clone's own
 .cargo-home. A fault's build recompiles the patched crate in the release profile, which builds
@@ -101,10 +109,11 @@ The extracted column applies the two ratios to each part.
 
 Weighted by the runs, the rows cost 4.2 times as much extracted and the fault entries 3.5 times (their
 runs are mostly Monte Carlo, whose runs are mostly model loading). On the measured 405 s and 543 s that
-gives about 28 minutes for the rows and 32 for the faults on two cores. Applied to the clean-clone run's
-451 s and 560 s instead, it gives 32 and 33 minutes, 64 minutes for the bias sign-off alone, before the
-extraction of the block and of each fault's copy. With the rest of CI (7 min 41 s in the clean-clone run)
-the extracted block would need about 72 minutes on two cores, over the hour.
+gives about 28 minutes for the rows and 32 for the faults on two cores. Applied to the clean-clone run
+at 73671ab (451 s and 560 s), it gives 32 and 33 minutes, 64 minutes for the bias sign-off alone, before
+the extraction of the block and of each fault's copy, and with the rest of CI (7 min 41 s) about 72
+minutes on two cores. Applied to the run at d70fe95 (516 s and 637 s, rest 8 min), it gives 36 and 37
+minutes, about 81 minutes in all. Both are over the hour.
 
 The projection rests on the mirror's ratio. The block has 246 devices to the mirror's 56, and the
 transient analysis of the extracted mirror is mostly matrix factorisation, which can grow faster than

@@ -18,7 +18,7 @@ open points of docs/bias.md.
 | R7 | Pending wildcards hide regressions | signoff/pending names every failing item of signoff/prims.toml and signoff/bias.toml by full key, and prims now has none: every cell is drawn and `signoff run signoff/prims.toml` ends SIGNOFF PASS. Every cell is configured (layout = "" until drawn), every row and goal of both limits files is in a configuration, and every planted fault of the plan is a [[fault]] entry, so signoff itself keeps the list complete. `signoff lock` passes. | Covered, with three limits. Stretch rows and cells with no layout are only noted by signoff, and a pending row under which nothing fails is refused, so they cannot stand there by key. trim, ptat and bias-sg13g2 stay as NAME:* rows because they have no configuration yet. |
 | R8 | Supply current has no margin at the fast hot corner | The sizing holds 12 uA at tt and 23 uA worst (tests/sizing_test.py refuses each budget 0.01 uA short); the current bench reads 11.76 uA at tt and 18.64 uA worst (ss_hot_high_rlow) in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic, and 18.64 uA over the 40 crossings | Covered on the schematic |
 | R9 | Compliance fails at the fast hot corners if sized at tt | Sink rails of 20 x 2 / 8 um (320 um2) at gm/Id 16.8 at tt (`python3 sizing/op_table.py`), rail VDS over vdsat 2.21 at tt; compliance reads 0.106 % worst in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um. For the primitive mir_ws the mirror bench prints rail_vds_over_vdsat, 1.49, 1.73 and 1.30 at its three corners (docs/mirrors.md) | Covered on the schematic |
-| R10 | CI budget given on 8 cores and without the faults | docs/budget.md: the clean-clone .ci/run of 2026-12-26 pinned to two cores (taskset -c 0,1) took 24 min 34 s wall and 42 CPU-minutes, with fourteen cells, the ring and dummy check, the bias block's benches at 14 corners, Monte Carlo at 5 corners, the three rows on 40 samples and its 12 fault entries; `signoff run signoff/bias.toml` took 16 min 51 s of it. Fault builds remake only their own cell (`make pair_n`, `make mir_ws_ring`, `make bias-cell`) | Covered for what exists; the layout's DRC, LVS and extraction are still to be measured, and the extracted block is projected over the hour (T5) |
+| R10 | CI budget given on 8 cores and without the faults | docs/budget.md: the clean-clone .ci/run of 2026-12-26 at d70fe95 pinned to two cores (taskset -c 0,1) took 27 min 13 s wall and 47 CPU-minutes, with fourteen cells, the ring and dummy check, the bias block's benches at 14 corners, Monte Carlo at 5 corners, the three rows on 40 samples and its 12 fault entries; `signoff run signoff/bias.toml` took 19 min 14 s of it (16 min 51 s at 73671ab, before the sink rails grew). Fault builds remake only their own cell (`make pair_n`, `make mir_ws_ring`, `make bias-cell`) | Covered for what exists; the layout's DRC, LVS and extraction are still to be measured, and the extracted block is projected over the hour (T5) |
 | C1 | No binding row holds the sinks to 5 uA at tt | Our own row sink_current_tt in signoff/bias.toml; 5.048 uA in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic; pending for the extracted block |
 | C2 | The mismatch bench has no defined way to read the reference current | tests/cases/mismatch.py sums the drain currents of the PMOS fingers whose drain is on iref (M5c), found by net and type in the hierarchy or the flat netlist, and fails when their width is not M5c's; tests/mismatch_test.py covers a missing finger, a renamed net, an NMOS-only iref and a flat copy (docs/mismatch.md) | Covered |
 | C3 | The wide-swing mirror cell does not say what current ib needs | The subcircuit header of every wide-swing mirror and the README state ib = iref/4 (1.25 uA at iref = 5 uA), MWS is sized for it (src/prim/mirror.rs, MWS_SCALE), and the mirror bench feeds ib = 1.25 uA. mirror_ratio is met at tt, ss_cold_low and ff_hot_high on the extracted mir_ws (worst 0.18 %, `signoff run signoff/prims.toml`). The one-device simulation `make review-mws` stands as before | Covered for the primitive; the bias block must feed ib = iref/4 when it is built |
@@ -38,7 +38,7 @@ open points of docs/bias.md.
 | T2 | Proving I_final by op and ramp agreeing turns a real latch into a bench error | The forced start (pbias held at VSS for 2 us, then released) is the anchor; tests/cases/startup_post.py refuses an anchor outside 0.5 to 2 times the sizing's current at the corner (tests/test_startup_post.py covers each edge, a garbled value, a missing line and a missing corner); with the start-up removed the bench still reads about 100 % error and 0 % zero state (tests/bias_bench.py and the faults startup_removed and startup_removed_zero_state) | Covered on the schematic |
 | T3 | Forty samples rarely draw a one-in-a-hundred latch | The bench prints release_margin_pct on every sample, and our own row release_margin holds it at the four start-up corners on every one of 40 samples, at least 1.2 %, twice the highest stall current found (no low equilibrium was found). `make mc-startup` (`signoff sim` with seed 52817, 2026-12-26): 1500 of 1500 runs met row 4 and the row, lowest margin 5.27 % (ss_hot_low sample 528170031), no run lost (docs/bias.md) | Covered on the schematic. The early-release faults are judged by our own row release_margin_corners (P3) |
 | T4 | Row 2's margins lie within one extracted re-draw | The sink rails are sized on simulated sigma: `make mc` (300 samples at the five Monte Carlo corners, seed 40637) read 1.226 % worst on the rails of 12 x 2/4 um, so the sizing picked 20 x 2/8 um, which read 0.654 % worst and at most 2.01 % for \|mean - 100\| + 3 sigma at ff_cold_low_rhigh (2026-12-26, docs/bias.md, Mismatch on 300 samples). The 16 x 2/4 um rail that the finding names was refused by the sizing: its gm/Id of 18.7 is over R9's 18, and with that ceiling at 19 it predicted row 1 at 1.65 %/V against the 1.5 %/V target, because MWS follows the rail and lowers vcas, the gate of M2c (docs/sizing.md, Sigma against 300 samples). Every binding row is met on the schematic in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um, and at all 40 crossings | Covered on the schematic; the area estimate rises to about 10000 um2, past the 8000 um2 stretch row (docs/bias.md, Area) |
-| T5 | The fault share cannot hold on the extracted block, and one planned entry cannot be caught | The early-release entries name our own five-run row release_margin_corners instead of the 160-run release_margin; the start-up and compliance benches take the steps their figures need, compared with fine-step runs within the tolerances of docs/bias_benches.md; the halved sink has no sigma entry, and its band entry stays the row-2 catch. `signoff run signoff/bias.toml` took 16 min 51 s on two cores in the clean-clone run of 2026-12-26 (33 min 24 s at commit 9646570). docs/budget.md projects the extracted block from the mirror's measured ratio (11.6 times the transient analysis, 1.7 times the rest) | Open: the projection puts the extracted block's CI run at about 72 minutes on two cores, over the hour; shared fault extraction and a merged-finger extracted netlist are not built yet |
+| T5 | The fault share cannot hold on the extracted block, and one planned entry cannot be caught | The early-release entries name our own five-run row release_margin_corners instead of the 160-run release_margin; the start-up and compliance benches take the steps their figures need, compared with fine-step runs within the tolerances of docs/bias_benches.md; the halved sink has no sigma entry, and its band entry stays the row-2 catch. `signoff run signoff/bias.toml` took 16 min 51 s on two cores in the clean-clone run at 73671ab (33 min 24 s at 9646570) and 19 min 14 s at d70fe95, whose sink rails have 40 more fingers. docs/budget.md projects the extracted block from the mirror's measured ratio (11.6 times the transient analysis, 1.7 times the rest) | Open: the bias sign-off is 74 s over its 18 minutes since the rails grew, and the projection puts the extracted block's CI run at about 81 minutes on two cores, over the hour; shared fault extraction and a merged-finger extracted netlist are not built yet |
 | P1 | A die gives no figure: the forced-down ramp's own operating point, with pbias held at its I_final value, can land on the resistor model's second root, and its retry landed there too (sample 47 of `signoff sim signoff/bias.toml startup --schematic --corner ff_cold_low_rhigh --samples 100 --seed 61231`, about one run in 600) | The ramp now continues the forced start in one transient, so no operating point is solved for it, and the two operating points left are solved with s2 held at VSS (tests/cases/startup.sp, docs/bias_benches.md). The same `signoff sim` run gives figures on all 100 samples, sample 47 among them (2026-12-26); `make mc-startup` with seed 52817 lost no run of 1500. tests/bias_bench.py: hints at the operating point that sample 47 landed on move no figure beyond 0.0014 % (startup false root, default and HSPICE mode), and a run that leaves the rails twice is an error (startup outside the rails) | Covered on the schematic. The root is not shut out: five of the 1500 runs needed the bench's retry, and a harder push on the four-segment resistor of the test sizing ends as an error (startup strong push, a listed miss) |
 | P2 | The 300-sample runner replayed signoff's decks with other seeds and kept its own copy of signoff's rules for voiding a run | `make mc-startup` calls `signoff sim ... --samples 300 --seed 52817 --out build/mc_startup`, and tests/startup_table.py only reads the run's spec/values.csv and run folders (tests/test_startup_table.py: a missing or garbled file or line, a miss of each row in either order and just past each limit, lost runs). tests/mc_startup.py is removed | Covered |
 | P3 | The early-release fault is no defect: the old MSU2 lets go at 1.9 % and up, above the 1.2 % floor, and row 4 alone does not see a start-up that lets go under the stall current | The fault startup_release_below_stall draws MSU2 at W/L 160 and is judged by our own row release_margin_corners (release_margin_pct without mismatch at the four start-up corners and tt, at least 1.2 %); it lets go at 0.14 to 0.31 %, under the stall current of each of those corners (`signoff sim` of a patched copy, 2026-12-26; the W/L 80 of the first patch read 0.27 to 0.62 % once the rails were resized). startup_early_release names the same row and stays a listed miss (2.37 to 4.02 %) | Covered on the schematic; the stall currents were found on the rails of 12 x 2/4 um and not again |
