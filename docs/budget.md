@@ -36,7 +36,9 @@ mismatch bench, which is mostly the loading of the models and the netlist, takes
 (1.22 to 1.48 s against 1.08 to 1.14 s on the rails of 12 x 2/4 um, four runs of each netlist
 alternated on one core, 2026-12-26). The mismatch bench runs 750 times in the sign-off, 500 of them in the two Monte Carlo
 fault entries. The same runs on one core read 1.5 to 1.9 s a few minutes earlier, so a single timed
-run of the machine carries some tens of percent of noise.
+run of the machine carries some tens of percent of noise. A second clean-clone run, at f9487f7 (only
+documents changed after d70fe95), passed in 26 min 19 s, with `signoff run signoff/bias.toml` in
+18 min 38 s (rows 483 s, fault entries 634 s), 38 s over.
 
 The crate build includes fetching and compiling the crates from crates.io into the clone's own
 .cargo-home. A fault's build recompiles the patched crate in the release profile, which builds
