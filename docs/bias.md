@@ -386,7 +386,8 @@ tens of nA a sink the larger rails, whose gates hold about three times the old c
 the core on the forced-down ramp. No run has checked that. The patch now draws W/L 160. Copied to a scratch tree and run with
 `signoff sim signoff/bias.toml startup --schematic --samples 0` at the five corners (2026-12-26), it
 lets go at 0.141 % (ss_hot_low), 0.206 % (sf_cold_low), 0.245 % (tt), 0.273 % (ss_cold_low) and
-0.312 % (ff_cold_low_rhigh), under the stall current of each (0.39 to 0.56 % at 10 us after release,
+0.312 % (ff_cold_low_rhigh), the same figures that the fault entry read in the clean-clone CI run at
+f9487f7, under the stall current of each (0.39 to 0.56 % at 10 us after release,
 tests/loop_states.py on the rails of 12 x 2/4 um, not run again on the new rails). In the probe that led
 to this entry row 4 still read at most 3.2 % (sf_cold_low), so row 4 alone would pass such a start-up.
 Both early-release entries name our own row release_margin_corners, which runs five start-up benches
