@@ -2,16 +2,15 @@
 """Table of a mismatch Monte Carlo run of signoff sim (make mc), for docs/bias.md."""
 
 import argparse
-import csv
 import math
 import os
 import re
 import statistics
 import sys
-import tomllib
+
+from run_values import TableError, load_toml, value_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-HEADER = ["row", "where", "value", "unit", "netlist"]
 SINKS = (1, 2, 3, 4)
 STATISTIC = {"mismatch": "sigma", "ratio_band": "3sigma", "ratio_mean": "mean"}
 LINES = {"mismatch": 1, "ratio_band": 2, "ratio_mean": 1}
@@ -20,10 +19,6 @@ WHERE = re.compile(r"([A-Za-z0-9_]+), ([0-9a-z]+) of ([0-9]+) samples")
 SAMPLE_FOLDER = re.compile(r"([A-Za-z0-9_]+)_sample_([0-9]+)")
 FIGURE = re.compile(r"^ratio([0-9]+)_pct = (\S+)\s*$", re.M)
 SAME_PCT = 1e-6
-
-
-class TableError(Exception):
-    pass
 
 
 # targets and corners
@@ -44,14 +39,7 @@ def read_targets():
 def read_corners(signoff_dir):
     """{(kind, sink): corners} of the twelve Monte Carlo rows."""
     path = os.path.join(signoff_dir, "bias.limits.toml")
-    try:
-        with open(path, "rb") as stream:
-            config = tomllib.load(stream)
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
-    rows = {spec.get("name"): spec for spec in config.get("spec", [])}
+    rows = {spec.get("name"): spec for spec in load_toml(path).get("spec", [])}
     corners = {}
     for kind in STATISTIC:
         for sink in SINKS:
@@ -67,39 +55,20 @@ def read_corners(signoff_dir):
 def read_values(path, corners):
     """{(kind, sink, corner): [samples, values]} of the Monte Carlo rows, after every line is checked."""
     found = {}
-    try:
-        with open(path, newline="", encoding="utf-8") as stream:
-            reader = csv.reader(stream)
-            if next(reader, None) != HEADER:
-                raise TableError(f"{path}:1: the header is not {','.join(HEADER)}")
-            for fields in reader:
-                at = f"{path}:{reader.line_num}"
-                if len(fields) != len(HEADER):
-                    raise TableError(f"{at}: {len(fields)} fields where {len(HEADER)} are expected")
-                row, where, text = fields[:3]
-                try:
-                    value = float(text)
-                except ValueError:
-                    raise TableError(f"{at}: value {text!r} is not a number") from None
-                if not math.isfinite(value):
-                    raise TableError(f"{at}: value {text} is not finite")
-                if not (row_match := ROW.fullmatch(row)):
-                    continue
-                kind, sink = row_match[1], int(row_match[2])
-                where_match = WHERE.fullmatch(where)
-                if not where_match or where_match[2] != STATISTIC[kind]:
-                    raise TableError(f"{at}: where {where!r} is not '<corner>, {STATISTIC[kind]} of <N> samples'")
-                corner, samples = where_match[1], int(where_match[3])
-                if corner not in corners.get((kind, sink), []):
-                    raise TableError(f"{at}: {row} at {corner} is none of the Monte Carlo rows and corners")
-                entry = found.setdefault((kind, sink, corner), [samples, []])
-                if samples != entry[0]:
-                    raise TableError(f"{at}: {row} at {corner} counts {samples} samples here and {entry[0]} before")
-                entry[1].append(value)
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise TableError(f"{path}: {error}") from None
+    for at, row, where, value in value_lines(path):
+        if not (row_match := ROW.fullmatch(row)):
+            continue
+        kind, sink = row_match[1], int(row_match[2])
+        where_match = WHERE.fullmatch(where)
+        if not where_match or where_match[2] != STATISTIC[kind]:
+            raise TableError(f"{at}: where {where!r} is not '<corner>, {STATISTIC[kind]} of <N> samples'")
+        corner, samples = where_match[1], int(where_match[3])
+        if corner not in corners.get((kind, sink), []):
+            raise TableError(f"{at}: {row} at {corner} is none of the Monte Carlo rows and corners")
+        entry = found.setdefault((kind, sink, corner), [samples, []])
+        if samples != entry[0]:
+            raise TableError(f"{at}: {row} at {corner} counts {samples} samples here and {entry[0]} before")
+        entry[1].append(value)
 
     for (kind, sink), listed in corners.items():
         for corner in listed:

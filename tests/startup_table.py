@@ -2,23 +2,17 @@
 """Table of a start-up Monte Carlo run of signoff sim (make mc-startup), for docs/bias.md."""
 
 import argparse
-import csv
-import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 
+from run_values import TableError, load_toml, value_lines
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-HEADER = ["row", "where", "value", "unit", "netlist"]
 ERR, ZERO, MARGIN = "startup_mismatch", "no_zero_state_mismatch", "release_margin"
 WHERE = re.compile(r"([A-Za-z0-9_]+)(?: sample ([0-9]+))?")
 SAMPLE_FOLDER = re.compile(r"([A-Za-z0-9_]+)_sample_([0-9]+)")
-
-
-class TableError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -40,14 +34,7 @@ class Sample:
 # limits
 
 def read_limit(path, name, key):
-    try:
-        with open(path, "rb") as stream:
-            config = tomllib.load(stream)
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
-    for spec in config.get("spec", []):
+    for spec in load_toml(path).get("spec", []):
         if spec.get("name") == name:
             value = spec.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -71,32 +58,13 @@ def read_limits(signoff_dir):
 def read_values(path):
     """Monte Carlo lines as (file:line, row, corner, sample id, value), after every line is checked."""
     found = []
-    try:
-        with open(path, newline="", encoding="utf-8") as stream:
-            reader = csv.reader(stream)
-            if next(reader, None) != HEADER:
-                raise TableError(f"{path}:1: the header is not {','.join(HEADER)}")
-            for fields in reader:
-                at = f"{path}:{reader.line_num}"
-                if len(fields) != len(HEADER):
-                    raise TableError(f"{at}: {len(fields)} fields where {len(HEADER)} are expected")
-                row, where, text = fields[:3]
-                try:
-                    value = float(text)
-                except ValueError:
-                    raise TableError(f"{at}: value {text!r} is not a number") from None
-                if not math.isfinite(value):
-                    raise TableError(f"{at}: value {text} is not finite")
-                match = WHERE.fullmatch(where)
-                if not match:
-                    raise TableError(f"{at}: where {where!r} is neither <corner> nor <corner> sample <id>")
-                corner, sample_id = match.groups()
-                if sample_id is not None:
-                    found.append((at, row, corner, sample_id, value))
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise TableError(f"{path}: {error}") from None
+    for at, row, where, value in value_lines(path):
+        match = WHERE.fullmatch(where)
+        if not match:
+            raise TableError(f"{at}: where {where!r} is neither <corner> nor <corner> sample <id>")
+        corner, sample_id = match.groups()
+        if sample_id is not None:
+            found.append((at, row, corner, sample_id, value))
     return found
 
 
