@@ -957,6 +957,7 @@ def size_sinks(kit, lock, targets, core, scales):
 
     for candidate in candidates:
         trial = candidate["design"]
+        combined = None
         try:
             figures = {"tt": corner_figures(kit, trial, tt, lock)}
             reasons = [r for r in screen_sink_tt(figures["tt"], targets, scales["tt"])]
@@ -970,7 +971,7 @@ def size_sinks(kit, lock, targets, core, scales):
                 reasons = screen(combined, figures, lock, targets) + screen_sink(figures, lock, targets, scales)
         except (SizingError, TableError) as err:
             figures, reasons = None, [str(err)]
-        candidate.update(figures=figures, reasons=reasons)
+        candidate.update(figures=figures, reasons=reasons, combined=combined)
         if not reasons:
             break
     return candidates
@@ -1041,9 +1042,8 @@ def size_block(kit, lock, targets, runs, log=print):
     if best_sink is None:
         raise SizingError("no sink candidate meets its targets")
 
-    design = core_design(kit, lock, best_core["design"].devices["M1"].l, best_core["design"].cascodes,
-                         best_sink["design"].sink)
-    figures = predict(kit, design, lock)
+    # the accepted sink was judged with its own core already, and those figures are the design's
+    design, figures = best_sink["combined"], best_sink["figures"]
     reasons = screen(design, figures, lock, targets) + screen_sink(figures, lock, targets, scales)
     if reasons:
         raise SizingError(f"the combined design {design.name} is refused: " + "; ".join(reasons))

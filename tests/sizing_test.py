@@ -304,32 +304,34 @@ def main():
             other = size_bias.sigma_scales(kit, lock, design, cascode, (falling,))["ff_cold_low_rhigh"]
             both = size_bias.sigma_scales(kit, lock, design, cascode, (lower, rising))["ff_cold_low_rhigh"]
             back = size_bias.sigma_scales(kit, lock, design, cascode, (rising, lower))["ff_cold_low_rhigh"]
-            predicted = figures["ff_cold_low_rhigh"]["sigma_pct"] if same else None
             expect("scale of the worst sink", abs(one - other) < 1e-12 and abs(both - one) < 1e-12 and abs(back - one) < 1e-12,
                    f"{one:.4f} with sink 4 worst, {other:.4f} with sink 1 worst, {both:.4f} and {back:.4f} with a lower run beside it")
-            if predicted:
+            if same:
+                predicted = figures["ff_cold_low_rhigh"]["sigma_pct"]
                 expect("scale against the prediction", abs(one * predicted - 1.3) < 1e-9,
                        f"{one:.4f} x {predicted:.4f} % = {one * predicted:.4f} % against the run's 1.3 %")
+            else:
+                expect("scale against the prediction", False,
+                       f"sizing/mismatch_runs.toml has no run at ff_cold_low_rhigh on the chosen rail {rail.fingers} x {rail.w:g}/{rail.l:g} um")
 
             # each target just either side, the other targets opened wide
             worst = max(lock.mc_corners, key=lambda name: scales[name] * figures[name]["sigma_pct"])
             raw = figures[worst]["sigma_pct"]
             offset = abs(figures[worst]["offset_pct"])
             loose = replace(targets, sigma_tt_pct=100.0, sigma_cold_pct=100.0, band_cold_pct=100.0, offset_pct=100.0)
+            # the scale that puts the worst corner's figure at a given value, the other corners at zero
             edges = [
-                ("sigma", "sigma_cold_pct", lambda k: k * raw, "(scaled) at the worst"),
-                ("band", "band_cold_pct", lambda k: offset + 3 * k * raw, "(scaled), over"),
+                ("sigma", "sigma_cold_pct", lambda value: value / raw, "(scaled) at the worst"),
+                ("band", "band_cold_pct", lambda value: (value - offset) / (3 * raw), "(scaled), over"),
             ]
-            for label, field, figure, words in edges:
+            for label, field, scale_for, words in edges:
                 limit = getattr(targets, field)
-                for step, past in ((0.999, False), (1.001, True)):
-                    # a flat scale puts the same corner at the worst
-                    k = step * limit / figure(1.0) if label == "sigma" else step * (limit - offset) / (3 * raw)
-                    flat = {name: k * raw / figures[name]["sigma_pct"] if name == worst else 0.0 for name in lock.mc_corners}
-                    reasons = size_bias.screen_sink(figures, lock, replace(loose, **{field: limit}), flat)
+                for value, past in ((0.999 * limit, False), (1.001 * limit, True)):
+                    scales_at = {name: scale_for(value) if name == worst else 0.0 for name in lock.mc_corners}
+                    reasons = size_bias.screen_sink(figures, lock, replace(loose, **{field: limit}), scales_at)
                     hit = any(words in r for r in reasons)
                     expect(f"{label} {'past' if past else 'under'} {limit:g} %", hit == past,
-                           f"{figure(k):.4f} %: " + ("; ".join(reasons) or "accepted"))
+                           f"{value:.4f} %: " + ("; ".join(reasons) or "accepted"))
         except (size_bias.SizingError, tables.TableError, StopIteration) as err:
             expect("sigma scale", False, f"did not run ({err})")
 
