@@ -27,22 +27,25 @@ bias: bias-cell
 crossings: bias-cell
 	python3 tests/crossings.py
 
+# signoff sim of a bench on 300 Monte Carlo samples into build/OUT, then its table script; signoff
+# empties build/OUT when it starts and refuses a folder with files it did not write, so the log is
+# kept beside the folder during the run and moved in afterwards. The table is printed even when
+# signoff fails, because a lost run or a missed row is what it reports.
+# $(1) bench, $(2) more options, $(3) seed, $(4) OUT, $(5) table script
+define monte_carlo
+bash -c 'set -o pipefail; signoff sim signoff/bias.toml $(1) --schematic $(2) --samples 300 --seed $(3) \
+	--out build/$(4) $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/$(4).sim.txt'; \
+status=$$?; \
+mv build/$(4).sim.txt build/$(4)/sim.txt && python3 tests/$(5) build/$(4) && exit $$status
+endef
+
 # Start-up bench on 300 Monte Carlo samples at five corners, as a table for docs/bias.md (not run in CI); make mc-startup JOBS=3
-# signoff empties build/mc_startup when it starts and refuses a folder with files it did not write,
-# so the log is kept beside the folder during the run and moved in afterwards. The table is printed
-# even when signoff fails, because a lost run or a missed row is what it reports.
 mc-startup: bias-cell
-	bash -c 'set -o pipefail; signoff sim signoff/bias.toml startup --schematic --corner $(MC_STARTUP_CORNERS) \
-		--samples 300 --seed $(MC_STARTUP_SEED) --out build/mc_startup $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/mc_startup.sim.txt'; \
-	status=$$?; \
-	mv build/mc_startup.sim.txt build/mc_startup/sim.txt && python3 tests/startup_table.py build/mc_startup && exit $$status
+	$(call monte_carlo,startup,--corner $(MC_STARTUP_CORNERS),$(MC_STARTUP_SEED),mc_startup,startup_table.py)
 
 # Mismatch bench on 300 Monte Carlo samples at its five corners, with sigma, mean and mean less 5 sigma of each sink (not run in CI); make mc JOBS=6
 mc: bias-cell
-	bash -c 'set -o pipefail; signoff sim signoff/bias.toml mismatch --schematic \
-		--samples 300 --seed $(MC_MISMATCH_SEED) --out build/mc_mismatch $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/mc_mismatch.sim.txt'; \
-	status=$$?; \
-	mv build/mc_mismatch.sim.txt build/mc_mismatch/sim.txt && python3 tests/mismatch_table.py build/mc_mismatch && exit $$status
+	$(call monte_carlo,mismatch,,$(MC_MISMATCH_SEED),mc_mismatch,mismatch_table.py)
 
 # The block's schematic, from sizing/bias.toml as sizing/size_bias.py wrote it
 bias-cell: tonmir
