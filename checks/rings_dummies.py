@@ -26,6 +26,7 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -91,6 +92,10 @@ class Cell:
         deep["poly_wire"] = deep["poly"] - deep["polyres"]
         l2n.register(deep["poly_wire"], "poly_wire")
 
+        # A via3 on a MIM's capm lands on the top plate, not on the met3 under it
+        deep["via3_met3"] = deep["via3"] - deep["capm"]
+        l2n.register(deep["via3_met3"], "via3_met3")
+
         # Conductors and contacts
         for lower in ("sd", "tap", "poly_wire"):
             l2n.connect(deep[lower])
@@ -99,7 +104,10 @@ class Cell:
         l2n.connect(deep["licon"], deep["li1"])
         for lower, upper in zip(STACK, STACK[1:]):
             l2n.connect(deep[lower])
-            l2n.connect(deep[lower], deep[upper])
+            if (lower, upper) != ("met3", "via3"):
+                l2n.connect(deep[lower], deep[upper])
+        l2n.connect(deep["met3"], deep["via3_met3"])
+        l2n.connect(deep["via3_met3"], deep["via3"])
         l2n.connect(deep[STACK[-1]])
 
         # Net names from labels
@@ -194,6 +202,12 @@ def check_intent(intent, path):
             bad(f"ring kind {ring.get('kind')!r} is neither ptap nor ntap")
         if not isinstance(ring.get("net"), str):
             bad("a ring has no net")
+        if "area_um" in ring:
+            area = ring["area_um"]
+            if not isinstance(area, list) or len(area) != 4 \
+                    or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in area) \
+                    or area[0] >= area[2] or area[1] >= area[3]:
+                bad(f"ring {ring['net']} has an area_um that is not [x0, y0, x1, y1] with x0 < x1 and y0 < y1")
 
     for group in groups:
         if not isinstance(group, dict) or not isinstance(group.get("name"), str):
@@ -389,6 +403,10 @@ def check_rings(cell, intent, fail):
         outers = [other for other in chosen
                   if other is not None and other is not polygon and polygon.bbox().inside(other.bbox())]
         guarded = guarded_shapes(cell, polygon, outers)
+        if "area_um" in ring:
+            # a ring of a block guards only its own region's cells
+            x0, y0, x1, y1 = (round(v / cell.dbu) for v in ring["area_um"])
+            guarded &= db.Region(db.Box(x0, y0, x1, y1))
         if guarded.is_empty():
             fail(f"{title} has no cells inside it")
             continue

@@ -83,11 +83,39 @@ pub struct Port {
     pub rect: Rect,
 }
 
+/// A child cell placed in its parent. A point (x, y) of the child lands at (x + dx, y + dy), or at
+/// (dx - x, y + dy) where the child is flipped left to right.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Placement {
+    pub cell: Cell,
+    pub dx: Nm,
+    pub dy: Nm,
+    pub flip: bool,
+}
+
+impl Placement {
+    pub fn map(&self, rect: &Rect) -> Rect {
+        if self.flip {
+            Rect::new(self.dx - rect.x1, rect.y0 + self.dy, self.dx - rect.x0, rect.y1 + self.dy)
+        } else {
+            rect.translate(self.dx, self.dy)
+        }
+    }
+
+    /// The child's bounding box where it is placed.
+    pub fn bbox(&self) -> Option<Rect> {
+        self.cell.flat().bbox().map(|b| self.map(&b))
+    }
+}
+
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub ports: Vec<Port>,
+    /// Net names on metal that are not ports, written as text on the label purpose
+    pub labels: Vec<Port>,
+    pub instances: Vec<Placement>,
 }
 
 impl Cell {
@@ -122,14 +150,37 @@ impl Cell {
             .reduce(|a, b| a.union(&b))
     }
 
+    /// Every shape of the cell and of its children, in the cell's own coordinates. Ports and labels
+    /// are the cell's own.
+    pub fn flat(&self) -> Cell {
+        let mut flat = Cell {
+            name: self.name.clone(),
+            shapes: self.shapes.clone(),
+            ports: self.ports.clone(),
+            labels: self.labels.clone(),
+            instances: Vec::new(),
+        };
+        for placed in &self.instances {
+            for shape in placed.cell.flat().shapes {
+                flat.shapes.push(Shape {
+                    layer: shape.layer,
+                    rect: placed.map(&shape.rect),
+                    net: shape.net,
+                });
+            }
+        }
+        flat
+    }
+
     /// Moves the cell so that its bounding box starts at the origin.
     pub fn to_origin(&mut self) {
+        assert!(self.instances.is_empty(), "to_origin moves only a flat cell");
         if let Some(bbox) = self.bbox() {
             let (dx, dy) = (-bbox.x0, -bbox.y0);
             for shape in &mut self.shapes {
                 shape.rect = shape.rect.translate(dx, dy);
             }
-            for port in &mut self.ports {
+            for port in self.ports.iter_mut().chain(self.labels.iter_mut()) {
                 port.rect = port.rect.translate(dx, dy);
             }
         }
@@ -169,6 +220,21 @@ mod tests {
         assert!(!a.overlaps(&Rect::new(10, 0, 20, 10)));
         assert!(!a.touches(&Rect::new(11, 0, 20, 10)));
         assert_eq!(Rect::new(10, 10, 0, 0), a);
+    }
+
+    #[test]
+    fn flipped_child_lands_mirrored() {
+        let mut child = Cell::new("c");
+        child.add(LI, Rect::new(0, 0, 100, 50), Some("A"));
+        child.add(LI, Rect::new(300, 0, 400, 50), Some("B"));
+        let mut top = Cell::new("t");
+        top.instances.push(Placement { cell: child.clone(), dx: 1000, dy: 10, flip: true });
+        top.instances.push(Placement { cell: child, dx: 2000, dy: 0, flip: false });
+        let flat = top.flat();
+        let a: Vec<Rect> = flat.shapes.iter().filter(|s| s.net.as_deref() == Some("A")).map(|s| s.rect).collect();
+        assert_eq!(a, [Rect::new(900, 10, 1000, 60), Rect::new(2000, 0, 2100, 50)]);
+        assert_eq!(top.instances[0].bbox(), Some(Rect::new(600, 10, 1000, 60)));
+        assert_eq!(flat.bbox(), Some(Rect::new(600, 0, 2400, 60)));
     }
 
     #[test]

@@ -102,6 +102,75 @@ def test_row_outside_the_ring_fails(tmp_path):
     assert "is open" not in output
 
 
+def two_rows_one_ringed(tmp_path, name, *options):
+    cell = draw(tmp_path, "mos_rows.py", name, "--group", "one:1:1:1", "--group", "two:1:1:1",
+                "--ring", "--ring-rows", "1", *options)
+    intent = intent_of(cell)
+    intent["rings"][0]["area_um"] = [-1.0, -2.5, 11.5, 5.2]
+    rewrite_intent(cell, intent)
+    return cell
+
+
+def test_ring_with_an_area_guards_only_its_rows(tmp_path):
+    status, output = check(two_rows_one_ringed(tmp_path, "area"))
+    assert status == 0, output
+    assert "area: ok, 1 ring closed, 2 rows with their dummies" in output
+
+
+def test_ring_with_an_area_and_a_cut_fails(tmp_path):
+    status, output = check(two_rows_one_ringed(tmp_path, "area_cut", "--gap", "met1:right:5"))
+    assert status == 1, output
+    assert "ring B (ptap) is open in met1 near" in output
+
+
+def test_ring_area_that_holds_no_cells_fails(tmp_path):
+    cell = two_rows_one_ringed(tmp_path, "area_empty")
+    intent = intent_of(cell)
+    intent["rings"][0]["area_um"] = [40.0, 40.0, 50.0, 50.0]
+    rewrite_intent(cell, intent)
+    status, output = check(cell)
+    assert status == 1, output
+    assert "has no cells inside it" in output
+
+
+@pytest.mark.parametrize("area", [[0, 0, 1], [0, 0, "1", 1], [5, 0, 1, 1], [0, 0, 1, True], "0 0 1 1"])
+def test_garbled_ring_area_is_refused(tmp_path, area):
+    cell = two_rows_one_ringed(tmp_path, "area_bad")
+    intent = intent_of(cell)
+    intent["rings"][0]["area_um"] = area
+    rewrite_intent(cell, intent)
+    status, output = check(cell)
+    assert status == 2, output
+    assert "area_um" in output
+
+
+def plates_joined(tmp_path, name, *options):
+    cell = draw(tmp_path, "mim.py", name, "--via3", *options)
+    code = (
+        "import sys\n"
+        f"sys.path.insert(0, {str(CHECK.parent)!r})\n"
+        "import klayout.db as db\n"
+        "import rings_dummies as check\n"
+        f"layout, top = check.read_layout({str(cell / (name + '.gds'))!r}, {name!r})\n"
+        "cell = check.Cell(layout, top)\n"
+        "bottom = cell.net_at('met3', db.Point(200, 200))\n"
+        "plate = cell.net_at('met4', db.Point(3000, 3000))\n"
+        "assert bottom is not None and plate is not None\n"
+        "print('joined' if check.net_key(bottom) == check.net_key(plate) else 'apart')\n"
+    )
+    result = subprocess.run([PYTHON, "-c", code], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+def test_via3_on_capm_keeps_the_plates_apart(tmp_path):
+    assert plates_joined(tmp_path, "mim_capm") == "apart"
+
+
+def test_via3_without_capm_joins_met3_and_met4(tmp_path):
+    assert plates_joined(tmp_path, "mim_plain", "--no-capm") == "joined"
+
+
 def test_ring_asked_but_not_drawn_fails(tmp_path):
     cell = pair(tmp_path, "no_ring")
     intent = intent_of(cell)

@@ -204,14 +204,14 @@ fn same_size(first: (&str, Device), second: (&str, Device)) -> Result<(), Error>
 }
 
 /// A cell of the block and the nets its ports meet, in port order.
-struct Part {
-    instance: &'static str,
-    drawn: Drawn,
-    nets: Vec<&'static str>,
+pub(crate) struct Part {
+    pub(crate) instance: &'static str,
+    pub(crate) drawn: Drawn,
+    pub(crate) nets: Vec<&'static str>,
 }
 
 /// Cells of the block, each drawn by the library, and how the top level joins them.
-fn parts(sizing: &Sizing) -> Result<Vec<Part>, Error> {
+pub(crate) fn parts(sizing: &Sizing) -> Result<Vec<Part>, Error> {
     let mut parts = Vec::new();
     let mut add = |instance: &'static str, drawn: Drawn, nets: Vec<&'static str>| {
         parts.push(Part { instance, drawn, nets });
@@ -337,16 +337,19 @@ fn parts(sizing: &Sizing) -> Result<Vec<Part>, Error> {
 
 /// The block's netlist: every cell's subcircuit, then the top level.
 pub fn netlist(sizing: &Sizing) -> Result<String, Error> {
-    let parts = parts(sizing)?;
+    netlist_of(sizing, &parts(sizing)?)
+}
+
+fn netlist_of(sizing: &Sizing, parts: &[Part]) -> Result<String, Error> {
     let mut text = String::from("* bias: constant-gm reference (K = 4) with four 5 uA wide-swing sinks, written by tonmir\n");
     text.push_str(&format!("* from {}; the schematic of the block, each part a cell of the library\n\n", sizing.source));
-    for part in &parts {
+    for part in parts {
         text.push_str(&crate::write::spice::text(&part.drawn.netlist));
         text.push('\n');
     }
     let mut top = Subckt::new("bias", &PORTS);
     top.notes.push("nbias, pbias, vcas and iref are the labelled nets of the block".into());
-    for part in &parts {
+    for part in parts {
         if part.nets.len() != part.drawn.netlist.ports.len() {
             return Err(Error::Io(format!(
                 "{} has {} ports but is joined to {} nets",
@@ -366,15 +369,38 @@ pub fn netlist(sizing: &Sizing) -> Result<String, Error> {
     Ok(text)
 }
 
-/// Writes build/bias/bias.spice, or nothing when the sizing is refused.
+/// The block's four views: its layout, LEF, netlist and intent.
+pub fn draw(sizing: &Sizing) -> Result<(crate::geom::Cell, String, serde_json::Value), Error> {
+    let parts = parts(sizing)?;
+    let text = netlist_of(sizing, &parts)?;
+    let (cell, intent) = super::bias_layout::draw(&parts, sizing)?;
+    Ok((cell, text, intent))
+}
+
+/// Writes bias.gds, bias.lef, bias.spice and bias.intent.json into `out`, or nothing when the
+/// sizing is refused or the layout cannot be drawn.
 pub fn write(sizing_path: &Path, out: &Path) -> Result<(), Error> {
     let sizing = Sizing::read(sizing_path)?;
-    let text = netlist(&sizing).map_err(|err| from_file(err, &sizing.source))?;
+    let (cell, text, intent) = draw(&sizing).map_err(|err| from_file(err, &sizing.source))?;
     std::fs::create_dir_all(out)?;
-    let staging = out.join(format!(".bias.spice.tmp{}", std::process::id()));
-    std::fs::write(&staging, text)?;
-    std::fs::rename(&staging, out.join("bias.spice"))?;
-    Ok(())
+    let staging = out.join(format!(".bias.tmp{}", std::process::id()));
+    if staging.exists() {
+        std::fs::remove_dir_all(&staging)?;
+    }
+    std::fs::create_dir(&staging)?;
+    let written = (|| -> Result<(), Error> {
+        crate::write::gds::write(&cell, &staging.join("bias.gds"))?;
+        crate::write::lef::write(&cell, &staging.join("bias.lef"))?;
+        std::fs::write(staging.join("bias.spice"), &text)?;
+        let intent = serde_json::to_string_pretty(&intent).map_err(|e| Error::Io(e.to_string()))?;
+        std::fs::write(staging.join("bias.intent.json"), intent + "\n")?;
+        for name in ["bias.gds", "bias.lef", "bias.spice", "bias.intent.json"] {
+            std::fs::rename(staging.join(name), out.join(name))?;
+        }
+        Ok(())
+    })();
+    let _ = std::fs::remove_dir_all(&staging);
+    written
 }
 
 #[cfg(test)]

@@ -1,1 +1,2 @@
 pub mod bias;
+mod bias_layout;

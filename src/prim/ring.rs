@@ -149,49 +149,8 @@ impl Ring {
         }
         cell.ports = inner.cell.ports.clone();
 
-        // tap strips, the long sides across the corners
-        let outer = bbox.grow(GAP + TAP_WIDTH);
-        let bottom = Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + TAP_WIDTH);
-        let top = Rect::new(outer.x0, outer.y1 - TAP_WIDTH, outer.x1, outer.y1);
-        let left = Rect::new(outer.x0, outer.y0, outer.x0 + TAP_WIDTH, outer.y1);
-        let right = Rect::new(outer.x1 - TAP_WIDTH, outer.y0, outer.x1, outer.y1);
-        let implant = match self.kind {
-            RingKind::Ptap => PSDM,
-            RingKind::Ntap => NSDM,
-        };
-        for strip in [bottom, top, left, right] {
-            cell.add(TAP, strip, Some(&net));
-            cell.add(implant, strip.grow(NSD_PSD_5A_ENCLOSES_DIFF), None);
-        }
-        if self.kind == RingKind::Ntap {
-            cell.add(NWELL, outer.grow(DIFFTAP_10_NWELL_ENCLOSES_NTAP), Some(&net));
-        }
-
-        // contacts, li1, mcons and met1 along the middle of every strip
-        let inset = LICON_5C_DIFF_ENCLOSURE_ONE_WAY;
-        let met1_inset = inset - MET1_4_ENCLOSURE;
-        let mut port = None;
-        for strip in [bottom, top] {
-            let y = strip.y0 + inset;
-            contact_row(&mut cell, &net, strip.x0, strip.width(), y, Run::Horizontal, STRIP_END_MARGINS);
-            cell.add(LI, Rect::new(strip.x0, y, strip.x1, y + LICON_1_SIZE), Some(&net));
-            let metal = Rect::new(strip.x0, strip.y0 + met1_inset, strip.x1, strip.y1 - met1_inset);
-            cell.add(MET1, metal, Some(&net));
-            port.get_or_insert(metal);
-        }
-        for strip in [left, right] {
-            let x = strip.x0 + inset;
-            // clear of the corners, where the top and bottom rows already have contacts
-            let (from, length) = (bottom.y1, top.y0 - bottom.y1);
-            contact_row(&mut cell, &net, from, length, x, Run::Vertical, (LICON_2_SPACE, CT_2_SPACE));
-            cell.add(LI, Rect::new(x, strip.y0 + inset, x + LICON_1_SIZE, strip.y1 - inset), Some(&net));
-            cell.add(
-                MET1,
-                Rect::new(strip.x0 + met1_inset, strip.y0 + met1_inset, strip.x1 - met1_inset, strip.y1 - met1_inset),
-                Some(&net),
-            );
-        }
-        cell.add_port(&net, MET1, port.expect("two horizontal strips"));
+        let port = draw_loop(&mut cell, bbox, self.kind, &net);
+        cell.add_port(&net, MET1, port);
 
         if let Some((a, b)) = cell.net_clashes(&[TAP, LI, MET1]).into_iter().next() {
             return Err(Error::Io(format!(
@@ -228,6 +187,53 @@ impl Ring {
         }
         Ok(Drawn { cell, netlist, intent })
     }
+}
+
+/// Draws a closed tap loop on `net` at GAP outside `inner`, with its implant, contacts, li1 and met1
+/// (and for an n-tap loop its n-well over the whole), and returns the bottom met1 strip.
+pub fn draw_loop(cell: &mut Cell, inner: Rect, kind: RingKind, net: &str) -> Rect {
+    let outer = inner.grow(GAP + TAP_WIDTH);
+    let bottom = Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + TAP_WIDTH);
+    let top = Rect::new(outer.x0, outer.y1 - TAP_WIDTH, outer.x1, outer.y1);
+    let left = Rect::new(outer.x0, outer.y0, outer.x0 + TAP_WIDTH, outer.y1);
+    let right = Rect::new(outer.x1 - TAP_WIDTH, outer.y0, outer.x1, outer.y1);
+    let implant = match kind {
+        RingKind::Ptap => PSDM,
+        RingKind::Ntap => NSDM,
+    };
+    for strip in [bottom, top, left, right] {
+        cell.add(TAP, strip, Some(net));
+        cell.add(implant, strip.grow(NSD_PSD_5A_ENCLOSES_DIFF), None);
+    }
+    if kind == RingKind::Ntap {
+        cell.add(NWELL, outer.grow(DIFFTAP_10_NWELL_ENCLOSES_NTAP), Some(net));
+    }
+
+    // contacts, li1, mcons and met1 along the middle of every strip
+    let inset = LICON_5C_DIFF_ENCLOSURE_ONE_WAY;
+    let met1_inset = inset - MET1_4_ENCLOSURE;
+    let mut port = None;
+    for strip in [bottom, top] {
+        let y = strip.y0 + inset;
+        contact_row(cell, net, strip.x0, strip.width(), y, Run::Horizontal, STRIP_END_MARGINS);
+        cell.add(LI, Rect::new(strip.x0, y, strip.x1, y + LICON_1_SIZE), Some(net));
+        let metal = Rect::new(strip.x0, strip.y0 + met1_inset, strip.x1, strip.y1 - met1_inset);
+        cell.add(MET1, metal, Some(net));
+        port.get_or_insert(metal);
+    }
+    for strip in [left, right] {
+        let x = strip.x0 + inset;
+        // clear of the corners, where the top and bottom rows already have contacts
+        let (from, length) = (bottom.y1, top.y0 - bottom.y1);
+        contact_row(cell, net, from, length, x, Run::Vertical, (LICON_2_SPACE, CT_2_SPACE));
+        cell.add(LI, Rect::new(x, strip.y0 + inset, x + LICON_1_SIZE, strip.y1 - inset), Some(net));
+        cell.add(
+            MET1,
+            Rect::new(strip.x0 + met1_inset, strip.y0 + met1_inset, strip.x1 - met1_inset, strip.y1 - met1_inset),
+            Some(net),
+        );
+    }
+    port.expect("two horizontal strips")
 }
 
 #[cfg(test)]

@@ -28,6 +28,8 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
 
 /// A block abstract: every port a pin on its metal, all other routing metal an obstruction.
 pub fn library(cell: &Cell) -> Result<LefLibrary, Error> {
+    let flat = cell.flat();
+    let cell = &flat;
     let bbox = cell.bbox().ok_or_else(|| Error::Io(format!("cell {} is empty", cell.name)))?;
     let mut lef_macro = LefMacro::new(cell.name.clone());
     lef_macro.class = Some(LefMacroClass::Block { tp: None });
