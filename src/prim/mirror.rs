@@ -164,9 +164,12 @@ pub struct Mirror {
     /// Design currents into (NMOS) or out of (PMOS) iref and ib, in uA, for the netlist header.
     pub design_ua: (f64, f64),
     pub dummies: usize,
+    /// Stacked rows that the rail devices are split over, each with an equal share of every device.
+    pub rail_rows: usize,
 }
 
 /// One matched device of a row, with its nets.
+#[derive(Clone)]
 struct Member {
     name: String,
     gate: String,
@@ -188,6 +191,7 @@ impl Mirror {
             bias: None,
             design_ua: (IREF_UA, IB_UA),
             dummies: 1,
+            rail_rows: 1,
         }
     }
 
@@ -226,6 +230,12 @@ impl Mirror {
         self
     }
 
+    /// Splits the rail devices over `rows` stacked rows.
+    pub fn with_rail_rows(mut self, rows: usize) -> Self {
+        self.rail_rows = rows;
+        self
+    }
+
     pub fn with_design_currents(mut self, iref_ua: f64, ib_ua: f64) -> Self {
         self.design_ua = (iref_ua, ib_ua);
         self
@@ -249,8 +259,31 @@ impl Mirror {
         if self.fingers < 2 || self.fingers % 2 != 0 {
             return Err(Error::param("fingers", self.fingers, "rail fingers for each unit of ratio must be even"));
         }
-        let odd = self.ratio.entries().iter().filter(|e| (**e as usize * self.fingers / 2) % 2 == 1).count();
-        if odd > 1 {
+        if self.rail_rows == 0 {
+            return Err(Error::param("rail_rows", 0, "the rail devices need at least one row"));
+        }
+        let rail = self.rail_members();
+        if let Some(member) = rail.iter().find(|m| m.units % self.rail_rows != 0) {
+            return Err(Error::param(
+                "rail_rows",
+                self.rail_rows,
+                format!(
+                    "{} has {} two-finger units, which do not split evenly over {} rows; every rail device needs the same unit count in each row",
+                    member.name, member.units, self.rail_rows
+                ),
+            ));
+        }
+        let odd = rail.iter().filter(|m| (m.units / self.rail_rows) % 2 == 1).count();
+        if odd > 1 && self.rail_rows > 1 && self.rail_rows % 2 == 1 {
+            return Err(Error::param(
+                "rail_rows",
+                self.rail_rows,
+                format!(
+                    "{odd} rail devices have an odd unit count in each row; their centre units balance only over an even number of rows"
+                ),
+            ));
+        }
+        if odd > 1 && self.rail_rows == 1 {
             return Err(Error::param(
                 "fingers",
                 self.fingers,
@@ -420,6 +453,21 @@ impl Mirror {
         order.map(|index| unit(&members[*index])).collect()
     }
 
+    /// The rail rows, bottom first, each with its share of every device in centroid order. Every
+    /// second row is the mirror image of the one below. Where several devices have an odd share,
+    /// their centre units then balance over each pair of rows, and a row that is already a
+    /// palindrome stays as it is.
+    fn rail_orders(&self, members: &[Member]) -> Vec<Vec<Unit>> {
+        let share: Vec<Member> = members
+            .iter()
+            .map(|member| Member { units: member.units / self.rail_rows, ..member.clone() })
+            .collect();
+        let order = Mirror::centroid(&share);
+        (0..self.rail_rows)
+            .map(|row| if row % 2 == 1 { order.iter().rev().cloned().collect() } else { order.clone() })
+            .collect()
+    }
+
     /// Each device's units side by side, parted by diffusion breaks.
     fn grouped(members: &[Member]) -> Vec<Unit> {
         members
@@ -432,19 +480,24 @@ impl Mirror {
         check_cell_name(name)?;
         self.check()?;
         let rail_members = self.rail_members();
-        let mut rows: Vec<(String, MosRow, Vec<Member>)> = Vec::new();
+        let mut groups: Vec<(String, Vec<MosRow>, Vec<Member>)> = Vec::new();
 
-        // rail row, and the cascodes above it
-        let rail_units = Mirror::centroid(&rail_members);
-        let rail_row = MosRow::new(self.dev, self.w, self.l, "B", plan_units(&rail_units, self.dummies, "B"))
-            .with_joined(&[&rail_members[0].gate]);
-        rows.push(("rail".into(), rail_row, rail_members));
+        // rail rows, and the cascodes above them
+        let rail_rows = self
+            .rail_orders(&rail_members)
+            .iter()
+            .map(|units| {
+                MosRow::new(self.dev, self.w, self.l, "B", plan_units(units, self.dummies, "B"))
+                    .with_joined(&[&rail_members[0].gate])
+            })
+            .collect();
+        groups.push(("rail".into(), rail_rows, rail_members));
         if self.kind != Kind::Simple {
             let members = self.cascode_members();
             let size = self.cascode_size();
             let row = MosRow::new(self.dev, size.w, size.l, "B", plan_units(&Mirror::grouped(&members), self.dummies, "B"))
                 .with_joined(&["iref"]);
-            rows.push(("cascode".into(), row, members));
+            groups.push(("cascode".into(), vec![row], members));
         }
         let bias = if self.kind == Kind::WideSwing {
             let (w, l) = self.bias_size()?;
@@ -457,13 +510,19 @@ impl Mirror {
             }];
             let row = MosRow::new(self.dev, w, l, "B", plan_units(&Mirror::grouped(&members), self.dummies, "B"))
                 .with_joined(&["ib"]);
-            rows.push(("bias".into(), row, members));
+            groups.push(("bias".into(), vec![row], members));
             Some((w, l))
         } else {
             None
         };
 
-        let (drawn_rows, devices) = draw_rows(name, rows.iter().map(|(group, row, _)| (group.clone(), row)))?;
+        let labelled = groups.iter().flat_map(|(group, rows, _)| {
+            rows.iter().enumerate().map(move |(index, row)| {
+                let label = if rows.len() == 1 { group.clone() } else { format!("{group}{}", index + 1) };
+                (label, row)
+            })
+        });
+        let (drawn_rows, devices) = draw_rows(name, labelled)?;
         let ports = self.ports();
         let port_refs: Vec<&str> = ports.iter().map(String::as_str).collect();
         let (mut cell, _) = stack(name, drawn_rows, &port_refs)?;
@@ -482,6 +541,12 @@ impl Mirror {
             self.fingers,
             self.dummies
         ));
+        if self.rail_rows > 1 {
+            netlist.notes.push(format!(
+                "Rail devices split over {} rows, each row mirroring the one below",
+                self.rail_rows
+            ));
+        }
         if self.kind != Kind::Simple {
             let cascode = self.cascode_size();
             netlist.notes.push(format!(
@@ -510,14 +575,15 @@ impl Mirror {
         netlist.instances = devices;
 
         // intent
-        let groups: Vec<Value> = rows
+        let groups: Vec<Value> = groups
             .iter()
-            .map(|(group, row, members)| {
-                let order: Vec<String> = row.fingers.iter().map(finger_label).collect();
+            .map(|(group, rows, members)| {
+                let orders: Vec<Vec<String>> =
+                    rows.iter().map(|row| row.fingers.iter().map(finger_label).collect()).collect();
                 json!({
                     "name": group,
-                    "w_um": to_um(row.w),
-                    "l_um": to_um(row.l),
+                    "w_um": to_um(rows[0].w),
+                    "l_um": to_um(rows[0].l),
                     "devices": members.iter().map(|m| json!({
                         "name": m.name,
                         "drain": m.drain,
@@ -525,7 +591,7 @@ impl Mirror {
                         "source": m.source,
                         "fingers": 2 * m.units,
                     })).collect::<Vec<_>>(),
-                    "rows": [order],
+                    "rows": orders,
                     "dummies": self.dummies,
                 })
             })
@@ -709,6 +775,137 @@ mod tests {
         assert!(Mirror::simple(Dev::Nfet01v8, ratio(&[1, 1]), one_um()).with_fingers(3).check().is_err());
         let mws_odd = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1]), one_um()).with_bias_device(Size { w: 500, l: 8000, fingers: 1 });
         assert!(mws_odd.check().is_err());
+    }
+
+    fn labels(row: &Value) -> Vec<String> {
+        row.as_array().unwrap().iter().map(|v| v.as_str().unwrap().to_string()).collect()
+    }
+
+    fn sink() -> Mirror {
+        Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1, 1, 1, 1]), um(8.0))
+            .with_w(um(2.0))
+            .with_fingers(20)
+            .with_cascode(Size { w: um(2.0), l: um(1.0), fingers: 8 })
+            .with_bias_device(Size { w: 500, l: um(8.0), fingers: 2 })
+    }
+
+    #[test]
+    fn sink_rails_over_five_and_ten_rows() {
+        let flat = sink().draw("sink").unwrap();
+        let flat_width = flat.cell.bbox().unwrap().width();
+        for (rows, each) in [(5, 4), (10, 2)] {
+            let drawn = sink().with_rail_rows(rows).draw("sink").unwrap();
+            let groups = drawn.intent["groups"].as_array().unwrap();
+            assert_eq!(groups[0]["name"], "rail");
+            let rail = groups[0]["rows"].as_array().unwrap();
+            assert_eq!(rail.len(), rows);
+            for row in rail {
+                let row = labels(row);
+                assert_eq!((row.first().unwrap().as_str(), row.last().unwrap().as_str()), ("dummy", "dummy"));
+                assert!(row[1] != "dummy" && row[row.len() - 2] != "dummy", "{row:?}");
+                for device in ["M1", "M2_1", "M2_2", "M2_3", "M2_4"] {
+                    assert_eq!(row.iter().filter(|d| *d == device).count(), each, "{rows} rows, {device}");
+                }
+            }
+            for pair in rail.chunks(2).filter(|pair| pair.len() == 2) {
+                let mut mirrored = labels(&pair[1]);
+                mirrored.reverse();
+                assert_eq!(labels(&pair[0]), mirrored);
+            }
+            for device in groups[0]["devices"].as_array().unwrap() {
+                assert_eq!(device["fingers"], 20);
+            }
+            assert_eq!((groups[1]["rows"].as_array().unwrap().len(), groups[2]["rows"].as_array().unwrap().len()), (1, 1));
+
+            let count = |prefix: &str| drawn.netlist.instances.iter().filter(|i| i.name.starts_with(prefix)).count();
+            assert_eq!((count("XM1_"), count("XM2_4_"), count("XM3_"), count("XMWS")), (20, 20, 8, 2));
+            // two a rail row, ten on the cascode row with its breaks, two beside MWS
+            assert_eq!(count("XDUM"), 2 * rows + 12);
+            let mut names: Vec<&str> = drawn.netlist.instances.iter().map(|i| i.name.as_str()).collect();
+            let total = names.len();
+            names.sort();
+            names.dedup();
+            assert_eq!(names.len(), total, "instance names repeat");
+            assert_eq!(instance(&drawn, "XM1_20").nets, ["d1", "iref", "VSS", "B"]);
+            assert_eq!(drawn.netlist.ports, flat.netlist.ports);
+            let ports: Vec<&str> = drawn.cell.ports.iter().map(|p| p.name.as_str()).collect();
+            assert_eq!(ports, drawn.netlist.ports);
+            assert!(drawn.cell.bbox().unwrap().width() < flat_width, "{rows} rows");
+        }
+    }
+
+    #[test]
+    fn pmos_rails_over_two_rows_keep_the_odd_unit_centred() {
+        let mirror = Mirror::wide_swing(Dev::Pfet01v8, ratio(&[2, 2, 4, 1]), um(4.0))
+            .with_fingers(4)
+            .with_cascode(Size { w: um(2.0), l: um(1.0), fingers: 2 })
+            .with_bias_device(Size { w: um(1.0), l: um(18.0), fingers: 2 })
+            .with_rail_rows(2);
+        let drawn = mirror.draw("pmir").unwrap();
+        let rail = drawn.intent["groups"][0]["rows"].as_array().unwrap().clone();
+        assert_eq!(rail.len(), 2);
+        for row in &rail {
+            let order = labels(row);
+            let mut reversed = order.clone();
+            reversed.reverse();
+            assert_eq!(order, reversed);
+            for (device, fingers) in [("M1", 4), ("M2_1", 4), ("M2_2", 8), ("M2_3", 2)] {
+                assert_eq!(order.iter().filter(|d| *d == device).count(), fingers, "{device}");
+            }
+            assert_eq!(order[order.len() / 2 - 1..order.len() / 2 + 1], ["M2_3", "M2_3"]);
+        }
+        assert_eq!(drawn.netlist.ports, ["iref", "ib", "out1", "out2", "out3", "VDD", "B"]);
+    }
+
+    #[test]
+    fn dummies_at_both_ends_of_every_rail_row() {
+        let drawn = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1, 1, 1, 1]), one_um())
+            .with_rail_rows(2)
+            .with_dummies(2)
+            .unwrap()
+            .draw("mir_ws_fold")
+            .unwrap();
+        let rail = drawn.intent["groups"][0]["rows"].as_array().unwrap().clone();
+        assert_eq!(rail.len(), 2);
+        for row in &rail {
+            let order = labels(row);
+            assert_eq!(order.len(), 14);
+            assert_eq!(order[..2], ["dummy", "dummy"]);
+            assert_eq!(order[12..], ["dummy", "dummy"]);
+            assert!(order[2..12].iter().all(|d| d != "dummy"));
+        }
+        assert_eq!(labels(&rail[0])[2..12], ["M1", "M1", "M2_1", "M2_1", "M2_2", "M2_2", "M2_3", "M2_3", "M2_4", "M2_4"]);
+    }
+
+    #[test]
+    fn one_rail_row_by_default() {
+        let mirror = Mirror::wide_swing(Dev::Nfet01v8, ratio(&[1, 1, 1, 1, 1]), one_um());
+        assert_eq!(mirror.rail_rows, 1);
+        let plain = mirror.draw("mir_ws").unwrap();
+        let one = mirror.clone().with_rail_rows(1).draw("mir_ws").unwrap();
+        assert_eq!(plain.cell, one.cell);
+        assert_eq!(plain.netlist, one.netlist);
+        assert_eq!(plain.intent, one.intent);
+        assert_eq!(plain.intent["groups"][0]["rows"].as_array().unwrap().len(), 1);
+        assert!(!plain.netlist.notes.iter().any(|n| n.contains("rows")));
+    }
+
+    #[test]
+    fn rail_rows_refusals() {
+        let rail_rows = |err: Error| matches!(err, Error::Param { ref param, .. } if param == "rail_rows");
+        // 10 units a device over 3 or 4 rows
+        for rows in [0, 3, 4, 11] {
+            let err = sink().with_rail_rows(rows).check().unwrap_err();
+            assert!(rail_rows(err.clone()), "{rows}: {err}");
+        }
+        let err = sink().with_rail_rows(3).check().unwrap_err().to_string();
+        assert!(err.contains("M1 has 10 two-finger units"), "{err}");
+        // three devices with one unit in each of three rows cannot balance
+        let odd = Mirror::simple(Dev::Nfet01v8, ratio(&[1, 1, 1]), one_um()).with_fingers(6).with_rail_rows(3);
+        assert!(rail_rows(odd.check().unwrap_err()));
+        assert!(Mirror::simple(Dev::Nfet01v8, ratio(&[1, 1, 1]), one_um()).with_fingers(4).with_rail_rows(2).check().is_ok());
+        assert!(Mirror::simple(Dev::Nfet01v8, ratio(&[1, 1]), one_um()).with_rail_rows(0).with_dummies(1).is_err());
+        assert!(sink().with_rail_rows(0).draw("s").is_err());
     }
 
     #[test]
