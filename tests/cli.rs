@@ -227,6 +227,34 @@ fn mirror_refusals_exit_2_and_write_nothing() {
 }
 
 #[test]
+fn mirror_rails_over_two_rows() {
+    let dir = scratch("mirror_rail_rows");
+    let out = dir.join("mir_ws_fold");
+    let mut args = mirror_args("wide-swing", "nfet_01v8", "1:1:1:1:1", out.to_str().unwrap());
+    args.extend(["--rail-rows", "2"]);
+    let output = tonmir(&args);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let intent: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(out.join("mir_ws_fold.intent.json")).unwrap()).unwrap();
+    assert_eq!(intent["groups"][0]["name"], "rail");
+    assert_eq!(intent["groups"][0]["rows"].as_array().unwrap().len(), 2);
+    let spice = std::fs::read_to_string(out.join("mir_ws_fold.spice")).unwrap();
+    assert!(spice.contains(".subckt mir_ws_fold iref ib out1 out2 out3 out4 VSS B\n"), "{spice}");
+
+    for (value, says) in [("3", "rail_rows = 3"), ("0", "rail_rows = 0"), ("two", "--rail-rows"), ("-1", "--rail-rows")] {
+        let dir = scratch(&format!("mirror_rail_rows_{value}"));
+        let out = dir.join("cell");
+        let mut args = mirror_args("wide-swing", "nfet_01v8", "1:1:1:1:1", out.to_str().unwrap());
+        args.extend(["--rail-rows", value]);
+        let output = tonmir(&args);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(2), "{value}: {stderr}");
+        assert!(stderr.contains(says), "{says} in {stderr}");
+        assert!(is_empty(&dir), "--rail-rows {value} left files behind");
+    }
+}
+
+#[test]
 fn two_row_pair() {
     let dir = scratch("two_rows");
     let out = dir.join("pair_n2");

@@ -60,6 +60,9 @@ enum Command {
         /// Dummy fingers at each row end
         #[arg(long, default_value_t = 1)]
         dummies: usize,
+        /// Rows that the rail devices are split over, each with an equal share of every device
+        #[arg(long, allow_negative_numbers = true, default_value_t = 1)]
+        rail_rows: usize,
         /// Output folder; its last part names the cell
         #[arg(long)]
         out: PathBuf,
@@ -142,12 +145,13 @@ fn run(cli: Cli) -> Result<(), Error> {
             let drawn = pair.draw(&cell_name(&out))?;
             tonmir::write::write_views(&drawn, &out)
         }
-        Command::Mirror { kind, dev, ratio, l, w, dummies, out } => {
+        Command::Mirror { kind, dev, ratio, l, w, dummies, rail_rows, out } => {
             let kind: Kind = kind.parse()?;
             let dev: Dev = dev.parse()?;
             let ratio: Ratio = ratio.parse()?;
             let mirror = Mirror::new(kind, dev, ratio, parse_length("l", l)?)
                 .with_w(parse_length("w", w)?)
+                .with_rail_rows(rail_rows)
                 .with_dummies(dummies)?;
             let drawn = mirror.draw(&cell_name(&out))?;
             tonmir::write::write_views(&drawn, &out)
