@@ -2,7 +2,7 @@
 
 CARGO ?= cargo
 TONMIR := target/release/tonmir
-CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p mir_ws_ring ring_p rbeta res_wide cdec cap_small
+CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p mir_ws_fold mir_ws_ring ring_p rbeta res_wide cdec cap_small
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTEST ?= /usr/bin/python3 -m pytest
 MC_STARTUP_SEED = 52817
@@ -112,6 +112,10 @@ mir_ws: tonmir
 
 mir_ws_p: tonmir
 	$(TONMIR) mirror --kind wide-swing --dev pfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --out build/mir_ws_p
+
+# The rails of mir_ws over two rows, the upper one mirrored
+mir_ws_fold: tonmir
+	$(TONMIR) mirror --kind wide-swing --dev nfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --rail-rows 2 --out build/mir_ws_fold
 
 # The README's ring: p-tap on B around the wide-swing mirror
 mir_ws_ring: mir_ws
