@@ -107,6 +107,19 @@ is sized for. The subcircuit header states both. All ports are on met3.
 | VSS or VDD | all | the rail of the sources (VSS for NMOS, VDD for PMOS) |
 | B | all | bulk and the gates of the dummies |
 
+A long rail row can be folded with `--rail-rows N` (`Mirror::with_rail_rows` in Rust), which splits the
+rail devices over N stacked rows. Every rail device has the same number of two-finger units in each row,
+so N must divide each device's unit count. Each row is in the same common-centroid order as the single
+row, with the dummies at both ends, and every second row is the mirror image of the one below. Several
+devices with an odd share of units in each row (one unit of each, say) are then balanced over each pair
+of rows, which needs an even N. The cascodes and MWS keep their rows. For example,
+
+```
+tonmir mirror --kind wide-swing --dev nfet_01v8 --ratio 1:1:1:1:1 --l 1 --dummies 1 --rail-rows 2 --out build/mir_ws_fold
+```
+
+draws M1 M2_1 M2_2 M2_3 M2_4 over M2_4 M2_3 M2_2 M2_1 M1, two fingers of each device a row.
+
 A ratio with fewer than two entries, an entry outside 1 to 16, more than 16 outputs or a ratio that is
 not whole numbers parted by colons is refused like any other parameter. docs/mirrors.md describes the
 kinds, the sizing of MWS and the figures of the benches.
@@ -195,7 +208,7 @@ The layout of the block is not drawn yet.
 
 | configuration | cells |
 |---|---|
-| signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, and the planted faults of the generators. It ends SIGNOFF PASS. |
+| signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_fold, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, and the planted faults of the generators. It ends SIGNOFF PASS. |
 | signoff/bias.toml | the bias block, judged on its schematic (build/bias/bias.spice) until its layout exists: five testbenches at 14 corners and a Monte Carlo bench at 5 corners, and the planted faults of the circuit |
 
 Each configuration includes its copy of the locked limits (signoff/*.limits.toml). `make lock` renews

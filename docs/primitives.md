@@ -84,7 +84,12 @@ sit at the row ends and the B fingers in the middle, so we take this as the caus
 
 `tonmir mirror` draws simple, cascode and wide-swing cascode mirrors on stacked rows: the rail devices
 in one common-centroid row, the cascodes grouped by device on a second row with diffusion breaks
-between them, and MWS on a third. docs/mirrors.md describes the circuits, the sizing of MWS and the
+between them, and MWS on a third. With `--rail-rows N` the rail devices take N rows at the bottom, each
+holding an equal share of every device, and every second rail row is the mirror image of the one
+below. Each device then has the same unit count in every row, so its centroid lies at the middle of
+the stack, and the mirroring brings the row centroids of devices with an odd share to the middle over
+each pair of rows. An odd N is therefore refused where more than one device has an odd share. The
+intent lists every rail row in the rows of group rail (mir_ws_fold has two). docs/mirrors.md describes the circuits, the sizing of MWS and the
 bench figures.
 
 ## Resistor arrays
@@ -205,6 +210,10 @@ from Rust for `tonmir bias`. A pair with unequal devices (`Pair::with_fingers_b`
 own (`Pair::with_split_source`, ports DA DB GA GB SA SB B) holds the core's M1 and M2 as BBBBAABBBB,
 with a diffusion break and two dummies wherever A and B meet. A single transistor (`Transistor`, ports
 D G S B) is a row of fingers, or of chains of fingers in series for a long device such as MSU1, every
-other chain reversed so that neighbours share a strip. A mirror can take its own cascode size
+other chain reversed so that neighbours share a strip. `Transistor::with_rows(n)` cuts that
+sequence into n stacked rows of near equal length, each with its own end dummies. A chain that is cut
+goes on in the next row through its inner net (c1_2, say), which the channel joins, so MSU1 (one chain
+of five fingers of 0.42/20 um) drawn with five rows has one link a row. A row count that would leave a
+row empty is refused. A mirror can take its own cascode size
 (`Mirror::with_cascode`) and its own MWS (`Mirror::with_bias_device`), and a rail device whose unit
 count is odd is placed at the centre of the row, which only one device of a row may be.

@@ -22,7 +22,7 @@ open points of docs/bias.md.
 | C1 | No binding row holds the sinks to 5 uA at tt | Our own row sink_current_tt in signoff/bias.toml; 5.048 uA in `signoff run signoff/bias.toml` of 2026-12-25 on the schematic | Covered on the schematic; pending for the extracted block |
 | C2 | The mismatch bench has no defined way to read the reference current | tests/cases/mismatch.py sums the drain currents of the PMOS fingers whose drain is on iref (M5c), found by net and type in the hierarchy or the flat netlist, and fails when their width is not M5c's; tests/mismatch_test.py covers a missing finger, a renamed net, an NMOS-only iref and a flat copy (docs/mismatch.md) | Covered |
 | C3 | The wide-swing mirror cell does not say what current ib needs | The subcircuit header of every wide-swing mirror and the README state ib = iref/4 (1.25 uA at iref = 5 uA), MWS is sized for it (src/prim/mirror.rs, MWS_SCALE), and the mirror bench feeds ib = 1.25 uA. mirror_ratio is met at tt, ss_cold_low and ff_hot_high on the extracted mir_ws (worst 0.18 %, `signoff run signoff/prims.toml`). The one-device simulation `make review-mws` stands as before | Covered for the primitive; the bias block must feed ib = iref/4 when it is built |
-| L1 | The LEF views were discarded by OpenROAD's reader and drew a message from Magic's `lef read`: lef21 3.0.0-pre.2 ends the MACRO line with a semicolon | src/write/lef.rs drops that semicolon (unit tests macro_line_has_no_semicolon, other_lines_keep_their_semicolons); `make check-lef` (tests/lef_readers.py, in `make test`) reads the kit's technology LEF and every built cell's LEF into OpenROAD and into Magic, and fails on its own bad cases (the old MACRO line, a garbled LEF, a missing LEF, a pin missing, another macro name) | Covered for every cell of CELLS in the Makefile: pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, with pins on met1 to met4 |
+| L1 | The LEF views were discarded by OpenROAD's reader and drew a message from Magic's `lef read`: lef21 3.0.0-pre.2 ends the MACRO line with a semicolon | src/write/lef.rs drops that semicolon (unit tests macro_line_has_no_semicolon, other_lines_keep_their_semicolons); `make check-lef` (tests/lef_readers.py, in `make test`) reads the kit's technology LEF and every built cell's LEF into OpenROAD and into Magic, and fails on its own bad cases (the old MACRO line, a garbled LEF, a missing LEF, a pin missing, another macro name) | Covered for every cell of CELLS in the Makefile: pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_fold, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, with pins on met1 to met4 |
 | H1 | The ratio error of a mirror should agree with a hand calculation | Our own row mirror_hand_check in signoff/prims.toml: the simulated error of out1 of the extracted mir_simple_n over 100 lambda (0.9 V - VGS), lambda from a dc sweep of one finger, within 0.7 to 1.4 at tt (0.9996 in `signoff sim signoff/prims.toml mirror_hand`, docs/mirrors.md). tests/mirror_bench.py shows that half-width outputs put it far outside | Covered |
 | S1 | The cascode-halved fault cannot fail row 3 | Each halving fault has an entry for ratio_band_out1 and for compliance, and sink1_cascode_gate shows that compliance can fail (99.98 %); the compliance figures of the halvings are misses (0.107 % and 0.188 %), and with the rails of T4 the halved cascode's band entry misses too (97.34 %), in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um | Covered as S1 expects for compliance; the three misses are listed in signoff/pending and recorded in docs/bias.md |
 | S2 | The worst corners of the stack and of mismatch were not locked | ss_hot_high_rlow and ff_cold_low_rhigh are corners of every bench run; ss_hot_high_rlow gives the highest current (18.59 uA) and ff_cold_low_rhigh the largest sigma (0.70 %) in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um; `make crossings` runs the current, compliance, supply and start-up benches at all 40 crossings (docs/crossings.md) | Covered on the schematic |
