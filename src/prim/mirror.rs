@@ -453,10 +453,9 @@ impl Mirror {
         order.map(|index| unit(&members[*index])).collect()
     }
 
-    /// The rail rows, bottom first, each with its share of every device in centroid order. Every
-    /// second row is the mirror image of the one below. Where several devices have an odd share,
-    /// their centre units then balance over each pair of rows, and a row that is already a
-    /// palindrome stays as it is.
+    /// Rail rows, bottom first, each with an equal share of every device in centroid order. We mirror
+    /// every second row, so that devices with an odd share, side by side at the centre, balance over
+    /// each pair of rows. A row that is a palindrome is left as it is.
     fn rail_orders(&self, members: &[Member]) -> Vec<Vec<Unit>> {
         let share: Vec<Member> = members
             .iter()

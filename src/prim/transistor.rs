@@ -99,10 +99,11 @@ impl Transistor {
             row.extend(links);
         }
 
+        let links = row.len();
         let mut rows = Vec::new();
         let mut rest = row.into_iter();
         for index in 0..self.rows {
-            let length = self.fingers * self.series / self.rows + usize::from(index < self.fingers * self.series % self.rows);
+            let length = links / self.rows + usize::from(index < links % self.rows);
             let part: Vec<Finger> = rest.by_ref().take(length).collect();
             let first = part.first().map(|f| f.left.clone()).unwrap_or_default();
             let last = part.last().map(|f| f.right.clone()).unwrap_or_default();
