@@ -11,13 +11,12 @@ MC_MISMATCH_SEED = 40637
 MIRROR_RING_SED = sed -e '1s|.*|* mirror_ring: the mirror bench on mir_ws_ring (written from mirror.sp by make tests/cases/mirror_ring.sp)|' \
 	-e 's|^XDUT \(.*\) mir_ws$$|XDUT \1 mir_ws_ring|'
 
-.PHONY: all bias bias-cell crossings mc-startup mc bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
+.PHONY: all bias bias-cell floorplan crossings mc-startup mc bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
 
 all: cells
 
-# The main job: writes the block's schematic from the committed sizing and signs it off
+# The main job: draws the block from the committed sizing and signs it off on its extracted layout
 bias: bias-cell
-	@echo "make bias: the block's layout does not exist yet, so every row is judged on the schematic (build/bias/bias.spice)."
 	signoff run signoff/bias.toml; status=$$?; \
 	echo; cat build/signoff/bias/spec/table.md; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
@@ -47,7 +46,11 @@ mc-startup: bias-cell
 mc: bias-cell
 	$(call monte_carlo,mismatch,,$(MC_MISMATCH_SEED),mc_mismatch,mismatch_table.py)
 
-# The block's schematic, from sizing/bias.toml as sizing/size_bias.py wrote it
+# The picture of the block's floorplan in docs/bias.md, from its GDS
+floorplan: bias-cell
+	$(KLAYOUT_PYTHON) docs/figures/floorplan.py build/bias/bias.gds docs/figures/bias_floorplan.png --width 1400
+
+# The block's layout, LEF, netlist and intent, from sizing/bias.toml as sizing/size_bias.py wrote it
 bias-cell: tonmir
 	$(TONMIR) bias --sizing sizing/bias.toml --out build/bias
 
@@ -76,12 +79,12 @@ test:
 	$(MAKE) check-lef
 
 # Every built LEF read by OpenROAD and by Magic, after the kit's technology LEF
-check-lef: cells
-	python3 tests/lef_readers.py $(addprefix build/,$(CELLS))
+check-lef: cells bias-cell
+	python3 tests/lef_readers.py $(addprefix build/,$(CELLS)) build/bias
 
 # Every guard ring closed and every matched row with its dummies, on each built cell
-check-rings: cells
-	$(KLAYOUT_PYTHON) checks/rings_dummies.py $(addprefix build/,$(CELLS))
+check-rings: cells bias-cell
+	$(KLAYOUT_PYTHON) checks/rings_dummies.py $(addprefix build/,$(CELLS)) build/bias
 
 tonmir:
 	$(CARGO) build --locked --release --quiet

@@ -48,6 +48,10 @@ def readme_commands():
                 fenced = not fenced
             elif fenced and line.startswith("tonmir "):
                 words = shlex.split(line)[1:]
+                # the commands run in a scratch folder, so input files are named from the root
+                for index, word in enumerate(words[:-1]):
+                    if word == "--sizing":
+                        words[index + 1] = os.path.join(ROOT, words[index + 1])
                 if "--out" not in words[:-1]:
                     raise BenchError(f"README.md line {number} has no --out: {line.strip()}")
                 commands.append(words)

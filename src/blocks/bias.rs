@@ -203,6 +203,21 @@ fn same_size(first: (&str, Device), second: (&str, Device)) -> Result<(), Error>
     Ok(())
 }
 
+/// Rail rows of the block's mirrors, and the core pair's rows.
+const SINK_RAIL_ROWS: usize = 10;
+const PMIR_RAIL_ROWS: usize = 2;
+const CORE_ROWS: usize = 2;
+/// A series chain longer than this in all is folded into rows.
+const LONG_CHAIN: Nm = 50_000;
+
+/// The most rows, up to `wanted`, over which every rail device's two-finger units split evenly.
+fn rail_rows(entries: &[u32], fingers: usize, wanted: usize) -> usize {
+    (1..=wanted)
+        .rev()
+        .find(|rows| entries.iter().all(|e| (*e as usize * fingers / 2) % rows == 0))
+        .unwrap_or(1)
+}
+
 /// A cell of the block and the nets its ports meet, in port order.
 pub(crate) struct Part {
     pub(crate) instance: &'static str,
@@ -223,9 +238,14 @@ pub(crate) fn parts(sizing: &Sizing) -> Result<Vec<Part>, Error> {
     if m1.fingers % 2 != 0 || m2.fingers % 4 != 0 {
         return Err(refuse("M1 needs an even finger count and M2 a multiple of four, for a centred row"));
     }
-    let half = "B".repeat(m2.fingers / 4);
-    let pattern = format!("{half}{}{half}", "A".repeat(m1.fingers / 2));
-    let core = Pair::new(m1.dev, m1.w, m1.l, m1.fingers, &pattern).with_fingers_b(m2.fingers).with_split_source();
+    // two rows, each a centred share of both devices, where the counts split; else one row
+    let rows = if m1.fingers % 4 == 0 && m2.fingers % 8 == 0 { CORE_ROWS } else { 1 };
+    let half = "B".repeat(m2.fingers / (4 * rows));
+    let pattern = format!("{half}{}{half}", "A".repeat(m1.fingers / (2 * rows)));
+    let core = Pair::new(m1.dev, m1.w, m1.l, m1.fingers, &pattern)
+        .with_fingers_b(m2.fingers)
+        .with_split_source()
+        .with_rows(rows);
     let m2_drain = if sizing.cascodes == Cascodes::Plain { "pbias" } else { "d2" };
     add("Xcore", core.draw("bias_core")?, vec!["nbias", m2_drain, "nbias", "nbias", "VSS", "s2", "VSS"]);
     if sizing.cascodes != Cascodes::Plain {
@@ -273,6 +293,7 @@ pub(crate) fn parts(sizing: &Sizing) -> Result<Vec<Part>, Error> {
         let mirror = Mirror::wide_swing(m4.dev, ratio, m4.l)
             .with_w(m4.w)
             .with_fingers(unit)
+            .with_rail_rows(rail_rows(&entries, unit, PMIR_RAIL_ROWS))
             .with_cascode(Size { w: cascodes[0].1.w, l: cascodes[0].1.l, fingers: per_unit })
             .with_bias_device(Size { w: mpb.w, l: mpb.l, fingers: mpb.fingers })
             .with_design_currents(sizing.icore_ua, 0.0);
@@ -300,7 +321,9 @@ pub(crate) fn parts(sizing: &Sizing) -> Result<Vec<Part>, Error> {
             continue;
         }
         let d = sizing.device(name)?;
-        let drawn = Transistor::new(d.dev, d.w, d.l, d.fingers).with_series(d.series).draw(cell)?;
+        // a long chain is folded one link a row, so it is no wider than the mirrors
+        let rows = if d.series > 1 && d.l * d.series as Nm > LONG_CHAIN { d.fingers * d.series } else { 1 };
+        let drawn = Transistor::new(d.dev, d.w, d.l, d.fingers).with_series(d.series).with_rows(rows).draw(cell)?;
         add(instance, drawn, nets.to_vec());
     }
 
@@ -320,6 +343,7 @@ pub(crate) fn parts(sizing: &Sizing) -> Result<Vec<Part>, Error> {
     let sink = Mirror::wide_swing(s1.dev, Ratio::new(&[1, 1, 1, 1, 1]), s1.l)
         .with_w(s1.w)
         .with_fingers(s1.fingers)
+        .with_rail_rows(rail_rows(&[1, 1, 1, 1, 1], s1.fingers, SINK_RAIL_ROWS))
         .with_cascode(Size { w: s3.w, l: s3.l, fingers: s3.fingers })
         .with_bias_device(Size { w: sws.w, l: sws.l, fingers: sws.fingers })
         .with_design_currents(sizing.iref_ua, sizing.ib_ua);
@@ -420,6 +444,53 @@ mod tests {
         assert!(text.contains("Xsink iref vcas out1 out2 out3 out4 VSS VSS bias_sink"), "{text}");
         assert!(text.contains("Xm2c pbias vcas d2 VSS bias_m2c"), "{text}");
         assert!(!text.to_lowercase().contains(" m="), "{text}");
+    }
+
+    #[test]
+    fn block_layout_places_every_part_once() {
+        let sizing = Sizing::parse(SIZING).unwrap();
+        let (cell, text, intent) = draw(&sizing).unwrap();
+        let placed: Vec<&str> = intent["instances"].as_array().unwrap().iter().map(|i| i["cell"].as_str().unwrap()).collect();
+        for part in parts(&sizing).unwrap() {
+            assert_eq!(placed.iter().filter(|c| **c == part.drawn.cell.name).count(), 1, "{}", part.drawn.cell.name);
+            assert!(text.contains(&format!(".subckt {} ", part.drawn.cell.name)));
+        }
+        assert_eq!(cell.instances.len(), placed.len());
+        assert_eq!(intent["rings"].as_array().unwrap().len(), 2);
+    }
+
+    #[test]
+    fn block_pins_sit_on_its_lower_edge_and_probes_are_labelled() {
+        let sizing = Sizing::parse(SIZING).unwrap();
+        let (cell, _, _) = draw(&sizing).unwrap();
+        let bottom = cell.flat().bbox().unwrap().y0;
+        let mut pins: Vec<&str> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+        pins.sort();
+        assert_eq!(pins, ["VDD", "VSS", "out1", "out2", "out3", "out4"]);
+        for pin in &cell.ports {
+            assert_eq!(pin.rect.y0, bottom, "{}", pin.name);
+        }
+        let labels: Vec<&str> = cell.labels.iter().map(|l| l.name.as_str()).collect();
+        assert_eq!(labels, ["nbias", "pbias", "vcas", "iref", "vpc"]);
+    }
+
+    #[test]
+    fn block_metal_of_two_nets_never_touches() {
+        let sizing = Sizing::parse(SIZING).unwrap();
+        let (cell, _, _) = draw(&sizing).unwrap();
+        use crate::tech::sky130::{MET1, MET2, MET3, MET4};
+        assert!(cell.net_clashes(&[MET1, MET2, MET3, MET4]).is_empty());
+        // met2 bands of different nets keep met2.2 apart
+        let bands: Vec<_> = cell.on(MET2).filter(|s| s.net.is_some()).collect();
+        for (i, a) in bands.iter().enumerate() {
+            for b in &bands[i + 1..] {
+                if a.net != b.net {
+                    let gap_x = (b.rect.x0 - a.rect.x1).max(a.rect.x0 - b.rect.x1);
+                    let gap_y = (b.rect.y0 - a.rect.y1).max(a.rect.y0 - b.rect.y1);
+                    assert!(gap_x >= 140 || gap_y >= 140, "{a:?} {b:?}");
+                }
+            }
+        }
     }
 
     #[test]

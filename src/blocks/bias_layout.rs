@@ -49,6 +49,7 @@ enum Region {
 const FLOORPLAN: [(&str, Side, Region); 11] = [
     ("Xcore", Side::Left, Region::Nmos),
     ("Xr", Side::Left, Region::Nmos),
+    ("Xc", Side::Left, Region::Nmos),
     ("Xm2c", Side::Left, Region::Nmos),
     ("Xmnb", Side::Left, Region::Nmos),
     ("Xmsu2", Side::Left, Region::Nmos),
@@ -56,7 +57,6 @@ const FLOORPLAN: [(&str, Side, Region); 11] = [
     ("Xmsu4", Side::Left, Region::Nmos),
     ("Xsink", Side::Right, Region::Nmos),
     ("Xmsu1", Side::Left, Region::Pmos),
-    ("Xc", Side::Left, Region::Pmos),
     ("Xpmir", Side::Right, Region::Pmos),
 ];
 
@@ -163,6 +163,7 @@ fn snap_half(y0: Nm, y1: Nm) -> Nm {
 /// Stubs, bulk ties and extensions of one placed cell.
 fn reach_cell(top: &mut Top, placed: &Placed) -> Result<(), Error> {
     let child = placed.part.drawn.cell.clone();
+    let mut tracks: Vec<(&str, Rect, Vec<(Layer, Rect)>)> = Vec::new();
     for port in &placed.part.drawn.netlist.ports {
         let net = placed.net_of(port).ok_or_else(|| placed.refuse(format!("port {port} is joined to no net")))?;
         let (layer, rect) = placed.port_rect(port)?;
@@ -190,7 +191,7 @@ fn reach_cell(top: &mut Top, placed: &Placed) -> Result<(), Error> {
                 };
                 top.bulks.push((placed.region, rect.y0, rect.y1, far));
             }
-            _ if port == "B" && layer == MET3 => bridge_bulk(top, placed, rect)?,
+            _ if port == "B" && layer == MET3 && bridge_bulk(top, placed, rect).is_ok() => {}
             _ if layer == MET2 => {
                 let end = match placed.side {
                     Side::Left => rect.x1,
@@ -206,7 +207,7 @@ fn reach_cell(top: &mut Top, placed: &Placed) -> Result<(), Error> {
                 top.met1_out(placed, net, rect.y0, rect.y1, end);
             }
             _ if layer == MET3 => {
-                // a track of the cell's own channel: carry the band of one of its taps to the edge
+                // a track of the cell's own channel: one of its taps is carried to the edge below
                 let taps: Vec<(Layer, Rect)> = child
                     .shapes
                     .iter()
@@ -214,24 +215,46 @@ fn reach_cell(top: &mut Top, placed: &Placed) -> Result<(), Error> {
                     .map(|s| (s.layer, placed.at.map(&s.rect)))
                     .filter(|(_, r)| r.touches(&rect) && r.height() < 2 * TRACK_WIDTH && r.width() > 2 * TRACK_WIDTH)
                     .collect();
-                let pick = taps
-                    .iter()
-                    .filter(|(l, _)| *l == MET2)
-                    .min_by_key(|(_, r)| r.y0)
-                    .or_else(|| taps.iter().min_by_key(|(_, r)| r.y0))
-                    .copied()
-                    .ok_or_else(|| placed.refuse(format!("track {port} taps no bus")))?;
-                let (tap_layer, band) = pick;
-                let cx = snap_half(rect.x0, rect.x1);
-                let edge = placed.facing();
-                top.add(tap_layer, Rect::new(cx, band.y0, edge, band.y1), net);
-                if tap_layer == MET2 {
-                    top.stubs.push(Stub { net: net.into(), side: placed.side, y0: band.y0, y1: band.y1, x: edge });
-                } else {
-                    top.met1_out(placed, net, band.y0, band.y1, edge);
+                if taps.is_empty() {
+                    return Err(placed.refuse(format!("track {port} taps no bus")));
                 }
+                tracks.push((net, rect, taps));
             }
             _ => return Err(placed.refuse(format!("port {port} is on {}, which the block does not route", layer.name))),
+        }
+    }
+
+    // Each track takes the lowest tap whose stub keeps the met2 spacing from the stubs already
+    // taken for other nets; tracks with a met2 tap go first, because their bands are wider apart.
+    tracks.sort_by_key(|(_, _, taps)| !taps.iter().any(|(l, _)| *l == MET2));
+    let mut taken: Vec<(&str, Nm, Nm)> = Vec::new();
+    for (net, rect, mut taps) in tracks {
+        taps.sort_by_key(|(l, r)| (*l != MET2, r.y0));
+        let band = |(layer, r): &(Layer, Rect)| -> (Nm, Nm) {
+            if *layer == MET2 {
+                (r.y0, r.y1)
+            } else {
+                let cy = snap_half(r.y0, r.y1);
+                (cy - STUB / 2, cy + STUB / 2)
+            }
+        };
+        let clear = |tap: &(Layer, Rect)| {
+            let (y0, y1) = band(tap);
+            taken.iter().all(|(n, a, b)| *n == net || y0 - b >= MET2_2_SPACE || a - y1 >= MET2_2_SPACE)
+        };
+        let (tap_layer, tap) = *taps
+            .iter()
+            .find(|t| clear(t))
+            .ok_or_else(|| placed.refuse(format!("track {net} has no tap clear of the other stubs")))?;
+        let (y0, y1) = band(&(tap_layer, tap));
+        taken.push((net, y0, y1));
+        let cx = snap_half(rect.x0, rect.x1);
+        let edge = placed.facing();
+        top.add(tap_layer, Rect::new(cx, tap.y0, edge, tap.y1), net);
+        if tap_layer == MET2 {
+            top.stubs.push(Stub { net: net.into(), side: placed.side, y0: tap.y0, y1: tap.y1, x: edge });
+        } else {
+            top.met1_out(placed, net, tap.y0, tap.y1, edge);
         }
     }
     Ok(())
@@ -356,7 +379,8 @@ fn place_region<'a>(
             if s != side || r != region {
                 continue;
             }
-            let part = find(parts, instance)?;
+            // a part the sizing leaves out, such as MSU4 without PMOS cascodes, has no place
+            let Ok(part) = find(parts, instance) else { continue };
             let child = part.drawn.cell.clone();
             let bbox = child.flat().bbox().ok_or_else(|| Error::Io(format!("bias layout: {instance} is empty")))?;
             // cells routed through a channel of their own turn it towards ours
@@ -586,6 +610,12 @@ pub fn draw(parts: &[Part], sizing: &Sizing) -> Result<(Cell, Value), Error> {
             "flip": p.at.flip,
             "dx_um": crate::units::to_um(p.at.dx),
             "dy_um": crate::units::to_um(p.at.dy),
+        })).collect::<Vec<_>>(),
+        "trunks": trunks.iter().map(|t| json!({
+            "net": t.net,
+            "x_um": crate::units::to_um(t.x),
+            "y0_um": crate::units::to_um(t.y0),
+            "y1_um": crate::units::to_um(t.y1.max(t.y0 + min_length)),
         })).collect::<Vec<_>>(),
         "rings": [
             {"kind": "ptap", "net": "VSS", "guards": "NMOS cells", "area_um": area_um(&nmos_inner)},

@@ -91,18 +91,17 @@ impl Pair {
         self.dev.check_mos(self.w, self.l)?;
         check_fingers(self.fingers)?;
         check_fingers(self.fingers_of_b())?;
-        if self.rows > 1 && self.fingers_of_b() != self.fingers {
-            return Err(Error::param("rows", self.rows, "a pair of unequal devices is drawn on one row"));
-        }
         if self.rows == 0 || self.rows > MAX_ROWS {
             return Err(Error::param("rows", self.rows, format!("from 1 to {MAX_ROWS} rows")));
         }
-        if self.fingers % (2 * self.rows) != 0 {
-            return Err(Error::param(
-                "fingers",
-                self.fingers,
-                format!("{} rows need a multiple of {} fingers a device", self.rows, 2 * self.rows),
-            ));
+        for fingers in [self.fingers, self.fingers_of_b()] {
+            if fingers % (2 * self.rows) != 0 {
+                return Err(Error::param(
+                    "fingers",
+                    fingers,
+                    format!("{} rows need a multiple of {} fingers a device", self.rows, 2 * self.rows),
+                ));
+            }
         }
         check_pattern_counts(&self.pattern, self.fingers / self.rows, self.fingers_of_b() / self.rows)?;
         if self.dummies > MAX_DUMMIES {
@@ -115,13 +114,15 @@ impl Pair {
         Ok(())
     }
 
-    /// Units of one row; odd rows after the first swap A and B.
+    /// Units of one row; odd rows after the first swap A and B where the devices are equal, and
+    /// repeat the pattern where they are not, so each row holds its share of both.
     fn units(&self, row: usize) -> Vec<Unit> {
+        let swap = row % 2 == 1 && self.fingers_of_b() == self.fingers;
         self.pattern
             .chars()
-            .map(|letter| match (row % 2, letter) {
-                (1, 'A') => 'B',
-                (1, 'B') => 'A',
+            .map(|letter| match (swap, letter) {
+                (true, 'A') => 'B',
+                (true, 'B') => 'A',
                 _ => letter,
             })
             .map(|letter| Unit {
@@ -162,7 +163,11 @@ impl Pair {
                 format!("{} and {}", self.fingers, self.fingers_of_b())
             },
             self.pattern,
-            if self.rows == 2 { " over its A/B swap" } else { "" },
+            match (self.rows, self.fingers_of_b() == self.fingers) {
+                (1, _) => "",
+                (_, true) => " over its A/B swap",
+                (_, false) => " on each row",
+            },
             self.dummies
         ));
         netlist.notes.push("Dummies (XDUM) have the gate on B and both diffusions on the source they abut.".into());
@@ -361,6 +366,22 @@ mod tests {
         assert_eq!(count("XDUM"), 6);
         assert!(Pair::new(Dev::Nfet01v8, 2000, 4000, 4, "BBBBABBBB").with_fingers_b(16).check().is_err());
         assert!(Pair::new(Dev::Nfet01v8, 2000, 4000, 4, "BBBBAABBBB").with_fingers_b(16).with_rows(2).check().is_err());
+    }
+
+    #[test]
+    fn one_to_four_over_two_rows() {
+        let core = Pair::new(Dev::Nfet01v8, um(2.0), um(4.0), 4, "BBABB").with_fingers_b(16).with_split_source().with_rows(2);
+        let drawn = core.draw("core2").unwrap();
+        let rows = drawn.intent["groups"][0]["rows"].as_array().unwrap().clone();
+        assert_eq!(rows.len(), 2);
+        assert_eq!(rows[0], rows[1]);
+        let count = |prefix: &str| drawn.netlist.instances.iter().filter(|i| i.name.starts_with(prefix)).count();
+        assert_eq!((count("XA"), count("XB")), (4, 16));
+        assert!(drawn.netlist.notes[0].contains("on each row"), "{}", drawn.netlist.notes[0]);
+        // A's 6 fingers do not split into two rows of whole units, nor B's 14
+        let err = Pair::new(Dev::Nfet01v8, 2000, 4000, 6, "BBABB").with_fingers_b(16).with_rows(2).check().unwrap_err();
+        assert!(err.to_string().contains("multiple of 4"), "{err}");
+        assert!(Pair::new(Dev::Nfet01v8, 2000, 4000, 4, "BBABB").with_fingers_b(14).with_rows(2).check().is_err());
     }
 
     #[test]

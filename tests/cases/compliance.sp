@@ -22,7 +22,7 @@ XDUT vdd 0 out1 out2 out3 out4 bias
 * current of the output node stays below 0.1 nA (0.002 % of 5 uA).
 * The loop also has an unstable equilibrium at a fraction of its current. These hints start the
 * operating point near the running state, and nothing holds it there.
-.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd - 1.1}
+.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd - 1.1} v(xdut.s2)=0.06
 
 .control
 alter @vo1[pwl] = [ 0 0.9 10e-6 0.9 110e-6 0.4 310e-6 1.4 ]

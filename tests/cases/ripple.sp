@@ -17,7 +17,7 @@ XDUT vdd 0 out1 out2 out3 out4 bias
 
 * The loop also has an unstable equilibrium at a fraction of its current. These hints start the
 * operating point near the running state, and nothing holds it there.
-.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd - 1.1}
+.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd - 1.1} v(xdut.s2)=0.06
 
 .control
 * currents without ripple, kept in variables because each analysis opens a new plot

@@ -15,7 +15,7 @@ block follows. Everything that is not built or not met yet is listed in signoff/
 
 | command | what it does |
 |---|---|
-| `make bias` | the main job: writes the bias block's schematic from the committed sizing (sizing/bias.toml), runs `signoff run signoff/bias.toml` on it at every locked corner and in Monte Carlo, and prints the table of rows and signoff/pending. The block's layout does not exist yet, so every row is judged on the schematic. |
+| `make bias` | the main job: draws the bias block from the committed sizing (sizing/bias.toml), runs `signoff run signoff/bias.toml` on it at every locked corner and in Monte Carlo, and prints the table of rows and signoff/pending. The rows are judged on the schematic until the extracted block's benches fit CI's hour; the layout is checked in signoff/prims.toml. |
 | `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, of the start-up bench's post script, of the loop-state runner, of the two 300-sample table scripts and of the area estimate, the crossings' self-test, `make check-rings` and `make check-lef` (below) |
 
 CI (.ci/run) calls `make test`, builds every cell and the block's schematic from source with `make cells bias-cell`, runs `make check-rings`,
@@ -190,8 +190,16 @@ listed in the SPICE subcircuit (XDUM), so LVS checks how it is tied off.
 make bias
 ```
 
-writes build/bias/bias.spice with `tonmir bias --sizing sizing/bias.toml --out build/bias`, signs it
-off with `signoff run signoff/bias.toml` and prints the table of rows and signoff/pending. The sizing
+draws the block with
+
+```
+tonmir bias --sizing sizing/bias.toml --out build/bias
+```
+
+which writes bias.gds, bias.lef, bias.spice and bias.intent.json, signs it off with `signoff run
+signoff/bias.toml` and prints the table of rows and signoff/pending. The rows are still judged on the
+schematic, because the extracted block's benches do not fit CI's hour yet, while
+`signoff run signoff/prims.toml` holds the block's layout to DRC, LVS, extraction and LEF. The sizing
 file is written by `python3 sizing/size_bias.py` from the gm/Id tables of `python3 sizing/gmid.py`
 (docs/sizing.md), and both are committed. docs/bias.md describes the block and its figures, and
 `make crossings` runs four of its benches at all 40 crossings of the specification's ranges
@@ -201,8 +209,8 @@ turns the run into the table of docs/bias.md. `make mc` does the same for the mi
 five corners (tests/mismatch_table.py), and sizing/mismatch_runs.toml keeps its sigma figures, which
 scale the sizing's prediction. `tests/loop_states.py` lists the loop's equilibria and stall current for
 one die (docs/bias.md, Start-up under mismatch). None of these runs in CI. `python3 sizing/area.py`
-estimates the block's area from the sizing.
-The layout of the block is not drawn yet.
+estimates the block's area from the sizing, and `make floorplan` redraws the picture of the layout in
+docs/bias.md from the GDS.
 
 ## Sign-off
 

@@ -8,17 +8,20 @@ M2 has an NMOS cascode M2c on vcas, and M3 to M6 have low-voltage PMOS cascodes 
 branch pulls pbias towards VSS until the core carries about a tenth of its current, and a 1 pF MIM
 array decouples pbias to VDD.
 
-Today the block exists as its schematic. `tonmir bias --sizing sizing/bias.toml --out build/bias`
-writes build/bias/bias.spice from the committed sizing (docs/sizing.md), and every part of it is a cell
-that the library draws: the sizes are read from the sizing file and never retyped. The layout is the
-next step, so signoff judges every row on the schematic (the items ROW/schematic), and each row stays
-in signoff/pending until the extracted block meets it.
+`tonmir bias --sizing sizing/bias.toml --out build/bias` writes the block's schematic
+(build/bias/bias.spice), its layout (bias.gds), its LEF and its intent file from the committed sizing
+(docs/sizing.md). Every part is a cell that the library draws, and the sizes are read from the sizing
+file and never retyped. The layout is DRC and LVS clean and its LEF reads in OpenROAD and Magic, which
+`signoff run signoff/prims.toml` checks on every CI run (section Layout). The rows are still judged on
+the schematic (the items ROW/schematic), because the extracted block's testbenches do not fit CI's
+hour yet (docs/budget.md, The extracted block), and each row stays in signoff/pending until the
+extracted block meets it.
 
 ## Circuit
 
 | instance | cell | library primitive | nets in port order |
 |---|---|---|---|
-| Xcore | bias_core | 1:4 pair, M1 (A) and M2 (B) with sources apart, pattern BBBBAABBBB | nbias d2 nbias nbias VSS s2 VSS |
+| Xcore | bias_core | 1:4 pair, M1 (A) and M2 (B) with sources apart, two rows of BBABB | nbias d2 nbias nbias VSS s2 VSS |
 | Xm2c | bias_m2c | transistor | pbias vcas d2 VSS |
 | Xpmir | bias_pmir | PMOS wide-swing mirror, ratio 2:2:4:1 (M4 reference, M3, M5, M6), cascodes M4c, M3c, M5c, M6c, Mpb as its bias device | pbias vpc nbias iref vcas VDD VDD |
 | Xmnb | bias_mnb | transistor, two in series | vpc nbias VSS VSS |
@@ -204,7 +207,76 @@ sizing of 2026-12-26:
 
 About 10000 um2 lies under the 15000 um2 of row 6 and over the 8000 um2 of the stretch row
 area_stretch. The rails of 20 x 2/8 um take 4388 um2 of it, against 1417 um2 for the earlier
-12 x 2/4 um rails (6332 um2 in all). Signoff measures the area from the layout, which is not drawn yet.
+12 x 2/4 um rails (6332 um2 in all). The drawn block is 27708 um2 (section Layout), 2.8 times the
+estimate, because the library's rows are far less dense than 2.5 times their gate area.
+
+## Layout
+
+![Floorplan of the bias block](figures/bias_floorplan.png)
+
+The picture is made from build/bias/bias.gds by docs/figures/floorplan.py with KLayout's Python
+module (`make floorplan`). The top cell bias places the eleven cells that the netlist names, each
+drawn by its primitive from the sizing, and adds only routing, the two rings, pins and labels. GDS
+structure names equal the subcircuit names, and signoff's LVS extracts the layout flat.
+
+### Floorplan
+
+The cells stand in two columns on either side of one vertical routing channel. Cells whose ports sit in
+a met3 channel of their own (the mirrors, the two-row core pair, the folded MSU1, and the MIM array's
+plate strip) turn that side towards the block's channel, so the left column holds them flipped.
+
+| region | left column, bottom up | right column | why |
+|---|---|---|---|
+| NMOS, p-tap ring on VSS | bias_core, bias_r, bias_c, bias_m2c, bias_mnb, bias_msu2, bias_msu3, bias_msu4 | bias_sink | The resistor sits right above the core pair, so s2 runs from M2's source bus through the channel to the resistor on a 14 um trunk. The sink mirror is the largest cell and takes a column to itself. The MIM array sits in the empty part of the left column, away from the channel, and no route crosses it on met3 or met4. |
+| PMOS, n-tap ring on VDD in one n-well | bias_msu1 | bias_pmir | Both PMOS cells share one n-well above the NMOS ring, each against the channel. |
+
+Long rows are folded so that no cell is much wider than the sink. The sink's rails take ten rows, each
+with two fingers of each of the five devices in common-centroid order and every second row mirrored
+(`Mirror::with_rail_rows`). The PMOS mirror's rails take two rows, the core pair two rows of BBABB, each
+row holding its share of M1 and M2, and MSU1's chain of five 20 um fingers five rows of one link each.
+The core pair and the mirrors keep a dummy at both ends of every row.
+
+### Routing, pins and labels
+
+Every net of the block has one vertical met3 trunk in the channel. A net used by cells on both sides
+has a trunk for each side, joined by a met2 link under the cells, so no left stub ever crosses a right
+stub. Each cell reaches its trunks with horizontal met2 stubs: a met2 bus continues straight out, a
+met1 bus goes up through a via1 just outside the cell, and a cell with its own channel carries the
+band of one of its taps under its other tracks to its edge. The body buses of the transistor cells run
+out on met1 to the ring on their far side, and a mirror's body track is bridged on met3 to its rail
+track.
+
+VDD, VSS and out1 to out4 are met3 pins on the block's lower edge, the four outputs drawn alike at
+the channel's right end. nbias, pbias, vcas, iref and vpc carry labels on their trunks in the top cell,
+so the benches can probe them in every build. Every other metal is an obstruction in the LEF.
+
+VDD and VSS run on trunks of 0.37 um met3 (47 mOhm a square) of at most 112 um, which is 14 Ohm from
+the lower edge to the far end (the trunk list is in build/bias/bias.intent.json). With the whole
+worst-corner supply current of 18.6 uA (ss_hot_high_rlow) at the far end, VDD drops 0.26 mV, and VSS,
+which also returns the four sinks (up to 31.6 uA), 0.7 mV. These are hand figures from the kit's
+sheet resistances and are not simulated.
+
+### Checks
+
+| check | where | result on 2026-12-26 |
+|---|---|---|
+| DRC (KLayout deck and Magic), LVS (flat), extraction, LEF | `signoff run signoff/prims.toml`, cell bias | pass; bias.area_um2 = 27708 |
+| rings closed, dummies at both ends of the core pair's and the mirrors' 18 rows | `make check-rings` | ok, 2 rings closed, 18 rows with their dummies |
+| the LEF read by OpenROAD and Magic | `make check-lef` | every port a pin in both |
+| layout faults | fault entries bias_metal_short (LVS), bias_spacing_cut (DRC), bias_ring_opened (`make check-rings` says open) of signoff/prims.toml | all three caught |
+
+The intent file lists the two rings with the area each guards, and the matched rows of the core pair
+and both mirrors, with their gates named by the block's nets. signoff/bias.toml holds the same layout
+faults under the specification's names, still pending, because it does not judge the layout yet.
+
+### Area
+
+The block measures 200.8 by 138.0 um, 27708 um2 to the outer edge of its rings and pins, against
+15000 um2 for row 6. The sink alone is 108.8 by 98.6 um, for 1688 um2 of gate: each 2 um finger row
+carries six met2 buses below its diffusion, so a row of 2 um fingers is about 8 um tall. The row
+stays open in signoff/pending. The levers are wider fingers (the sink's rails as ten fingers of
+4/8 um in place of twenty of 2/8 um keep W and L and nearly halve the sink), and a second channel, so
+that the left column's narrow cells stop leaving half its width empty.
 
 ## Start-up under mismatch
 
@@ -472,6 +544,7 @@ of the locked list, so they are kept here and in docs/review.md.
   simulation), and its VT0 sigma reads 8 to 9 % under the mean of the four sinks, which the recorded
   300-sample runs now scale. None of these gaps is traced to its cause yet.
 - No row catches a halved sink cascode since the rails were resized (section Planted faults).
-- The area estimate (about 10000 um2) is past the 8000 um2 of the stretch row area_stretch.
+- The drawn block (27708 um2) is past row 6's 15000 um2, and the estimate (about 10000 um2) past the
+  8000 um2 of the stretch row area_stretch (section Layout, Area).
 - The resistor is a single segment of 15.5 um. A segmented layout needs a length that divides on the
   5 nm grid.

@@ -19,6 +19,12 @@ with each corner's process and temperature.
 
 ## Supply current and sink currents
 
+The current, supply, compliance and ripple benches start their operating point from hints near the
+running state: nbias at 0.6 V, pbias at VDD - 1.1 V and s2 at 0.06 V. The hint on s2 keeps Newton away
+from the resistor model's second root (section The resistor's second root). Without it, the current
+and ripple benches landed there on the test sizing once the rows of the block's layout were folded,
+which reorders the netlist.
+
 The current bench solves one operating point. idd_ua is the current through an ammeter between the
 supply source and the VDD pin, and iout_ua is the current into each output, both in uA. The sink
 currents return through VSS, so idd_ua holds only the block's own branches: the two core branches, M5
