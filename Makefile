@@ -71,7 +71,7 @@ test:
 	python3 tests/sizing_test.py
 	python3 tests/bias_bench.py
 	python3 tests/mismatch_test.py
-	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py tests/test_mismatch_table.py tests/test_area.py
+	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py tests/test_mismatch_table.py tests/test_area.py tests/test_reduce_rc.py
 	python3 tests/crossings.py --self-test
 	$(MAKE) cells
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTEST) -q tests/test_rings_dummies.py

@@ -11,11 +11,10 @@ array decouples pbias to VDD.
 `tonmir bias --sizing sizing/bias.toml --out build/bias` writes the block's schematic
 (build/bias/bias.spice), its layout (bias.gds), its LEF and its intent file from the committed sizing
 (docs/sizing.md). Every part is a cell that the library draws, and the sizes are read from the sizing
-file and never retyped. The layout is DRC and LVS clean and its LEF reads in OpenROAD and Magic, which
-`signoff run signoff/prims.toml` checks on every CI run (section Layout). The rows are still judged on
-the schematic (the items ROW/schematic), because the extracted block's testbenches do not fit CI's
-hour yet (docs/budget.md, The extracted block), and each row stays in signoff/pending until the
-extracted block meets it.
+file and never retyped. `signoff run signoff/bias.toml` holds the layout to DRC, LVS and LEF and
+judges every row on the extracted layout (section Layout). The extraction carries capacitance only,
+because Magic's resistance network of the block does not solve in the time CI has (docs/budget.md,
+The extracted block).
 
 ## Circuit
 
@@ -260,14 +259,39 @@ sheet resistances and are not simulated.
 
 | check | where | result on 2026-12-26 |
 |---|---|---|
-| DRC (KLayout deck and Magic), LVS (flat), extraction, LEF | `signoff run signoff/prims.toml`, cell bias | pass; bias.area_um2 = 27708 |
+| DRC (KLayout deck and Magic), LVS (flat), extraction, LEF | `signoff run signoff/bias.toml` | pass; bias.area_um2 = 27708 |
 | rings closed, dummies at both ends of the core pair's and the mirrors' 18 rows | `make check-rings` | ok, 2 rings closed, 18 rows with their dummies |
 | the LEF read by OpenROAD and Magic | `make check-lef` | every port a pin in both |
-| layout faults | fault entries bias_metal_short (LVS), bias_spacing_cut (DRC), bias_ring_opened (`make check-rings` says open) of signoff/prims.toml | all three caught |
+| layout faults | fault entries metal_short (LVS, two trunks joined), spacing_cut (DRC, a met3 spur 0.15 um from a trunk), ring_opened (`make check-rings` says open, the p-tap ring cut for 1 um) of signoff/bias.toml | all three caught |
 
 The intent file lists the two rings with the area each guards, and the matched rows of the core pair
-and both mirrors, with their gates named by the block's nets. signoff/bias.toml holds the same layout
-faults under the specification's names, still pending, because it does not judge the layout yet.
+and both mirrors, with their gates named by the block's nets.
+
+### Rows after extraction
+
+The signoff run of 2026-12-26 on the extracted layout (capacitance only, two cores) met every binding
+row except area. The Monte Carlo rows draw new dice on the extracted netlist, so their figures move
+by about a standard error from the schematic's.
+
+| row | schematic | extracted | limit |
+|---|---|---|---|
+| line_regulation | 0.534 %/V | 0.534 %/V | at most 3 %/V |
+| mismatch_out1 to out4, worst | 0.701 % | 0.756 % (out2) | at most 1.5 % |
+| ratio_band, lowest and highest edge | 97.80 and 102.01 % | 97.73 and 102.27 % | 95.5 to 104.5 % |
+| compliance | 0.106 % | 0.112 % | at most 2 % |
+| startup, worst | 0.000133 % | 0.0000915 % | at most 10 % |
+| no_zero_state | 99.9999 % | 100 % | at least 90 % |
+| supply_current | 18.59 uA | 18.60 uA | at most 35 uA |
+| sink_current_tt | 5.039 uA | 5.040 uA | 4.5 to 5.5 uA |
+| release_margin, lowest | 5.36 % | 5.17 % | at least 1.2 % |
+| release_margin_corners, lowest | 6.03 % | 5.70 % | at least 1.2 % |
+| area | none | 27708 um2 | at most 15000 um2 (missed) |
+| ripple (stretch, no limit) | 0.694 % | 8.71 % | none |
+
+The goals read 96.2 to 96.6 % for the mean less five sigma of the four sinks. The ripple stretch row
+moved the most: the outputs swing 13 times as much under 30 mV on VDD once the wiring's capacitance
+couples VDD into the block's nets. The specification sets no limit on it, and where the coupling
+enters is not traced yet.
 
 ### Area
 
@@ -434,6 +458,12 @@ rebuilt with `make bias-cell`. Results from the signoff run above (2026-12-26, t
 | sink1_cascode_halved_band (out of the run, see below) | the same | ratio_band_out1 | miss, lowest edge 97.34 % at ff_cold_low_rhigh against at least 95.5 % |
 | sink1_cascode_gate | sink 1's cascode gate on out1 instead of vcas | compliance | caught, 99.98 % at fs_cold_low |
 
+On the extracted layout (the signoff run of 2026-12-26 of section Layout) the same entries were
+caught or missed as above: startup_removed 99.9998 %, startup_removed_zero_state 0.00037 %,
+sink1_halved 48.86 %, startup_release_below_stall 0.128 % and sink1_cascode_gate 99.99 % were caught,
+and sink1_halved_compliance (0.270 %), sink1_cascode_halved (0.194 %) and startup_early_release
+(2.31 %) stay listed misses. The layout faults are in section Layout, Checks.
+
 The compliance misses are the ones the plan and review case S1 expect: compliance is taken about each
 output's own current at 0.9 V, so a sink halved as a whole, which keeps its current density, and the
 steady offset of a halved cascode both divide out. The halved cascode was caught by the band row on
@@ -544,7 +574,11 @@ of the locked list, so they are kept here and in docs/review.md.
   simulation), and its VT0 sigma reads 8 to 9 % under the mean of the four sinks, which the recorded
   300-sample runs now scale. None of these gaps is traced to its cause yet.
 - No row catches a halved sink cascode since the rails were resized (section Planted faults).
-- The drawn block (27708 um2) is past row 6's 15000 um2, and the estimate (about 10000 um2) past the
+- The drawn block (27708 um2) misses row 6's 15000 um2, and the estimate (about 10000 um2) past the
   8000 um2 of the stretch row area_stretch (section Layout, Area).
 - The resistor is a single segment of 15.5 um. A segmented layout needs a length that divides on the
   5 nm grid.
+- The extracted block is judged with capacitance only. Resistance was compared once, at tt on the
+  current bench (docs/budget.md, The extracted block), and moved the sink currents by 0.17 %.
+- The ripple stretch row reads 13 times more on the extracted block than on the schematic (section
+  Layout, Rows after extraction), and the path is not traced.

@@ -83,46 +83,35 @@ The fault entries took, from the times of their folders:
 
 Two entries run at a time, so the column adds up to more than the 543 s.
 
-## The extracted block, projected
+## The extracted block
 
-The block has no layout yet, so the extracted run is projected from a measured ratio. We ran the mirror
-bench on mir_ws (56 devices, 2494 resistors and capacitors once extracted) at tt, extracted and on the
-schematic (`signoff sim signoff/prims.toml mirror --corner tt` with and without `--schematic`,
-2026-12-26), and then a copy of each run folder with the `op` replaced by `tran 4u 310u` and
-`rusage all`, three times each on one core. Both transients took 86 time points.
+Magic's RC extraction of the block (`signoff extract` with parasitics = "rc", 15 s) holds 64425
+resistors on 2008 nodes. Most are meshes of 1 kOhm to 1e14 Ohm among the tap and well contacts of VSS
+and VDD, and the rest sit in each finger's li1 straps and diffusion contacts (585 Ohm a p+ contact in
+the kit's Magic rules). On it one operating point of the current bench at tt took 390 s on one core,
+and every other bench ran past its minute. We timed the same bench on netlists of our own made from
+that extraction by extract/reduce_rc.py, with `signoff sim CONFIG current --corner tt --samples 0`
+and a scratch configuration whose `extracted =` names each netlist (2026-12-26, one core):
 
-| | schematic | extracted | ratio |
-|---|---|---|---|
-| transient analysis time | 0.0126 s | 0.147 s | 11.6 |
-| the rest of the run (loading the models and the netlist) | 0.297 s | 0.51 s | 1.7 |
+| netlist | resistors | `signoff sim`, whole | idd_ua | sink currents (uA) |
+|---|---|---|---|---|
+| Magic's RC extraction | 64425 | 405 s | 11.7213 | 5.0305 to 5.0314 |
+| spanning forest and every resistor up to 1 kOhm, series chains joined | 3594 | 18.0 s | 11.7239 | 5.0320 to 5.0326 |
+| every net's resistors joined, capacitance only | 0 | 3.9 s | 11.7387 | 5.0396 (all four) |
+| the schematic | 0 | 1.3 s | 11.7388 | 5.0396 (all four) |
 
-The bias benches at tt on the schematic, timed the same way (copies of the run folders of the signoff
-run above with `rusage all` after each analysis, the median of three runs on one core), split as below.
-The extracted column applies the two ratios to each part.
+Resistance lowers the sink currents by 0.17 % and spreads the four by 0.018 % at tt, against a sigma
+of 0.5 to 0.8 % and a 10 % band on the typical current. With the supply bench the three reduced
+netlists read 0.3589 to 0.3595 %/V at tt (18 to 25 s, 3 s and 1.9 s a run), within 0.2 % of each
+other. extract/reduce_rc.py keeps no resistor that a path of kept ones spans with under 1 % of its
+value (tests/test_reduce_rc.py), but even its 3594 resistors make each run about 11 times as long
+as the schematic's, so CI would need over two hours. signoff/bias.toml therefore extracts capacitance
+only (parasitics = "c", signoff's own default), and the netlists with resistors stay a study.
 
-| bench | runs in the rows | analysis | rest | one run, schematic | one run, extracted (projected) |
-|---|---|---|---|---|---|
-| current | 14 | 0.37 s | 1.09 s | 1.46 s | 6.1 s |
-| supply | 14 | 0.62 s | 1.35 s | 1.98 s | 9.5 s |
-| compliance | 14 | 1.82 s | 1.00 s | 2.82 s | 22.8 s |
-| ripple | 14 | 2.88 s | 1.15 s | 4.03 s | 35.4 s |
-| startup | 174 | 0.85 s | 2.41 s | 3.26 s | 14.0 s |
-| mismatch | 250 | 0.084 s | 1.05 s | 1.13 s | 2.8 s |
-
-Weighted by the runs, the rows cost 4.2 times as much extracted and the fault entries 3.5 times (their
-runs are mostly Monte Carlo, whose runs are mostly model loading). On the measured 405 s and 543 s that
-gives about 28 minutes for the rows and 32 for the faults on two cores. Applied to the clean-clone run
-at 73671ab (451 s and 560 s), it gives 32 and 33 minutes, 64 minutes for the bias sign-off alone, before
-the extraction of the block and of each fault's copy, and with the rest of CI (7 min 41 s) about 72
-minutes on two cores. Applied to the run at d70fe95 (516 s and 637 s, rest 8 min), it gives 36 and 37
-minutes, about 81 minutes in all. Both are over the hour.
-
-The projection rests on the mirror's ratio. The block has 246 devices to the mirror's 56, and the
-transient analysis of the extracted mirror is mostly matrix factorisation, which can grow faster than
-the device count, so the real figure may be higher. The plan's levers left are fault builds that share
-one extraction and our own extracted netlist with parallel fingers merged (`extracted =`), which cuts
-the resistor network that the factorisation works on. Neither is built yet, and the overrun stands as
-an open point in docs/review.md (T5).
+The signoff run of signoff/bias.toml on the extracted layout (capacitance only, pinned to two cores
+with the CI run of the schematic on two others, 2026-12-26) took 22 min 32 s: 699 s for the rows and
+652 s for the 11 fault entries, each of which re-extracts its own copy of the block. The schematic's
+rows took 638 s in the CI run beside it, so extraction with capacitance costs about 10 % more a run.
 
 ## Generation time
 
@@ -143,6 +132,10 @@ of 10 runs. The tonmir figures include starting each process. The run of 2026-12
 So one device from Magic, counted as a whole process, takes 13 times as long as tonmir's five cells and
 67 times one tonmir cell (5.5 ms on average). The generator call alone takes 0.72 times tonmir's five
 cells and 3.6 times one tonmir cell.
+
+The README now also holds mir_ws_fold and the whole bias block (`tonmir bias`). The run of
+2026-12-26 gave 74.5 ms for the seven, and ten runs of `tonmir bias --sizing sizing/bias.toml` alone,
+pinned to one core, took 0.06 s each (median, /usr/bin/time), under the second that the plan allows.
 
 Each bench gets `minutes` of about three times its measured run. Every bench runs in a few seconds a
 corner or a sample (the longest, ripple at about 4 s at tt), so each has the smallest setting,

@@ -2,7 +2,7 @@
 
 Each finding of the design reviews of the plan has one row here, with the test or run that covers it
 and its state. R1 to R10 come from the first review, C1 to C3 from the second, and L1 from a run of the README's
-commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, M1, M2 and T1 to T5 from the review of the start-up repair and the layout step, and P1 to P3 from the draws made after the start-up repair. "Covered" means the
+commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, M1, M2, T1 to T5 and L2 from the review of the start-up repair and the layout step, P1 to P3 from the draws made after the start-up repair, and D1 to D3 from drawing the block's layout. "Covered" means the
 named tests or runs exist and pass in CI. "Open" means nothing covers the finding yet, and the part it
 concerns stands in signoff/pending where the locked pending list has a row for it, or else in the
 open points of docs/bias.md.
@@ -42,3 +42,7 @@ open points of docs/bias.md.
 | P1 | A die gives no figure: the forced-down ramp's own operating point, with pbias held at its I_final value, can land on the resistor model's second root, and its retry landed there too (sample 47 of `signoff sim signoff/bias.toml startup --schematic --corner ff_cold_low_rhigh --samples 100 --seed 61231`, about one run in 600) | The ramp now continues the forced start in one transient, so no operating point is solved for it, and the two operating points left are solved with s2 held at VSS (tests/cases/startup.sp, docs/bias_benches.md). The same `signoff sim` run gives figures on all 100 samples, sample 47 among them (2026-12-26); `make mc-startup` with seed 52817 lost no run of 1500. tests/bias_bench.py: hints at the operating point that sample 47 landed on move no figure beyond 0.0014 % (startup false root, default and HSPICE mode), and a run that leaves the rails twice is an error (startup outside the rails) | Covered on the schematic. The root is not shut out: five of the 1500 runs needed the bench's retry, and a harder push on the four-segment resistor of the test sizing ends as an error (startup strong push, a listed miss) |
 | P2 | The 300-sample runner replayed signoff's decks with other seeds and kept its own copy of signoff's rules for voiding a run | `make mc-startup` calls `signoff sim ... --samples 300 --seed 52817 --out build/mc_startup`, and tests/startup_table.py only reads the run's spec/values.csv and run folders (tests/test_startup_table.py: a missing or garbled file or line, a miss of each row in either order and just past each limit, lost runs). tests/mc_startup.py is removed | Covered |
 | P3 | The early-release fault is no defect: the old MSU2 lets go at 1.9 % and up, above the 1.2 % floor, and row 4 alone does not see a start-up that lets go under the stall current | The fault startup_release_below_stall draws MSU2 at W/L 160 and is judged by our own row release_margin_corners (release_margin_pct without mismatch at the four start-up corners and tt, at least 1.2 %); it lets go at 0.14 to 0.31 %, under the stall current of each of those corners (`signoff sim` of a patched copy, 2026-12-26; the W/L 80 of the first patch read 0.27 to 0.62 % once the rails were resized). startup_early_release names the same row and stays a listed miss (2.37 to 4.02 %) | Covered on the schematic; the stall currents were found on the rails of 12 x 2/4 um and not again |
+| L2 | signoff's LVS extracts the layout flat, so the plan's hierarchy needs only the same devices, nets and ports on both sides (the review found no certain fault in the layout plan) | The top cell bias places the eleven cells of the netlist as GDS structures of the same names and adds only routing, rings, pins and labels; `signoff run signoff/bias.toml` runs DRC, flat LVS, extraction and LEF on it in CI and judges every row on the extracted layout (2026-12-26: pass, bias.area_um2 = 27708, every binding row met but area). The fault metal_short joins two trunks and LVS catches it; spacing_cut draws a met3 spur 0.15 um from a trunk and DRC catches it. src/blocks/bias.rs tests block_layout_places_every_part_once, block_pins_sit_on_its_lower_edge_and_probes_are_labelled and block_metal_of_two_nets_never_touches | Covered; area is missed and pending |
+| D1 | A block's rings guard only their own region, and a MIM's via3 lands on its top plate | checks/rings_dummies.py read every cell of the block as inside both rings, and joined a MIM's plates through via3 into met3, which put pbias and VDD on one net. Rings may now name the area they guard (area_um), and via3 over capm connects only to met4. tests/test_rings_dummies.py: a ring with an area passes with a second row outside it, fails when cut, fails when its area holds no cells, refuses five garbled areas, and keeps a MIM's plates apart while a bare via3 still joins met3 and met4. `make check-rings` on the block: 2 rings closed, 18 rows with their dummies; the fault ring_opened of signoff/bias.toml says open | Covered |
+| D2 | Folding the rows reorders the netlist, and an operating point then found the resistor model's second root | With the sink, PMOS mirror, core and MSU1 rows folded, the current and ripple benches of tests/bias_bench.py failed on the test sizing with an overflow in the resistor's expression. The operating-point benches now also start s2 near 0.06 V (docs/bias_benches.md); tests/bias_bench.py passes again, and `signoff sim` of the current, supply, compliance and ripple benches on the schematic at every corner gave the figures of the runs before the change (supply current 18.59 uA, line regulation 0.534 %/V, compliance 0.106 %, ripple 0.694 % worst) | Covered on the schematic; the hint narrows the root and does not remove it, as in the start-up bench |
+| D3 | The extracted block's RC netlist does not fit CI's hour | Magic's RC extraction of the block holds 64425 resistors on 2008 nodes, most of them tap and well meshes of 1 kOhm to 1e14 Ohm; one operating point of the current bench took 390 s on it, against 1.3 s on the schematic. Reduced by extract/reduce_rc.py (tests/test_reduce_rc.py) to 3594 resistors it took 18 s, and with capacitance only 3.9 s. At tt, resistance moved the sink currents by 0.17 % and their spread by 0.018 % (docs/budget.md, The extracted block) | Open for resistance: signoff/bias.toml extracts capacitance only, and the reduced RC netlist is a study that CI does not run |
