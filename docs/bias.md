@@ -237,7 +237,10 @@ The core pair and the mirrors keep a dummy at both ends of every row.
 
 ### Routing, pins and labels
 
-Every net of the block has one vertical met3 trunk in the channel. A net used by cells on both sides
+Every net of the block has one vertical met3 trunk in the channel. This turns the plan's layers
+around (met2 vertical, met3 horizontal) on purpose: the mirrors and the other folded cells already
+carry vertical met3 tracks in channels of their own, so a horizontal met3 stub could not leave such a
+cell without crossing its other tracks, while a met2 band passes under them. A net used by cells on both sides
 has a trunk for each side, joined by a met2 link under the cells, so no left stub ever crosses a right
 stub. Each cell reaches its trunks with horizontal met2 stubs: a met2 bus continues straight out, a
 met1 bus goes up through a via1 just outside the cell, and a cell with its own channel carries the
