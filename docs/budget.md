@@ -3,10 +3,11 @@
 CI must end within 60 minutes on a machine with two cores, which is 120 CPU-minutes. The plan gives
 45 of them to the planted faults and, before the layout lands, holds the bias sign-off on the schematic
 to 18 minutes on two cores, so that the extracted block still fits. Every run below was made on a
-fresh clone with an empty HOME, pinned to two cores:
+fresh clone with an empty HOME, pinned to two cores. The clone must sit beside the project's own
+folder, because signoff's lock check reads ../shared/lock and is skipped (N/A) where there is none:
 
 ```
-git clone . /tmp/ci-check && cd /tmp/ci-check
+git clone . ../ci-check && cd ../ci-check
 HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 ```
 
@@ -29,6 +30,26 @@ CPU-minutes. Group times are read from each run's log and the times of its build
 | `signoff run signoff/bias.toml`, fault entries (11, then 12) | 45 | 1295 s | 560 s | 637 s |
 | `signoff run signoff/bias.toml`, whole | | 33 min 24 s | 16 min 51 s | 19 min 14 s |
 | whole .ci/run | 120 | 41 min 36 s | 24 min 34 s | 27 min 13 s |
+
+| part, at 8ca0b9e (extracted block) | wall |
+|---|---|
+| crate build, `make test`, cells, the block, `make check-rings` | 8 min 12 s |
+| `signoff run signoff/prims.toml` (15 cells, 3 faults) | 75 s |
+| `signoff run signoff/bias.toml`: DRC, LVS, extraction, LEF | 13 s |
+| `signoff run signoff/bias.toml`: rows | 703 s |
+| `signoff run signoff/bias.toml`: fault entries (11) | 716 s |
+| whole .ci/run | 33 min 7 s |
+
+The clean-clone run of 2026-12-26 at commit 8ca0b9e, the first with the block's layout (rows judged on
+its extraction with capacitance only), passed in 33 min 7 s, with the lock compared. From the start of
+the run to the end of prims' sign-off took 9 min 27 s (crate build, `make test`, the cells and the
+block, `make check-rings`, 75 s for `signoff run signoff/prims.toml`), and `signoff run
+signoff/bias.toml` 23 min 39 s: 13 s for DRC, LVS, extraction and LEF, 703 s for the rows and 716 s
+for the 11 fault entries, each of which rebuilds and re-extracts its own copy of the block. That is
+well inside the hour, and 5 min 39 s over the 18 minutes that the plan set for the schematic's
+sign-off. The run before it on the schematic, at 7d06438 with other jobs on the other cores, took
+638 s for the rows and 652 s for the fault entries, so the schematic's sign-off was itself over
+the 18 minutes once the own band entry had left the run (docs/bias.md, Planted faults).
 
 The bias sign-off met the 18 minutes that the plan allows it on the schematic at 73671ab and misses
 them at d70fe95 by 74 s. The rails of 20 x 2/8 um add 40 fingers to the block, and a run of the
