@@ -5,9 +5,9 @@ TONMIR := target/release/tonmir
 CELLS := pair_n pair_p pair_n_abab pair_n2 mir_simple_n mir_cas_n mir_ws mir_ws_p mir_ws_fold mir_ws_ring ring_p rbeta res_wide cdec cap_small
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTEST ?= /usr/bin/python3 -m pytest
-MC_STARTUP_SEED = 52817
+MC_STARTUP_SEED = 70913
 MC_STARTUP_CORNERS = sf_cold_low,ss_cold_low,ss_hot_low,ff_cold_low_rhigh,tt
-MC_MISMATCH_SEED = 40637
+MC_MISMATCH_SEED = 18251
 MIRROR_RING_SED = sed -e '1s|.*|* mirror_ring: the mirror bench on mir_ws_ring (written from mirror.sp by make tests/cases/mirror_ring.sp)|' \
 	-e 's|^XDUT \(.*\) mir_ws$$|XDUT \1 mir_ws_ring|'
 
@@ -26,13 +26,14 @@ bias: bias-cell
 crossings: bias-cell
 	python3 tests/crossings.py
 
-# signoff sim of a bench on 300 Monte Carlo samples into build/OUT, then its table script; signoff
+# signoff sim of a bench on 300 Monte Carlo samples into build/OUT, on the extracted layout (on the
+# schematic with SCHEMATIC=1), then its table script; signoff
 # empties build/OUT when it starts and refuses a folder with files it did not write, so the log is
 # kept beside the folder during the run and moved in afterwards. The table is printed even when
 # signoff fails, because a lost run or a missed row is what it reports.
 # $(1) bench, $(2) more options, $(3) seed, $(4) OUT, $(5) table script
 define monte_carlo
-bash -c 'set -o pipefail; signoff sim signoff/bias.toml $(1) --schematic $(2) --samples 300 --seed $(3) \
+bash -c 'set -o pipefail; signoff sim signoff/bias.toml $(1) $(if $(SCHEMATIC),--schematic) $(2) --samples 300 --seed $(3) \
 	--out build/$(4) $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/$(4).sim.txt'; \
 status=$$?; \
 mv build/$(4).sim.txt build/$(4)/sim.txt && python3 tests/$(5) build/$(4) && exit $$status

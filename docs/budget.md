@@ -129,6 +129,11 @@ value (tests/test_reduce_rc.py), but even its 3594 resistors make each run about
 as the schematic's, so CI would need over two hours. signoff/bias.toml therefore extracts capacitance
 only (parasitics = "c", signoff's own default), and the netlists with resistors stay a study.
 
+Monte Carlo runs are mostly the loading of the kit's models. The mismatch bench's first sweep at
+50 mV steps instead of 20 mV gave every figure of the 250 runs of the rows within 6.6e-6 of its value
+(`signoff sim signoff/bias.toml mismatch -j 6`, 2026-12-26) and took the same 2.25 CPU-seconds a run,
+so the bench keeps its 20 mV first step.
+
 The signoff run of signoff/bias.toml on the extracted layout (capacitance only, pinned to two cores
 with the CI run of the schematic on two others, 2026-12-26) took 22 min 32 s: 699 s for the rows and
 652 s for the 11 fault entries, each of which re-extracts its own copy of the block. The schematic's
