@@ -153,13 +153,26 @@ the first.
 
 ## Mismatch on 300 samples
 
-`make mc` (outside CI) runs `signoff sim signoff/bias.toml mismatch --schematic --samples 300 --seed
-40637 --out build/mc_mismatch` at the five Monte Carlo corners of the rows, and tests/mismatch_table.py
-writes the table of each corner and sink from that run's spec/values.csv and run folders. Seed 40637 is
-used by no other run of the project. Its run of 2026-12-26 on the rails of 20 x 2/8 um (run mc-2 of
-docs/sizing.md, about 11 minutes on six cores) lost no run, and every sink met the sizing's targets of
-1.2 % sigma and 4.0 % for |mean - 100| + 3 sigma at every corner. The table below is from the script's
-output, per corner, with the worst sink of each figure.
+`make mc` (outside CI) runs `signoff sim signoff/bias.toml mismatch --samples 300 --seed 18251 --out
+build/mc_mismatch` on the extracted layout at the five Monte Carlo corners of the rows, and
+tests/mismatch_table.py writes the table of each corner and sink from that run's spec/values.csv and
+run folders. Seed 18251 is used by no other run of the project. Its run of 2026-12-26
+(`taskset -c 2-7 make mc JOBS=6`, 10 min 24 s) lost no run, and every sink met the sizing's targets of
+1.2 % sigma and 4.0 % for |mean - 100| + 3 sigma at every corner:
+
+| corner | mean sigma of the four sinks (%) | worst sigma (%) | worst \|mean - 100\| + 3 sigma (%) |
+|---|---|---|---|
+| tt | 0.5037 | 0.5115 (sink 1) | 1.5408 (sink 2) |
+| ss_cold_low | 0.6401 | 0.6500 (sink 1) | 1.9575 (sink 1) |
+| fs_cold_low | 0.6203 | 0.6299 (sink 1) | 1.8945 (sink 1) |
+| ff_cold_high | 0.5931 | 0.6022 (sink 1) | 1.8201 (sink 1) |
+| ff_cold_low_rhigh | 0.6464 | 0.6564 (sink 1) | 1.9979 (sink 1) |
+
+Its lowest mean less five sigma, the figure of the goals, is 96.75 % (sink 1 at ff_cold_low_rhigh),
+and every sink's mean lies within 0.06 % of 100 %. On the extracted layout sink 1 is the worst at every
+corner. The earlier run on the schematic, with seed 40637 and before the layout folded the rows
+(run mc-2 of docs/sizing.md, about 11 minutes on six cores), read as below. `make mc SCHEMATIC=1
+MC_MISMATCH_SEED=40637` runs the same command on today's schematic, whose folded rows draw other dice.
 
 | corner | mean sigma of the four sinks (%) | worst sigma (%) | worst \|mean - 100\| + 3 sigma (%) |
 |---|---|---|---|
