@@ -37,7 +37,7 @@ open points of docs/bias.md.
 | T1 | A release set by two currents that both scale with the core has no threshold and no current at zero | MSU1 stays a pull-up from VDD that exists at zero current; MSU2 senses nbias at M1's length and a third of its W/L, so the threshold is set by that size against MSU1 (sizing/size_bias.py predicts it at every corner; docs/sizing.md compares it with simulation). The bench's release_margin_pct reads the threshold at every locked corner, and `make crossings` at all 40 crossings (docs/bias.md, docs/crossings.md) | Covered on the schematic. The share is a third, not the sixth first tried: at a sixth the threshold reached 52 to 70 % at five crossings and a half-on equilibrium appeared at tt_cold_high_rlow |
 | T2 | Proving I_final by op and ramp agreeing turns a real latch into a bench error | The forced start (pbias held at VSS for 2 us, then released) is the anchor; tests/cases/startup_post.py refuses an anchor outside 0.5 to 2 times the sizing's current at the corner (tests/test_startup_post.py covers each edge, a garbled value, a missing line and a missing corner); with the start-up removed the bench still reads about 100 % error and 0 % zero state (tests/bias_bench.py and the faults startup_removed and startup_removed_zero_state) | Covered on the schematic |
 | T3 | Forty samples rarely draw a one-in-a-hundred latch | The bench prints release_margin_pct on every sample, and our own row release_margin holds it at the four start-up corners on every one of 40 samples, at least 1.2 %, twice the highest stall current found (no low equilibrium was found). `make mc-startup` (`signoff sim` with seed 52817, 2026-12-26): 1500 of 1500 runs met row 4 and the row, lowest margin 5.27 % (ss_hot_low sample 528170031), no run lost (docs/bias.md) | Covered on the schematic. The early-release faults are judged by our own row release_margin_corners (P3) |
-| T4 | Row 2's margins lie within one extracted re-draw | The sink rails are sized on simulated sigma: `make mc` (300 samples at the five Monte Carlo corners, seed 40637) read 1.226 % worst on the rails of 12 x 2/4 um, so the sizing picked 20 x 2/8 um, which read 0.654 % worst and at most 2.01 % for \|mean - 100\| + 3 sigma at ff_cold_low_rhigh (2026-12-26, docs/bias.md, Mismatch on 300 samples). The 16 x 2/4 um rail that the finding names was refused by the sizing: its gm/Id of 18.7 is over R9's 18, and with that ceiling at 19 it predicted row 1 at 1.65 %/V against the 1.5 %/V target, because MWS follows the rail and lowers vcas, the gate of M2c (docs/sizing.md, Sigma against 300 samples). Every binding row is met on the schematic in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um, and at all 40 crossings | Covered on the schematic; the area estimate rises to about 10000 um2, past the 8000 um2 stretch row (docs/bias.md, Area) |
+| T4 | Row 2's margins lie within one extracted re-draw | The sink rails are sized on simulated sigma: `make mc` (300 samples at the five Monte Carlo corners, seed 40637) read 1.226 % worst on the rails of 12 x 2/4 um, so the sizing picked 20 x 2/8 um, which read 0.654 % worst and at most 2.01 % for \|mean - 100\| + 3 sigma at ff_cold_low_rhigh (2026-12-26, docs/bias.md, Mismatch on 300 samples). The 16 x 2/4 um rail that the finding names was refused by the sizing: its gm/Id of 18.7 is over R9's 18, and with that ceiling at 19 it predicted row 1 at 1.65 %/V against the 1.5 %/V target, because MWS follows the rail and lowers vcas, the gate of M2c (docs/sizing.md, Sigma against 300 samples). Every binding row is met on the schematic in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic with rails of 20 x 2/8 um, and at all 40 crossings. On the extracted layout (capacitance only), `make mc` with seed 18251 read 0.656 % worst sigma and 2.00 % worst \|mean - 100\| + 3 sigma at ff_cold_low_rhigh, no run lost (2026-12-26, docs/bias.md, Mismatch on 300 samples), and the signoff run of the same day 0.756 % on 50 samples | Covered on the schematic and on the extracted layout; the area estimate rises to about 10000 um2, past the 8000 um2 stretch row, and the drawn block is 27708 um2 (docs/bias.md, Area and Layout) |
 | T5 | The fault share cannot hold on the extracted block, and one planned entry cannot be caught | The early-release entries name our own five-run row release_margin_corners instead of the 160-run release_margin; the start-up and compliance benches take the steps their figures need, compared with fine-step runs within the tolerances of docs/bias_benches.md; the halved sink has no sigma entry, and its band entry stays the row-2 catch. `signoff run signoff/bias.toml` took 16 min 51 s on two cores in the clean-clone run at 73671ab (33 min 24 s at 9646570) and 19 min 14 s at d70fe95, whose sink rails have 40 more fingers. docs/budget.md projects the extracted block from the mirror's measured ratio (11.6 times the transient analysis, 1.7 times the rest) | Open: with the layout judged on its extraction (capacitance only) the clean-clone run at 8ca0b9e passed in 33 min 7 s on two cores, inside the hour, but the bias sign-off took 23 min 39 s, over the 18 minutes set for it (docs/budget.md, Measured); resistance is left out of CI (D3) |
 | P1 | A die gives no figure: the forced-down ramp's own operating point, with pbias held at its I_final value, can land on the resistor model's second root, and its retry landed there too (sample 47 of `signoff sim signoff/bias.toml startup --schematic --corner ff_cold_low_rhigh --samples 100 --seed 61231`, about one run in 600) | The ramp now continues the forced start in one transient, so no operating point is solved for it, and the two operating points left are solved with s2 held at VSS (tests/cases/startup.sp, docs/bias_benches.md). The same `signoff sim` run gives figures on all 100 samples, sample 47 among them (2026-12-26); `make mc-startup` with seed 52817 lost no run of 1500. tests/bias_bench.py: hints at the operating point that sample 47 landed on move no figure beyond 0.0014 % (startup false root, default and HSPICE mode), and a run that leaves the rails twice is an error (startup outside the rails) | Covered on the schematic. The root is not shut out: five of the 1500 runs needed the bench's retry, and a harder push on the four-segment resistor of the test sizing ends as an error (startup strong push, a listed miss) |
 | P2 | The 300-sample runner replayed signoff's decks with other seeds and kept its own copy of signoff's rules for voiding a run | `make mc-startup` calls `signoff sim ... --samples 300 --seed 52817 --out build/mc_startup`, and tests/startup_table.py only reads the run's spec/values.csv and run folders (tests/test_startup_table.py: a missing or garbled file or line, a miss of each row in either order and just past each limit, lost runs). tests/mc_startup.py is removed | Covered |
