@@ -501,12 +501,25 @@ points bisected on x (tests/bias_bench.py).
 
 ### 300 samples with a seed of their own
 
-`make mc-startup` (outside CI) runs `signoff sim signoff/bias.toml startup --schematic --corner
-sf_cold_low,ss_cold_low,ss_hot_low,ff_cold_low_rhigh,tt --samples 300 --seed 52817 --out
-build/mc_startup`, and tests/startup_table.py writes the table below from that run's
-spec/values.csv and run folders; the sample numbers are signoff's. Seed 52817 is used by no other file
-of the project. Its run of 2026-12-26 on the sink rails of 20 x 2/8 um (`make mc-startup JOBS=6`,
-about 13 minutes on six cores) gave:
+`make mc-startup` (outside CI) runs `signoff sim signoff/bias.toml startup --corner
+sf_cold_low,ss_cold_low,ss_hot_low,ff_cold_low_rhigh,tt --samples 300 --seed 70913 --out
+build/mc_startup` on the extracted layout, and tests/startup_table.py writes the table below from that
+run's spec/values.csv and run folders; the sample numbers are signoff's. Seed 70913 is used by no other
+file of the project. Its run of 2026-12-26 (`taskset -c 2-7 make mc-startup JOBS=6`, 13 min 21 s) gave:
+
+| corner | samples | met row 4 and release margin | lost runs | worst start-up (%) | lowest zero state (%) | lowest release margin (%) |
+|---|---|---|---|---|---|---|
+| ff_cold_low_rhigh | 300 | 300 | 0 | 0.000170324 (709130111) | 99.9998 (709130037) | 10.1083 (709130291) |
+| sf_cold_low | 300 | 300 | 0 | 0.00014224 (709130208) | 99.9999 (709130001) | 6.40819 (709130291) |
+| ss_cold_low | 300 | 300 | 0 | 0.000167816 (709130050) | 99.9998 (709130027) | 7.74699 (709130291) |
+| ss_hot_low | 300 | 300 | 0 | 0.000103658 (709130034) | 99.9999 (709130002) | 5.06345 (709130291) |
+| tt | 300 | 300 | 0 | 0.000112869 (709130198) | 99.9999 (709130001) | 9.71382 (709130291) |
+
+Every sample met row 4 and the release margin, and no run was lost. One run of the 1500
+(ff_cold_low_rhigh sample 709130198) needed the bench's retry of the supply ramp with a 5 ns step, and
+gave its figures with it. The earlier run on the schematic, with seed 52817 and before the layout
+folded the rows (`make mc-startup SCHEMATIC=1 MC_STARTUP_SEED=52817` runs the same command on today's
+schematic, whose folded rows draw other dice), gave:
 
 | corner | samples | met row 4 and release margin | lost runs | worst start-up (%) | lowest zero state (%) | lowest release margin (%) |
 |---|---|---|---|---|---|---|
