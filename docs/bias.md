@@ -671,8 +671,9 @@ of the locked list, so they are kept here and in docs/review.md.
   on every sample. Whether the loop rings after a start-up kick is not settled.
 - The early-release fault is not caught (section Planted faults): the old start-up lets go at 2.2 to
   3.8 %, which already clears twice the highest stall current of the loop.
-- The start-up bench's holds narrow the resistor model's second root but do not shut it out. Five of
-  the 1500 runs of `make mc-startup` needed the bench's retry, and a harder push towards the root on
+- The start-up bench's holds narrow the resistor model's second root but do not shut it out. One of
+  the 1500 runs of `make mc-startup` on the extracted layout needed the bench's retry (seven on the
+  schematic before the rows were folded), and a harder push towards the root on
   the test sizing ends as an error (tests/bias_bench.py, startup strong push, a listed miss).
 - The sizing's predictions of rows 1 and 3 are off by more than 20 % (section Predictions against
   simulation), and its VT0 sigma reads 8 to 9 % under the mean of the four sinks, which the recorded
