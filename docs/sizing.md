@@ -455,7 +455,9 @@ on a machine that other jobs were using at the same time.
 | test-3 | `python3 tests/sizing_test.py`, 31 checks passed | 49 s wall, 70 s CPU |
 
 Runs of 2026-12-26, from the repository root on a machine with 8 cores, where `make mc` used six
-(`JOBS=6`, pinned with `taskset -c 2-7`):
+(`JOBS=6`, pinned with `taskset -c 2-7`). `make mc` then ran on the schematic with seed 40637, which is
+`make mc SCHEMATIC=1 MC_MISMATCH_SEED=40637` today; since the block's layout exists it runs on the
+extracted layout with seed 18251 (docs/bias.md, Mismatch on 300 samples).
 
 | run | command | time |
 |---|---|---|
