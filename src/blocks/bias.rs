@@ -210,11 +210,17 @@ const CORE_ROWS: usize = 2;
 /// A series chain longer than this in all is folded into rows.
 const LONG_CHAIN: Nm = 50_000;
 
-/// The most rows, up to `wanted`, over which every rail device's two-finger units split evenly.
+/// The most rows, up to `wanted`, over which every rail device's two-finger units split evenly and
+/// stay common-centroid: an odd row count above one holds at most one device with an odd share.
 fn rail_rows(entries: &[u32], fingers: usize, wanted: usize) -> usize {
+    let units: Vec<usize> = entries.iter().map(|e| *e as usize * fingers / 2).collect();
     (1..=wanted)
         .rev()
-        .find(|rows| entries.iter().all(|e| (*e as usize * fingers / 2) % rows == 0))
+        .find(|rows| {
+            let split = units.iter().all(|u| u % rows == 0);
+            let odd = units.iter().filter(|u| (*u / rows) % 2 == 1).count();
+            split && (*rows == 1 || rows % 2 == 0 || odd <= 1)
+        })
         .unwrap_or(1)
 }
 
@@ -491,6 +497,18 @@ mod tests {
                 }
             }
         }
+    }
+
+    #[test]
+    fn rail_rows_fall_back_to_a_count_the_mirror_draws() {
+        // the sink: ten units a device split over ten rows, one odd unit each, an even count
+        assert_eq!(rail_rows(&[1, 1, 1, 1, 1], 20, 10), 10);
+        // five units a device: five rows would leave five devices with an odd share
+        assert_eq!(rail_rows(&[1, 1, 1, 1, 1], 10, 5), 1);
+        // the PMOS mirror 2:2:4:1 at four fingers a unit
+        assert_eq!(rail_rows(&[2, 2, 4, 1], 4, 2), 2);
+        // three units a device over three rows would centre five odd shares; one row is refused too
+        assert_eq!(rail_rows(&[1, 1, 1, 1, 1], 6, 3), 1);
     }
 
     #[test]

@@ -550,23 +550,20 @@ Each fault is a patch to a copy of the generator, applied by signoff, and the bl
 rebuilt with `make bias-cell`. Results from the signoff run above (2026-12-26, two cores, sink rails of
 20 x 2/8 um), except startup_release_below_stall, whose patch was strengthened after that run (below).
 
-| entry | patch | row | result on the schematic |
-|---|---|---|---|
-| startup_removed | MSU1 to MSU4 left out | startup | caught, 99.9999 % at ff_cold_high |
-| startup_removed_zero_state | the same | no_zero_state | caught, 0.00038 % at ss_cold_low_rlow |
-| startup_early_release | MSU2 drawn as before the repair, two fingers of 2 / 1 um | release_margin_corners | miss, lowest 2.37 % at ss_hot_low (2.37 to 4.02 % over the five corners) against at least 1.2 % |
-| startup_release_below_stall | MSU2 as sixteen fingers of 5 / 0.5 um (W/L 160, eighty times M1's) | release_margin_corners | caught, 0.141 % at ss_hot_low (0.141 to 0.312 % over the five corners) |
-| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 48.97 to 51.07 % over the five corners |
-| sink1_halved_compliance | the same | compliance | miss, 0.107 % against 2 % |
-| sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.188 % against 2 % |
-| sink1_cascode_halved_band (out of the run, see below) | the same | ratio_band_out1 | miss, lowest edge 97.34 % at ff_cold_low_rhigh against at least 95.5 % |
-| sink1_cascode_gate | sink 1's cascode gate on out1 instead of vcas | compliance | caught, 99.98 % at fs_cold_low |
+| entry | patch | row | on the schematic | on the extracted layout |
+|---|---|---|---|---|
+| startup_removed | MSU1 to MSU4 left out | startup | caught, 99.9999 % at ff_cold_high | caught, 99.9998 % at ss_cold_low |
+| startup_removed_zero_state | the same | no_zero_state | caught, 0.00038 % at ss_cold_low_rlow | caught, 0.00037 % at ss_cold_low_rlow |
+| startup_early_release | MSU2 drawn as before the repair, two fingers of 2 / 1 um | release_margin_corners | miss, lowest 2.37 % at ss_hot_low (2.37 to 4.02 % over the five corners) against at least 1.2 % | miss, lowest 2.31 % at ss_hot_low (2.31 to 3.91 %) |
+| startup_release_below_stall | MSU2 as sixteen fingers of 5 / 0.5 um (W/L 160, eighty times M1's) | release_margin_corners | caught, 0.141 % at ss_hot_low (0.141 to 0.312 % over the five corners) | caught, 0.128 % at ss_hot_low (0.128 to 0.313 %) |
+| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 48.97 to 51.07 % over the five corners | caught, 48.86 to 51.21 % |
+| sink1_halved_compliance | the same | compliance | miss, 0.107 % against 2 % | miss, 0.270 % at ss_cold_low_rlow |
+| sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.188 % against 2 % | miss, 0.194 % at ff_cold_low_rhigh |
+| sink1_cascode_halved_band (out of the run, see below) | the same | ratio_band_out1 | miss, lowest edge 97.34 % at ff_cold_low_rhigh against at least 95.5 % | not run |
+| sink1_cascode_gate | sink 1's cascode gate on out1 instead of vcas | compliance | caught, 99.98 % at fs_cold_low | caught, 99.99 % at fs_cold_low |
 
-On the extracted layout (the signoff run of 2026-12-26 of section Layout) the same entries were
-caught or missed as above: startup_removed 99.9998 %, startup_removed_zero_state 0.00037 %,
-sink1_halved 48.86 %, startup_release_below_stall 0.128 % and sink1_cascode_gate 99.99 % were caught,
-and sink1_halved_compliance (0.270 %), sink1_cascode_halved (0.194 %) and startup_early_release
-(2.31 %) stay listed misses. The layout faults are in section Layout, Checks.
+The last column is from `signoff run signoff/bias.toml` of 2026-12-26 on the extracted layout
+(section Layout). The layout faults are in section Layout, Checks.
 
 The compliance misses are the ones the plan and review case S1 expect: compliance is taken about each
 output's own current at 0.9 V, so a sink halved as a whole, which keeps its current density, and the
