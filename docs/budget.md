@@ -47,7 +47,10 @@ block, `make check-rings`, 75 s for `signoff run signoff/prims.toml`), and `sign
 signoff/bias.toml` 23 min 39 s: 13 s for DRC, LVS, extraction and LEF, 703 s for the rows and 716 s
 for the 11 fault entries, each of which rebuilds and re-extracts its own copy of the block. That is
 well inside the hour, and 5 min 39 s over the 18 minutes that the plan set for the schematic's
-sign-off. The run before it on the schematic, at 7d06438 with other jobs on the other cores, took
+sign-off. A second clean-clone run at 11d150c (documents and `make mc` changed) passed in 31 min 49 s,
+655 s for the rows and 674 s for the fault entries. The entry sink1_halved runs its 250 Monte Carlo
+runs in one slot and sets the fault phase: it took 650 s in the run at 8ca0b9e, while the ten other
+entries shared the second slot. The run before it on the schematic, at 7d06438 with other jobs on the other cores, took
 638 s for the rows and 652 s for the fault entries, so the schematic's sign-off was itself over
 the 18 minutes once the own band entry had left the run (docs/bias.md, Planted faults).
 
