@@ -2,6 +2,7 @@
 """Reduces Magic's RC extraction of a block to the resistors that carry its voltage drops."""
 
 import argparse
+import heapq
 import math
 import sys
 from collections import defaultdict
@@ -73,20 +74,15 @@ def device_nodes(body):
         words = raw.split()
         if not words or not words[0].lower().startswith("x"):
             continue
-        for word in words[1:-1]:
-            if "=" in word:
-                break
-            nodes.add(word)
-        # the word before the first parameter is the model
+        # nodes run up to the model, the word before the first parameter
         params = [i for i, word in enumerate(words) if "=" in word]
-        last = params[0] - 1 if params else len(words) - 1
-        nodes.discard(words[last])
+        model = params[0] - 1 if params else len(words) - 1
+        nodes.update(words[1:model])
     return nodes
 
 
 def shortest(adjacent, start, goal, limit):
     """Resistance of the least-resistance path from start to goal, or None if it is over limit."""
-    import heapq
     best = {start: 0.0}
     heap = [(0.0, start)]
     while heap:

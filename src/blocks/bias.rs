@@ -403,7 +403,7 @@ fn netlist_of(sizing: &Sizing, parts: &[Part]) -> Result<String, Error> {
 pub fn draw(sizing: &Sizing) -> Result<(crate::geom::Cell, String, serde_json::Value), Error> {
     let parts = parts(sizing)?;
     let text = netlist_of(sizing, &parts)?;
-    let (cell, intent) = super::bias_layout::draw(&parts, sizing)?;
+    let (cell, intent) = super::bias_layout::draw(&parts)?;
     Ok((cell, text, intent))
 }
 

@@ -3,7 +3,7 @@
 //! VDD. Every net has a vertical met3 trunk in the channel, and each cell reaches its trunks with
 //! horizontal met2 stubs from the side that faces the channel.
 
-use super::bias::{Part, Sizing};
+use super::bias::Part;
 use crate::error::Error;
 use crate::geom::{Cell, Placement, Rect};
 use crate::prim::ring::{draw_loop, RingKind, GAP, TAP_WIDTH};
@@ -402,8 +402,7 @@ fn place_region<'a>(
 }
 
 /// The block drawn whole: its cells placed, routed, ringed, labelled and pinned.
-pub fn draw(parts: &[Part], sizing: &Sizing) -> Result<(Cell, Value), Error> {
-    let _ = sizing;
+pub fn draw(parts: &[Part]) -> Result<(Cell, Value), Error> {
     for part in parts {
         if !FLOORPLAN.iter().any(|(name, _, _)| *name == part.instance) {
             return Err(Error::Io(format!("bias layout: {} has no place in the floorplan", part.instance)));
@@ -447,12 +446,11 @@ pub fn draw(parts: &[Part], sizing: &Sizing) -> Result<(Cell, Value), Error> {
 
     let mut placed: Vec<Placed> = Vec::new();
     let nmos_top = place_region(parts, Region::Nmos, link_top + CELL_GAP, (left_edge, right_edge), &mut placed)?;
-    let x_min = placed.iter().map(|p| p.bbox.x0).min().unwrap_or(0);
     let ring_span = GAP + TAP_WIDTH;
     let pmos_start = nmos_top + 2 * ring_span + REGION_GAP + DIFFTAP_10_NWELL_ENCLOSES_NTAP;
     let pmos_top = place_region(parts, Region::Pmos, pmos_start, (left_edge, right_edge), &mut placed)?;
     let x_max = placed.iter().map(|p| p.bbox.x1).max().unwrap_or(0).max(right_edge);
-    let x_min = placed.iter().map(|p| p.bbox.x0).min().unwrap_or(0).min(x_min);
+    let x_min = placed.iter().map(|p| p.bbox.x0).min().unwrap_or(0);
 
     let mut top = Top { cell: Cell::new("bias"), stubs: Vec::new(), bulks: Vec::new() };
     for p in &placed {

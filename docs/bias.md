@@ -313,7 +313,7 @@ capacitance of the block's own nets, as three more `signoff sim ... ripple --cor
 | netlist | ripple at tt |
 |---|---|
 | schematic | 0.443 % |
-| schematic with the 59 extracted capacitances between the top level's nets (1777 fF) added by hand | 4.83 % |
+| schematic with the 59 extracted capacitances between the top level's nets (1777 fF), which a scratch script copied into its top subcircuit | 4.83 % |
 | schematic with only VDD's 8 coupling capacitances (213 fF, not VDD to VSS) added | 2.45 % |
 | extraction without VDD's coupling capacitances | 4.16 % |
 | extraction without the devices' junction areas | 5.63 % |
@@ -374,7 +374,7 @@ capacitance of the block's own nets, as three more `signoff sim ... ripple --cor
 | netlist | ripple at tt |
 |---|---|
 | schematic | 0.443 % |
-| schematic with the 59 extracted capacitances between the top level's nets (1777 fF) added by hand | 4.83 % |
+| schematic with the 59 extracted capacitances between the top level's nets (1777 fF), which a scratch script copied into its top subcircuit | 4.83 % |
 | schematic with only VDD's 8 coupling capacitances (213 fF, not VDD to VSS) added | 2.45 % |
 | extraction without VDD's coupling capacitances | 4.16 % |
 | extraction without the devices' junction areas | 5.63 % |
