@@ -11,7 +11,7 @@ MC_MISMATCH_SEED = 18251
 MIRROR_RING_SED = sed -e '1s|.*|* mirror_ring: the mirror bench on mir_ws_ring (written from mirror.sp by make tests/cases/mirror_ring.sp)|' \
 	-e 's|^XDUT \(.*\) mir_ws$$|XDUT \1 mir_ws_ring|'
 
-.PHONY: all bias bias-cell floorplan crossings mc-startup mc bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
+.PHONY: all bias bias-layout bias-cell floorplan crossings mc-startup mc bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
 
 all: cells
 
@@ -48,12 +48,21 @@ mc: bias-cell
 	$(call monte_carlo,mismatch,,$(MC_MISMATCH_SEED),mc_mismatch,mismatch_table.py)
 
 # The picture of the block's floorplan in docs/bias.md, from its GDS
-floorplan: bias-cell
+floorplan: bias-layout
 	$(KLAYOUT_PYTHON) docs/figures/floorplan.py build/bias/bias.gds docs/figures/bias_floorplan.png --width 1400
 
 # The block's layout, LEF, netlist and intent, from sizing/bias.toml as sizing/size_bias.py wrote it
-bias-cell: tonmir
+bias-layout: tonmir
 	$(TONMIR) bias --sizing sizing/bias.toml --out build/bias
+
+# The same, and the netlist that signoff/bias.toml simulates, made afresh each time: signoff's extraction
+# of the layout (capacitance only, through signoff/bias-magic.toml, which names no netlist of ours), its
+# parallel fingers merged by extract/merge_parallel.py (docs/budget.md, The merged netlist). signoff
+# extract refuses a layout that does not match its schematic, so a fault of the layout builds
+# bias-layout alone and is judged by DRC, LVS or the ring check, none of which reads this netlist.
+bias-cell: bias-layout
+	signoff extract signoff/bias-magic.toml bias
+	python3 extract/merge_parallel.py build/extracted/bias.spice build/bias/bias_merged.spice
 
 # The mirror bench on the ringed mirror, typed out from the mirror bench
 tests/cases/mirror_ring.sp: tests/cases/mirror.sp
@@ -72,7 +81,7 @@ test:
 	python3 tests/sizing_test.py
 	python3 tests/bias_bench.py
 	python3 tests/mismatch_test.py
-	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py tests/test_mismatch_table.py tests/test_area.py tests/test_reduce_rc.py
+	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py tests/test_mismatch_table.py tests/test_area.py tests/test_reduce_rc.py tests/test_merge_parallel.py
 	python3 tests/crossings.py --self-test
 	$(MAKE) cells
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTEST) -q tests/test_rings_dummies.py
@@ -80,11 +89,11 @@ test:
 	$(MAKE) check-lef
 
 # Every built LEF read by OpenROAD and by Magic, after the kit's technology LEF
-check-lef: cells bias-cell
+check-lef: cells bias-layout
 	python3 tests/lef_readers.py $(addprefix build/,$(CELLS)) build/bias
 
 # Every guard ring closed and every matched row with its dummies, on each built cell
-check-rings: cells bias-cell
+check-rings: cells bias-layout
 	$(KLAYOUT_PYTHON) checks/rings_dummies.py $(addprefix build/,$(CELLS)) build/bias
 
 tonmir:

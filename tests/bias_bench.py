@@ -539,6 +539,17 @@ def main():
             reason="left the rails twice",
         )
 
+    # The operating-point benches refuse a run whose probed nets leave the rails: a bound that every
+    # run crosses must end as an error. (Hints that put s2 at 1.39e8 V do not bring the test sizing's
+    # operating point onto the resistor's second root, with or without the clamps, so no case here
+    # shows what the clamps shut out; docs/bias_benches.md names the run that does.)
+    for name in ["current", "supply", "compliance", "ripple"]:
+        tight_text = benches[name].replace("vecmin(v(xdut.nbias)) < -0.3", "vecmin(v(xdut.nbias)) < 10", 1)
+        if tight_text == benches[name]:
+            expect(f"{name} outside the rails", False, "the deck has no rail check on nbias to tighten")
+        else:
+            refused(f"{name} outside the rails", tight_text, schematic, FIGURES[name], reason="left the rails")
+
     # ripple, with our own reading of out1 at 1 MHz
     ripple = attempt("ripple", benches["ripple"], schematic, FIGURES["ripple"])
     if ripple:

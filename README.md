@@ -16,9 +16,9 @@ block follows. Everything that is not built or not met yet is listed in signoff/
 | command | what it does |
 |---|---|
 | `make bias` | the main job: draws the bias block from the committed sizing (sizing/bias.toml), runs `signoff run signoff/bias.toml` on it at every locked corner and in Monte Carlo, and prints the table of rows and signoff/pending. Every row is judged on the extracted layout. |
-| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, of the start-up bench's post script, of the loop-state runner, of the two 300-sample table scripts and of the area estimate, the crossings' self-test, `make check-rings` and `make check-lef` (below) |
+| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, of the start-up bench's post script, of the loop-state runner, of the two 300-sample table scripts, of the area estimate, of the RC reduction and of the finger merge, the crossings' self-test, `make check-rings` and `make check-lef` (below) |
 
-CI (.ci/run) calls `make test`, builds every cell and the block's schematic from source with `make cells bias-cell`, runs `make check-rings`,
+CI (.ci/run) calls `make test`, builds every cell, the block and its merged netlist from source with `make cells bias-cell`, runs `make check-rings`,
 `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
 
 ## Tools
@@ -198,7 +198,11 @@ tonmir bias --sizing sizing/bias.toml --out build/bias
 
 which writes bias.gds, bias.lef, bias.spice and bias.intent.json, signs it off with `signoff run
 signoff/bias.toml` and prints the table of rows and signoff/pending. signoff holds the layout to DRC,
-LVS and LEF and judges every row on the extracted layout, with capacitance only (docs/budget.md). The sizing
+LVS and LEF and judges every row on the extracted layout, with capacitance only. `make bias-cell` also
+runs signoff's extraction of the layout (`signoff extract signoff/bias-magic.toml bias`) and
+extract/merge_parallel.py, which joins its 314 parallel fingers into 61 kit instances with m and mult,
+and signoff/bias.toml simulates that netlist, which signoff holds to the schematic and to Magic's
+capacitance (docs/budget.md, The merged netlist). `make bias-layout` draws the block alone. The sizing
 file is written by `python3 sizing/size_bias.py` from the gm/Id tables of `python3 sizing/gmid.py`
 (docs/sizing.md), and both are committed. docs/bias.md describes the block and its figures, and
 `make crossings` runs four of its benches at all 40 crossings of the specification's ranges
@@ -217,6 +221,7 @@ docs/bias.md from the GDS.
 |---|---|
 | signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_fold, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, and the planted faults of the generators. It ends SIGNOFF PASS. |
 | signoff/bias.toml | the bias block: DRC, LVS and LEF of its layout, five testbenches at 14 corners and a Monte Carlo bench at 5 corners on the extracted layout, and the planted faults of the circuit and the layout |
+| signoff/bias-magic.toml | the block's layout and schematic alone, for `signoff extract` in `make bias-cell`; never run as a sign-off |
 
 Each configuration includes its copy of the locked limits (signoff/*.limits.toml). `make lock` renews
 the copies. The review findings and what covers each of them are in docs/review.md, and the CI time

@@ -156,9 +156,22 @@ the first.
 `make mc` (outside CI) runs `signoff sim signoff/bias.toml mismatch --samples 300 --seed 18251 --out
 build/mc_mismatch` on the extracted layout at the five Monte Carlo corners of the rows, and
 tests/mismatch_table.py writes the table of each corner and sink from that run's spec/values.csv and
-run folders. Seed 18251 is used by no other run of the project. Its run of 2026-12-26
-(`taskset -c 2-7 make mc JOBS=6`, 10 min 24 s) lost no run, and every sink met the sizing's targets of
-1.2 % sigma and 4.0 % for |mean - 100| + 3 sigma at every corner:
+run folders. Seed 18251 is used by no other run of the project. Its run of 2026-12-26 on the merged
+netlist that signoff/bias.toml now simulates (the command of `make mc` with `-j 6` on six cores,
+3 min 29 s) lost no run, and every sink met the sizing's targets of 1.2 % sigma and 4.0 % for
+|mean - 100| + 3 sigma at every corner:
+
+| corner | mean sigma of the four sinks (%) | worst sigma (%) | worst \|mean - 100\| + 3 sigma (%) |
+|---|---|---|---|
+| tt | 0.4895 | 0.5033 (sink 3) | 1.5315 (sink 4) |
+| ss_cold_low | 0.6219 | 0.6395 (sink 3) | 1.9460 (sink 4) |
+| fs_cold_low | 0.6027 | 0.6198 (sink 3) | 1.8835 (sink 4) |
+| ff_cold_high | 0.5763 | 0.5926 (sink 3) | 1.8096 (sink 4) |
+| ff_cold_low_rhigh | 0.6280 | 0.6457 (sink 3) | 1.9865 (sink 4) |
+
+Its lowest mean less five sigma, the figure of the goals, is 96.81 % (sink 3 at ff_cold_low_rhigh),
+and every sink's mean lies within 0.10 % of 100 %. The same seed on Magic's extraction of the same
+layout, before the netlist was merged (`taskset -c 2-7 make mc JOBS=6`, 10 min 24 s), read:
 
 | corner | mean sigma of the four sinks (%) | worst sigma (%) | worst \|mean - 100\| + 3 sigma (%) |
 |---|---|---|---|
@@ -168,9 +181,9 @@ run folders. Seed 18251 is used by no other run of the project. Its run of 2026-
 | ff_cold_high | 0.5931 | 0.6022 (sink 1) | 1.8201 (sink 1) |
 | ff_cold_low_rhigh | 0.6464 | 0.6564 (sink 1) | 1.9979 (sink 1) |
 
-Its lowest mean less five sigma, the figure of the goals, is 96.75 % (sink 1 at ff_cold_low_rhigh),
-and every sink's mean lies within 0.06 % of 100 %. On the extracted layout sink 1 is the worst at every
-corner. The earlier run on the schematic, with seed 40637 and before the layout folded the rows
+Its lowest mean less five sigma was 96.75 % (sink 1 at ff_cold_low_rhigh), and every sink's mean lay
+within 0.06 % of 100 %; there sink 1 was the worst at every corner, and on the merged netlist sink 3 is.
+The earlier run on the schematic, with seed 40637 and before the layout folded the rows
 (run mc-2 of docs/sizing.md, about 11 minutes on six cores), read as below. `make mc SCHEMATIC=1
 MC_MISMATCH_SEED=40637` runs the same command on today's schematic, whose folded rows draw other dice.
 
@@ -283,6 +296,51 @@ sheet resistances and are not simulated.
 The intent file lists the two rings with the area each guards, and the matched rows of the core pair
 and both mirrors, with their gates named by the block's nets.
 
+### The netlist that is signed off
+
+signoff/bias.toml simulates signoff's own extraction of the layout (capacitance only) with its
+parallel fingers merged: `make bias-cell` runs `signoff extract signoff/bias-magic.toml bias`, and
+extract/merge_parallel.py joins the 314 fingers into 61 kit instances, each with m and mult set to its
+count (docs/budget.md, The merged netlist). signoff's pex check holds that netlist to the schematic and
+to Magic's capacitance (3033 fF, all of it). A run of each bench takes a quarter to a fifth of its time on
+Magic's netlist, because ngspice expands every kit instance with all of the model's bins.
+
+The kit's threshold mismatch of an instance is divided by sqrt(l w mult), so the merged instance draws
+one offset with the spread of the mean of its fingers' offsets. The dice are other dice, so a Monte
+Carlo figure moves by its sampling error, not by a fixed amount. We compared the two netlists three
+ways (2026-12-26, both from the same layout):
+
+1. At the 14 corners without mismatch, `signoff sim signoff/dev_magic.toml supply compliance startup
+   current ripple --samples 0` (a scratch copy of signoff/bias.toml without the `extracted` line, not
+   in the repository, so that signoff extracts with Magic) against the same benches of signoff/bias.toml, joined by row, corner
+   and order in spec/values.csv. The largest change of each row:
+
+   | row | largest change | where |
+   |---|---|---|
+   | line_regulation | 0.018 % of the figure | ss_cold_low (0.454256 to 0.454175 %/V) |
+   | compliance | 0.017 % | fs_hot_high (0.0591898 to 0.0591796 %) |
+   | supply_current | 0.0013 % | sf_hot_high |
+   | corner_spread, sink_current_tt | 0.0011 %, 0 | sf_hot_high, tt |
+   | ripple (stretch) | 0.027 % | ff_hot_high (3.7311 to 3.73009 %) |
+   | release_margin_corners | 0.057 % | ss_cold_low (9.12833 to 9.13351 %) |
+   | startup, no_zero_state | 3e-5 and 1e-4 points | figures of about 1e-5 % and 100 % |
+
+2. `make mc` on the merged netlist with the seed of the recorded run on Magic's (18251, 300 samples at
+   the five Monte Carlo corners, 3 min 29 s on six cores): the mean sigma of the four sinks reads 2.8 %
+   lower at every corner (0.4895 against 0.5037 % at tt, 0.6280 against 0.6464 % at ff_cold_low_rhigh),
+   the worst sigma 0.6457 % (sink 3) against 0.6564 % (sink 1), the means lie within 0.10 % of 100 %
+   against 0.06 %, and the lowest mean less five sigma is 96.81 % against 96.75 %. The standard error of
+   a sigma from 300 samples is about 4 %, so two draws differ by about 6 % (one standard error of the
+   difference); a netlist that lost the mult would read sqrt(8) to sqrt(20) times as much.
+3. `make mc-startup` on the merged netlist with seed 70913 (4 min 57 s on six cores): 1500 of 1500
+   runs met row 4 and the release margin, no run was lost or needed the bench's retry, and the lowest
+   release margin is 5.07 % at ss_hot_low (5.06 % on Magic's netlist). The table is under Start-up
+   under mismatch.
+
+We hold the merged netlist to these tolerances against Magic's: 0.1 % of each figure at the corners
+(0.001 points for the start-up figures near 0 and 100 %), and 15 % of each sigma and 0.2 points of each
+mean over 300 samples. A figure at twice or half its value fails all of them.
+
 ### Rows after extraction
 
 The signoff run of 2026-12-26 on the extracted layout (capacitance only, two cores) met every binding
@@ -343,55 +401,6 @@ With the wider fingers the left column, not the sink, sets the NMOS region's hei
 needs both denser rows (buses over the diffusion, or wider fingers throughout) and a floorplan whose
 narrow cells share their column's width, for example a second channel. The row stays open in
 signoff/pending with the drawn block's figure.
-
-### Rows after extraction
-
-The signoff run of 2026-12-26 on the extracted layout (capacitance only, two cores) met every binding
-row except area. The Monte Carlo rows draw new dice on the extracted netlist, so their figures move
-by about a standard error from the schematic's.
-
-| row | schematic | extracted | limit |
-|---|---|---|---|
-| line_regulation | 0.534 %/V | 0.534 %/V | at most 3 %/V |
-| mismatch_out1 to out4, worst | 0.701 % | 0.756 % (out2) | at most 1.5 % |
-| ratio_band, lowest and highest edge | 97.80 and 102.01 % | 97.73 and 102.27 % | 95.5 to 104.5 % |
-| compliance | 0.106 % | 0.112 % | at most 2 % |
-| startup, worst | 0.000133 % | 0.0000915 % | at most 10 % |
-| no_zero_state | 99.9999 % | 100 % | at least 90 % |
-| supply_current | 18.59 uA | 18.60 uA | at most 35 uA |
-| sink_current_tt | 5.039 uA | 5.040 uA | 4.5 to 5.5 uA |
-| release_margin, lowest | 5.36 % | 5.17 % | at least 1.2 % |
-| release_margin_corners, lowest | 6.03 % | 5.70 % | at least 1.2 % |
-| area | none | 27708 um2 | at most 15000 um2 (missed) |
-| ripple (stretch, no limit) | 0.694 % | 8.71 % | none |
-
-The goals read 96.2 to 96.6 % for the mean less five sigma of the four sinks, over the 95 % that the
-plan aims for. Every binding row moved by less than 20 % of its schematic figure. The ripple stretch
-row, which has no limit, moved the most, from 0.443 to 5.80 % at tt. It comes from the wiring
-capacitance of the block's own nets, as three more `signoff sim ... ripple --corner tt` runs show
-(2026-12-26):
-
-| netlist | ripple at tt |
-|---|---|
-| schematic | 0.443 % |
-| schematic with the 59 extracted capacitances between the top level's nets (1777 fF), which a scratch script copied into its top subcircuit | 4.83 % |
-| schematic with only VDD's 8 coupling capacitances (213 fF, not VDD to VSS) added | 2.45 % |
-| extraction without VDD's coupling capacitances | 4.16 % |
-| extraction without the devices' junction areas | 5.63 % |
-| extraction | 5.80 % |
-
-About half comes from VDD's coupling into pbias, vpc, vcas, nbias and iref, mostly along the
-channel's neighbouring trunks, and most of the rest from the other nets' capacitance to VSS and to
-each other.
-
-### Area
-
-The block measures 200.8 by 138.0 um, 27708 um2 to the outer edge of its rings and pins, against
-15000 um2 for row 6. The sink alone is 108.8 by 98.6 um, for 1688 um2 of gate: each 2 um finger row
-carries six met2 buses below its diffusion, so a row of 2 um fingers is about 8 um tall. The row
-stays open in signoff/pending. The levers are wider fingers (the sink's rails as ten fingers of
-4/8 um in place of twenty of 2/8 um keep W and L and nearly halve the sink), and a second channel, so
-that the left column's narrow cells stop leaving half its width empty.
 
 ## Start-up under mismatch
 
@@ -505,7 +514,20 @@ points bisected on x (tests/bias_bench.py).
 sf_cold_low,ss_cold_low,ss_hot_low,ff_cold_low_rhigh,tt --samples 300 --seed 70913 --out
 build/mc_startup` on the extracted layout, and tests/startup_table.py writes the table below from that
 run's spec/values.csv and run folders; the sample numbers are signoff's. Seed 70913 is used by no other
-file of the project. Its run of 2026-12-26 (`taskset -c 2-7 make mc-startup JOBS=6`, 13 min 21 s) gave:
+file of the project. Its run of 2026-12-26 on the merged netlist that signoff/bias.toml now simulates
+(`taskset -c 2-7 make mc-startup JOBS=6`, 4 min 57 s) gave:
+
+| corner | samples | met row 4 and release margin | lost runs | worst start-up (%) | lowest zero state (%) | lowest release margin (%) |
+|---|---|---|---|---|---|---|
+| ff_cold_low_rhigh | 300 | 300 | 0 | 0.000170614 (709130070) | 99.9998 (709130014) | 10.0382 (709130273) |
+| sf_cold_low | 300 | 300 | 0 | 0.000146844 (709130260) | 99.9999 (709130004) | 6.37158 (709130273) |
+| ss_cold_low | 300 | 300 | 0 | 0.000172103 (709130031) | 99.9998 (709130031) | 7.66448 (709130273) |
+| ss_hot_low | 300 | 300 | 0 | 0.000102826 (709130298) | 99.9999 (709130004) | 5.07409 (709130273) |
+| tt | 300 | 300 | 0 | 0.000112 (709130129) | 99.9999 (709130001) | 9.68887 (709130273) |
+
+Every sample met row 4 and the release margin, no run was lost, and none needed the bench's retry.
+The same seed on Magic's extraction of the same layout, before the netlist was merged (13 min 21 s),
+gave:
 
 | corner | samples | met row 4 and release margin | lost runs | worst start-up (%) | lowest zero state (%) | lowest release margin (%) |
 |---|---|---|---|---|---|---|
@@ -515,9 +537,8 @@ file of the project. Its run of 2026-12-26 (`taskset -c 2-7 make mc-startup JOBS
 | ss_hot_low | 300 | 300 | 0 | 0.000103658 (709130034) | 99.9999 (709130002) | 5.06345 (709130291) |
 | tt | 300 | 300 | 0 | 0.000112869 (709130198) | 99.9999 (709130001) | 9.71382 (709130291) |
 
-Every sample met row 4 and the release margin, and no run was lost. One run of the 1500
-(ff_cold_low_rhigh sample 709130198) needed the bench's retry of the supply ramp with a 5 ns step, and
-gave its figures with it. The earlier run on the schematic, with seed 52817 and before the layout
+No run was lost there either. One run of the 1500 (ff_cold_low_rhigh sample 709130198) needed the
+bench's retry of the supply ramp with a 5 ns step, and gave its figures with it. The earlier run on the schematic, with seed 52817 and before the layout
 folded the rows (`make mc-startup SCHEMATIC=1 MC_STARTUP_SEED=52817` runs the same command on today's
 schematic, whose folded rows draw other dice), gave:
 

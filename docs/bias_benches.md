@@ -25,6 +25,31 @@ from the resistor model's second root (section The resistor's second root). With
 and ripple benches landed there on the test sizing once the rows of the block's layout were folded,
 which reorders the netlist.
 
+The hints do not shut the resistor's second root out. On Magic's extraction of the block with sink 1
+halved (the fault sink1_halved), the compliance bench's operating point at ss_cold_low_rlow landed
+there, with s2 at 1.53e8 V and the sinks at 0.29 and 0.58 uA, and the bench printed 0.270 % as that
+corner's compliance; the fault's pending row carried that figure. On the merged netlist that
+signoff/bias.toml simulates, the block with sink 1's cascode gate on out1 (the fault
+sink1_cascode_gate) landed there at ff_cold_low_rhigh, with s2 at 1.13e8 V. So each of the four benches
+now has two guards:
+
+- A diode of the testbench from s2 to the supply (IS = 1e-18 A) shuts that root out: s2 cannot rise
+  more than about 0.9 V above VDD without the diode carrying a milliampere. It carries under 1e-13 A
+  at the running state, at 110 C too. The mismatch bench also has a diode from VSS to s2; with that
+  one as well, the supply bench's operating point at fs_cold_low in signoff's HSPICE mode ended with
+  pbias at -0.69 V and 155 uA a sink, so these decks have the upper diode alone.
+- After every analysis the deck checks nbias, pbias, vcas, iref and s2, as the start-up bench does, and
+  a run whose probed nets go more than 0.3 V past either rail prints an `Error:` line, which voids it,
+  instead of its figures.
+
+With them, both runs above give the running state: 0.0575 % at ss_cold_low_rlow for the halved sink
+(the merged netlist gives the same), and 99.84 % on out1 at ff_cold_low_rhigh for the cascode gate
+(`signoff sim ... compliance --corner ...` in copies of the project with each fault's patch,
+2026-12-26). With the check alone, and no diode, the first run ended as `Error: the sweep of out1 left
+the rails` and the second made the fault entry sink1_cascode_gate miss, because its row then had a
+run without a value. The guards' effect on the clean block at the 14 corners is in the table under
+Checks of the testbenches.
+
 The current bench solves one operating point. idd_ua is the current through an ammeter between the
 supply source and the VDD pin, and iout_ua is the current into each output, both in uA. The sink
 currents return through VSS, so idd_ua holds only the block's own branches: the two core branches, M5
@@ -285,6 +310,24 @@ and dev_pct by 0.15 % (0.0685 to 0.0684 %).
 | iout_change_pct | 0.01 to 3 %, and the worst of the four frequencies | 0.310 % (at 10 MHz) |
 | out1 at 1 MHz against our own run, read in Python | within 2 % | 0.309 % from the Python reading |
 | every bench with bias missing, and with a bias of three ports | the run fails | fails |
+| current, supply, compliance and ripple with a rail bound on nbias that every run crosses | the run fails on its own error line | fails, "left the rails" |
+
+The diode on s2 and the rail check of the current, supply, compliance and ripple benches were compared
+with the decks before them at the 14 corners, in `signoff sim` runs of the four benches with
+`--samples 0` on both netlists of the block (2026-12-26; spec/values.csv of each pair joined by row,
+corner and order). The tolerance is 0.1 % of each figure. The largest change of each row:
+
+| row | Magic's netlist | the merged netlist |
+|---|---|---|
+| line_regulation | 0.018 % (ss_cold_low) | 0.030 % (tt, 0.359378 to 0.359269 %/V) |
+| compliance | 0.021 % (tt) | 0.026 % (ss_cold_low) |
+| supply_current | 0.0001 % | 0.0001 % |
+| corner_spread, sink_current_tt | 0.0003 %, 0.0002 % | 0.0003 %, 0.0002 % |
+| ripple (stretch) | 0.023 % (ff_cold_high) | 0.0004 % |
+
+No run of either netlist left the rails. A first diode with IS = 1e-14 A moved the currents at
+110 C by up to 0.011 % (its leakage grows to about 0.2 nA there), and the merged netlist's ripple at
+tt by 0.32 %, so the decks use 1e-18 A.
 
 The runs with low hints used to miss the 0.001-point check by a hair, because ngspice applies a
 `.nodeset` to the first point of a `uic` transient as well and the hinted supply ramp started off

@@ -142,6 +142,56 @@ with the CI run of the schematic on two others, 2026-12-26) took 22 min 32 s: 69
 652 s for the 11 fault entries, each of which re-extracts its own copy of the block. The schematic's
 rows took 638 s in the CI run beside it, so extraction with capacitance costs about 10 % more a run.
 
+## The merged netlist
+
+A run of any bias bench is mostly the loading of the netlist. ngspice expands each instance of the kit's
+nfet_01v8 or pfet_01v8 with all of the model's bins (48 .model cards for nfet_01v8), and Magic's
+extraction gives each of the block's 314 fingers (78 of them dummies) an instance of its own. Timed with
+`/usr/bin/time` on one core (2026-12-26): a deck of the header and one resistor loads in 0.27 s, decks
+of 80, 160 and 320 fingers of nfet_01v8 with mismatch in 0.74, 1.02 and 1.99 s, and in one mismatch run
+on Magic's extraction 2.09 s of its 2.3 s went before the dc sweep, which took 0.18 s. The start-up
+bench loads the netlist three times, because `alterparam` and `reset` expand it again for each of its
+three runs (1.95 and 1.77 s for the two resets at tt).
+
+So signoff/bias.toml now names a netlist of our own with `extracted =`, which the plan lists as the last
+lever (Budgets). `make bias-cell` runs `signoff extract signoff/bias-magic.toml bias` (signoff's own
+extraction, capacitance only; that configuration names no netlist of ours, because signoff extract reads
+the named one where there is one), and extract/merge_parallel.py joins the fingers of one model, W and L
+between the same four nets into one kit instance with m and mult set to their count: 314 fingers become
+61 instances. m multiplies the device in ngspice; the kit divides each instance's threshold mismatch by
+sqrt(l w mult), so one draw for the merged instance has the spread of the mean of the fingers' draws. The
+drain and source areas and perimeters are the fingers' means, each finger turned to its group's order
+first, so the totals are Magic's. Every capacitance is kept. signoff's pex check holds the netlist to the
+schematic (netgen: circuits match uniquely) and found 3033 fF of wiring in it, all of Magic's.
+tests/test_merge_parallel.py (20 cases) checks the merge and its refusals. A fault of the layout builds
+`make bias-layout` alone, because signoff extract refuses a layout that does not match its schematic.
+
+One run at tt on one core (`/usr/bin/time ngspice -b` in the run folders of the two `signoff sim`
+runs below, 2026-12-26):
+
+| bench | Magic's extraction | merged |
+|---|---|---|
+| current | 2.42 s | 0.64 s |
+| supply | 2.72 s | 0.59 s |
+| compliance | 3.30 s | 0.76 s |
+| startup | 5.99 s | 1.32 s |
+| ripple | 7.89 s | 1.42 s |
+| mismatch (ngspice alone) | 2.2 s | 0.5 s |
+
+The figures of the two netlists were compared in `signoff sim` runs of 2026-12-26 (docs/bias.md, The
+netlist that is signed off): at the 14 corners every figure of the current, supply, compliance, ripple
+and start-up benches agrees within 0.06 % of its value, or 0.0001 points for the start-up figures that
+lie near zero or 100 %, and the 300-sample runs of `make mc` and `make mc-startup` agree within their
+sampling error. The whole `make mc` took 3 min 29 s on six cores, against 10 min 24 s on Magic's
+extraction, and `make mc-startup` 4 min 57 s against 13 min 21 s.
+
+A first trial of a start-up deck that moves from run to run with `alter` instead of `alterparam` and
+`reset` took 4.33 s against 6.61 s at tt on Magic's extraction, with every printed figure equal. It is
+not in the bench. ngspice applies a `.nodeset` to the first point of a `uic` transient, so the hints of
+the false-root cases of tests/bias_bench.py are multiplied by `(mode != 0)` and vanish for the supply
+ramp; with one netlist for all three runs they stayed, and the hinted supply ramp left the rails. With
+the merged netlist a reset costs a fraction of a second.
+
 ## Generation time
 
 Generation time is measured outside CI with `make bench` (bench/generation.py). The script runs every
