@@ -22,9 +22,15 @@ bias: bias-cell
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-# Current, compliance, supply and start-up benches at every crossing of the ranges (not run in CI)
+# Current, supply, compliance and start-up benches of the extracted block at all 40 crossings, through
+# signoff/crossings.toml (not run in CI); make crossings JOBS=4
 crossings: bias-cell
-	python3 tests/crossings.py
+	python3 tests/crossings.py --check-config
+	corners=$$(python3 tests/crossings.py --corners) || exit 1; \
+	bash -c "set -o pipefail; signoff sim signoff/crossings.toml current supply compliance startup --corner $$corners \
+		--samples 0 --out build/crossings $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/crossings.sim.txt"; \
+	status=$$?; \
+	mv build/crossings.sim.txt build/crossings/sim.txt && python3 tests/crossings.py build/crossings && exit $$status
 
 # signoff sim of a bench on 300 Monte Carlo samples into build/OUT, on the extracted layout (on the
 # schematic with SCHEMATIC=1), then its table script; signoff
@@ -81,8 +87,9 @@ test:
 	python3 tests/sizing_test.py
 	python3 tests/bias_bench.py
 	python3 tests/mismatch_test.py
-	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py tests/test_mismatch_table.py tests/test_area.py tests/test_reduce_rc.py tests/test_merge_parallel.py
+	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py tests/test_mismatch_table.py tests/test_area.py tests/test_reduce_rc.py tests/test_merge_parallel.py tests/test_crossings.py
 	python3 tests/crossings.py --self-test
+	python3 tests/crossings.py --check-config
 	$(MAKE) cells
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTEST) -q tests/test_rings_dummies.py
 	$(MAKE) check-rings

@@ -1,54 +1,46 @@
 #!/usr/bin/env python3
-"""Runs the bias block's current, supply, compliance and start-up benches at every crossing of the specification's ranges."""
+"""The bias block at every crossing of the specification's ranges: signoff/crossings.toml and the table of its run."""
 
 import argparse
-import concurrent.futures
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import time
 import tomllib
 from dataclasses import dataclass, field
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCHEMATIC = os.path.join(ROOT, "build", "bias", "bias.spice")
-LIMITS = os.path.join(ROOT, "signoff", "bias.limits.toml")
-OWN_ROWS = os.path.join(ROOT, "signoff", "bias.toml")
-CASES = os.path.join(ROOT, "tests", "cases")
-BASE = os.path.join(ROOT, "build", "crossings")
+TESTS = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(TESTS)
+CASES = os.path.join(TESTS, "cases")
+CONFIG = os.path.join(ROOT, "signoff", "crossings.toml")
+RUN = os.path.join(ROOT, "build", "crossings")
+WRITE_COMMAND = "python3 tests/crossings.py --write-config"
 
+sys.path.insert(0, TESTS)
 sys.path.insert(0, CASES)
 import startup_post  # noqa: E402
 from bench_post import PostError  # noqa: E402
+from run_values import TableError, value_lines  # noqa: E402
 
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
-FIGURES = {
+BENCHES = ["current", "supply", "compliance", "startup"]
+PREFIX = "x_"
+
+# lines that each deck prints in one run
+PRINTED = {
     "current": {"idd_ua": 1, "iout_ua": 4},
     "supply": {"line_pct_per_v": 4},
     "compliance": {"dev_pct": 4},
-    "startup": {"err_20us_pct": 4, "zero_state_pct": 4, "anchor_ua": 4, "release_margin_pct": 1},
+    "startup": {"anchor_ua": 4, "release_margin_pct": 1, "err_20us_pct": 4, "zero_state_pct": 4},
 }
-DESIGN_CURRENT_UA = 5.0
 
-# Design rule for the start-up threshold, in % of I_final. The rule and the floor of our own row
-# release_margin are reported at every crossing but fail none, because the row is a Monte Carlo row at the
-# start-up corners and the rule is not a row at all.
-RELEASE_MARGIN_CEILING_PCT = 50.0
+# Design rule for the start-up threshold, in % of I_final. It is reported with the floor of our own row
+# release_margin and gates nothing, because that row is a Monte Carlo row at the start-up corners.
+RELEASE_CEILING_PCT = 50.0
 
-# A run that takes this long has hung; it counts as a failed run, never as a pass
-HANG_GUARD_S = 1800
 
-# Lines that void a run. The gmin stepping warning is left out on purpose, because ngspice falls back
-# to true gmin stepping after it and the operating point is still good.
-FATAL = re.compile(
-    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
-    r"^\s*undefined parameter|unable to open|too (few|many) parameters for subcircuit|"
-    r"is not a valid .* line, ignored|failed!",
-    re.I | re.M,
-)
+class SetupError(Exception):
+    pass
 
 
 @dataclass(frozen=True)
@@ -57,309 +49,497 @@ class Crossing:
     process: str
     vdd: float
     temp: float
-    temp_name: str
     passives: str
 
 
 @dataclass(frozen=True)
-class Run:
-    bench: str
+class Row:
     name: str
-    process: str
-    vdd: float
-    temp: float
-    passives: str
+    bench: str
+    figure: str
+    low: float
+    high: float
+    unit: str
+    at: tuple
+    stretch: bool
 
 
 @dataclass
-class Outcome:
-    values: dict = field(default_factory=dict)
-    error: str = ""
-    seconds: float = 0.0
+class Result:
+    crossing: Crossing
+    worst: dict = field(default_factory=dict)
+    missed: list = field(default_factory=list)
+    stretch_missed: list = field(default_factory=list)
+    failed: list = field(default_factory=list)
+    ratios: list = field(default_factory=list)
+    anchor_miss: str = ""
+    margin: float = None
 
 
-class SetupError(Exception):
-    pass
+# specification
+
+def signoff_dir():
+    return os.environ.get("TONMIR_SIGNOFF_DIR") or os.path.join(ROOT, "signoff")
+
+
+def load(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as err:
+        raise SetupError(f"{path}: {err.strerror}") from None
+    except tomllib.TOMLDecodeError as err:
+        raise SetupError(f"{path}: {err}") from None
+
+
+def lock_and_own():
+    folder = signoff_dir()
+    return load(os.path.join(folder, "bias.limits.toml")), load(os.path.join(folder, "bias.toml"))
+
+
+def crossings_of(lock):
+    corners = lock.get("corner", [])
+    if not corners:
+        raise SetupError("the limits hold no [[corner]]")
+    for corner in corners:
+        if corner.get("res") != corner.get("cap"):
+            raise SetupError(f"corner {corner['name']} does not pair res and cap")
+
+    supplies = sorted({float(corner["vdd"]) for corner in corners})
+    temperatures = sorted({float(corner["temp"]) for corner in corners})
+    passives = sorted({corner["res"] for corner in corners if "res" in corner})
+    processes = [process for process in PROCESSES if any(corner["process"] == process for corner in corners)]
+    if len(supplies) < 2 or len(temperatures) < 2 or not passives:
+        raise SetupError("the locked corners span no range of supply, temperature or passives")
+
+    found = []
+    for process in processes:
+        for temp, temp_word in [(temperatures[0], "cold"), (temperatures[-1], "hot")]:
+            for vdd, vdd_word in [(supplies[0], "low"), (supplies[-1], "high")]:
+                for level in passives:
+                    name = f"{PREFIX}{process}_{temp_word}_{vdd_word}_r{level}"
+                    found.append(Crossing(name, process, vdd, temp, level))
+
+    locked = {corner["name"] for corner in corners}
+    clashes = sorted(locked & {crossing.name for crossing in found})
+    if clashes:
+        raise SetupError(f"crossing names clash with locked corners: {', '.join(clashes)}")
+    return found
 
 
 def number(value):
     return f"{value:g}"
 
 
-def load_limits():
-    with open(LIMITS, "rb") as handle:
-        lock = tomllib.load(handle)
-    corners = lock.get("corner", [])
-    if not corners:
-        raise SetupError(f"no [[corner]] in {LIMITS}")
+def rows_of(lock):
+    """The binding rows on the four benches, and the stretch rows with a limit.
 
-    # ranges of the lock's corners
-    supplies = sorted({float(corner["vdd"]) for corner in corners})
-    temperatures = sorted({float(corner["temp"]) for corner in corners})
-    passives = sorted({corner["res"] for corner in corners if "res" in corner})
-    for corner in corners:
-        if corner.get("res") != corner.get("cap"):
-            raise SetupError(f"corner {corner['name']} does not pair res and cap")
-    processes = [process for process in PROCESSES if any(corner["process"] == process for corner in corners)]
-
-    # The rows on our four benches. Monte Carlo rows need samples, and a row held to named corners
-    # (sink_current_tt in signoff/bias.toml, at tt and 27 C only) has no meaning at a crossing, so
-    # neither kind is judged here. Stretch rows are judged and printed but gate nothing.
-    rows = []
-    stretch = []
-    for row in lock.get("spec", []):
-        bench = row.get("figure", "").split(".")[0]
-        if bench not in FIGURES or "samples" in row or "corners" in row:
+    Monte Carlo rows need samples and a row held to named corners means nothing at a crossing, so
+    neither kind is judged.
+    """
+    binding, stretch = [], []
+    for spec in lock.get("spec", []):
+        bench, _, figure = spec.get("figure", "").partition(".")
+        if bench not in BENCHES or "samples" in spec or "corners" in spec:
             continue
-        if row.get("stretch"):
-            if "min" in row or "max" in row:
-                stretch.append(row)
-            continue
-        if "min" not in row and "max" not in row:
-            raise SetupError(f"row {row['name']} has no limit")
-        rows.append(row)
-    if not rows:
-        raise SetupError(f"no row of {LIMITS} reads the current, supply, compliance or startup bench")
+        if figure not in PRINTED[bench]:
+            raise SetupError(f"row {spec['name']} reads {spec['figure']}, which the {bench} deck does not print")
+        if "min" not in spec and "max" not in spec:
+            if spec.get("stretch"):
+                continue
+            raise SetupError(f"row {spec['name']} has no limit")
+        at = spec.get("at", {})
+        if set(at) - {"vdd"} or isinstance(at.get("vdd"), list):
+            raise SetupError(f"row {spec['name']} sweeps {at}, which is not handled")
+        row = Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                  tuple(at.items()), bool(spec.get("stretch")))
+        (stretch if row.stretch else binding).append(row)
+    if not binding:
+        raise SetupError("no binding row reads the current, supply, compliance or startup bench")
 
-    # a row's at = {vdd = ...} fixes the supply of its bench at every corner
-    fixed = {}
-    for row in rows + stretch:
-        bench = row["figure"].split(".")[0]
-        at = row.get("at", {})
-        if set(at) - {"vdd"}:
-            raise SetupError(f"row {row['name']} sweeps {', '.join(sorted(set(at) - {'vdd'}))}, which is not handled")
-        if "vdd" not in at:
-            continue
-        vdd = at["vdd"]
-        if isinstance(vdd, list):
-            if len(vdd) != 1:
-                raise SetupError(f"row {row['name']} asks for several supplies")
-            vdd = vdd[0]
-        if fixed.get(bench, float(vdd)) != float(vdd):
-            raise SetupError(f"the rows of bench {bench} ask for different supplies")
-        fixed[bench] = float(vdd)
-
-    return processes, (supplies[0], supplies[-1]), (temperatures[0], temperatures[-1]), passives, rows, stretch, fixed
+    # one run of each bench serves every row on it
+    conditions = {}
+    for row in binding + stretch:
+        if conditions.setdefault(row.bench, row.at) != row.at:
+            raise SetupError(f"the rows of bench {row.bench} ask for different conditions")
+    return binding, stretch
 
 
-def release_floor():
-    """The floor of our own row release_margin in signoff/bias.toml, in % of I_final."""
-    with open(OWN_ROWS, "rb") as handle:
-        own = tomllib.load(handle)
-    found = [row for row in own.get("spec", []) if row.get("name") == "release_margin"]
+def release_floor(own):
+    found = [spec for spec in own.get("spec", []) if spec.get("name") == "release_margin"]
     if len(found) != 1 or found[0].get("figure") != "startup.release_margin_pct" or "min" not in found[0]:
-        raise SetupError(f"no row release_margin with a min on startup.release_margin_pct in {OWN_ROWS}")
+        raise SetupError("signoff/bias.toml has no row release_margin with a min on startup.release_margin_pct")
     return float(found[0]["min"])
 
 
-def crossings_of(processes, supplies, temperatures, passives):
-    result = []
-    for process in processes:
-        for temp, temp_word in zip(temperatures, ["cold", "hot"]):
-            for vdd, vdd_word in zip(supplies, ["low", "high"]):
-                for level in passives:
-                    name = f"{process}_{temp_word}_{vdd_word}_r{level}"
-                    result.append(Crossing(name, process, vdd, temp, temp_word, level))
-    return result
+# configuration
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise SetupError(f"cannot write {value!r} as TOML")
 
 
-def runs_of(crossing, fixed):
-    """The run of each bench that a crossing is judged on."""
-    runs = {}
-    for bench in FIGURES:
-        # Signoff judges a row with at = {vdd = 1.8} at that supply with each corner's process,
-        # temperature and passives, so we do the same at each crossing. The low and high supply
-        # crossings then share the one run.
-        if bench in fixed:
-            vdd = fixed[bench]
-            name = f"{crossing.process}_{crossing.temp_name}_r{crossing.passives}_vdd_{number(vdd)}"
-        else:
-            vdd = crossing.vdd
-            name = crossing.name
-        runs[bench] = Run(bench, name, crossing.process, vdd, crossing.temp, crossing.passives)
-    return runs
+def table_lines(header, entry):
+    lines = [header]
+    for key, value in entry.items():
+        if isinstance(value, dict):
+            raise SetupError(f"cannot copy the nested table {key} of {header}")
+        lines.append(f"{key} = {toml_value(value)}")
+    return lines
 
 
-def header(run, pdk):
-    """Model cards for a process and passives corner, the temperature and the vdd parameter.
-
-    We write the header the way signoff writes it for a sky130 corner: the cards of the kit's
-    combined library for the process, with the res and cap files of the passives corner in place
-    of the nominal ones, which the library itself pairs with tt only.
-    """
-    combined = os.path.join(pdk, "sky130A", "libs.tech", "combined")
-    level = run.passives
-    files = [
-        f"continuous/parameters_fet_{run.process}.spice",
-        f"continuous/parameters_res_{level}.spice",
-        f"continuous/parameters_cap_{level}.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        f"corners/{run.process}.spice",
-        f"corners/{run.process}/specialized_cells.spice",
-        f"rescap/res_{level}__cap_{level}.spice",
-        f"rescap/res_{level}__cap_{level}__lin.spice",
-    ]
-    paths = [os.path.join(combined, name) for name in files]
-    missing = [path for path in paths if not os.path.isfile(path)]
+def config_text(lock, own):
+    """The text of signoff/crossings.toml."""
+    crossings = crossings_of(lock)
+    benches = {entry.get("name"): entry for entry in own.get("bench", [])}
+    missing = [name for name in BENCHES if name not in benches]
     if missing:
-        raise SetupError(f"missing model file {missing[0]}")
+        raise SetupError(f"signoff/bias.toml defines no bench {', '.join(missing)}")
+    if "library" not in own or not own.get("cell"):
+        raise SetupError("signoff/bias.toml has no [library] or [[cell]]")
 
-    lines = [f".param {name}={value}" for name, value in [
-        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1),
-    ]]
-    lines += [f".include {path}" for path in paths]
-    lines += [".option seed=1", f".temp {number(run.temp)}", f".param vdd={number(run.vdd)}"]
-    return "\n".join(lines) + "\n"
+    lines = [
+        f"# Generated by `{WRITE_COMMAND}` from signoff/bias.limits.toml and",
+        "# signoff/bias.toml. Do not edit it, but write it again with that command.",
+        "# The bias block at every crossing of the specification's ranges, for make crossings",
+        'include = "signoff/bias.limits.toml"',
+        "",
+    ]
+    lines += table_lines("[library]", own["library"])
+    lines += ["", "# The block as signoff/bias.toml names it"]
+    for cell in own["cell"]:
+        lines += table_lines("[[cell]]", cell) + [""]
+
+    lines += [
+        "# The benches of signoff/bias.toml. The start-up bench has no post script here, because that",
+        "# script needs the sizing's prediction at a locked corner; tests/crossings.py holds its anchor",
+        "# to the current bench at the same crossing instead.",
+    ]
+    for name in BENCHES:
+        entry = {key: value for key, value in benches[name].items() if key != "post"}
+        lines += table_lines("[[bench]]", entry) + [""]
+
+    supplies = sorted({crossing.vdd for crossing in crossings})
+    temperatures = sorted({crossing.temp for crossing in crossings})
+    processes = dict.fromkeys(crossing.process for crossing in crossings)
+    lines.append(
+        f"# {len(crossings)} crossings: {', '.join(processes)} at {' and '.join(map(number, supplies))} V, "
+        f"{' and '.join(map(number, temperatures))} C, res and cap both high or both low"
+    )
+    for crossing in crossings:
+        # the lock's own values, so that 1.62 stays a float and -40 an integer
+        vdd = next(corner["vdd"] for corner in lock["corner"] if float(corner["vdd"]) == crossing.vdd)
+        temp = next(corner["temp"] for corner in lock["corner"] if float(corner["temp"]) == crossing.temp)
+        entry = {"name": crossing.name, "process": crossing.process, "vdd": vdd, "temp": temp,
+                 "res": crossing.passives, "cap": crossing.passives}
+        lines += table_lines("[[corner]]", entry) + [""]
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
-# ngspice settings of a signoff run on sky130, HSPICE mode included
-SPICEINIT = "\n".join([
-    "set num_threads=1",
-    "set ng_nomodcheck",
-    "set norefvalue",
-    "set numdgt=10",
-    "set ngbehavior=hsa",
-]) + "\n"
+def write_config(path):
+    text = config_text(*lock_and_own())
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"crossings: wrote {path}")
+    return 0
 
 
-def simulate(run, deck, cells, pdk):
-    folder = os.path.join(BASE, run.bench, run.name)
-    started = time.monotonic()
+def check_config(path):
+    text = config_text(*lock_and_own())
     try:
-        os.makedirs(folder)
-        title, body = deck.split("\n", 1)
-        with open(os.path.join(folder, "cells.spice"), "w") as handle:
-            handle.write(cells)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
-        with open(os.path.join(folder, "run.sp"), "w") as handle:
-            handle.write(f"{title}\n{header(run, pdk)}.include cells.spice\n{body}")
-    except (OSError, SetupError) as err:
-        return Outcome(error=f"not written ({err})")
-
-    environment = os.environ | {"SPICE_USERINIT_DIR": folder, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-            errors="replace", timeout=HANG_GUARD_S,
-        )
-    except FileNotFoundError:
-        return Outcome(error="ngspice not found")
-    except subprocess.TimeoutExpired:
-        return Outcome(error=f"hung, stopped after {HANG_GUARD_S} s", seconds=time.monotonic() - started)
-    seconds = time.monotonic() - started
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
-
-    fatal = FATAL.search(log)
-    if fatal:
-        line = log[log.rfind("\n", 0, fatal.start()) + 1:].split("\n", 1)[0].strip()
-        return Outcome(error=f"stopped ({line[:160]})", seconds=seconds)
-    if result.returncode != 0:
-        return Outcome(error=f"ngspice exit {result.returncode}", seconds=seconds)
-
-    # every figure line must be there, each with one finite number
-    values = {}
-    for name, count in FIGURES[run.bench].items():
-        found = re.findall(rf"^{name} = (.*)$", log, re.M)
-        if len(found) != count:
-            return Outcome(error=f"{len(found)} {name} lines instead of {count}", seconds=seconds)
-        try:
-            parsed = [float(text.strip()) for text in found]
-        except ValueError:
-            return Outcome(error=f"unparsed {name} in {found}", seconds=seconds)
-        if not all(math.isfinite(value) for value in parsed):
-            return Outcome(error=f"{name} is {found}", seconds=seconds)
-        values[name] = parsed
-    return Outcome(values=values, seconds=seconds)
+        with open(path) as handle:
+            committed = handle.read()
+    except OSError as err:
+        print(f"crossings: cannot read {path} ({err.strerror}); run {WRITE_COMMAND}")
+        return 1
+    if committed == text:
+        print(f"crossings: {path} is up to date")
+        return 0
+    old, new = committed.splitlines(), text.splitlines()
+    line = next((index for index, (a, b) in enumerate(zip(old, new)) if a != b), min(len(old), len(new)))
+    print(f"crossings: {path} differs from the generator's output at line {line + 1}; run {WRITE_COMMAND}")
+    return 1
 
 
-def hold_anchor(startup_run, startup, current_run, current):
-    """Holds the forced start's currents to the sink current of the current run at the same corner.
+# run folders
 
-    Returns the four ratios and an empty error, or no ratios and the reason the start-up run failed.
+def suffixes(row):
+    """The where of values.csv and the run folder's name, past the corner's name.
+
+    signoff runs a row with at = {vdd = 1.8} at that supply with each corner's process, temperature and
+    passives, so the supply and compliance runs of the low and high supply crossings are the same.
     """
-    corner = (startup_run.process, startup_run.vdd, startup_run.temp, startup_run.passives)
-    if (current_run.process, current_run.vdd, current_run.temp, current_run.passives) != corner:
-        return [], "anchor not checked, the current bench ran at another corner"
-    if current.error:
-        return [], "anchor not checked, the current run failed"
-    anchors = startup.values.get("anchor_ua")
-    sinks = current.values.get("iout_ua")
-    if not anchors or not sinks:
-        return [], "anchor not checked, anchor_ua or iout_ua is missing"
+    where = "".join(f" {key}={value}" for key, value in row.at)
+    folder = "".join(f"_{key}_{value}" for key, value in row.at)
+    return where, folder
 
-    # A crossing has no mismatch, so the four sinks agree and one reference serves them all, as the
-    # sizing's single prediction does under signoff.
-    reference = sum(sinks) / len(sinks)
-    if not reference > 0:
-        return [], f"anchor not checked, the sinks carry {reference:g} uA"
+
+def printed_lines(folder, bench):
+    """Every figure line that a run's deck printed, as {name: [values]}, or raises TableError."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isdir(folder):
+        raise TableError(f"no run folder {folder}")
     try:
-        return startup_post.check(anchors, reference), ""
-    except PostError as err:
-        return [], f"anchor outside the window: {err}"
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as err:
+        raise TableError(f"{path}: {err.strerror}") from None
 
+    found = {}
+    for name, count in PRINTED[bench].items():
+        lines = re.findall(rf"^{name} = (.*)$", text, re.M)
+        if len(lines) != count:
+            raise TableError(f"{path}: {len(lines)} {name} lines where the deck prints {count}")
+        values = []
+        for line in lines:
+            try:
+                value = float(line.strip())
+            except ValueError:
+                raise TableError(f"{path}: unparsed {name} line {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}: {name} is {line.strip()}")
+            values.append(value)
+        found[name] = values
+    return found
+
+
+def same(values, printed):
+    """Whether values.csv holds exactly the values that the deck printed, repeats aside."""
+    def close(a, b):
+        return math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-15)
+    return all(any(close(a, b) for b in printed) for a in values) and all(any(close(a, b) for a in values) for b in printed)
+
+
+# judgement
 
 def excess(row, value):
-    """How far a value lies past the row's limit, in its unit: positive is a miss."""
-    low, high = row.get("min"), row.get("max")
+    """How far a value lies past the row's limit, in its unit; positive is a miss."""
     return max(
-        low - value if low is not None else -math.inf,
-        value - high if high is not None else -math.inf,
+        row.low - value if row.low is not None else -math.inf,
+        value - row.high if row.high is not None else -math.inf,
     )
 
 
 def judge(row, values):
-    """The worst value of a row's figure and whether it misses the limit."""
+    """The worst value and whether it misses; a lone max is not met by a negative value."""
     worst = max(values, key=lambda value: excess(row, value))
-    # signoff's rule: a lone max is not met by a negative figure
-    negative = "min" not in row and min(values) < 0
-    return worst, excess(row, worst) > 0 or negative
+    return worst, excess(row, worst) > 0 or (row.low is None and min(values) < 0)
+
+
+def hold_anchor(anchors, sinks):
+    """The forced start's currents against the mean sink current of the current bench at the same crossing.
+
+    A crossing has no mismatch, so the four sinks agree and their mean serves each of them, as the sizing's
+    one prediction does under signoff. Returns the ratios, or raises PostError.
+    """
+    reference = sum(sinks) / len(sinks) if sinks else 0.0
+    if not reference > 0:
+        raise PostError(f"the sinks of the current bench carry {reference:g} uA")
+    return startup_post.check(anchors, reference)
 
 
 def limit_text(row):
     parts = []
-    if "min" in row:
-        parts.append(f"at least {number(row['min'])}")
-    if "max" in row:
-        parts.append(f"at most {number(row['max'])}")
-    return ", ".join(parts) + f" {row.get('unit', '')}".rstrip()
+    if row.low is not None:
+        parts.append(f"at least {number(row.low)}")
+    if row.high is not None:
+        parts.append(f"at most {number(row.high)}")
+    return ", ".join(parts) + f" {row.unit}".rstrip()
 
+
+def judge_run(run, crossings, binding, stretch):
+    values = {}
+    for _, row, where, value in value_lines(os.path.join(run, "spec", "values.csv")):
+        values.setdefault((row, where), []).append(value)
+
+    # values.csv must hold nothing of our rows outside the crossings, or it is another run
+    rows = binding + stretch
+    wanted = {(row.name, crossing.name + suffixes(row)[0]) for row in rows for crossing in crossings}
+    names = {row.name for row in rows}
+    stray = sorted(key for key in values if key[0] in names and key not in wanted)
+    if stray:
+        raise TableError(f"{run}: values.csv holds {stray[0][0]} at {stray[0][1]!r}, which is no crossing")
+
+    results = []
+    for crossing in crossings:
+        result = Result(crossing)
+
+        # figure lines of each run
+        printed = {}
+        for bench in BENCHES:
+            on_bench = [row for row in rows if row.bench == bench]
+            folder = os.path.join(run, "spec", bench, crossing.name + (suffixes(on_bench[0])[1] if on_bench else ""))
+            try:
+                printed[bench] = printed_lines(folder, bench)
+            except TableError as err:
+                result.failed.append(str(err))
+
+        # rows, on the values that signoff judged
+        for row in rows:
+            where = crossing.name + suffixes(row)[0]
+            found = values.get((row.name, where))
+            if not found:
+                result.failed.append(f"{row.name}: signoff gave no value at {where}")
+                continue
+            if row.bench in printed and not same(found, printed[row.bench][row.figure]):
+                result.failed.append(f"{row.name}: values.csv and the run's {row.figure} lines disagree at {where}")
+                continue
+            result.worst[row.name], missed = judge(row, found)
+            if missed:
+                (result.stretch_missed if row.stretch else result.missed).append(row.name)
+
+        # anchor and release margin
+        if "startup" in printed and "current" in printed:
+            try:
+                result.ratios = hold_anchor(printed["startup"]["anchor_ua"], printed["current"]["iout_ua"])
+            except PostError as err:
+                result.anchor_miss = str(err)
+                result.missed.append("anchor")
+        if "startup" in printed:
+            result.margin = printed["startup"]["release_margin_pct"][0]
+        results.append(result)
+    return results
+
+
+# table
+
+def cell(value):
+    return "-" if value is None else f"{value:.6g}"
+
+
+def off_one(ratio):
+    return abs(math.log(ratio))
+
+
+def crossing_lines(results, rows):
+    heads = ["crossing", *(f"{row.name} ({row.unit})" for row in rows), "anchor ratio", "release margin (%)",
+             "missed", "stretch missed"]
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    for result in results:
+        ratio = max(result.ratios, key=off_one) if result.ratios else None
+        missed = result.missed + ["no value"] * bool(result.failed)
+        line = [result.crossing.name, *(cell(result.worst.get(row.name)) for row in rows), cell(ratio),
+                cell(result.margin), ", ".join(missed) or "none", ", ".join(result.stretch_missed) or "none"]
+        lines.append("| " + " | ".join(line) + " |")
+    return lines
+
+
+def summary_lines(results, rows, floor):
+    """The worst of each row over the crossings, and how many crossings meet it."""
+    total = len(results)
+    lines = ["| row | limit | worst | crossing | met | missed | no value |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        judged = [(result.worst[row.name], result.crossing.name) for result in results if row.name in result.worst]
+        missed = sum(row.name in result.missed + result.stretch_missed for result in results)
+        if judged:
+            worst, where = max(judged, key=lambda pair: excess(row, pair[0]))
+            figure = f"{worst:.6g} {row.unit}"
+        else:
+            figure, where = "-", "-"
+        lines.append(f"| {row.name}{' (stretch)' * row.stretch} | {limit_text(row)} | {figure} | {where} "
+                     f"| {len(judged) - missed} of {total} | {missed} | {total - len(judged)} |")
+
+    low, high = startup_post.WINDOW
+    held = [(ratio, result.crossing.name) for result in results for ratio in result.ratios]
+    met = sum(bool(result.ratios) for result in results)
+    missed = sum(bool(result.anchor_miss) for result in results)
+    worst, where = max(held, key=lambda pair: off_one(pair[0])) if held else (None, "-")
+    lines.append(f"| anchor ratio | {number(low)} to {number(high)} | {cell(worst)} | {where} | {met} of {total} "
+                 f"| {missed} | {total - met - missed} |")
+
+    margins = [(result.margin, result.crossing.name) for result in results if result.margin is not None]
+    for title, limit, pick, inside in [
+        ("release margin, lowest", f"at least {number(floor)} %", min, lambda margin: margin >= floor),
+        ("release margin, highest", f"at most {number(RELEASE_CEILING_PCT)} %", max,
+         lambda margin: margin <= RELEASE_CEILING_PCT),
+    ]:
+        worst, where = pick(margins) if margins else (None, "-")
+        met = sum(inside(margin) for margin, _ in margins)
+        lines.append(f"| {title} (reported) | {limit} | {cell(worst)}{' %' * bool(margins)} | {where} "
+                     f"| {met} of {total} | {len(margins) - met} | {total - len(margins)} |")
+    return lines
+
+
+def miss_lines(results, rows, floor):
+    notes = []
+    for result in results:
+        name = result.crossing.name
+        for row in rows:
+            if row.name in result.missed + result.stretch_missed:
+                gate = ", stretch, gates nothing" if row.stretch else ""
+                notes.append(f"- {name}: {row.name} {result.worst[row.name]:.6g} {row.unit} ({limit_text(row)}{gate})")
+        if result.anchor_miss:
+            notes.append(f"- {name}: anchor {result.anchor_miss}")
+        notes += [f"- {name}: {reason}" for reason in result.failed]
+        if result.margin is None:
+            continue
+        if result.margin == 0:
+            # the deck prints 0 when x never crossed VDD/2 in the forced-down sweep
+            notes.append(f"- {name}: the start-up never turned on in the forced-down sweep (reported)")
+        elif result.margin < floor:
+            notes.append(f"- {name}: release margin {result.margin:.6g} %, under the {number(floor)} % floor (reported)")
+        elif result.margin > RELEASE_CEILING_PCT:
+            notes.append(f"- {name}: release margin {result.margin:.6g} %, over the "
+                         f"{number(RELEASE_CEILING_PCT)} % ceiling (reported)")
+    return notes
+
+
+def table(run):
+    lock, own = lock_and_own()
+    crossings = crossings_of(lock)
+    binding, stretch = rows_of(lock)
+    floor = release_floor(own)
+    results = judge_run(run, crossings, binding, stretch)
+
+    rows = binding + stretch
+    summary = summary_lines(results, rows, floor)
+    notes = miss_lines(results, rows, floor) or ["No crossing missed a row, and every run gave its values."]
+    with open(os.path.join(run, "table.md"), "w") as handle:
+        handle.write("\n".join(crossing_lines(results, rows) + [""] + summary + [""] + notes) + "\n")
+    print("\n".join(summary + [""] + notes))
+    print(f"\nfull table in {os.path.join(run, 'table.md')}")
+
+    failing = [result for result in results if result.missed or result.failed]
+    if failing:
+        print(f"crossings: {len(failing)} of {len(results)} crossings miss a row or lack a value")
+        return 1
+    print(f"crossings: every one of the {len(results)} crossings meets every row")
+    return 0
+
+
+# self-test
 
 def self_test():
     """Cases of the anchor window around a 5 uA crossing, each just inside or just past an edge."""
-    startup_run = Run("startup", "tt_cold_low_rhigh", "tt", 1.62, -40.0, "high")
-    current_run = Run("current", "tt_cold_low_rhigh", "tt", 1.62, -40.0, "high")
-    other_run = Run("current", "tt_cold_high_rhigh", "tt", 1.98, -40.0, "high")
-    sinks = Outcome(values={"idd_ua": [11.0], "iout_ua": [5.0] * 4})
     low, high = startup_post.WINDOW
-
-    def anchored(*values):
-        return Outcome(values={"anchor_ua": list(values)})
-
+    sinks = [5.0] * 4
     cases = [
-        ("on the reference", anchored(5.0, 5.0, 5.0, 5.0), current_run, sinks, True),
-        ("on the low edge", anchored(5.0 * low, 5.0, 5.0, 5.0), current_run, sinks, True),
-        ("on the high edge", anchored(5.0, 5.0, 5.0, 5.0 * high), current_run, sinks, True),
-        ("just under the low edge", anchored(5.0, 5.0 * low * 0.999, 5.0, 5.0), current_run, sinks, False),
-        ("just over the high edge", anchored(5.0, 5.0, 5.0 * high * 1.001, 5.0), current_run, sinks, False),
-        ("no anchor", Outcome(values={}), current_run, sinks, False),
-        ("current run failed", anchored(5.0, 5.0, 5.0, 5.0), current_run, Outcome(error="ngspice exit 1"), False),
-        ("no sink current", anchored(5.0, 5.0, 5.0, 5.0), current_run, Outcome(values={"iout_ua": [0.0] * 4}), False),
-        ("current at another supply", anchored(5.0, 5.0, 5.0, 5.0), other_run, sinks, False),
+        ("on the reference", [5.0] * 4, sinks, True),
+        ("on the low edge", [5.0 * low, 5.0, 5.0, 5.0], sinks, True),
+        ("on the high edge", [5.0, 5.0, 5.0, 5.0 * high], sinks, True),
+        ("just under the low edge", [5.0, 5.0 * low * 0.999, 5.0, 5.0], sinks, False),
+        ("just over the high edge", [5.0, 5.0, 5.0 * high * 1.001, 5.0], sinks, False),
+        ("no anchor", [], sinks, False),
+        ("no sink current", [5.0] * 4, [0.0] * 4, False),
+        ("no sinks", [5.0] * 4, [], False),
     ]
     wrong = 0
-    for title, startup, run, current, passes in cases:
-        found, error = hold_anchor(startup_run, startup, run, current)
-        if passes != (not error) or passes != bool(found):
+    for title, anchors, currents, passes in cases:
+        try:
+            hold_anchor(anchors, currents)
+            held = True
+        except PostError:
+            held = False
+        if held != passes:
             wrong += 1
-            print(f"self-test: {title}: {'refused' if error else 'passed'} ({error or found})")
+            print(f"self-test: {title}: {'held' if held else 'refused'}")
     if wrong:
         print(f"crossings self-test: {wrong} of {len(cases)} cases wrong")
         return 1
@@ -369,193 +549,29 @@ def self_test():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
-    parser.add_argument("--self-test", action="store_true", help="test the anchor window and stop, no ngspice")
+    parser.add_argument("run", nargs="?", default=RUN, help="the --out folder of the signoff sim run (default build/crossings)")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--write-config", action="store_true", help="write the configuration from the limits")
+    modes.add_argument("--check-config", action="store_true", help="exit 1 if the configuration differs from what is written")
+    modes.add_argument("--corners", action="store_true", help="print the crossings' corner names with commas between them")
+    modes.add_argument("--self-test", action="store_true", help="test the anchor window and stop")
+    parser.add_argument("--config", default=CONFIG, help="the configuration to write or check (default signoff/crossings.toml)")
     options = parser.parse_args()
-    if options.jobs < 1:
-        parser.error("--jobs must be 1 or more")
-    if options.self_test:
-        return self_test()
 
-    started = time.monotonic()
     try:
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            raise SetupError("PDK_ROOT is not set")
-        if not os.path.isfile(SCHEMATIC):
-            raise SetupError(f"no {SCHEMATIC}; run make bias-cell")
-        with open(SCHEMATIC) as handle:
-            cells = handle.read()
-        decks = {}
-        for bench in FIGURES:
-            with open(os.path.join(CASES, f"{bench}.sp")) as handle:
-                decks[bench] = handle.read()
-        processes, supplies, temperatures, passives, rows, stretch, fixed = load_limits()
-        floor = release_floor()
-    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, SetupError) as err:
-        print(f"crossings: cannot start ({err})")
+        if options.self_test:
+            return self_test()
+        if options.write_config:
+            return write_config(options.config)
+        if options.check_config:
+            return check_config(options.config)
+        if options.corners:
+            print(",".join(crossing.name for crossing in crossings_of(lock_and_own()[0])))
+            return 0
+        return table(options.run)
+    except (SetupError, TableError, OSError) as err:
+        print(f"crossings: {err}")
         return 1
-
-    crossings = crossings_of(processes, supplies, temperatures, passives)
-    plan = {crossing.name: runs_of(crossing, fixed) for crossing in crossings}
-    runs = sorted({run for runs in plan.values() for run in runs.values()}, key=lambda run: (run.bench, run.name))
-
-    shutil.rmtree(BASE, ignore_errors=True)
-    os.makedirs(BASE)
-    print(f"crossings: {len(crossings)} crossings, {len(runs)} runs, {options.jobs} at a time")
-    for bench, vdd in sorted(fixed.items()):
-        print(f"  {bench} runs at VDD {number(vdd)} V at every crossing, as its row fixes")
-
-    # run pool
-    outcomes = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        futures = {pool.submit(simulate, run, decks[run.bench], cells, pdk): run for run in runs}
-        for future in concurrent.futures.as_completed(futures):
-            run = futures[future]
-            try:
-                outcomes[run] = future.result()
-            except Exception as err:
-                outcomes[run] = Outcome(error=f"crashed ({err!r})")
-            state = outcomes[run].error or "done"
-            print(f"  {run.bench}/{run.name}: {state} ({outcomes[run].seconds:.1f} s)", flush=True)
-
-    # anchor window
-    ratios = {}
-    for crossing in crossings:
-        startup_run, current_run = plan[crossing.name]["startup"], plan[crossing.name]["current"]
-        startup = outcomes[startup_run]
-        if startup.error:
-            continue
-        ratios[crossing.name], error = hold_anchor(startup_run, startup, current_run, outcomes[current_run])
-        if error:
-            startup.error = error
-            print(f"  startup/{startup_run.name}: {error}")
-
-    # judge each crossing
-    table = []
-    misses = []
-    stretch_misses = []
-    for crossing in crossings:
-        figures = {}
-        failed = []
-        for bench, run in plan[crossing.name].items():
-            outcome = outcomes[run]
-            if outcome.error:
-                failed.append(f"{bench} failed: {outcome.error}")
-            for name, values in outcome.values.items():
-                figures[f"{bench}.{name}"] = values
-
-        worst = {}
-        missed = []
-        for row in rows:
-            values = figures.get(row["figure"])
-            if values is None:
-                if not failed:
-                    failed.append(f"no {row['figure']} for {row['name']}")
-                continue
-            worst[row["figure"]], row_missed = judge(row, values)
-            if row_missed:
-                missed.append(row["name"])
-                misses.append((crossing.name, row, worst[row["figure"]]))
-        misses.extend((crossing.name, None, reason) for reason in failed)
-
-        stretch_missed = []
-        for row in stretch:
-            values = figures.get(row["figure"])
-            if values is not None and judge(row, values)[1]:
-                stretch_missed.append(row["name"])
-                stretch_misses.append((crossing.name, row, judge(row, values)[0]))
-
-        # the sink furthest from its design current, and the anchor furthest from its reference
-        sinks = figures.get("current.iout_ua")
-        if sinks:
-            worst["current.iout_ua"] = max(sinks, key=lambda value: abs(value - DESIGN_CURRENT_UA))
-        if ratios.get(crossing.name):
-            worst["anchor"] = max(ratios[crossing.name], key=lambda ratio: abs(math.log(ratio)))
-        if "startup.release_margin_pct" in figures:
-            worst["release"] = figures["startup.release_margin_pct"][0]
-
-        line = [crossing.name]
-        for figure in ["current.idd_ua", "current.iout_ua", "supply.line_pct_per_v", "compliance.dev_pct",
-                       "startup.err_20us_pct", "startup.zero_state_pct", "anchor", "release"]:
-            line.append(f"{worst[figure]:.5g}" if figure in worst else "-")
-        line.append(", ".join(missed + failed) or "none")
-        line.append(", ".join(stretch_missed) or "none")
-        table.append(line)
-
-    # table
-    heads = ["crossing", "idd_ua", "iout_ua", "line %/V", "compliance %", "startup %", "zero state %", "anchor ratio",
-             "release %", "missed", "stretch missed"]
-    widths = [max(len(line[index]) for line in [heads] + table) for index in range(len(heads))]
-    print()
-    for line in [heads] + table:
-        print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
-
-    markdown = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
-    markdown += ["| " + " | ".join(cell.replace("|", "\\|") for cell in line) + " |" for line in table]
-    with open(os.path.join(BASE, "table.md"), "w") as handle:
-        handle.write("\n".join(markdown) + "\n")
-
-    # worst of each row over all crossings
-    print()
-    for row in rows:
-        bench, name = row["figure"].split(".")
-        found = [
-            (judge(row, outcomes[plan[crossing.name][bench]].values[name])[0], crossing.name)
-            for crossing in crossings
-            if name in outcomes[plan[crossing.name][bench]].values
-        ]
-        if not found:
-            print(f"{row['name']}: no figure ({limit_text(row)})")
-            continue
-        worst, where = max(found, key=lambda pair: excess(row, pair[0]))
-        print(f"{row['name']}: worst {worst:.5g} {row.get('unit', '')} at {where} ({limit_text(row)})")
-
-    all_ratios = [(ratio, name) for name, found in ratios.items() for ratio in found]
-    if all_ratios:
-        low, high = min(all_ratios), max(all_ratios)
-        print(f"anchor: ratio {low[0]:.5g} at {low[1]} to {high[0]:.5g} at {high[1]} "
-              f"(window {startup_post.WINDOW[0]:g} to {startup_post.WINDOW[1]:g})")
-    else:
-        print("anchor: no ratio")
-
-    margins = [
-        (outcomes[plan[crossing.name]["startup"]].values["release_margin_pct"][0], crossing.name)
-        for crossing in crossings
-        if "release_margin_pct" in outcomes[plan[crossing.name]["startup"]].values
-    ]
-    if margins:
-        low, high = min(margins), max(margins)
-        print(f"release margin: lowest {low[0]:.5g} % at {low[1]}, highest {high[0]:.5g} % at {high[1]} "
-              f"(floor {number(floor)} %, ceiling {number(RELEASE_MARGIN_CEILING_PCT)} %)")
-        for margin, name in margins:
-            # the deck prints 0 when the sense node never crossed VDD/2 in the sweep
-            if margin == 0:
-                print(f"release margin at {name}: the start-up never turned on in the forced-down sweep")
-            elif margin < floor:
-                print(f"release margin at {name}: {margin:.5g} %, under the {number(floor)} % floor")
-            if margin > RELEASE_MARGIN_CEILING_PCT:
-                print(f"release margin at {name}: {margin:.5g} %, over the {number(RELEASE_MARGIN_CEILING_PCT)} % ceiling")
-    else:
-        print("release margin: no figure")
-
-    for name, row, worst in stretch_misses:
-        print(f"stretch {row['name']} at {name}: {worst:.5g} {row.get('unit', '')} ({limit_text(row)}, gates nothing)")
-
-    elapsed = time.monotonic() - started
-    longest = max(outcomes.items(), key=lambda item: item[1].seconds)
-    print(f"\ncrossings took {elapsed:.0f} s, longest run {longest[0].bench}/{longest[0].name} {longest[1].seconds:.1f} s")
-    print(f"table in {os.path.relpath(os.path.join(BASE, 'table.md'), ROOT)}")
-    if misses:
-        print(f"crossings: {len(misses)} misses or failed runs")
-        for name, row, detail in misses:
-            if row is None:
-                print(f"  {name}: {detail}")
-            else:
-                print(f"  {name}: {row['name']} {detail:.5g} {row.get('unit', '')} ({limit_text(row)})")
-        return 1
-    print("crossings: every crossing meets every row")
-    return 0
 
 
 if __name__ == "__main__":

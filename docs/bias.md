@@ -344,26 +344,27 @@ mean over 300 samples. A figure at twice or half its value fails all of them.
 ### Rows after extraction
 
 The signoff run of 2026-12-26 on the extracted layout (capacitance only, two cores) met every binding
-row except area. The Monte Carlo rows draw new dice on the extracted netlist, so their figures move
-by about a standard error from the schematic's.
+row except area, first on Magic's netlist and then on the merged one that signoff/bias.toml simulates
+now (the last column, with the benches' guards on s2). The Monte Carlo rows draw new dice on each
+netlist, so their figures move by about a standard error from the schematic's.
 
-| row | schematic | extracted | limit |
-|---|---|---|---|
-| line_regulation | 0.534 %/V | 0.534 %/V | at most 3 %/V |
-| mismatch_out1 to out4, worst | 0.701 % | 0.756 % (out2) | at most 1.5 % |
-| ratio_band, lowest and highest edge | 97.80 and 102.01 % | 97.73 and 102.27 % | 95.5 to 104.5 % |
-| compliance | 0.106 % | 0.112 % | at most 2 % |
-| startup, worst | 0.000133 % | 0.0000915 % | at most 10 % |
-| no_zero_state | 99.9999 % | 100 % | at least 90 % |
-| supply_current | 18.59 uA | 18.60 uA | at most 35 uA |
-| sink_current_tt | 5.039 uA | 5.040 uA | 4.5 to 5.5 uA |
-| release_margin, lowest | 5.36 % | 5.17 % | at least 1.2 % |
-| release_margin_corners, lowest | 6.03 % | 5.70 % | at least 1.2 % |
-| area | none | 27708 um2 | at most 15000 um2 (missed) |
-| ripple (stretch, no limit) | 0.694 % | 8.71 % | none |
+| row | schematic | Magic's extraction | merged extraction | limit |
+|---|---|---|---|---|
+| line_regulation | 0.534 %/V | 0.534 %/V | 0.534 %/V | at most 3 %/V |
+| mismatch_out1 to out4, worst | 0.701 % | 0.756 % (out2) | 0.632 % (out3) | at most 1.5 % |
+| ratio_band, lowest and highest edge | 97.80 and 102.01 % | 97.73 and 102.27 % | 98.12 and 101.92 % | 95.5 to 104.5 % |
+| compliance | 0.106 % | 0.112 % | 0.112 % | at most 2 % |
+| startup, worst | 0.000133 % | 0.0000915 % | 0.0000849 % | at most 10 % |
+| no_zero_state | 99.9999 % | 100 % | 100 % | at least 90 % |
+| supply_current | 18.59 uA | 18.60 uA | 18.60 uA | at most 35 uA |
+| sink_current_tt | 5.039 uA | 5.040 uA | 5.040 uA | 4.5 to 5.5 uA |
+| release_margin, lowest | 5.36 % | 5.17 % | 5.19 % | at least 1.2 % |
+| release_margin_corners, lowest | 6.03 % | 5.70 % | 5.70 % | at least 1.2 % |
+| area | none | 27708 um2 | 27708 um2 | at most 15000 um2 (missed) |
+| ripple (stretch, no limit) | 0.694 % | 8.71 % | 8.71 % | none |
 
-The goals read 96.2 to 96.6 % for the mean less five sigma of the four sinks, over the 95 % that the
-plan aims for. Every binding row moved by less than 20 % of its schematic figure. The ripple stretch
+The goals read 96.8 to 97.2 % on the merged netlist (ratio_5sigma_out1 to out4: 96.92, 97.19, 96.84
+and 97.00 %), over the 95 % that the plan aims for. On Magic's netlist they read 96.2 to 96.6 %. Every binding row moved by less than 20 % of its schematic figure. The ripple stretch
 row, which has no limit, moved the most, from 0.443 to 5.80 % at tt. It comes from the wiring
 capacitance of the block's own nets, as three more `signoff sim ... ripple --corner tt` runs show
 (2026-12-26):
@@ -484,7 +485,8 @@ halves the release and brings it inside the rule everywhere.
 
 The threshold at every locked corner, in % of the corner's own current, as predicted by
 sizing/size_bias.py (docs/sizing.md, The start-up) and as release_margin_pct of the start-up bench
-without mismatch in `signoff run signoff/bias.toml` of 2026-12-26:
+without mismatch in `signoff run signoff/bias.toml` of 2026-12-26 on the schematic (on the merged
+extraction the five corners of release_margin_corners read 5.70 % at ss_hot_low to 11.96 %):
 
 | corner | predicted | simulated | corner | predicted | simulated |
 |---|---|---|---|---|---|
@@ -497,8 +499,8 @@ without mismatch in `signoff run signoff/bias.toml` of 2026-12-26:
 | ss_hot_high_rlow | 8.20 | 8.29 | ff_cold_low_rhigh | 8.44 | 12.49 |
 
 Every corner lies between 5.6 and 21.2 %, above the 1.2 % floor by at least 4.7 times and below half
-of the corner's current. Over the 40 crossings `make crossings` of 2026-12-26 read 3.97 % (ss_hot_low_rlow)
-to 30.97 % (ff_cold_high_rhigh) (docs/crossings.md). The start-up draws MSU1's 108 nA at tt.
+of the corner's current. Over the 40 crossings `make crossings` of 2026-12-26 on the extracted block read
+3.85 % (x_ss_hot_low_rlow) to 30.18 % (x_ff_cold_high_rhigh) (section Crossings). The start-up draws MSU1's 108 nA at tt.
 
 ### The release margin on every die
 
@@ -571,20 +573,24 @@ Each fault is a patch to a copy of the generator, applied by signoff, and the bl
 rebuilt with `make bias-cell`. Results from the signoff run above (2026-12-26, two cores, sink rails of
 20 x 2/8 um), except startup_release_below_stall, whose patch was strengthened after that run (below).
 
-| entry | patch | row | on the schematic | on the extracted layout |
-|---|---|---|---|---|
-| startup_removed | MSU1 to MSU4 left out | startup | caught, 99.9999 % at ff_cold_high | caught, 99.9998 % at ss_cold_low |
-| startup_removed_zero_state | the same | no_zero_state | caught, 0.00038 % at ss_cold_low_rlow | caught, 0.00037 % at ss_cold_low_rlow |
-| startup_early_release | MSU2 drawn as before the repair, two fingers of 2 / 1 um | release_margin_corners | miss, lowest 2.37 % at ss_hot_low (2.37 to 4.02 % over the five corners) against at least 1.2 % | miss, lowest 2.31 % at ss_hot_low (2.31 to 3.91 %) |
-| startup_release_below_stall | MSU2 as sixteen fingers of 5 / 0.5 um (W/L 160, eighty times M1's) | release_margin_corners | caught, 0.141 % at ss_hot_low (0.141 to 0.312 % over the five corners) | caught, 0.128 % at ss_hot_low (0.128 to 0.313 %) |
-| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 48.97 to 51.07 % over the five corners | caught, 48.86 to 51.21 % |
-| sink1_halved_compliance | the same | compliance | miss, 0.107 % against 2 % | miss, 0.270 % at ss_cold_low_rlow |
-| sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.188 % against 2 % | miss, 0.194 % at ff_cold_low_rhigh |
-| sink1_cascode_halved_band (out of the run, see below) | the same | ratio_band_out1 | miss, lowest edge 97.34 % at ff_cold_low_rhigh against at least 95.5 % | not run |
-| sink1_cascode_gate | sink 1's cascode gate on out1 instead of vcas | compliance | caught, 99.98 % at fs_cold_low | caught, 99.99 % at fs_cold_low |
+| entry | patch | row | on the schematic | on Magic's extraction | on the merged extraction |
+|---|---|---|---|---|---|
+| startup_removed | MSU1 to MSU4 left out | startup | caught, 99.9999 % at ff_cold_high | caught, 99.9998 % at ss_cold_low | caught, 99.9998 % at ss_cold_low |
+| startup_removed_zero_state | the same | no_zero_state | caught, 0.00038 % at ss_cold_low_rlow | caught, 0.00037 % at ss_cold_low_rlow | caught, 0.00037 % at ss_cold_low_rlow |
+| startup_early_release | MSU2 drawn as before the repair, two fingers of 2 / 1 um | release_margin_corners | miss, lowest 2.37 % at ss_hot_low (2.37 to 4.02 % over the five corners) against at least 1.2 % | miss, lowest 2.31 % at ss_hot_low (2.31 to 3.91 %) | miss, lowest 2.31 % at ss_hot_low (2.31 to 3.92 %) |
+| startup_release_below_stall | MSU2 as sixteen fingers of 5 / 0.5 um (W/L 160, eighty times M1's) | release_margin_corners | caught, 0.141 % at ss_hot_low (0.141 to 0.312 % over the five corners) | caught, 0.128 % at ss_hot_low (0.128 to 0.313 %) | caught, 0.128 % at ss_hot_low (0.128 to 0.313 %) |
+| sink1_halved | sink 1 with half the fingers in rail and cascode | ratio_band_out1 | caught, 3 sigma band 48.97 to 51.07 % over the five corners | caught, 48.86 to 51.21 % | caught, 49.06 to 50.99 % |
+| sink1_halved_compliance | the same | compliance | miss, 0.107 % against 2 % | miss, 0.270 % at ss_cold_low_rlow, on the resistor model's second root | miss, 0.114 % at ff_cold_low_rhigh |
+| sink1_cascode_halved | sink 1's cascode with half its fingers | compliance | miss, 0.188 % against 2 % | miss, 0.194 % at ff_cold_low_rhigh | miss, 0.194 % at ff_cold_low_rhigh |
+| sink1_cascode_halved_band (out of the run, see below) | the same | ratio_band_out1 | miss, lowest edge 97.34 % at ff_cold_low_rhigh against at least 95.5 % | not run | not run |
+| sink1_cascode_gate | sink 1's cascode gate on out1 instead of vcas | compliance | caught, 99.98 % at fs_cold_low | caught, 99.99 % at fs_cold_low | caught, 99.99 % at fs_cold_low |
 
-The last column is from `signoff run signoff/bias.toml` of 2026-12-26 on the extracted layout
-(section Layout). The layout faults are in section Layout, Checks.
+The last two columns are from `signoff run signoff/bias.toml` of 2026-12-26 on the extracted layout
+(section Layout), the first on Magic's netlist and the second on the merged netlist that signoff/bias.toml
+now simulates (section The netlist that is signed off), with the benches' guards against the resistor
+model's second root. The 0.270 % of the halved sink on Magic's netlist came from that root, with s2 at
+1.53e8 V (docs/bias_benches.md, Supply current and sink currents). The layout faults are in section
+Layout, Checks.
 
 The compliance misses are the ones the plan and review case S1 expect: compliance is taken about each
 output's own current at 0.9 V, so a sink halved as a whole, which keeps its current density, and the
@@ -628,26 +634,27 @@ half. The bench now accepts 0.2 to 5 times a sink's share of the reference (docs
 
 ## Crossings
 
-`make crossings` (tests/crossings.py) runs the current, supply, compliance and start-up benches on the
-schematic at all 40 crossings of the ranges: five processes, 1.62 and 1.98 V, -40 and 110 C, passives
-high and low. In its run of 2026-12-26 on the sink rails of 20 x 2/8 um (`make bias-cell`, then
-`taskset -c 2-7 python3 tests/crossings.py --jobs 6`) the block started and met every binding row at
-every crossing, and every forced-start anchor lay within 0.005 % of the current bench's sink current.
-The worst figures were:
+`make crossings` runs the current, supply, compliance and start-up benches on the extracted block at all
+40 crossings of the ranges (five processes, 1.62 and 1.98 V, -40 and 110 C, passives high and low)
+through `signoff sim` with signoff/crossings.toml, which tests/crossings.py writes from the locked
+corners, and tests/crossings.py then judges each crossing (docs/crossings.md). In its run of
+2026-12-26 on the merged netlist (`taskset -c 2,3 make crossings JOBS=2`, 71 s) the block started and
+met every binding row at every crossing, no run lost a value, and every forced-start anchor lay within
+0.01 % of the current bench's sink current. The worst figures were:
 
 | row | worst | crossing | limit |
 |---|---|---|---|
-| line_regulation | 0.55606 %/V | sf_cold_low_rhigh | 3 %/V |
-| compliance | 0.1062 % | ff_cold_low_rhigh | 2 % |
-| startup | 0.00014381 % | tt_cold_low_rhigh | 10 % |
-| no_zero_state | 100 % | all 40 | at least 90 % |
-| supply_current | 18.591 uA | ss_hot_high_rlow | 35 uA |
-| release (our own row's figure, without mismatch) | 4.0806 to 31.379 % | ss_hot_low_rlow, ff_cold_high_rhigh | 1.2 to 50 % |
+| line_regulation | 0.5560 %/V | x_sf_cold_low_rhigh | 3 %/V |
+| compliance | 0.1124 % | x_ff_cold_low_rhigh | 2 % |
+| startup | 0.00016 % | x_tt_cold_high_rhigh | 10 % |
+| no_zero_state | 99.9999 % | x_ff_hot_high_rhigh | at least 90 % |
+| supply_current | 18.596 uA | x_ss_hot_high_rlow | 35 uA |
+| release (our own row's figure, without mismatch) | 3.85 to 30.18 % | x_ss_hot_low_rlow, x_ff_cold_high_rhigh | 1.2 to 50 % |
 
-corner_spread misses at the 20 crossings that are cold with high passives or hot with low passives. On
-the 12 x 2/4 um rails, earlier the same day, the worst line and compliance figures were 0.66502 %/V and
-0.16558 % at the same crossings. docs/crossings.md holds the full table of the 20 x 2/8 um run and how
-it moved against that one. No crossing needed to become a corner of signoff/bias.toml.
+corner_spread (stretch) misses at the 20 crossings that are cold with high passives (3.36 to 3.43 uA)
+or hot with low passives (7.84 to 8.01 uA). The run on the schematic before the layout (tests/crossings.py
+writing its own decks, 2026-12-26) read 0.55606 %/V, 0.1062 %, 0.00014381 % and 18.591 uA at the same
+crossings. No crossing needed to become a corner of signoff/bias.toml.
 
 ## Rules the block keeps
 

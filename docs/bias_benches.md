@@ -279,6 +279,8 @@ the header `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`, `.te
 run of 2026-12-26 (`taskset -c 2 python3 tests/bias_bench.py`, with the start-up and compliance decks
 described above) took 166 s on one core, against 241 s for the run of 2026-12-25 with the earlier decks. It passed
 every check below except the strong push, which is a listed miss (see The resistor's second root).
+With the guards on s2 and their four checks the script took 281 s on one core (`taskset -c 4 python3
+tests/bias_bench.py`, 2026-12-26, with other jobs on the other cores) and passed the same way.
 Against that earlier run, the figures of its slowest benches moved within the tolerances above:
 anchor_ua agrees to the five digits recorded then (5.0009 uA), err_20us_pct moved by 0.0012 points,
 zero_state_pct by less than 0.001 points, release_margin_pct by 0.4 % of its value (11.58 to 11.63 %)

@@ -31,14 +31,24 @@ CPU-minutes. Group times are read from each run's log and the times of its build
 | `signoff run signoff/bias.toml`, whole | | 33 min 24 s | 16 min 51 s | 19 min 14 s |
 | whole .ci/run | 120 | 41 min 36 s | 24 min 34 s | 27 min 13 s |
 
-| part, at 8ca0b9e (extracted block) | wall |
-|---|---|
-| crate build, `make test`, cells, the block, `make check-rings` | 8 min 12 s |
-| `signoff run signoff/prims.toml` (15 cells, 3 faults) | 75 s |
-| `signoff run signoff/bias.toml`: DRC, LVS, extraction, LEF | 13 s |
-| `signoff run signoff/bias.toml`: rows | 703 s |
-| `signoff run signoff/bias.toml`: fault entries (11) | 716 s |
-| whole .ci/run | 33 min 7 s |
+| part, extracted block | 8ca0b9e (Magic's netlist) | c85cd52 (merged netlist) |
+|---|---|---|
+| crate build, `make test`, cells, the block, `make check-rings` | 8 min 12 s | 9 min 18 s (tests/bias_bench.py 287 s) |
+| `signoff run signoff/prims.toml` (15 cells, 3 faults) | 75 s | 50 s |
+| `signoff run signoff/bias.toml`: DRC, LVS, extraction, LEF | 13 s | 14 s |
+| `signoff run signoff/bias.toml`: rows | 703 s | 223 s |
+| `signoff run signoff/bias.toml`: fault entries (11) | 716 s | 282 s |
+| `signoff run signoff/bias.toml`, whole | 23 min 39 s | 8 min 25 s |
+| whole .ci/run | 33 min 7 s | 18 min 34 s |
+
+The clean-clone run of 2026-12-26 at commit c85cd52, the first on the merged netlist (section The
+merged netlist), passed in 18 min 34 s, with 1503 s of user and 168 s of system time, 28
+CPU-minutes, and the lock compared. `signoff run signoff/bias.toml` took 8 min 25 s, under the 18
+minutes that the plan allows it, and ended SIGNOFF OPEN with every open item in signoff/pending.
+The fault phase is now shorter than the rows, and sink1_halved, first in the list, no longer sets it.
+The other cores of the machine were running other sign-off and simulation jobs during this run, so
+its times may read a little long. `make test` grew by the new checks of tests/bias_bench.py (four
+benches refused off the rails) and the pytest cases of the merge and the crossings.
 
 The clean-clone run of 2026-12-26 at commit 8ca0b9e, the first with the block's layout (rows judged on
 its extraction with capacitance only), passed in 33 min 7 s, with the lock compared. From the start of

@@ -1,53 +1,72 @@
 # Crossings of the bias block
 
-The lock signs the bias block off at 14 corners, chosen where the loop should sit at its extremes.
-To check that choice we also run the block at every crossing of the specification's ranges. A
-crossing is one process (tt, ss, ff, sf or fs), one end of the supply range (1.62 or 1.98 V), one end
-of the temperature range (-40 or 110 C) and one passives corner, with res and cap both high or both
-low as the lock pairs them. That makes 5 x 2 x 2 x 2 = 40 crossings. tests/crossings.py runs the
-current, supply, compliance and start-up testbenches on build/bias/bias.spice at each of them and
-judges the rows of signoff/bias.limits.toml. It also holds the start-up bench's I_final to the current
-bench and reports the start-up's release margin. It is not part of CI.
+The lock signs the bias block off at 14 corners, chosen where the loop should sit at its extremes. To
+check that choice we also run the block at every crossing of the specification's ranges. A crossing is
+one process (tt, ss, ff, sf or fs), one end of the supply range (1.62 or 1.98 V), one end of the
+temperature range (-40 or 110 C) and one passives corner, with res and cap both high or both low as
+the lock pairs them. That makes 5 x 2 x 2 x 2 = 40 crossings.
 
-A crossing is named like the lock's corners, with the passives always given. For example
-ss_hot_high_rlow is ss at 110 C and 1.98 V with res and cap low, and fs_cold_low_rhigh is fs at -40 C
-and 1.62 V with res and cap high.
+The crossings run through `signoff sim` on the extracted block (build/bias/bias_merged.spice, the
+netlist that signoff/bias.toml signs off), so they are simulated exactly as signoff simulates the
+locked corners. signoff writes every deck header, model include and .spiceinit, and our script only
+reads what it wrote. The run is not part of CI, but `make test` checks the configuration and the
+table script.
+
+A crossing is a corner named `x_PROCESS_TEMP_SUPPLY_rPASSIVES`. For example x_ss_hot_high_rlow is ss
+at 110 C and 1.98 V with res and cap low, and x_fs_cold_low_rhigh is fs at -40 C and 1.62 V with res
+and cap high. The prefix keeps the names apart from the locked corners, some of which (ss_cold_low_rlow,
+ss_hot_high_rlow, ff_cold_low_rhigh and ff_hot_high_rhigh) would otherwise be taken twice.
 
 ## Running it
 
-    make crossings
-    taskset -c 0,1 python3 tests/crossings.py --jobs 2
-    python3 tests/crossings.py --self-test
+    make crossings JOBS=4
+    taskset -c 4-7 make crossings JOBS=4
 
-`make crossings` writes the schematic first (`bias-cell`). `--jobs N` sets how many ngspice runs go at
-once (default 2), and every run uses one ngspice thread. The script exits with 1 when a crossing misses
-a row or a run fails, and with 0 only when every crossing meets every row. `--self-test` runs the cases
-of the anchor check below without ngspice and exits with 1 if any case comes out wrong. It is not wired
-into `make test`.
+`make crossings` builds the extracted block (`make bias-cell`), checks that signoff/crossings.toml is
+up to date, and then runs
 
-Each run has its own folder, build/crossings/BENCH/RUN/, which holds run.sp, cells.spice (a copy of
-the schematic), .spiceinit and run.log, so a run can be repeated with `ngspice -b run.sp` in
-that folder. The table of results is written to build/crossings/table.md.
+    signoff sim signoff/crossings.toml current supply compliance startup --corner CORNERS --samples 0 --out build/crossings -j 4
 
-## How a run is built
+where CORNERS is the 40 names with commas between them, as `python3 tests/crossings.py --corners`
+prints them. The table script follows:
 
-We write each deck's header the way signoff writes it for a sky130 corner. It includes the kit's
-files from $PDK_ROOT/sky130A/libs.tech/combined/ for the process (parameters_fet, the models,
-corners/PROCESS.spice and its specialized cells) together with parameters_res, parameters_cap and
-rescap/res_R__cap_C of the passives corner, and then sets `.option seed=1`, `.temp` and `.param vdd`.
-The kit's own library offers high and low passives with tt transistors only, so the passives files
-are swapped in by name. The .spiceinit holds the settings of a signoff run, `ngbehavior=hsa` (HSPICE
-mode) and `num_threads=1` among them.
+    python3 tests/crossings.py build/crossings
 
-The rows line_regulation and compliance carry `at = {vdd = 1.8}`, so signoff judges them at 1.8 V with
-each corner's process, temperature and passives. We do the same at each crossing. The supply and
-compliance benches therefore run once for each process, temperature and passives corner, and the low
-and high supply crossings share that run. A full pass is 120 runs: 40 current, 40 start-up, 20 supply
-and 20 compliance.
+It writes build/crossings/table.md, prints the worst figure of each row with the number of crossings
+that meet it, and lists every miss. It exits with 0 only when every crossing meets every gating row
+and every run gave every value, and with 1 otherwise. signoff's own output is kept in
+build/crossings/sim.txt, and each run's deck and log are in build/crossings/spec/BENCH/CORNER/.
+Every run uses one ngspice thread and seed 1, as signoff sets them.
 
-## Rows
+## The configuration
 
-The limits are read from signoff/bias.limits.toml when the script starts.
+signoff/crossings.toml is generated, and must not be edited by hand:
+
+    python3 tests/crossings.py --write-config
+    python3 tests/crossings.py --check-config
+
+The first command writes it and the second exits with 1 when the committed file differs from what the
+first would write. The generator reads the locked corners of signoff/bias.limits.toml and takes the
+ranges from them, and it refuses a crossing name that equals a locked corner's. The file contains:
+
+| part | taken from |
+|---|---|
+| `include = "signoff/bias.limits.toml"` | every configuration of the project includes the locked limits |
+| [library] and [[cell]] | signoff/bias.toml, copied, so the cell is the extracted block with `extracted = "build/bias/bias_merged.spice"` |
+| benches current, supply, compliance and startup | signoff/bias.toml, copied, with the start-up bench's post script left out |
+| 40 [[corner]] entries | the crossings, with the lock's supply and temperature values |
+
+The start-up bench runs without tests/cases/startup_post.py, because that script holds the anchor to
+the sizing's prediction at the corner, and a crossing has no prediction. The table script holds the
+anchor to the current bench instead (see below). Any change to the locked corners or to the cell or
+the four benches in signoff/bias.toml needs the file written again, and the check in `make test` fails
+until it is.
+
+## How a crossing is judged
+
+The rows judged are the binding rows of signoff/bias.limits.toml that read the four benches, leaving
+out Monte Carlo rows (they need samples) and rows held to named corners (they have no meaning at a
+crossing). The limits are read from the lock each time the script starts.
 
 | row | figure | limit | supply |
 |---|---|---|---|
@@ -57,15 +76,28 @@ The limits are read from signoff/bias.limits.toml when the script starts.
 | no_zero_state | startup.zero_state_pct | at least 90 % | crossing |
 | supply_current | current.idd_ua | at most 35 uA | crossing |
 
-Every one of the four outputs must hold its row. The stretch row corner_spread (current.iout_ua, 3.75
-to 6.25 uA) is judged and printed as well, but it gates nothing, as in signoff. Our own row
-sink_current_tt in signoff/bias.toml is not judged, because it holds the design current at tt, 27 C
-and 1.8 V only, and no crossing lies there. The mismatch and ratio rows need Monte Carlo samples and
-are left to signoff.
+line_regulation and compliance carry `at = {vdd = 1.8}`, and signoff runs such a row at that supply
+with each corner's process, temperature and passives (`signoff help spec`). The supply and compliance
+benches therefore run at 1.8 V at every crossing, and the low and high supply crossings of one process,
+temperature and passives corner give the same figures. A full pass is 160 runs, 40 of each bench.
 
-A run fails when ngspice prints an error line, exits non-zero or is still running after 30 minutes
-(a guard against a hung simulator only). A figure line that is missing, unparsed or not finite also
-fails the run. A failed run fails every crossing that uses it and is never counted as a pass.
+Every one of the four outputs must hold its row. The stretch row corner_spread (current.iout_ua, 3.75
+to 6.25 uA) is judged and printed, but it gates nothing, as in signoff. Our own rows in
+signoff/bias.toml are not in the configuration. sink_current_tt holds the design current at tt, 27 C
+and 1.8 V only, and the release_margin rows are held to the start-up corners.
+
+The script judges the values that signoff wrote to build/crossings/spec/values.csv. It also reads the
+figure lines that our decks printed into each run's run.log and requires the number of lines each
+deck prints (one idd_ua, four of every other figure, one release_margin_pct) and that the values agree
+with values.csv. Each of the following fails the crossing, and none is ever a pass or a skip:
+
+- values.csv is missing, has another header, or has a line with the wrong number of fields or a value
+  that is not a finite number (this stops the script at once)
+- values.csv holds one of our rows at a corner that is no crossing, which means it is another run
+- a run folder or its run.log is missing
+- a figure line is missing, repeated, unparsed or not finite
+- signoff gave no value for a row at a crossing, which is how a run that signoff voided shows up
+- values.csv and run.log disagree
 
 ### Anchor of the start-up bench
 
@@ -73,225 +105,167 @@ The start-up bench takes I_final from a forced start (pbias held at VSS for 2 us
 the sinks read at 30 us) and prints it as anchor_ua for each output. Row 4 is measured against it, so
 a forced start that settled in the wrong state would pass row 4 against the wrong current. Under
 signoff, tests/cases/startup_post.py holds each anchor within 0.5 to 2 times the sizing's predicted
-sink current at the corner. A crossing has no prediction, so we hold the anchor to the mean iout_ua of
-the current bench at the same crossing instead, through the same `check` of startup_post.py. Without
-mismatch the four sinks agree, so the mean is the current of each. A start-up run whose anchor lies
-outside the window is a failed run, and so is one that cannot be checked because the current run
-failed or a figure is missing.
+sink current at the corner. At a crossing we hold it to the mean iout_ua of the current bench at the
+same crossing instead, through the same `check` of startup_post.py. Without mismatch the four sinks
+agree, so the mean is the current of each. An anchor outside the window is a miss of the crossing.
+`python3 tests/crossings.py --self-test` runs eight cases of this check without a simulator.
 
-The table gives the anchor ratio furthest from 1 at each crossing. When both benches find the running
-state the ratio is 1 to within 0.02 %, so any value further off points at one of the two benches. The
-small residue comes from the current bench's operating point, which ngspice stops at its default
-tolerances. On the 12 x 2/4 um sink rails, for example, it left the sinks at ff_cold_low_rlow 0.016 %
-above the forced start (see Results).
+When both benches find the running state the ratio is 1 to within about 0.01 %, so a ratio further off
+points at one of the two benches even where the window lets it pass. The window is wide enough to let
+a wrong operating point through (see Earlier runs).
 
 ### Release margin
 
-The start-up bench also prints release_margin_pct: the summed output current at which the start-up's
-sense node x passes VDD/2 while pbias is forced up from its I_final value, in % of I_final. Low values
-mean the start-up lets go close to a stalled loop, and high values mean it turns on again while the
-loop is still near its running current. Two limits are reported at every crossing:
+The start-up bench also prints release_margin_pct, the summed output current at which the start-up's
+sense node x passes VDD/2 while pbias is forced up from I_final, in % of I_final. Low values mean the
+start-up lets go close to a stalled loop, and high values mean it turns on again while the loop is
+still near its running current. Two limits are reported at every crossing, and neither gates:
 
 | limit | value | source |
 |---|---|---|
-| floor | 1.2 % | our own row release_margin in signoff/bias.toml (read when the script starts) |
+| floor | 1.2 % | our own row release_margin in signoff/bias.toml, read when the script starts |
 | ceiling | 50 % | design rule for the start-up threshold |
 
-Neither fails a crossing. The row is a Monte Carlo row held at the start-up corners only, and the
-ceiling is not a row. The script names every crossing past either limit, and a margin of 0 (the deck's
-value when x never reached VDD/2 in the sweep) is named as a start-up that never turned on.
+The row is a Monte Carlo row held to the start-up corners, and the ceiling is not a row at all. The
+script names every crossing past either limit, and a margin of 0 (the deck's value when x never
+reached VDD/2 in the sweep) is named as a start-up that never turned on. A missing release_margin_pct
+line still fails the crossing, like any other missing line.
 
 ## Results
 
-The figures below come from `taskset -c 2-7 python3 tests/crossings.py --jobs 6`, run on 2026-12-26
-on the schematic that `make bias-cell` writes from sizing/bias.toml. In that sizing the sink rails are
-20 fingers of 2/8 um, MWS is 2 x 0.5/8 um and R is 1.41 x 15.58 um, as `python3 sizing/size_bias.py`
-wrote them that day, and MSU2 is still 1 x 2.665/4 um. The benches are the ones of the run on the
-12 x 2/4 um rails earlier the same day. All 120 runs finished, every crossing met every gating row,
-and the script exited with 0. With six jobs the pass took 34 s of wall time, and the longest single run
-was compliance at tt_cold_rlow_vdd_1.8 (4.2 s). The self-test was not re-run on 2026-12-26. Its last
-run, on 2026-12-25, passed its 9 cases.
+The figures below come from one run on 2026-12-26, started at 13:41 UTC on cores 4 to 7:
 
-Each column gives the worst of the four outputs. The iout_ua column gives the sink furthest from
-5 uA, the anchor column the ratio furthest from 1, and the line and compliance columns are the 1.8 V
-runs.
+    taskset -c 4-7 signoff sim signoff/crossings.toml current supply compliance startup --corner $(python3 tests/crossings.py --corners) --samples 0 --out build/crossings -j 4
+    python3 tests/crossings.py build/crossings
 
-| crossing | idd_ua | iout_ua | line %/V | compliance % | startup % | zero state % | anchor ratio | release % | missed | stretch missed |
+The block was the one that `make bias-cell` had built at 13:02 the same day from the committed
+sizing/bias.toml (sink rails of 20 fingers of 2/8 um, MSU2 1 x 2.665/4 um), with
+build/bias/bias_merged.spice at sha256 c908ea0c...9742366a. signoff sim finished all 160 runs in 34 s
+of wall time and exited with 0, no deck printed a note of a repeated transient, and the table script
+exited with 0. Every crossing met every gating row. The same two commands as a make recipe, run again
+at 13:44 UTC (33 s), wrote a values.csv and a table that were byte for byte the same.
+
+| row | limit | worst | crossing | crossings met | missed |
+|---|---|---|---|---|---|
+| line_regulation | at most 3 %/V | 0.556043 %/V | x_sf_cold_low_rhigh (and x_sf_cold_high_rhigh, same 1.8 V figure) | 40 of 40 | 0 |
+| compliance | at most 2 % | 0.112437 % | x_ff_cold_low_rhigh (and x_ff_cold_high_rhigh, same 1.8 V figure) | 40 of 40 | 0 |
+| startup | at most 10 % | 0.000161343 % | x_tt_cold_high_rhigh | 40 of 40 | 0 |
+| no_zero_state | at least 90 % | 99.9999 % | x_ff_hot_high_rhigh (and three more, 100 % elsewhere) | 40 of 40 | 0 |
+| supply_current | at most 35 uA | 18.5963 uA | x_ss_hot_high_rlow | 40 of 40 | 0 |
+| corner_spread (stretch) | 3.75 to 6.25 uA | 8.0066 uA | x_ss_hot_high_rlow | 20 of 40 | 20 |
+| anchor ratio | 0.5 to 2 | 0.999929 | x_tt_hot_low_rlow | 40 of 40 | 0 |
+| release margin, lowest (reported) | at least 1.2 % | 3.85258 % | x_ss_hot_low_rlow | 40 of 40 | 0 |
+| release margin, highest (reported) | at most 50 % | 30.1756 % | x_ff_cold_high_rhigh | 40 of 40 | 0 |
+
+The no_zero_state figure read 99.9999 % at x_ff_hot_high_rhigh, x_sf_cold_high_rlow,
+x_fs_cold_low_rhigh and x_fs_cold_high_rhigh and 100 % at the other 36 crossings. The start-up figure
+ranged from 1.17339e-07 % (x_fs_cold_high_rlow) to 0.000161343 %, and the supply current from
+7.8364 uA (x_ff_cold_low_rhigh) to 18.5963 uA. The anchor ratio read 1 to six digits at 38 crossings,
+0.999929 at x_tt_hot_low_rlow and 0.999983 at x_ss_hot_low_rhigh.
+
+The release margin rises with the supply and with R, and falls with temperature. The five lowest are
+the five processes at 110 C, 1.62 V and low passives (3.85258 % at ss to 5.48947 % at ff), and the five
+highest are the five processes at -40 C, 1.98 V and high passives (23.3685 % at ss to 30.1756 % at ff).
+No crossing lies under the 1.2 % floor or over the 50 % ceiling.
+
+Nine locked corners are also crossings (ss_cold_low is x_ss_cold_low_rhigh, for example). At each of
+them every value in values.csv equals the one that the signoff run of signoff/bias.toml, finished at
+13:36 on 2026-12-26 on the same netlist, wrote to build/signoff/bias/spec/values.csv (54 row and
+corner pairs, no difference).
+
+Each column of the table below gives the worst of the four outputs at a crossing, and the anchor
+column gives the ratio furthest from 1. The line and compliance columns are the 1.8 V runs.
+
+| crossing | line_regulation (%/V) | compliance (%) | startup (%) | no_zero_state (%) | supply_current (uA) | corner_spread (uA) | anchor ratio | release margin (%) | missed | stretch missed |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold_low_rhigh | 7.8994 | 3.3922 | 0.48864 | 0.08561 | 0.00014381 | 100 | 1 | 11.299 | none | corner_spread |
-| tt_cold_low_rlow | 11.541 | 4.971 | 0.43269 | 0.062599 | 5.8229e-05 | 100 | 1 | 7.6961 | none | none |
-| tt_cold_high_rhigh | 8.0187 | 3.3982 | 0.48864 | 0.08561 | 6.1591e-05 | 100 | 1 | 27.628 | none | corner_spread |
-| tt_cold_high_rlow | 11.666 | 4.9788 | 0.43269 | 0.062599 | 5.7363e-05 | 100 | 1 | 18.846 | none | none |
-| tt_hot_low_rhigh | 12.47 | 5.3737 | 0.30501 | 0.052456 | 4.6777e-06 | 100 | 1 | 7.2096 | none | none |
-| tt_hot_low_rlow | 18.322 | 7.9137 | 0.28778 | 0.067201 | 5.4853e-05 | 100 | 0.99995 | 4.8952 | none | corner_spread |
-| tt_hot_high_rhigh | 12.561 | 5.3796 | 0.30501 | 0.052456 | 7.4626e-05 | 100 | 1 | 14.66 | none | none |
-| tt_hot_high_rlow | 18.419 | 7.9215 | 0.28778 | 0.067201 | 1.18e-05 | 100 | 1 | 9.9491 | none | corner_spread |
-| ss_cold_low_rhigh | 7.9642 | 3.423 | 0.45427 | 0.070035 | 2.7922e-05 | 100 | 1 | 9.9339 | none | corner_spread |
-| ss_cold_low_rlow | 11.659 | 5.0252 | 0.40877 | 0.052294 | 6.3569e-05 | 100 | 1 | 6.7628 | none | none |
-| ss_cold_high_rhigh | 8.0737 | 3.4286 | 0.45427 | 0.070035 | 4.558e-05 | 100 | 1 | 24.396 | none | corner_spread |
-| ss_cold_high_rlow | 11.774 | 5.0325 | 0.40877 | 0.052294 | 7.8752e-05 | 100 | 1 | 16.605 | none | none |
-| ss_hot_low_rhigh | 12.56 | 5.4171 | 0.30687 | 0.049612 | 8.2016e-05 | 100 | 0.99999 | 6.0268 | none | none |
-| ss_hot_low_rlow | 18.501 | 7.996 | 0.2956 | 0.0902 | 6.6315e-06 | 100 | 0.99999 | 4.0806 | none | corner_spread |
-| ss_hot_high_rhigh | 12.642 | 5.423 | 0.30687 | 0.049612 | 6.6285e-05 | 100 | 1 | 12.493 | none | none |
-| ss_hot_high_rlow | 18.591 | 8.0044 | 0.2956 | 0.0902 | 6.5162e-05 | 100 | 1 | 8.4532 | none | corner_spread |
-| ff_cold_low_rhigh | 7.8362 | 3.3619 | 0.53377 | 0.1062 | 0.00013344 | 100 | 1 | 12.784 | none | corner_spread |
-| ff_cold_low_rlow | 11.428 | 4.9191 | 0.46386 | 0.076441 | 2.393e-05 | 100 | 1 | 8.7326 | none | none |
-| ff_cold_high_rhigh | 7.9675 | 3.3684 | 0.53377 | 0.1062 | 8.5787e-05 | 100 | 1 | 31.379 | none | corner_spread |
-| ff_cold_high_rlow | 11.565 | 4.9273 | 0.46386 | 0.076441 | 2.066e-05 | 100 | 1 | 21.453 | none | none |
-| ff_hot_low_rhigh | 12.385 | 5.3325 | 0.30996 | 0.05814 | 6.7584e-05 | 100 | 1 | 8.4753 | none | none |
-| ff_hot_low_rlow | 18.154 | 7.8358 | 0.28747 | 0.061254 | 2.6535e-05 | 100 | 1 | 5.7661 | none | corner_spread |
-| ff_hot_high_rhigh | 12.485 | 5.3385 | 0.30996 | 0.05814 | 4.0862e-05 | 100 | 1 | 16.941 | none | none |
-| ff_hot_high_rlow | 18.259 | 7.8439 | 0.28747 | 0.061254 | 2.6836e-05 | 100 | 1 | 11.523 | none | corner_spread |
-| sf_cold_low_rhigh | 7.8848 | 3.3907 | 0.55606 | 0.096771 | 0.00012005 | 100 | 1 | 9.7705 | none | corner_spread |
-| sf_cold_low_rlow | 11.527 | 4.9695 | 0.48643 | 0.068898 | 3.535e-05 | 100 | 1 | 6.6617 | none | none |
-| sf_cold_high_rhigh | 7.9996 | 3.3975 | 0.55606 | 0.096771 | 2.1813e-05 | 100 | 1 | 25.355 | none | corner_spread |
-| sf_cold_high_rlow | 11.647 | 4.9782 | 0.48643 | 0.068898 | 6.8147e-05 | 100 | 1 | 17.3 | none | none |
-| sf_hot_low_rhigh | 12.46 | 5.3733 | 0.33477 | 0.054637 | 1.4128e-05 | 100 | 1 | 6.3782 | none | none |
-| sf_hot_low_rlow | 18.307 | 7.9112 | 0.31493 | 0.064736 | 5.682e-05 | 100 | 1 | 4.3296 | none | corner_spread |
-| sf_hot_high_rhigh | 12.547 | 5.3797 | 0.33477 | 0.054637 | 1.2758e-05 | 100 | 1 | 13.513 | none | none |
-| sf_hot_high_rlow | 18.402 | 7.9201 | 0.31493 | 0.064736 | 8.186e-06 | 100 | 1 | 9.1744 | none | corner_spread |
-| fs_cold_low_rhigh | 7.914 | 3.3935 | 0.4351 | 0.076598 | 6.837e-06 | 100 | 1 | 12.865 | none | corner_spread |
-| fs_cold_low_rlow | 11.557 | 4.9729 | 0.39054 | 0.05739 | 1.6379e-05 | 100 | 1 | 8.776 | none | none |
-| fs_cold_high_rhigh | 8.0382 | 3.3988 | 0.4351 | 0.076598 | 8.1668e-06 | 100 | 1 | 29.911 | none | corner_spread |
-| fs_cold_high_rlow | 11.686 | 4.9799 | 0.39054 | 0.05739 | 7.9531e-05 | 100 | 1 | 20.409 | none | none |
-| fs_hot_low_rhigh | 12.482 | 5.3747 | 0.27909 | 0.050857 | 1.5853e-05 | 100 | 1 | 8.0807 | none | none |
-| fs_hot_low_rlow | 18.34 | 7.9169 | 0.26497 | 0.073364 | 3.3007e-05 | 100 | 1 | 5.484 | none | corner_spread |
-| fs_hot_high_rhigh | 12.576 | 5.3801 | 0.27909 | 0.050857 | 3.2494e-05 | 100 | 1 | 15.827 | none | none |
-| fs_hot_high_rlow | 18.44 | 7.9244 | 0.26497 | 0.073364 | 5.5347e-05 | 100 | 1 | 10.735 | none | corner_spread |
-
-The worst figure of each row over the 40 crossings, from the same run:
-
-| row | worst | crossing | limit |
-|---|---|---|---|
-| line_regulation | 0.55606 %/V | sf_cold_low_rhigh (and sf_cold_high_rhigh, same run) | at most 3 %/V |
-| compliance | 0.1062 % | ff_cold_low_rhigh (and ff_cold_high_rhigh, same run) | at most 2 % |
-| startup | 0.00014381 % | tt_cold_low_rhigh | at most 10 % |
-| no_zero_state | 100 % | all 40 crossings | at least 90 % |
-| supply_current | 18.591 uA | ss_hot_high_rlow | at most 35 uA |
-| corner_spread (stretch) | 3.3619 and 8.0044 uA | ff_cold_low_rhigh and ss_hot_high_rlow | 3.75 to 6.25 uA |
-| anchor ratio | 0.99995 | tt_hot_low_rlow | 0.5 to 2 |
-| release margin, lowest | 4.0806 % | ss_hot_low_rlow | at least 1.2 % (reported) |
-| release margin, highest | 31.379 % | ff_cold_high_rhigh | at most 50 % (reported) |
-
-Every crossing lies between the 1.2 % floor and the 50 % ceiling, so the script named none. The margin
-rises with the supply and with R, and falls with temperature. At ff, -40 C and high passives, for
-example, it goes from 12.784 % at 1.62 V to 31.379 % at 1.98 V. The five highest margins are the five
-processes at -40 C, 1.98 V and high passives (24.396 to 31.379 %), and the five lowest are the five
-processes at 110 C, 1.62 V and low passives (4.0806 to 5.7661 %).
-
-The anchor ratio reads 1 at 37 crossings. The other three are 0.99995 at tt_hot_low_rlow and 0.99999
-at ss_hot_low_rhigh and ss_hot_low_rlow. On the 12 x 2/4 um rails, in the 2026-12-25 run and in the
-first run of 2026-12-26, ff_cold_low_rlow read 0.99984, and it reads 1 on the new rails. That value was
-traced in side runs on 2026-12-25, in copies of build/crossings/current/ff_cold_low_rlow/ with every
-node printed. The deck with `.option reltol=1e-6 abstol=1e-15 vntol=1e-9`, or without the nodeset, gave
-4.92212 uA a sink, which is the anchor, against that run's 4.92291 uA. Between the run's deck and the
-one without the nodeset, nbias, pbias, vpc and x (4.6 mV) agreed to ten digits, and only the branch
-that feeds the sinks' reference moved (iref, and the p-mirror's node xpmir.d2_2 at 1.4796 against
-1.4794 V). So 0.99984 was the tolerance of the operating point and not a second state. No side runs
-were made for the other three.
+| x_tt_cold_low_rhigh | 0.488628 | 0.0918653 | 6.5006e-05 | 100 | 7.89965 | 3.39228 | 1 | 10.5031 | none | corner_spread |
+| x_tt_cold_low_rlow | 0.432674 | 0.0669274 | 1.09178e-05 | 100 | 11.5416 | 4.97119 | 1 | 7.12717 | none | none |
+| x_tt_cold_high_rhigh | 0.488628 | 0.0918653 | 0.000161343 | 100 | 8.01893 | 3.39825 | 1 | 26.4859 | none | corner_spread |
+| x_tt_cold_high_rlow | 0.432674 | 0.0669274 | 1.92924e-05 | 100 | 11.6661 | 4.97894 | 1 | 18.0717 | none | none |
+| x_tt_hot_low_rhigh | 0.304744 | 0.0577158 | 4.75676e-05 | 100 | 12.4744 | 5.37558 | 1 | 6.85015 | none | none |
+| x_tt_hot_low_rlow | 0.287665 | 0.0735272 | 8.37548e-06 | 100 | 18.3279 | 7.91605 | 0.999929 | 4.63969 | none | corner_spread |
+| x_tt_hot_high_rhigh | 0.304744 | 0.0577158 | 9.58654e-05 | 100 | 12.5653 | 5.38148 | 1 | 14.102 | none | none |
+| x_tt_hot_high_rlow | 0.287665 | 0.0735272 | 2.49581e-05 | 100 | 18.4241 | 7.92369 | 1 | 9.56346 | none | corner_spread |
+| x_ss_cold_low_rhigh | 0.454176 | 0.0763113 | 4.1411e-05 | 100 | 7.96446 | 3.42313 | 1 | 9.13351 | none | corner_spread |
+| x_ss_cold_low_rlow | 0.4087 | 0.0566429 | 2.30758e-05 | 100 | 11.6598 | 5.02532 | 1 | 6.24168 | none | none |
+| x_ss_cold_high_rhigh | 0.454176 | 0.0763113 | 3.9106e-05 | 100 | 8.07393 | 3.42874 | 1 | 23.3685 | none | corner_spread |
+| x_ss_cold_high_rlow | 0.4087 | 0.0566429 | 4.58531e-05 | 100 | 11.7746 | 5.03272 | 1 | 15.9038 | none | none |
+| x_ss_hot_low_rhigh | 0.30666 | 0.0569188 | 3.96204e-05 | 100 | 12.5642 | 5.419 | 0.999983 | 5.69582 | none | none |
+| x_ss_hot_low_rlow | 0.295481 | 0.100867 | 1.10861e-05 | 100 | 18.5063 | 7.9981 | 1 | 3.85258 | none | corner_spread |
+| x_ss_hot_high_rhigh | 0.30666 | 0.0569188 | 1.87954e-05 | 100 | 12.6467 | 5.4249 | 1 | 11.9729 | none | none |
+| x_ss_hot_high_rlow | 0.295481 | 0.100867 | 4.01314e-05 | 100 | 18.5963 | 8.0066 | 1 | 8.09013 | none | corner_spread |
+| x_ff_cold_low_rhigh | 0.533755 | 0.112437 | 2.24263e-05 | 100 | 7.8364 | 3.36203 | 1 | 11.9599 | none | corner_spread |
+| x_ff_cold_low_rlow | 0.463842 | 0.0807486 | 3.95658e-05 | 100 | 11.4286 | 4.91928 | 1 | 8.16424 | none | none |
+| x_ff_cold_high_rhigh | 0.533755 | 0.112437 | 4.79106e-05 | 100 | 7.96775 | 3.36849 | 1 | 30.1756 | none | corner_spread |
+| x_ff_cold_high_rlow | 0.463842 | 0.0807486 | 1.28005e-05 | 100 | 11.5651 | 4.92751 | 1 | 20.5963 | none | none |
+| x_ff_hot_low_rhigh | 0.309748 | 0.062793 | 5.23106e-05 | 100 | 12.3899 | 5.33441 | 1 | 8.08436 | none | none |
+| x_ff_hot_low_rlow | 0.287358 | 0.0672245 | 1.71432e-05 | 100 | 18.1588 | 7.83799 | 1 | 5.48947 | none | corner_spread |
+| x_ff_hot_high_rhigh | 0.309748 | 0.062793 | 7.75143e-05 | 99.9999 | 12.4892 | 5.34036 | 1 | 16.3366 | none | none |
+| x_ff_hot_high_rlow | 0.287358 | 0.0672245 | 2.5369e-05 | 100 | 18.2641 | 7.8461 | 1 | 11.103 | none | corner_spread |
+| x_sf_cold_low_rhigh | 0.556043 | 0.102927 | 9.53503e-05 | 100 | 7.88504 | 3.39075 | 1 | 8.99482 | none | corner_spread |
+| x_sf_cold_low_rlow | 0.486412 | 0.0731508 | 0.000102611 | 100 | 11.527 | 4.96969 | 1 | 6.13646 | none | none |
+| x_sf_cold_high_rhigh | 0.556043 | 0.102927 | 4.95204e-05 | 100 | 7.99985 | 3.39754 | 1 | 24.1423 | none | corner_spread |
+| x_sf_cold_high_rlow | 0.486412 | 0.0731508 | 5.70502e-05 | 99.9999 | 11.6475 | 4.9784 | 1 | 16.4403 | none | none |
+| x_sf_hot_low_rhigh | 0.334496 | 0.05957 | 4.76577e-05 | 100 | 12.464 | 5.37516 | 1 | 6.0034 | none | none |
+| x_sf_hot_low_rlow | 0.314806 | 0.0693806 | 3.43036e-05 | 100 | 18.3121 | 7.91334 | 1 | 4.0731 | none | corner_spread |
+| x_sf_hot_high_rhigh | 0.334496 | 0.05957 | 2.13596e-05 | 100 | 12.5519 | 5.38164 | 1 | 12.9258 | none | none |
+| x_sf_hot_high_rlow | 0.314806 | 0.0693806 | 2.1027e-05 | 100 | 18.4072 | 7.92232 | 1 | 8.7627 | none | corner_spread |
+| x_fs_cold_low_rhigh | 0.435091 | 0.0829493 | 8.4052e-05 | 99.9999 | 7.91425 | 3.39357 | 1 | 11.9944 | none | corner_spread |
+| x_fs_cold_low_rlow | 0.390468 | 0.0617895 | 5.62253e-05 | 100 | 11.5575 | 4.97306 | 1 | 8.17787 | none | none |
+| x_fs_cold_high_rhigh | 0.435091 | 0.0829493 | 6.22702e-05 | 99.9999 | 8.03843 | 3.39889 | 1 | 28.9282 | none | corner_spread |
+| x_fs_cold_high_rlow | 0.390468 | 0.0617895 | 1.17339e-07 | 100 | 11.6866 | 4.98005 | 1 | 19.7263 | none | none |
+| x_fs_hot_low_rhigh | 0.278885 | 0.056662 | 4.45211e-05 | 100 | 12.4866 | 5.3766 | 1 | 7.72865 | none | none |
+| x_fs_hot_low_rlow | 0.264901 | 0.0792682 | 4.4013e-05 | 100 | 18.3448 | 7.91906 | 1 | 5.23708 | none | corner_spread |
+| x_fs_hot_high_rhigh | 0.278885 | 0.056662 | 7.42371e-05 | 100 | 12.5808 | 5.382 | 1 | 15.2996 | none | none |
+| x_fs_hot_high_rlow | 0.264901 | 0.0792682 | 2.66005e-06 | 100 | 18.4451 | 7.92661 | 1 | 10.3729 | none | corner_spread |
 
 ## Where the block misses
 
-In the run on the 20 x 2/8 um rails no crossing missed a gating row, and no run failed.
+No crossing missed a gating row, and no run was voided or lacked a value.
 
 The stretch row corner_spread (each sink within 3.75 to 6.25 uA) was missed at 20 of the 40
 crossings, in two groups:
 
 | group | crossings | iout_ua |
 |---|---|---|
-| cold, passives high | all 10 | 3.3619 (ff_cold_low_rhigh) to 3.4286 (ss_cold_high_rhigh) |
-| hot, passives low | all 10 | 7.8358 (ff_hot_low_rlow) to 8.0044 (ss_hot_high_rlow) |
+| cold, passives high | all 10 | 3.36203 (x_ff_cold_low_rhigh) to 3.42874 (x_ss_cold_high_rhigh) |
+| hot, passives low | all 10 | 7.83799 (x_ff_hot_low_rlow) to 8.0066 (x_ss_hot_high_rlow) |
 
 This is how a constant-gm loop behaves. It holds gm at 1 / R, so the current rises as R and the
 mobility fall, which puts the smallest current at -40 C with high R and the largest at 110 C with low
-R. Within each group the process and the supply together move the current by about 2 %. The supply
-current follows the sinks, from 7.8362 uA at ff_cold_low_rhigh to 18.591 uA at ss_hot_high_rlow.
+R. Within each group the process and the supply together move the current by about 2 %.
 
-## Changes from the earlier runs
+## What was not run
 
-Later on 2026-12-26 the sink rails went from 12 x 2/4 um to 20 fingers of 2/8 um, chosen on 300-sample
-Monte Carlo runs (docs/sizing.md, Sigma against 300 samples). MWS became 2 x 0.5/8 um and R
-1.41 x 15.58 um, and the benches did not change. Against the 12 x 2/4 um run of the same day, the
-zero-state figure and both missed columns are the same at every crossing. The other columns moved:
+The crossings were run once on the extracted block with capacitance only, without mismatch. They were
+not run on the schematic with this flow, nor on the RC extraction. The ripple and mismatch benches are
+not part of the crossings, and neither are the Monte Carlo rows or our own rows held to named corners.
+`signoff run` was not run for this document.
 
-| column | crossings changed | largest move, 12 x 2/4 um to 20 x 2/8 um |
-|---|---|---|
-| idd_ua | 40, 36 down and 4 up | 18.552 to 18.501 at ss_hot_low_rlow (and 18.642 to 18.591 at ss_hot_high_rlow) |
-| iout_ua | 40, 36 down and 4 up | 8.0273 to 8.0044 at ss_hot_high_rlow |
-| line %/V | 40, all down | 0.64328 to 0.53377 at ff_cold_low_rhigh and ff_cold_high_rhigh |
-| compliance % | 40, all down | 0.16558 to 0.1062 at ff_cold_low_rhigh and ff_cold_high_rhigh |
-| startup % | 40, 20 down and 20 up | 2.5888e-05 to 0.00014381 at tt_cold_low_rhigh |
-| anchor ratio | 2, both up | 0.99984 to 1 at ff_cold_low_rlow |
-| release % | 40, all up | 23.966 to 24.396 at ss_cold_high_rhigh |
+## Earlier runs
 
-Line regulation and compliance fell at every crossing, as expected of the new rails. MWS follows the
-rail's W/L, so the rails' lower W/L (5 against 6) raises vcas, and vcas is also the gate of the core
-cascode M2c, which gives M2 and the rails more VDS. The line figure fell by 8.5 to 17 % of its value at
--40 C and by 2.8 to 12 % at 110 C. The compliance figure fell by 32 to 39 % everywhere except at 110 C
-with low passives, where the fall ranges from 29 % at ff to 1.3 % at ss (0.091344 to 0.0902 %). The
-worst of both columns stayed at the same crossings. The sink and supply currents fell by at most
-0.29 %, most at 110 C with low passives, and rose by at most 0.072 % at ff and sf with -40 C and high
-passives. The release margin rose by 1.3 to 3.5 % of its value, with its lowest and highest still at
-ss_hot_low_rlow and ff_cold_high_rhigh. The start-up figure stayed in the same range (4.6777e-06 to
-0.00014381 % against 6.4204e-06 to 0.00015627 %), and its worst moved to tt_cold_low_rhigh.
+Until 2026-12-26 the crossings ran on the schematic (build/bias/bias.spice) through an earlier version
+of tests/crossings.py, which wrote the deck headers itself and ran ngspice directly. Its crossing names
+had no prefix, and it ran the 1.8 V benches once for each pair of supply crossings (120 runs). Those
+runs are kept here because other documents refer to them.
 
-Earlier on 2026-12-26 two testbenches changed and the sizing did not. The start-up bench now runs the
-forced start and the forced-down ramp in one transient, with Gear integration and a 1 us print step, so
-the ramp no longer starts from an operating point of its own, where the resistor model's second root
-could be reached. The compliance bench holds each output at 0.9 V for 10 us before its ramp, prints
-every 4 us and takes its 0.9 V reference at 10 us. docs/bias_benches.md describes both benches.
+The last of them, `taskset -c 2-7 python3 tests/crossings.py --jobs 6` on 2026-12-26 with the same
+sizing, met every gating row at every crossing. Its worst figures were 0.55606 %/V for line_regulation
+(sf_cold_low_rhigh), 0.1062 % for compliance (ff_cold_low_rhigh), 0.00014381 % for startup
+(tt_cold_low_rhigh), 100 % for no_zero_state and 18.591 uA for supply_current (ss_hot_high_rlow), with
+release margins from 4.0806 % (ss_hot_low_rlow) to 31.379 % (ff_cold_high_rhigh) and corner_spread
+missed at the same 20 crossings. Against it the extracted block reads the same line figure to four
+digits, a compliance figure about 6 % higher (0.112437 against 0.1062 %) and release margins 4 to 6 %
+lower at their ends (3.85258 against 4.0806 % and 30.1756 against 31.379 %). The two runs differ in
+netlist and in how the headers were written, so the comparison does not separate the two.
 
-Against the 2026-12-25 run, the 12 x 2/4 um run of 2026-12-26 kept idd_ua, iout_ua, the line figure,
-the anchor ratio and both missed columns the same at every crossing. The other four columns moved:
-
-| column | crossings changed | largest move, 2026-12-25 to the 12 x 2/4 um run of 2026-12-26 |
-|---|---|---|
-| compliance % | 40, all down | 0.15461 to 0.073282 at ss_hot_low_rhigh and ss_hot_high_rhigh |
-| startup % | 40, 35 down and 5 up | 0.046486 to 3.0085e-05 at sf_cold_low_rlow |
-| zero state % | 11, all up | 99.996 to 100 at ss_cold_low_rhigh |
-| release % | 39 | 18.684 to 18.557 at tt_cold_high_rlow |
-
-The compliance figure fell to less than half at ss_hot with high passives, by 7.6 % at tt_hot with low
-passives (0.09021 to 0.083325 %) and by 3.3 % at ss_hot with low passives (0.094424 to 0.091344 %).
-Everywhere else it moved by at most 0.86 % of its value. The old ss_hot figure with high passives was
-the kick in the first microsecond after the operating point, which the 10 us hold now keeps out of the
-figure. The worst compliance figure stayed at ff_cold_low_rhigh, 0.16562 % before and 0.16558 % after.
-
-The start-up figure fell most where it was largest. The 11 figures of 0.001 % or more in the old table
-(0.0012088 to 0.046486 %, all at 1.62 V) became 6.4204e-06 to 0.00012727 %, which fits the ringing
-of the trapezoidal rule that Gear integration removes. Five small figures rose, and the highest of them
-(0.0001316 to 0.00015627 % at ff_cold_high_rhigh) became the worst of the column. The zero-state
-figure read 100 % at every crossing, to the table's five digits, where 11 crossings read 99.996 to
-99.999 % before. The release margin moved by at most 1.3 % of its value (9.5809 to 9.4576 % at
-sf_cold_low_rhigh), and its lowest and highest stayed at ss_hot_low_rlow and ff_cold_high_rhigh.
-
-Before that, a run of `make crossings` on 2026-12-25 had MSU2 at 1 x 1.335/4 um, a sixth of M1's W/L.
-It failed at tt_cold_high_rlow, where the current bench's operating point landed with the start-up
-half on (x at 0.752 V, 2.173 uA a sink) while the forced start settled at 4.987 uA, a ratio of 2.29. A
-transient from that point, run the same day, kept swinging between 1.1 and 8.4 uA for 2 ms with the
-start-up turning on and off every few microseconds. The same run put the release margin over the 50 %
-ceiling at the five cold, 1.98 V, high-passive crossings (52.552 % at sf to 70.043 % at fs).
-
-MSU2 is now 1 x 2.665/4 um, a third of M1's W/L (sizing/bias.toml, regenerated on 2026-12-25). It
-outpulls MSU1 at about half the M1 current it needed before, so the start-up lets go at about half its
-old share of I_final. Between the two runs every crossing's release margin fell to 42 to 49 % of its
-old value, and the highest became 30.944 %. At tt_cold_high_rlow the current bench then landed on the
-running state (4.9866 uA, ratio 1), and a copy of its folder with x printed gave 10.6 mV. A side run
-on 2026-12-25 seeded that copy's operating point at the old half-on state (nbias 0.639 V, pbias
-0.818 V, x 0.752 V, vpc 0.404 V, read from the previous run's deck), and it still converged to
-4.98657 uA with x at 10.6 mV. That shows the bench no longer finds the half-on state from there, but
-it does not prove that no such state exists at any crossing. No transient from the half-on state was
-run on 2026-12-25 with this sizing.
-
-Apart from the start-up figures, the 2026-12-25 table moved very little against the failed run. Away
-from tt_cold_high_rlow, idd_ua and iout_ua moved by at most 0.017 %, the line figure by at most 0.24 %
-(22 crossings) and the compliance figure by at most 0.28 % (8 crossings). The zero-state figure moved
-by a few thousandths of a percent at eight crossings. The worst of line_regulation, compliance and
-supply_current is the same value at the same crossing as before.
-
-An even earlier run on 2026-12-25, on the first trial size of MSU2 (1 x 1.33/4 um) and before the
-bench's nbias check was added, failed the same way at sf_cold_high_rlow (1.896 uA against an anchor
-of 4.983 uA, ratio 2.63). In that run sf_cold_high_rhigh landed in the same wrong state with a ratio
-of 1.79, which the window lets pass. Note that the window is wide enough to let a wrong operating
-point through, so a ratio away from 1 in the table should be read as a failure of one of the two
-benches even when the run passes.
+A run on 2026-12-25 with MSU2 at 1 x 1.335/4 um, a sixth of M1's W/L, failed at tt_cold_high_rlow. The
+current bench's operating point landed with the start-up half on (x at 0.752 V, 2.173 uA a sink) while
+the forced start settled at 4.987 uA, a ratio of 2.29, and a transient from that point kept swinging
+between 1.1 and 8.4 uA for 2 ms. The same run put the release margin over the 50 % ceiling at the five
+cold, 1.98 V, high-passive crossings (52.552 % at sf to 70.043 % at fs). MSU2 then became
+1 x 2.665/4 um, a third of M1's W/L (sizing/bias.toml, regenerated on 2026-12-25), which halved the
+release threshold, and the current bench at tt_cold_high_rlow landed on the running state. An even
+earlier run on the first trial size of MSU2 (1 x 1.33/4 um) failed the same way at sf_cold_high_rlow
+(ratio 2.63), and in that run sf_cold_high_rhigh landed in the same wrong state with a ratio of 1.79,
+which the anchor window lets pass.
