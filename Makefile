@@ -11,7 +11,7 @@ MC_MISMATCH_SEED = 18251
 MIRROR_RING_SED = sed -e '1s|.*|* mirror_ring: the mirror bench on mir_ws_ring (written from mirror.sp by make tests/cases/mirror_ring.sp)|' \
 	-e 's|^XDUT \(.*\) mir_ws$$|XDUT \1 mir_ws_ring|'
 
-.PHONY: all bias bias-layout bias-cell floorplan crossings mc-startup mc bench test check-lef check-rings tonmir cells $(CELLS) signoff pending review-mws lock clean
+.PHONY: all bias bias-layout bias-cell floorplan crossings mc-startup mc bench test check-lef check-rings tonmir cells $(CELLS) signoff pending release-check check-xschem datasheet review-mws lock clean
 
 all: cells
 
@@ -87,17 +87,22 @@ test:
 	python3 tests/sizing_test.py
 	python3 tests/bias_bench.py
 	python3 tests/mismatch_test.py
-	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py tests/test_mismatch_table.py tests/test_area.py tests/test_reduce_rc.py tests/test_merge_parallel.py tests/test_crossings.py
+	$(PYTEST) -q tests/test_startup_post.py tests/test_loop_states.py tests/test_startup_table.py tests/test_mismatch_table.py tests/test_area.py tests/test_reduce_rc.py tests/test_merge_parallel.py tests/test_crossings.py tests/test_release_check.py tests/test_datasheet.py
 	python3 tests/crossings.py --self-test
 	python3 tests/crossings.py --check-config
 	$(MAKE) cells
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTEST) -q tests/test_rings_dummies.py
 	$(MAKE) check-rings
 	$(MAKE) check-lef
+	$(MAKE) check-xschem
 
 # Every built LEF read by OpenROAD and by Magic, after the kit's technology LEF
 check-lef: cells bias-layout
 	python3 tests/lef_readers.py $(addprefix build/,$(CELLS)) build/bias
+
+# The block's symbol in its xschem testbench: netlisted by xschem without a display and run at tt
+check-xschem: bias-layout
+	python3 tests/xschem_test.py
 
 # Every guard ring closed and every matched row with its dummies, on each built cell
 check-rings: cells bias-layout
@@ -167,6 +172,17 @@ signoff: cells
 
 pending:
 	@cat signoff/pending
+
+# The datasheet and its figures from the sign-off run in build/signoff/bias and signoff sim runs of
+# signoff/datasheet.toml (not run in CI); make datasheet JOBS=2
+datasheet:
+	/usr/bin/python3 tools/datasheet.py $(if $(JOBS),--jobs $(JOBS))
+
+# The block under signoff's release bars (not run in CI). It fails unless signoff ends SIGNOFF PASS and
+# signoff/pending holds no row, and lists the rows that stand in the way.
+release-check: bias-cell
+	rm -f build/release-check.txt; signoff run signoff/bias.toml --release | tee build/release-check.txt; \
+	python3 tests/release_check.py build/release-check.txt signoff/pending
 
 # Review case 3: MWS overdrive at ib = iref/4 and at ib = iref, one device at tt
 review-mws:

@@ -336,6 +336,33 @@ fn res_and_cap_refusals_exit_2_and_write_nothing() {
 }
 
 #[test]
+fn off_grid_squares_offer_their_neighbours() {
+    let dir = scratch("res_off_grid");
+    let out = dir.join("cell");
+    let run = |squares: &str| {
+        tonmir(&[
+            "res", "--dev", "res_xhigh_po", "--squares", squares, "--segments", "8", "--w", "1.41", "--out",
+            out.to_str().unwrap(),
+        ])
+    };
+
+    let output = run("56.2553");
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    assert_eq!(output.status.code(), Some(2), "{stderr}");
+    assert!(stderr.contains("would each be 9914.996625 nm long, off the 5 nm grid"), "{stderr}");
+    assert!(is_empty(&dir));
+
+    // each offered value draws the cell
+    let words: Vec<&str> = stderr.split_whitespace().collect();
+    let offered: Vec<&str> = words.windows(2).filter(|pair| pair[1].starts_with('(')).map(|pair| pair[0]).collect();
+    assert_eq!(offered, ["56.22695035", "56.25531915"], "{stderr}");
+    for squares in offered {
+        let output = run(squares);
+        assert!(output.status.success(), "{squares}: {}", String::from_utf8_lossy(&output.stderr));
+    }
+}
+
+#[test]
 fn bias_netlist_from_sizing() {
     let dir = scratch("bias");
     let out = dir.join("bias");

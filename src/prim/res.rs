@@ -8,7 +8,7 @@ use crate::netlist::{Instance, Subckt};
 use crate::prim::mos::BUS_HEIGHT;
 use crate::prim::tap::{contact_row, Run, STRIP_END_MARGINS};
 use crate::tech::sky130::*;
-use crate::units::{fmt_um, to_um, Nm, GRID};
+use crate::units::{fmt_um, snap_down, snap_up, to_um, Nm, GRID};
 use serde_json::json;
 
 /// The kit's discrete widths of res_xhigh_po and the suffix of each model.
@@ -93,20 +93,20 @@ impl ResArray {
         if !self.squares.is_finite() || self.squares <= 0.0 {
             return Err(Error::param("squares", self.squares, "must be a positive number of squares"));
         }
-        let exact = self.squares * self.w as f64 / self.segments as f64;
-        let length = exact.round() as Nm;
-        if (exact - length as f64).abs() > 1e-6 || length % GRID != 0 {
+        let exact = self.exact_l(self.squares);
+        let Some(length) = on_grid(exact) else {
             return Err(Error::param(
                 "squares",
                 self.squares,
                 format!(
-                    "{} segments of {} um would each be {:.4} um long, off the 5 nm grid",
+                    "{} segments of {} um would each be {} nm long, off the 5 nm grid; {}",
                     self.segments,
                     fmt_um(self.w),
-                    exact / 1000.0
+                    fmt_nm(exact),
+                    self.nearest_on_grid(exact)
                 ),
             ));
-        }
+        };
         if !(MIN_SEGMENT_L..=MAX_SEGMENT_L).contains(&length) {
             return Err(Error::param(
                 "squares",
@@ -120,6 +120,42 @@ impl ResArray {
             ));
         }
         Ok(length)
+    }
+
+    /// Segment length in nm for a squares value, before any rounding.
+    fn exact_l(&self, squares: f64) -> f64 {
+        squares * self.w as f64 / self.segments as f64
+    }
+
+    /// The squares values next to an off-grid length whose segments land on the grid and in range.
+    fn nearest_on_grid(&self, exact: f64) -> String {
+        let below = snap_down(exact.floor() as Nm).clamp(MIN_SEGMENT_L, MAX_SEGMENT_L);
+        let above = snap_up(exact.ceil() as Nm).clamp(MIN_SEGMENT_L, MAX_SEGMENT_L);
+        if below == above {
+            return format!(
+                "segments must be {} to {} um, and the nearest squares on the grid in that range are {} ({} um a segment)",
+                fmt_um(MIN_SEGMENT_L),
+                fmt_um(MAX_SEGMENT_L),
+                self.squares_for(below),
+                fmt_um(below)
+            );
+        }
+        format!(
+            "the nearest squares on the grid are {} ({} um a segment) and {} ({} um)",
+            self.squares_for(below),
+            fmt_um(below),
+            self.squares_for(above),
+            fmt_um(above)
+        )
+    }
+
+    /// The shortest decimal squares value whose segments come out at exactly `length`.
+    fn squares_for(&self, length: Nm) -> String {
+        let squares = length as f64 * self.segments as f64 / self.w as f64;
+        (0..=17)
+            .map(|digits| format!("{squares:.digits$}"))
+            .find(|text| text.parse().is_ok_and(|value| on_grid(self.exact_l(value)) == Some(length)))
+            .unwrap_or_else(|| squares.to_string())
     }
 
     pub fn check(&self) -> Result<(), Error> {
@@ -337,6 +373,22 @@ impl ResArray {
     }
 }
 
+/// The grid length that `exact` nm stands for, allowing for the rounding of squares x width.
+fn on_grid(exact: f64) -> Option<Nm> {
+    let length = exact.round();
+    if (exact - length).abs() > 1e-6 || length as Nm % GRID != 0 {
+        return None;
+    }
+    Some(length as Nm)
+}
+
+/// Nanometres to six places without trailing zeros. Anything off the grid by more than the
+/// 1e-6 nm tolerance of `on_grid` keeps a non-zero last digit, so it never reads as on the grid.
+fn fmt_nm(value: f64) -> String {
+    let text = format!("{value:.6}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -382,6 +434,55 @@ mod tests {
         assert!(ResArray::new(Dev::ResXhighPo, 20.0, 0).check().is_err());
         assert!(rbeta().with_dummies(MAX_DUMMIES + 1).check().is_err());
         assert!(ResArray::new(Dev::Nfet01v8, 20.0, 4).check().is_err());
+    }
+
+    /// The squares values that an off-grid refusal offers, in the order given.
+    fn offered(message: &str) -> Vec<f64> {
+        let words: Vec<&str> = message.split_whitespace().collect();
+        words.windows(2).filter(|pair| pair[1].starts_with('(')).map(|pair| pair[0].parse().unwrap()).collect()
+    }
+
+    /// Refuses `array` and checks that each offered value draws segments of the given length.
+    fn refused_with(array: ResArray, shown: &str, lengths: &[Nm]) {
+        let message = array.check().unwrap_err().to_string();
+        assert!(message.contains(&format!("each be {shown} nm long, off the 5 nm grid")), "{message}");
+        let squares = offered(&message);
+        assert_eq!(squares.len(), lengths.len(), "{message}");
+        for (value, length) in squares.iter().zip(lengths) {
+            let retry = ResArray { squares: *value, ..array.clone() };
+            assert_eq!(retry.check(), Ok(()), "{value} from {message}");
+            assert_eq!(retry.segment_l(), Ok(*length), "{value} from {message}");
+        }
+    }
+
+    #[test]
+    fn off_grid_refusal_shows_the_length_and_its_neighbours() {
+        let wide = ResArray::new(Dev::ResXhighPo, 56.2553, 8).with_w(1_410);
+        let message = wide.check().unwrap_err().to_string();
+        assert!(!message.contains("9.9150"), "{message}");
+        assert!(message.contains("56.22695035 (9.91 um a segment) and 56.25531915 (9.915 um)"), "{message}");
+        refused_with(wide, "9914.996625", &[9_910, 9_915]);
+    }
+
+    #[test]
+    fn just_off_the_grid_on_either_side() {
+        refused_with(ResArray::new(Dev::ResXhighPo, 20.0000001, 4), "1750.000009", &[1_750, 1_755]);
+        refused_with(ResArray::new(Dev::ResXhighPo, 19.9999999, 4), "1749.999991", &[1_745, 1_750]);
+        refused_with(ResArray::new(Dev::ResXhighPo, 20.0, 3), "2333.333333", &[2_330, 2_335]);
+    }
+
+    #[test]
+    fn off_grid_and_short_offers_the_shortest_segment() {
+        let short = ResArray::new(Dev::ResXhighPo, 1.01, 1);
+        assert!(short.check().unwrap_err().to_string().contains("segments must be 0.5 to 100 um"));
+        refused_with(short, "353.5", &[MIN_SEGMENT_L]);
+    }
+
+    #[test]
+    fn on_the_grid_is_accepted() {
+        assert_eq!(rbeta().segment_l(), Ok(1_750));
+        assert_eq!(ResArray::new(Dev::ResXhighPo, 56.25531915, 8).with_w(1_410).segment_l(), Ok(9_915));
+        assert_eq!(ResArray::new(Dev::ResXhighPo, 20.00000001, 4).segment_l(), Ok(1_750), "within the rounding of squares x w");
     }
 
     #[test]

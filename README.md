@@ -16,7 +16,9 @@ block follows. Everything that is not built or not met yet is listed in signoff/
 | command | what it does |
 |---|---|
 | `make bias` | the main job: draws the bias block from the committed sizing (sizing/bias.toml), runs `signoff run signoff/bias.toml` on it at every locked corner and in Monte Carlo, and prints the table of rows and signoff/pending. Every row is judged on the extracted layout. |
-| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, of the start-up bench's post script, of the loop-state runner, of the two 300-sample table scripts, of the area estimate, of the RC reduction, of the finger merge and of the crossings' table script, the crossings' self-test and the check that signoff/crossings.toml is up to date, `make check-rings` and `make check-lef` (below) |
+| `make datasheet` | writes docs/datasheet.md and its figures (docs/figures/datasheet_*.png) from the sign-off run in build/signoff/bias and five `signoff sim` runs of signoff/datasheet.toml, with /usr/bin/python3 and matplotlib (not run in CI) |
+| `make release-check` | runs `signoff run signoff/bias.toml --release` on a freshly drawn and extracted block, lists the rows of signoff/pending, and fails unless signoff ends SIGNOFF PASS and signoff/pending holds no row, because no release is cut while a row stands (not run in CI) |
+| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, of the start-up bench's post script, of the loop-state runner, of the two 300-sample table scripts, of the area estimate, of the RC reduction, of the finger merge, of the crossings' table script, of the release check and of the datasheet script, the crossings' self-test and the check that signoff/crossings.toml is up to date, `make check-rings`, `make check-lef` and `make check-xschem` (below) |
 
 CI (.ci/run) calls `make test`, builds every cell, the block and its merged netlist from source with `make cells bias-cell`, runs `make check-rings`,
 `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
@@ -30,9 +32,11 @@ CI (.ci/run) calls `make test`, builds every cell, the block and its merged netl
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, LEF, the benches and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. |
 | Magic, netgen, KLayout, ngspice | run by signoff |
 | OpenROAD | reads every built LEF in `make check-lef` |
+| xschem 3.4.7 | the block's symbol and testbench (xschem/), netlisted without a display in `make check-xschem` |
 | Python 3.11 with numpy | the sizing scripts (sizing/) and the test scripts of the benches |
 | KLayout's Python module ($PYTHON_EXE) | the ring and dummy check, checks/rings_dummies.py |
 | pytest (Debian's python3-pytest) | the tests of that check, tests/test_rings_dummies.py |
+| Debian's python3-matplotlib (/usr/bin/python3) | the datasheet's figures, tools/datasheet.py |
 | the SKY130 kit at $PDK_ROOT (sky130A) | models, DRC decks and Magic's technology file |
 
 The crates gds21 and lef21 are used at version 3.0.0-pre.2, as served by crates.io.
@@ -216,6 +220,28 @@ one die (docs/bias.md, Start-up under mismatch). None of these runs in CI. `pyth
 estimates the block's area from the sizing, and `make floorplan` redraws the picture of the layout in
 docs/bias.md from the GDS.
 
+## Placing the block in xschem
+
+xschem/bias.sym is the block's symbol. It netlists as an instance of the subcircuit bias with its pins
+in the subcircuit's order, and it adds the `.include` of build/bias/bias.spice (written by `make
+bias-layout`) to every netlist that uses it, so a schematic needs only the kit's models. Add xschem/ to
+your XSCHEM_LIBRARY_PATH rather than copying the symbol, because the include path is relative to the
+symbol's own folder.
+
+| pin | direction | function |
+|---|---|---|
+| VDD | inout | 1.8 V supply |
+| VSS | inout | ground |
+| out1 to out4 | out | 5 uA current sinks, 0.4 to 1.4 V |
+
+xschem/bias_tb.sch is its testbench. VDD is fed at 1.8 V through the ammeter Vidd, and each output is
+held at 0.9 V by its own source through a 0 V ammeter. It takes the tt models from $PDK_ROOT and prints
+idd_ua and iout1_ua to iout4_ua after an operating point. Start xschem in xschem/ (it reads
+xschem/xschemrc there) or pass `--rcfile xschem/xschemrc`; netlists go to build/xschem/simulations.
+`make check-xschem` (tests/xschem_test.py) netlists it with `xschem -x -q -n -s`, runs it in ngspice on
+one thread, and requires every sink at 4.5 to 5.5 uA and the supply current at 5 to 35 uA. Its run of
+2026-12-26 on the schematic read 11.7383 uA from VDD and 5.03937 uA in each sink.
+
 ## Sign-off
 
 | configuration | cells |
@@ -223,6 +249,7 @@ docs/bias.md from the GDS.
 | signoff/prims.toml | pair_n, pair_p, pair_n_abab, pair_n2, mir_simple_n, mir_cas_n, mir_ws, mir_ws_p, mir_ws_fold, mir_ws_ring, ring_p, rbeta, res_wide, cdec and cap_small, and the planted faults of the generators. It ends SIGNOFF PASS. |
 | signoff/bias.toml | the bias block: DRC, LVS and LEF of its layout, five testbenches at 14 corners and a Monte Carlo bench at 5 corners on the extracted layout, and the planted faults of the circuit and the layout |
 | signoff/bias-magic.toml | the block's layout and schematic alone, for `signoff extract` in `make bias-cell`; never run as a sign-off |
+| signoff/datasheet.toml | the block, its current and mismatch benches and the three curve decks, and the five processes at 1.8 V and 27 C, for `make datasheet`; never run as a sign-off |
 | signoff/crossings.toml | the block and four of its benches at the 40 crossings, for `make crossings` (generated by tests/crossings.py); never run as a sign-off |
 
 Each configuration includes its copy of the locked limits (signoff/*.limits.toml). `make lock` renews

@@ -348,23 +348,29 @@ row except area, first on Magic's netlist and then on the merged one that signof
 now (the last column, with the benches' guards on s2). The Monte Carlo rows draw new dice on each
 netlist, so their figures move by about a standard error from the schematic's.
 
-| row | schematic | Magic's extraction | merged extraction | limit |
-|---|---|---|---|---|
-| line_regulation | 0.534 %/V | 0.534 %/V | 0.534 %/V | at most 3 %/V |
-| mismatch_out1 to out4, worst | 0.701 % | 0.756 % (out2) | 0.632 % (out3) | at most 1.5 % |
-| ratio_band, lowest and highest edge | 97.80 and 102.01 % | 97.73 and 102.27 % | 98.12 and 101.92 % | 95.5 to 104.5 % |
-| compliance | 0.106 % | 0.112 % | 0.112 % | at most 2 % |
-| startup, worst | 0.000133 % | 0.0000915 % | 0.0000849 % | at most 10 % |
-| no_zero_state | 99.9999 % | 100 % | 100 % | at least 90 % |
-| supply_current | 18.59 uA | 18.60 uA | 18.60 uA | at most 35 uA |
-| sink_current_tt | 5.039 uA | 5.040 uA | 5.040 uA | 4.5 to 5.5 uA |
-| release_margin, lowest | 5.36 % | 5.17 % | 5.19 % | at least 1.2 % |
-| release_margin_corners, lowest | 6.03 % | 5.70 % | 5.70 % | at least 1.2 % |
-| area | none | 27708 um2 | 27708 um2 | at most 15000 um2 (missed) |
-| ripple (stretch, no limit) | 0.694 % | 8.71 % | 8.71 % | none |
+| row | schematic | Magic's extraction | merged extraction | limit | cause of the change |
+|---|---|---|---|---|---|
+| line_regulation | 0.534 %/V | 0.534 %/V | 0.534 %/V | at most 3 %/V | none, a dc figure that capacitance does not reach |
+| mismatch_out1 to out4, worst | 0.701 % | 0.756 % (out2) | 0.632 % (out3) | at most 1.5 % | other dice: every netlist draws its own, and the 300-sample runs agree within their sampling error (section Mismatch on 300 samples) |
+| ratio_band, lowest and highest edge | 97.80 and 102.01 % | 97.73 and 102.27 % | 98.12 and 101.92 % | 95.5 to 104.5 % | the same |
+| compliance | 0.106 % | 0.112 % | 0.112 % | at most 2 % | the output nets' wiring capacitance, charged by the 5 mV/us sweep: the four outputs now differ (0.1102 to 0.1124 %) as their wires do, and without the extracted junction areas the figure is 0.1121 % |
+| startup, worst | 0.000133 % | 0.0000915 % | 0.0000849 % | at most 10 % | numerical, every figure under 0.0002 % |
+| no_zero_state | 99.9999 % | 100 % | 100 % | at least 90 % | the same |
+| supply_current | 18.59 uA | 18.60 uA | 18.60 uA | at most 35 uA | leakage of the extracted drain and source junctions at 110 C: 18.591 uA on the schematic, 18.596 uA on the merged netlist, 18.592 uA on the merged netlist without its junction areas (ss_hot_high_rlow) |
+| sink_current_tt | 5.039 uA | 5.040 uA | 5.040 uA | 4.5 to 5.5 uA | the same, 0.0002 uA |
+| release_margin, lowest | 5.36 % | 5.17 % | 5.19 % | at least 1.2 % | the wiring capacitance of pbias and nbias, which lets the loop lag the forced-down ramp (next row), and other dice |
+| release_margin_corners, lowest | 6.03 % | 5.70 % | 5.70 % | at least 1.2 % | at ss_hot_low 6.027 % on the schematic, 5.696 % on the merged netlist and 5.738 % on it without its junction areas, so the wiring capacitance takes 0.29 of the 0.33 points |
+| area | none | 27708 um2 | 27708 um2 | at most 15000 um2 (missed) | the drawn block (section Area) |
+| ripple (stretch, no limit) | 0.694 % | 8.71 % | 8.71 % | none | the wiring capacitance of the top-level nets (below) |
+
+The junction and wiring figures come from `signoff sim` of the current, supply, compliance and start-up
+benches at five corners on the schematic (`--schematic`), on the merged netlist, and on a scratch copy
+of the merged netlist without its ad, as, pd and ps parameters (2026-12-26). signoff refuses a copy
+without the wiring capacitance (it must hold at least half of Magic's), so that share is what remains
+once the junctions are taken out. Every binding row moved by less than 20 % of its schematic figure.
 
 The goals read 96.8 to 97.2 % on the merged netlist (ratio_5sigma_out1 to out4: 96.92, 97.19, 96.84
-and 97.00 %), over the 95 % that the plan aims for. On Magic's netlist they read 96.2 to 96.6 %. Every binding row moved by less than 20 % of its schematic figure. The ripple stretch
+and 97.00 %), over the 95 % that the plan aims for. On Magic's netlist they read 96.2 to 96.6 %. The ripple stretch
 row, which has no limit, moved the most, from 0.443 to 5.80 % at tt. It comes from the wiring
 capacitance of the block's own nets, as three more `signoff sim ... ripple --corner tt` runs show
 (2026-12-26):
