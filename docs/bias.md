@@ -388,6 +388,38 @@ About half comes from VDD's coupling into pbias, vpc, vcas, nbias and iref, most
 channel's neighbouring trunks, and most of the rest from the other nets' capacitance to VSS and to
 each other.
 
+### Rows on the RC extraction
+
+CI signs the block off with capacitance only, because a run on Magic's RC netlist takes minutes (docs/budget.md,
+The extracted block). We ran the rows once on an RC netlist outside CI (2026-12-26): signoff's RC extraction
+(`signoff extract` through a scratch copy of signoff/bias-magic.toml with parasitics = "rc", 64425
+resistors), reduced by extract/reduce_rc.py with its defaults to 17830 resistors and all 3033 fF, and
+simulated with `signoff sim` through a scratch copy of signoff/bias.toml that names that netlist with
+`extracted =` and gives each bench 20 minutes. A first pass with the one-minute limit of
+signoff/bias.toml lost every start-up run and most supply and compliance runs to the limit; only the
+mismatch bench got through. The second pass, `signoff sim ... supply compliance current startup --samples 0 -j 6`,
+took 22 min 47 s on six cores, about 4 minutes a start-up run.
+
+| row | merged, capacitance only | reduced RC | change |
+|---|---|---|---|
+| line_regulation | 0.5338 %/V | 0.5316 %/V | -0.4 % |
+| compliance | 0.1124 % | 0.1126 % | +0.2 % |
+| startup, worst | 0.0000849 % | 0.000146 % | numerical |
+| no_zero_state | 99.9999 % | 99.9999 % | none |
+| supply_current | 18.596 uA | 18.559 uA | -0.20 % |
+| sink_current_tt | 5.0396 uA | 5.0313 uA | -0.17 % |
+| release_margin_corners, lowest | 5.696 % | 5.731 % | +0.6 % |
+| mismatch_out1 to out4, worst | 0.7560 % (Magic's netlist) | 0.7558 % | same dice |
+| ratio_band, lowest edge | 97.879 % (Magic's netlist) | 97.877 % | same dice |
+
+Every binding row that was run is met on the RC netlist. The Monte Carlo rows are compared with Magic's
+capacitance-only netlist, because the RC netlist keeps Magic's fingers and so draws the same dice: over
+the 250 runs of the mismatch bench (`signoff sim ... mismatch -j 6` on each netlist) no ratio moved by
+more than 0.024 points. The resistance lowers the sink currents by 0.17 % at tt; which of the kept
+resistors cause that was not traced. The start-up rows under mismatch (160 runs) were
+not run on the RC netlist, which would take about 110 minutes on six cores; the corners' start-up figures
+above moved by less than their tolerances.
+
 ### Area
 
 The block measures 200.8 by 138.0 um, 27708 um2 to the outer edge of its rings and pins, against

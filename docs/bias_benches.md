@@ -252,6 +252,21 @@ where I_op is the current of the operating point without ripple. iout_change_pct
 four frequencies, and the change of out1 at each frequency is printed as well (out1_change_pct_at_1e6
 and so on).
 
+## Curves of the datasheet
+
+Three more decks draw the curves of docs/datasheet.md, which tools/datasheet.py runs through `signoff
+sim signoff/datasheet.toml` and plots. They are not rows of the specification.
+
+| deck | run | curve |
+|---|---|---|
+| tests/cases/output_curve.sp | out1 holds 0.9 V for 10 us, ramps to 0 V and then up to 1.8 V at 5 mV/us, the other outputs at 0.9 V | the rising ramp, out1's current against its voltage |
+| tests/cases/supply_curve.sp | VDD ramps from its value down to 1.4 V and then up to 2.0 V at 5 mV/us, every output at 0.9 V | the rising ramp, the sink and supply currents against VDD |
+| tests/cases/startup_curve.sp | the supply ramp of startup.sp (every node at 0 V with uic, Gear integration), run on to 40 us | the four sink currents and VDD against time |
+
+The two ramps carry the current bench's hints, the diode on s2 and the rail check, and each deck writes
+its curve with `wrdata` into its run folder. A ramp is not a static sweep: at tt and 1.79 V the rising
+supply ramp reads 17 nA more supply current and 0.05 % more sink current than the falling one.
+
 ## Figures at tt
 
 From `python3 tests/bias_bench.py`, run on 2026-12-26 on the schematic that tonmir writes from

@@ -49,6 +49,11 @@ The fault phase is now shorter than the rows, and sink1_halved, first in the lis
 The other cores of the machine were running other sign-off and simulation jobs during this run, so
 its times may read a little long. `make test` grew by the new checks of tests/bias_bench.py (four
 benches refused off the rails) and the pytest cases of the merge and the crossings.
+A second clean-clone run, at commit 11597d9 (the datasheet, the xschem testbench and the release
+check added, with their tests in `make test`), passed in 20 min 18 s on two cores with 27 CPU-minutes
+of user time: about 10 min 40 s to the end of `make test` and the block's build (tests/bias_bench.py
+315 s), 56 s for prims, and 8 min 43 s for `signoff run signoff/bias.toml` (rows 227 s, fault entries
+297 s), again with other jobs on the other cores.
 
 The clean-clone run of 2026-12-26 at commit 8ca0b9e, the first with the block's layout (rows judged on
 its extraction with capacitance only), passed in 33 min 7 s, with the lock compared. From the start of
@@ -140,7 +145,10 @@ netlists read 0.3589 to 0.3595 %/V at tt (18 to 25 s, 3 s and 1.9 s a run), with
 other. extract/reduce_rc.py keeps no resistor that a path of kept ones spans with under 1 % of its
 value (tests/test_reduce_rc.py), but even its 3594 resistors make each run about 11 times as long
 as the schematic's, so CI would need over two hours. signoff/bias.toml therefore extracts capacitance
-only (parasitics = "c", signoff's own default), and the netlists with resistors stay a study.
+only (parasitics = "c", signoff's own default), and the netlists with resistors stay a study. On
+the same extraction extract/reduce_rc.py with its defaults (1 kOhm, 1 %) now keeps 17830 resistors, and
+`--short-ohm 10` 14453; the options that gave the 3594 of the table above were not recorded. The rows on
+the 17830-resistor netlist, run outside CI, are in docs/bias.md (Rows on the RC extraction).
 
 Monte Carlo runs are mostly the loading of the kit's models. The mismatch bench's first sweep at
 50 mV steps instead of 20 mV gave every figure of the 250 runs of the rows within 6.6e-6 of its value

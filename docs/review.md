@@ -45,6 +45,6 @@ open points of docs/bias.md.
 | L2 | signoff's LVS extracts the layout flat, so the plan's hierarchy needs only the same devices, nets and ports on both sides (the review found no certain fault in the layout plan) | The top cell bias places the eleven cells of the netlist as GDS structures of the same names and adds only routing, rings, pins and labels; `signoff run signoff/bias.toml` runs DRC, flat LVS, extraction and LEF on it in CI and judges every row on the extracted layout (2026-12-26: pass, bias.area_um2 = 27708, every binding row met but area). The fault metal_short joins two trunks and LVS catches it; spacing_cut draws a met3 spur 0.15 um from a trunk and DRC catches it. src/blocks/bias.rs tests block_layout_places_every_part_once, block_pins_sit_on_its_lower_edge_and_probes_are_labelled and block_metal_of_two_nets_never_touches | Covered; area is missed and pending |
 | D1 | A block's rings guard only their own region, and a MIM's via3 lands on its top plate | checks/rings_dummies.py read every cell of the block as inside both rings, and joined a MIM's plates through via3 into met3, which put pbias and VDD on one net. Rings may now name the area they guard (area_um), and via3 over capm connects only to met4. tests/test_rings_dummies.py: a ring with an area passes with a second row outside it, fails when cut, fails when its area holds no cells, refuses five garbled areas, and keeps a MIM's plates apart while a bare via3 still joins met3 and met4. `make check-rings` on the block: 2 rings closed, 18 rows with their dummies; the fault ring_opened of signoff/bias.toml says open | Covered |
 | D2 | Folding the rows reorders the netlist, and an operating point then found the resistor model's second root | With the sink, PMOS mirror, core and MSU1 rows folded, the current and ripple benches of tests/bias_bench.py failed on the test sizing with an overflow in the resistor's expression. The operating-point benches now also start s2 near 0.06 V (docs/bias_benches.md); tests/bias_bench.py passes again, and `signoff sim` of the current, supply, compliance and ripple benches on the schematic at every corner gave the figures of the runs before the change (supply current 18.59 uA, line regulation 0.534 %/V, compliance 0.106 %, ripple 0.694 % worst) | Covered on the schematic; the hint narrows the root and does not remove it, as in the start-up bench |
-| D3 | The extracted block's RC netlist does not fit CI's hour | Magic's RC extraction of the block holds 64425 resistors on 2008 nodes, most of them tap and well meshes of 1 kOhm to 1e14 Ohm; one operating point of the current bench took 390 s on it, against 1.3 s on the schematic. Reduced by extract/reduce_rc.py (tests/test_reduce_rc.py) to 3594 resistors it took 18 s, and with capacitance only 3.9 s. At tt, resistance moved the sink currents by 0.17 % and their spread by 0.018 % (docs/budget.md, The extracted block) | Open for resistance: signoff/bias.toml extracts capacitance only, and the reduced RC netlist is a study that CI does not run |
+| D3 | The extracted block's RC netlist does not fit CI's hour | Magic's RC extraction of the block holds 64425 resistors on 2008 nodes, most of them tap and well meshes of 1 kOhm to 1e14 Ohm; one operating point of the current bench took 390 s on it, against 1.3 s on the schematic. Reduced by extract/reduce_rc.py (tests/test_reduce_rc.py) to 3594 resistors it took 18 s, and with capacitance only 3.9 s. At tt, resistance moved the sink currents by 0.17 % and their spread by 0.018 % (docs/budget.md, The extracted block) | Open for resistance in CI: signoff/bias.toml extracts capacitance only. A run outside CI on the reduced RC netlist (17830 resistors, docs/bias.md, Rows on the RC extraction, 2026-12-26) met every binding row it ran at the 14 corners and the mismatch rows, with the sink currents 0.17 % lower; the start-up rows under mismatch were not run on it |
 | E1 | The signed-off netlist merges parallel fingers, which could misstate mismatch or lose capacitance | extract/merge_parallel.py sets m and mult to each group's count, so the kit divides the instance's threshold mismatch by sqrt(l w mult), and keeps every capacitance; signoff's pex check matches it to the schematic and reads all of Magic's 3033 fF; tests/test_merge_parallel.py (20 cases). Against Magic's netlist of the same layout (docs/bias.md, The netlist that is signed off, 2026-12-26): every figure at the 14 corners within 0.06 %, `make mc` with the same seed 2.8 % lower in mean sigma (about half a standard error of the difference), `make mc-startup` 1500 of 1500 met with the lowest release margin 5.07 % against 5.06 % | Covered by the recorded runs; CI runs the pex match and the unit tests, not the comparison |
 | E2 | The current, supply, compliance and ripple benches printed figures from the resistor model's second root: on Magic's netlist of the block with sink 1 halved, compliance at ss_cold_low_rlow read 0.270 % with s2 at 1.53e8 V, and that figure stood in the fault's pending row | Each of the four decks checks nbias, pbias, vcas, iref and s2 after every analysis and prints an Error line past 0.3 V outside the rails; the same run now ends in that error (docs/bias_benches.md). tests/bias_bench.py: each deck with a bound on nbias that every run crosses is refused | Covered for detection; no CI case lands on the root, and a die that lands there fails its row instead of giving a figure |
