@@ -6,7 +6,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 
 TESTS = os.path.dirname(os.path.abspath(__file__))
@@ -20,7 +19,7 @@ sys.path.insert(0, TESTS)
 sys.path.insert(0, CASES)
 import startup_post  # noqa: E402
 from bench_post import PostError  # noqa: E402
-from run_values import TableError, value_lines  # noqa: E402
+from run_values import TableError, load_toml, value_lines  # noqa: E402
 
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 BENCHES = ["current", "supply", "compliance", "startup"]
@@ -82,19 +81,9 @@ def signoff_dir():
     return os.environ.get("TONMIR_SIGNOFF_DIR") or os.path.join(ROOT, "signoff")
 
 
-def load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as err:
-        raise SetupError(f"{path}: {err.strerror}") from None
-    except tomllib.TOMLDecodeError as err:
-        raise SetupError(f"{path}: {err}") from None
-
-
 def lock_and_own():
     folder = signoff_dir()
-    return load(os.path.join(folder, "bias.limits.toml")), load(os.path.join(folder, "bias.toml"))
+    return load_toml(os.path.join(folder, "bias.limits.toml")), load_toml(os.path.join(folder, "bias.toml"))
 
 
 def crossings_of(lock):

@@ -21,9 +21,9 @@ def load_toml(path):
         raise TableError(f"{path}: {error}") from None
 
 
-def value_lines(path):
-    """(file:line, row, where, value) of every line, after the header, field count and number are checked."""
-    lines = []
+def value_records(path):
+    """(file:line, row, where, value, unit, netlist) of every line, after the header, field count and number are checked."""
+    records = []
     try:
         with open(path, newline="", encoding="utf-8") as stream:
             reader = csv.reader(stream)
@@ -33,16 +33,21 @@ def value_lines(path):
                 at = f"{path}:{reader.line_num}"
                 if len(fields) != len(HEADER):
                     raise TableError(f"{at}: {len(fields)} fields where {len(HEADER)} are expected")
-                row, where, text = fields[:3]
+                row, where, text, unit, netlist = fields
                 try:
                     value = float(text)
                 except ValueError:
                     raise TableError(f"{at}: value {text!r} is not a number") from None
                 if not math.isfinite(value):
                     raise TableError(f"{at}: value {text} is not finite")
-                lines.append((at, row, where, value))
+                records.append((at, row, where, value, unit, netlist))
     except OSError as error:
         raise TableError(f"{path}: {error.strerror}") from None
     except (UnicodeDecodeError, csv.Error) as error:
         raise TableError(f"{path}: {error}") from None
-    return lines
+    return records
+
+
+def value_lines(path):
+    """(file:line, row, where, value) of every line of values.csv, checked as in value_records."""
+    return [record[:4] for record in value_records(path)]

@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import sys
 
+from spice_run import BenchError, ToolError, model_library, run_ngspice
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "xschem", "bias_tb.sch")
 RCFILE = os.path.join(ROOT, "xschem", "xschemrc")
@@ -35,8 +37,6 @@ class CheckError(Exception):
     """The netlist or the run is wrong, as a bad symbol, testbench or block should make it."""
 
 
-class ToolError(Exception):
-    """The check could not be made at all, which never counts as a refusal or a pass."""
 
 
 # inputs
@@ -54,16 +54,6 @@ def block_ports():
     if sorted(ports) != sorted(NETS):
         raise ToolError(f"bias has ports {ports} in {BLOCK}, the testbench wires {sorted(NETS)}")
     return ports
-
-
-def model_library():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ToolError("PDK_ROOT is not set")
-    library = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not os.path.isfile(library):
-        raise ToolError(f"no model library at {library}")
-    return library
 
 
 # netlist
@@ -155,31 +145,12 @@ def check_netlist(text, ports):
 
 def simulate(folder, text):
     """Runs the netlist in ngspice on one thread in folder; returns its output."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "bias_tb.spice"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "bias_tb.spice"], cwd=folder, stdin=subprocess.DEVNULL,
-            capture_output=True, text=True, timeout=NGSPICE_HANG_S,
-        )
-    except FileNotFoundError:
-        raise ToolError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"ngspice timed out in {folder}")
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "ngspice.txt"), "w") as handle:
-        handle.write(output)
-
     # ngspice can print an error in the middle of a line and still exit with 0, and a good run
     # prints no warning, so both are refused
-    error = re.search(r"^.*\b(error|warning)\b.*$", output, re.M | re.I)
-    if result.returncode != 0 or error:
-        detail = error.group(0).strip() if error else f"exit {result.returncode}"
-        raise CheckError(f"ngspice failed in {folder} ({detail})")
-    return output
+    try:
+        return run_ngspice(folder, text, timeout=NGSPICE_HANG_S, error_line=r"^.*\b(error|warning)\b.*$")
+    except BenchError as err:
+        raise CheckError(str(err)) from None
 
 
 def read_figures(output):

@@ -2,7 +2,6 @@
 """Writes docs/datasheet.md and its figures from a signoff run of the bias block and signoff sim runs of its curves."""
 
 import argparse
-import csv
 import hashlib
 import json
 import math
@@ -14,11 +13,13 @@ import subprocess
 import sys
 import tempfile
 import textwrap
-import tomllib
 from dataclasses import dataclass
 from datetime import datetime, timezone
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+import run_values  # noqa: E402
+
 CONFIG = "signoff/bias.toml"
 PLOT_CONFIG = "signoff/datasheet.toml"
 RUN = "build/signoff/bias"
@@ -26,7 +27,6 @@ OUTPUT = "docs/datasheet.md"
 SIM_FOLDER = "build/datasheet"
 COMMAND = "make datasheet"
 
-HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"layout": "the extracted layout", "schematic": "the schematic"}
 TYPICAL = "tt"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
@@ -93,12 +93,9 @@ def under_root(path):
 
 def load_toml(path):
     try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except OSError as error:
-        raise DatasheetError(f"{relative(path)}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{relative(path)}: {error}") from None
+        return run_values.load_toml(path)
+    except run_values.TableError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def load_config(path):
@@ -147,37 +144,22 @@ def read_values(path, config):
     cells = {cell.get("name") for cell in config["cell"]}
     found, netlists = {}, set()
     try:
-        with open(path, newline="", encoding="utf-8") as stream:
-            reader = csv.reader(stream)
-            if next(reader, None) != HEADER:
-                raise DatasheetError(f"{relative(path)}:1: the header is not {','.join(HEADER)}")
-            for fields in reader:
-                at = f"{relative(path)}:{reader.line_num}"
-                if len(fields) != len(HEADER):
-                    raise DatasheetError(f"{at}: {len(fields)} fields where {len(HEADER)} are expected")
-                name, where, text, unit, netlist = fields
-                if name not in rows:
-                    raise DatasheetError(f"{at}: row {name!r} is no row of {config['path']}, so the run is another configuration's")
-                try:
-                    value = float(text)
-                except ValueError:
-                    raise DatasheetError(f"{at}: value {text!r} is not a number") from None
-                if not math.isfinite(value):
-                    raise DatasheetError(f"{at}: value {text} is not finite")
-                if unit != rows[name].get("unit", ""):
-                    raise DatasheetError(f"{at}: unit {unit!r}, where row {name} is in {rows[name].get('unit', '')!r}")
-                if netlist not in NETLISTS:
-                    raise DatasheetError(f"{at}: netlist {netlist!r} is neither {' nor '.join(NETLISTS)}")
-                try:
-                    corner, sample = parse_where(where, corners, cells)
-                except DatasheetError as error:
-                    raise DatasheetError(f"{at}: {error}") from None
-                found.setdefault(name, []).append(Value(name, where, corner, value, sample))
-                netlists.add(netlist)
-    except OSError as error:
-        raise DatasheetError(f"{relative(path)}: {error.strerror}") from None
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise DatasheetError(f"{relative(path)}: {error}") from None
+        records = run_values.value_records(path)
+    except run_values.TableError as error:
+        raise DatasheetError(str(error)) from None
+    for at, name, where, value, unit, netlist in records:
+        if name not in rows:
+            raise DatasheetError(f"{at}: row {name!r} is no row of {config['path']}, so the run is another configuration's")
+        if unit != rows[name].get("unit", ""):
+            raise DatasheetError(f"{at}: unit {unit!r}, where row {name} is in {rows[name].get('unit', '')!r}")
+        if netlist not in NETLISTS:
+            raise DatasheetError(f"{at}: netlist {netlist!r} is neither {' nor '.join(NETLISTS)}")
+        try:
+            corner, sample = parse_where(where, corners, cells)
+        except DatasheetError as error:
+            raise DatasheetError(f"{at}: {error}") from None
+        found.setdefault(name, []).append(Value(name, where, corner, value, sample))
+        netlists.add(netlist)
     if len(netlists) > 1:
         raise DatasheetError(f"{relative(path)}: values on {' and '.join(sorted(netlists))} in one run")
     return found, next(iter(netlists), None)
