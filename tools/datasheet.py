@@ -864,8 +864,9 @@ def temperature_plot(plt, sim, config, run, pictures):
         f"The current bench runs at the five processes with VDD at {NOMINAL_VDD:g} V and typical passives (the corners "
         f"process_tt to process_fs of {sim.config}), from {steps[0]:g} to {steps[-1]:g} C. At tt the sinks carry "
         f"{curves[typical][steps[0]][0]:.3f} uA at {steps[0]:g} C and {curves[typical][steps[-1]][0]:.3f} uA at "
-        f"{steps[-1]:g} C. The loop holds gm constant, not the current, so the current rises with temperature as the "
-        f"mobility falls. "
+        f"{steps[-1]:g} C. R is held flat over temperature here (Operating conditions), so the rise shown is that of "
+        f"the transistors alone: the loop holds gm constant, not the current, and the current rises as the mobility "
+        f"falls. "
         f"From `{shown}` on {sim.date}, deck tests/cases/current.sp.",
     )
 
@@ -925,7 +926,9 @@ def document(config, run, curves, sim_note):
                   f"{', '.join(processes)}, VDD from {supply[0]:g} to {supply[1]:g} V and temperatures from "
                   f"{temperature[0]:g} to {temperature[1]:g} C, with the resistor and capacitor models "
                   f"{', '.join(passives[:-1])} or {passives[-1]} (res and cap move together). The Monte Carlo rows draw "
-                  "mismatch at the corners that they name."),
+                  "mismatch at the corners that they name. ngspice applies no temperature coefficient to the body of "
+                  "res_xhigh_po (docs/passives.md, rbeta, Hand value), so R is flat over temperature in every figure "
+                  "here, and on silicon the hot and cold currents also move with the resistor."),
         "",
         *corner_lines(config["corners"]),
         "",

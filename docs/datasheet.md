@@ -24,7 +24,9 @@ is described in docs/bias.md and its testbenches in docs/bias_benches.md.
 The rows are judged at the locked corners of signoff/bias.limits.toml, which span the processes tt, ss,
 ff, sf, fs, VDD from 1.62 to 1.98 V and temperatures from -40 to 110 C, with the resistor and capacitor
 models typical, high or low (res and cap move together). The Monte Carlo rows draw mismatch at the
-corners that they name.
+corners that they name. ngspice applies no temperature coefficient to the body of res_xhigh_po
+(docs/passives.md, rbeta, Hand value), so R is flat over temperature in every figure here, and on silicon
+the hot and cold currents also move with the resistor.
 
 | corner | process | VDD (V) | temperature (C) | res and cap |
 |---|---|---|---|---|
@@ -172,8 +174,9 @@ signoff's own from that run. From `signoff sim signoff/datasheet.toml mismatch -
 
 The current bench runs at the five processes with VDD at 1.8 V and typical passives (the corners
 process_tt to process_fs of signoff/datasheet.toml), from -40 to 110 C. At tt the sinks carry 4.042 uA at
--40 C and 6.412 uA at 110 C. The loop holds gm constant, not the current, so the current rises with
-temperature as the mobility falls. From `signoff sim signoff/datasheet.toml current --corner
+-40 C and 6.412 uA at 110 C. R is held flat over temperature here (Operating conditions), so the rise
+shown is that of the transistors alone: the loop holds gm constant, not the current, and the current
+rises as the mobility falls. From `signoff sim signoff/datasheet.toml current --corner
 process_tt,process_ss,process_ff,process_sf,process_fs --at
 temp=-40,-30,-20,-10,0,10,20,30,40,50,60,70,80,90,100,110 -j 2` on 2026-12-26, deck
 tests/cases/current.sp.

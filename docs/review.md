@@ -2,7 +2,7 @@
 
 Each finding of the design reviews of the plan has one row here, with the test or run that covers it
 and its state. R1 to R10 come from the first review, C1 to C3 from the second, and L1 from a run of the README's
-commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, M1, M2, T1 to T5 and L2 from the review of the start-up repair and the layout step, P1 to P3 from the draws made after the start-up repair, D1 to D3 from drawing the block's layout, and E1 and E2 from bringing its sign-off under 18 minutes. "Covered" means the
+commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, M1, M2, T1 to T5 and L2 from the review of the start-up repair and the layout step, P1 to P3 from the draws made after the start-up repair, D1 to D3 from drawing the block's layout, E1 and E2 from bringing its sign-off under 18 minutes, and K1 from a report on the datasheet's temperature figures. "Covered" means the
 named tests or runs exist and pass in CI. "Open" means nothing covers the finding yet, and the part it
 concerns stands in signoff/pending where the locked pending list has a row for it, or else in the
 open points of docs/bias.md.
@@ -48,3 +48,4 @@ open points of docs/bias.md.
 | D3 | The extracted block's RC netlist does not fit CI's hour | Magic's RC extraction of the block holds 64425 resistors on 2008 nodes, most of them tap and well meshes of 1 kOhm to 1e14 Ohm; one operating point of the current bench took 390 s on it, against 1.3 s on the schematic. Reduced by extract/reduce_rc.py (tests/test_reduce_rc.py) to 3594 resistors it took 18 s, and with capacitance only 3.9 s. At tt, resistance moved the sink currents by 0.17 % and their spread by 0.018 % (docs/budget.md, The extracted block) | Open for resistance in CI: signoff/bias.toml extracts capacitance only. A run outside CI on the reduced RC netlist (17830 resistors, docs/bias.md, Rows on the RC extraction, 2026-12-26) met every binding row it ran at the 14 corners and the mismatch rows, with the sink currents 0.17 % lower; the start-up rows under mismatch were not run on it |
 | E1 | The signed-off netlist merges parallel fingers, which could misstate mismatch or lose capacitance | extract/merge_parallel.py sets m and mult to each group's count, so the kit divides the instance's threshold mismatch by sqrt(l w mult), and keeps every capacitance; signoff's pex check matches it to the schematic and reads all of Magic's 3033 fF; tests/test_merge_parallel.py (20 cases). Against Magic's netlist of the same layout (docs/bias.md, The netlist that is signed off, 2026-12-26): every figure at the 14 corners within 0.06 %, `make mc` with the same seed 2.8 % lower in mean sigma (about half a standard error of the difference), `make mc-startup` 1500 of 1500 met with the lowest release margin 5.07 % against 5.06 % | Covered by the recorded runs; CI runs the pex match and the unit tests, not the comparison |
 | E2 | The current, supply, compliance and ripple benches printed figures from the resistor model's second root: on Magic's netlist of the block with sink 1 halved, compliance at ss_cold_low_rlow read 0.270 % with s2 at 1.53e8 V, and that figure stood in the fault's pending row | Each of the four decks checks nbias, pbias, vcas, iref and s2 after every analysis and prints an Error line past 0.3 V outside the rails; the same run now ends in that error (docs/bias_benches.md). tests/bias_bench.py: each deck with a bound on nbias that every run crosses is refused | Covered for detection; no CI case lands on the root, and a die that lands there fails its row instead of giving a figure |
+| K1 | The datasheet gave its hot and cold currents as the block's, though ngspice holds the body of res_xhigh_po flat over temperature | The datasheet's Operating conditions and Temperature sections (tools/datasheet.py) say R is flat | Covered in the text; figures unchanged |
