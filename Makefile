@@ -11,7 +11,7 @@ MC_MISMATCH_SEED = 18251
 MIRROR_RING_SED = sed -e '1s|.*|* mirror_ring: the mirror bench on mir_ws_ring (written from mirror.sp by make tests/cases/mirror_ring.sp)|' \
 	-e 's|^XDUT \(.*\) mir_ws$$|XDUT \1 mir_ws_ring|'
 
-.PHONY: all bias bias-layout bias-cell floorplan crossings mc-startup mc bench test check-lef check-rings tonmir cells $(CELLS) signoff pending release-check check-xschem datasheet review-mws lock clean
+.PHONY: all bias bias-layout bias-cell floorplan crossings mc-startup mc bench test check-lef check-rings check-contacts tonmir cells $(CELLS) signoff pending release-check check-xschem datasheet review-mws lock clean
 
 all: cells
 
@@ -91,8 +91,9 @@ test:
 	python3 tests/crossings.py --self-test
 	python3 tests/crossings.py --check-config
 	$(MAKE) cells
-	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTEST) -q tests/test_rings_dummies.py
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTEST) -q tests/test_rings_dummies.py tests/test_poly_contacts.py
 	$(MAKE) check-rings
+	$(MAKE) check-contacts
 	$(MAKE) check-lef
 	$(MAKE) check-xschem
 
@@ -107,6 +108,10 @@ check-xschem: bias-layout
 # Every guard ring closed and every matched row with its dummies, on each built cell
 check-rings: cells bias-layout
 	$(KLAYOUT_PYTHON) checks/rings_dummies.py $(addprefix build/,$(CELLS)) build/bias
+
+# NPC around every contact on poly (licon.15), on each built cell: signoff's decks don't check it
+check-contacts: cells bias-layout
+	$(KLAYOUT_PYTHON) checks/poly_contacts.py $(addprefix build/,$(CELLS)) build/bias
 
 tonmir:
 	$(CARGO) build --locked --release --quiet

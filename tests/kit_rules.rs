@@ -119,6 +119,19 @@ fn klayout_deck_values() {
     assert!(wrong.is_empty(), "not as the KLayout deck states: {wrong:?}");
 }
 
+/// Rules that only the kit's full KLayout deck states: the deck that signoff runs has no licon.15.
+#[test]
+fn klayout_full_deck_values() {
+    let deck = statements(&kit_file("klayout/drc/sky130A.lydrc"));
+    let mut wrong = Vec::new();
+    for (rule, value) in [("\"licon.15\"", LICON_15_NPC_ENCLOSURE)] {
+        if !stated_number(&deck, rule, value as f64 / 1000.0) {
+            wrong.push(format!("{rule} = {value} nm"));
+        }
+    }
+    assert!(wrong.is_empty(), "not as the kit's full KLayout deck states: {wrong:?}");
+}
+
 #[test]
 fn magic_tech_values() {
     let text = kit_file("magic/sky130A.tech");

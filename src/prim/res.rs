@@ -24,7 +24,8 @@ pub const PORTS: [&str; 3] = ["r0", "r1", "B"];
 
 /// Poly from the segment end to the start of the resistor body, holding the contact slot.
 const TERMINAL: Nm = 2_080;
-/// Slot length (licon.1c) and its inset from the poly end.
+/// Slot length (licon.1c) and its inset from the poly end, at both ends of a segment; each slot ends
+/// where the body begins.
 const SLOT_LENGTH: Nm = 2_000;
 const SLOT_INSET: Nm = 80;
 /// Slots across a wide segment, at the pitch of Magic's own resistor generator.
@@ -36,6 +37,7 @@ const URPM_GROW: Nm = 200;
 /// met1 on a terminal, inside its li1.
 const TERMINAL_MET1_INSET: Nm = 50;
 const TERMINAL_MET1_BOTTOM: Nm = 30;
+const _: () = assert!(TERMINAL == SLOT_INSET + SLOT_LENGTH);
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct ResArray {
@@ -252,8 +254,8 @@ impl ResArray {
             for k in 0..slots {
                 let sx = x + slot_offset + k as Nm * (LICON_1B_SLOT_WIDTH + SLOT_SPACE);
                 cell.add(LICON, Rect::new(sx, SLOT_INSET, sx + LICON_1B_SLOT_WIDTH, SLOT_INSET + SLOT_LENGTH), Some(&segment.bottom));
-                let top = TERMINAL + length + SLOT_INSET;
-                cell.add(LICON, Rect::new(sx, top, sx + LICON_1B_SLOT_WIDTH, top + SLOT_LENGTH), Some(&segment.top));
+                let top = total - SLOT_INSET;
+                cell.add(LICON, Rect::new(sx, top - SLOT_LENGTH, sx + LICON_1B_SLOT_WIDTH, top), Some(&segment.top));
             }
             cell.add(LI, Rect::new(x, 0, x + w, LICON_1C_RESISTOR_CONTACT), Some(&segment.bottom));
             cell.add(LI, Rect::new(x, top_terminal, x + w, total), Some(&segment.top));
@@ -483,6 +485,67 @@ mod tests {
         assert_eq!(rbeta().segment_l(), Ok(1_750));
         assert_eq!(ResArray::new(Dev::ResXhighPo, 56.25531915, 8).with_w(1_410).segment_l(), Ok(9_915));
         assert_eq!(ResArray::new(Dev::ResXhighPo, 20.00000001, 4).segment_l(), Ok(1_750), "within the rounding of squares x w");
+    }
+
+    /// The least margin by which `outer` holds `inner` on its four sides, or None where it doesn't.
+    fn enclosure(outer: &Rect, inner: &Rect) -> Option<Nm> {
+        let margin = (inner.x0 - outer.x0).min(inner.y0 - outer.y0).min(outer.x1 - inner.x1).min(outer.y1 - inner.y1);
+        (margin >= 0).then_some(margin)
+    }
+
+    /// Each contact slot's least enclosure by its poly strip and by NPC, in the order of the slots.
+    fn slot_enclosures(drawn: &Drawn) -> Vec<(Nm, Nm)> {
+        drawn
+            .cell
+            .on(LICON)
+            .filter(|cut| drawn.cell.on(POLY).any(|poly| poly.rect.overlaps(&cut.rect)))
+            .map(|cut| {
+                let best = |layer| drawn.cell.on(layer).filter_map(|shape| enclosure(&shape.rect, &cut.rect)).max().unwrap_or(-1);
+                (best(POLY), best(NPC))
+            })
+            .collect()
+    }
+
+    #[test]
+    fn slots_sit_inside_poly_and_npc_at_both_ends() {
+        let arrays = [
+            rbeta(),
+            ResArray::new(Dev::ResXhighPo, 21.0, 3).with_w(690),
+            ResArray::new(Dev::ResXhighPo, 56.25531915, 8).with_w(1_410),
+            ResArray::new(Dev::ResXhighPo, 2.0, 1).with_w(5_730).with_dummies(1),
+        ];
+        for array in arrays {
+            let drawn = array.draw("slots").unwrap();
+            let slots = slot_enclosures(&drawn);
+            let segments = array.segments + 2 * array.dummies;
+            assert!(slots.len() >= 2 * segments, "{array:?}: {} slots", slots.len());
+            for (poly, npc) in slots {
+                assert!(poly >= LICON_8_POLY_ENCLOSURE, "{array:?}: poly holds a slot by {poly} nm");
+                assert!(npc >= LICON_15_NPC_ENCLOSURE, "{array:?}: NPC holds a slot by {npc} nm");
+            }
+            // as many slots in the top terminals as in the bottom ones, at the same distance from each end
+            let poly = drawn.cell.on(POLY).next().unwrap().rect;
+            let (mut bottom, mut top) = (Vec::new(), Vec::new());
+            for cut in drawn.cell.on(LICON).filter(|cut| cut.rect.overlaps(&poly)) {
+                bottom.extend((cut.rect.y1 < poly.y0 + poly.height() / 2).then_some(cut.rect.y0 - poly.y0));
+                top.extend((cut.rect.y0 > poly.y0 + poly.height() / 2).then_some(poly.y1 - cut.rect.y1));
+            }
+            assert_eq!(bottom, top, "{array:?}");
+            assert!(bottom.iter().all(|&inset| inset == SLOT_INSET), "{array:?}: {bottom:?}");
+        }
+    }
+
+    #[test]
+    fn enclosure_is_measured_on_the_nearest_side() {
+        let outer = Rect::new(0, 0, 1_000, 3_000);
+        // each side in turn the nearest, by margins of 60, 70, 80 and 90 nm
+        for (left, bottom, right, top) in [(60, 70, 80, 90), (90, 60, 70, 80), (80, 90, 60, 70), (70, 80, 90, 60)] {
+            let inner = Rect::new(left, bottom, 1_000 - right, 3_000 - top);
+            assert_eq!(enclosure(&outer, &inner), Some(60), "{inner:?}");
+        }
+        assert_eq!(enclosure(&outer, &outer), Some(0));
+        assert_eq!(enclosure(&outer, &Rect::new(100, 1_001, 290, 3_001)), None, "one nm out at the top");
+        assert_eq!(enclosure(&outer, &Rect::new(-1, 80, 189, 2_080)), None, "one nm out at the left");
     }
 
     #[test]

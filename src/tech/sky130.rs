@@ -118,6 +118,8 @@ pub const LICON_8A_POLY_ENCLOSURE_ONE_WAY: Nm = 80;
 pub const LICON_9_PSDM_SPACE: Nm = 110;
 pub const LICON_11_GATE_SPACE: Nm = 55;
 pub const LICON_14_POLY_CONTACT_DIFF_SPACE: Nm = 190;
+/// licon.15: NPC enclosure of a contact on poly
+pub const LICON_15_NPC_ENCLOSURE: Nm = 100;
 
 /// NPC around a poly contact, as Magic grows it when it writes GDS.
 pub const NPC_POLY_CONTACT_GROW: Nm = 100;

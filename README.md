@@ -18,10 +18,10 @@ block follows. Everything that is not built or not met yet is listed in signoff/
 | `make bias` | the main job: draws the bias block from the committed sizing (sizing/bias.toml), runs `signoff run signoff/bias.toml` on it at every locked corner and in Monte Carlo, and prints the table of rows and signoff/pending. Every row is judged on the extracted layout. |
 | `make datasheet` | writes docs/datasheet.md and its figures (docs/figures/datasheet_*.png) from the sign-off run in build/signoff/bias and five `signoff sim` runs of signoff/datasheet.toml, with /usr/bin/python3 and matplotlib (not run in CI) |
 | `make release-check` | runs `signoff run signoff/bias.toml --release` on a freshly drawn and extracted block, lists the rows of signoff/pending, and fails unless signoff ends SIGNOFF PASS and signoff/pending holds no row, because no release is cut while a row stands (not run in CI) |
-| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, of the start-up bench's post script, of the loop-state runner, of the two 300-sample table scripts, of the area estimate, of the RC reduction, of the finger merge, of the crossings' table script, of the release check and of the datasheet script, the crossings' self-test and the check that signoff/crossings.toml is up to date, `make check-rings`, `make check-lef` and `make check-xschem` (below) |
+| `make test` | builds the crate and runs its unit and command-line tests, the check of every rule value against the kit's decks, the checks of the pair, mirror, resistor, capacitor, bias and mismatch benches on stand-in and generated netlists, the checks of the sizing against ngspice, the pytest cases of the ring and dummy check, of the NPC check, of the start-up bench's post script, of the loop-state runner, of the two 300-sample table scripts, of the area estimate, of the RC reduction, of the finger merge, of the crossings' table script, of the release check and of the datasheet script, the crossings' self-test and the check that signoff/crossings.toml is up to date, `make check-rings`, `make check-contacts`, `make check-lef` and `make check-xschem` (below) |
 
-CI (.ci/run) calls `make test`, builds every cell, the block and its merged netlist from source with `make cells bias-cell`, runs `make check-rings`,
-`signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
+CI (.ci/run) calls `make test`, builds every cell, the block and its merged netlist from source with `make cells bias-cell`, runs `make check-rings` and
+`make check-contacts`, `signoff run signoff/prims.toml` and `signoff run signoff/bias.toml`, and prints signoff/pending.
 
 ## Tools
 
@@ -34,8 +34,8 @@ CI (.ci/run) calls `make test`, builds every cell, the block and its merged netl
 | OpenROAD | reads every built LEF in `make check-lef` |
 | xschem 3.4.7 | the block's symbol and testbench (xschem/), netlisted without a display in `make check-xschem` |
 | Python 3.11 with numpy | the sizing scripts (sizing/) and the test scripts of the benches |
-| KLayout's Python module ($PYTHON_EXE) | the ring and dummy check, checks/rings_dummies.py |
-| pytest (Debian's python3-pytest) | the tests of that check, tests/test_rings_dummies.py |
+| KLayout's Python module ($PYTHON_EXE) | the ring and dummy check, checks/rings_dummies.py, and the NPC check, checks/poly_contacts.py |
+| pytest (Debian's python3-pytest) | the tests of those checks, tests/test_rings_dummies.py and tests/test_poly_contacts.py |
 | Debian's python3-matplotlib (/usr/bin/python3) | the datasheet's figures, tools/datasheet.py |
 | the SKY130 kit at $PDK_ROOT (sky130A) | models, DRC decks and Magic's technology file |
 
@@ -176,6 +176,11 @@ garbled `--around` folder is refused with status 2. From Rust, `Ring::new(RingKi
 connectivity that each ring of the intent file is one closed loop in tap, li1 and met1 around the
 cell, and that each matched row has its dummies at both ends, gates on the bulk and no dummy joining
 two nets.
+
+`make check-contacts` runs checks/poly_contacts.py on every built cell. It fails where NPC encloses a
+contact on poly by less than 0.1 um (licon.15), or not at all, and names the count and the places.
+signoff's KLayout deck has no such rule, and Magic reads a res_xhigh_po terminal as one contact area
+whatever slots it holds, so neither sees a misplaced slot there.
 
 `make bench` times the drawing of every cell of the README's commands and of a pair of 64 fingers a
 device, beside the kit's own Magic generator drawing one nfet_01v8 (docs/budget.md). It is a

@@ -290,6 +290,7 @@ sheet resistances and are not simulated.
 |---|---|---|
 | DRC (KLayout deck and Magic), LVS (flat), extraction, LEF | `signoff run signoff/bias.toml` | pass; bias.area_um2 = 27708 |
 | rings closed, dummies at both ends of the core pair's and the mirrors' 18 rows | `make check-rings` | ok, 2 rings closed, 18 rows with their dummies |
+| NPC around every contact on poly (licon.15) | `make check-contacts` | ok, NPC encloses each of 334 contacts on poly by 0.1 um or more (run of 2026-12-27) |
 | the LEF read by OpenROAD and Magic | `make check-lef` | every port a pin in both |
 | layout faults | fault entries metal_short (LVS, two trunks joined), spacing_cut (DRC, a met3 spur 0.15 um from a trunk), ring_opened (`make check-rings` says open, the p-tap ring cut for 1 um) of signoff/bias.toml | all three caught |
 

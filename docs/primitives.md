@@ -97,6 +97,9 @@ bench figures.
 A res_xhigh_po segment is a vertical poly strip of one of the kit's widths. Its two ends hold a contact
 region 2.08 um long with slots of 0.19 by 2.0 um (licon.1b, licon.1c), several across a wide segment, and
 the poly resistor marker (66/13) covers the body between them, so the extracted L equals the drawn body.
+At both ends each slot stands 0.08 um in from the end of the poly and ends where the body begins, so
+the NPC rectangle (the array's poly grown by 0.095 um) encloses it by 0.175 um, over the 0.1 um of
+licon.15.
 Segments stand 0.48 um apart (poly.9), and one PSDM, one NPC and one URPM rectangle cover the whole
 array, URPM grown to its 1.27 um minimum where the array is narrow. The series joins are li1 bridges
 between neighbouring terminals. Dummy segments have both terminals on met1 and a met1 strap over the
@@ -202,6 +205,28 @@ check on each, and on every built cell. A ring guards everything inside it, what
 guards entry says. Rows are found by the exact y span of their gates, so a row of mixed widths would be
 split and then fail to match, and two rows with the same pattern and no gate labels can be matched to
 each other's groups, in which case a failure names the wrong group (it still fails).
+
+## Checking NPC around poly contacts
+
+signoff's KLayout deck has no licon.15 (NPC must enclose a contact on poly by 0.1 um), and Magic
+reads a res_xhigh_po terminal as one contact area (the poly beyond the resistor marker), whatever slots
+it holds, so neither sees a slot too near the edge of NPC. checks/poly_contacts.py (KLayout Python, run with $PYTHON_EXE) reads each cell
+folder's GDS flat, takes every licon that touches poly, and fails where NPC encloses one by less than
+0.1 um (KLayout's Euclidian enclosure check) or does not hold it whole. It prints the count and the
+first three places, centre of the cut in um. `make check-contacts` runs it on every cell of the
+Makefile's CELLS list and on the block, and CI runs it after building them.
+
+| case | result |
+|---|---|
+| NPC 0.1 um round the slot on every side | ok |
+| 0.099 um on any one side, or no NPC, or the slot half out of it | fails, with the count and the place |
+| two slots, the short one first or second | fails on the short one only |
+| a resistor terminal with the slot flush with the poly end, NPC grown 0.095 um | fails; 0.08 um in from the end passes |
+| a missing, garbled or cut-short GDS, or no top cell of that name | exit 2 |
+
+tests/test_poly_contacts.py (pytest) draws these cases with tests/cases/npc/boxes.py. The unit test
+slots_sit_inside_poly_and_npc_at_both_ends in src/prim/res.rs holds every drawn slot of four arrays
+(0.35 to 5.73 um wide) to licon.8 and licon.15 before any GDS is written.
 
 ## Cells of the bias block
 

@@ -2,7 +2,7 @@
 
 Each finding of the design reviews of the plan has one row here, with the test or run that covers it
 and its state. R1 to R10 come from the first review, C1 to C3 from the second, and L1 from a run of the README's
-commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, M1, M2, T1 to T5 and L2 from the review of the start-up repair and the layout step, P1 to P3 from the draws made after the start-up repair, D1 to D3 from drawing the block's layout, E1 and E2 from bringing its sign-off under 18 minutes, and K1 from a report on the datasheet's temperature figures. "Covered" means the
+commands read into other tools. H1 is a hand check that came with the mirrors, S1 to S4 and F1 and F2 come from the review of the bias schematic step and the feasibility study, B1 from the runs of the mismatch bench, G1 from drawing the guard rings, M1, M2, T1 to T5 and L2 from the review of the start-up repair and the layout step, P1 to P3 from the draws made after the start-up repair, D1 to D3 from drawing the block's layout, E1 and E2 from bringing its sign-off under 18 minutes, K1 from a report on the datasheet's temperature figures, and K2 from a report of the kit's licon.15 markers on the resistor arrays. "Covered" means the
 named tests or runs exist and pass in CI. "Open" means nothing covers the finding yet, and the part it
 concerns stands in signoff/pending where the locked pending list has a row for it, or else in the
 open points of docs/bias.md.
@@ -49,3 +49,4 @@ open points of docs/bias.md.
 | E1 | The signed-off netlist merges parallel fingers, which could misstate mismatch or lose capacitance | extract/merge_parallel.py sets m and mult to each group's count, so the kit divides the instance's threshold mismatch by sqrt(l w mult), and keeps every capacitance; signoff's pex check matches it to the schematic and reads all of Magic's 3033 fF; tests/test_merge_parallel.py (20 cases). Against Magic's netlist of the same layout (docs/bias.md, The netlist that is signed off, 2026-12-26): every figure at the 14 corners within 0.06 %, `make mc` with the same seed 2.8 % lower in mean sigma (about half a standard error of the difference), `make mc-startup` 1500 of 1500 met with the lowest release margin 5.07 % against 5.06 % | Covered by the recorded runs; CI runs the pex match and the unit tests, not the comparison |
 | E2 | The current, supply, compliance and ripple benches printed figures from the resistor model's second root: on Magic's netlist of the block with sink 1 halved, compliance at ss_cold_low_rlow read 0.270 % with s2 at 1.53e8 V, and that figure stood in the fault's pending row | Each of the four decks checks nbias, pbias, vcas, iref and s2 after every analysis and prints an Error line past 0.3 V outside the rails; the same run now ends in that error (docs/bias_benches.md). tests/bias_bench.py: each deck with a bound on nbias that every run crosses is refused | Covered for detection; no CI case lands on the root, and a die that lands there fails its row instead of giving a figure |
 | K1 | The datasheet gave its hot and cold currents as the block's, though ngspice holds the body of res_xhigh_po flat over temperature | The datasheet's Operating conditions and Temperature sections (tools/datasheet.py) say R is flat | Covered in the text; figures unchanged |
+| K2 | The top contact slot of every res_xhigh_po segment stood flush with the end of its poly, so NPC enclosed it by 0.095 um (licon.15 asks 0.1 um) in rbeta, res_wide and the block; signoff's KLayout deck has no licon.15, and Magic reads the terminal as one contact area | The slot now stands 0.08 um in from the end, as at the bottom (src/prim/res.rs). Unit test slots_sit_inside_poly_and_npc_at_both_ends holds every slot of four arrays to licon.8 and licon.15; tests/kit_rules.rs reads licon.15's 0.1 um from the kit's full KLayout deck; `make check-contacts` (checks/poly_contacts.py, in CI) checks NPC around every contact on poly of every built cell and the block, with its failing cases in tests/test_poly_contacts.py | Covered; the extracted netlist of the block came out byte-identical |
