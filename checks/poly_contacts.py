@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """NPC around every contact on poly (licon.15), on a cell's GDS with KLayout.
 
-signoff's KLayout deck has no licon.15 and Magic writes its own resistor contacts, so neither
-sees a contact slot that sits too near the edge of NPC. This check reads the flattened GDS of each
-cell folder (NAME/NAME.gds, top cell NAME) and fails where NPC encloses a licon on poly by less
-than 0.1 um, or does not hold it at all.
+signoff's KLayout deck has no licon.15, and Magic reads a res_xhigh_po terminal as one contact area
+whatever slots it holds, so neither sees a contact slot that sits too near the edge of NPC. This
+check reads the flattened GDS of each cell folder (NAME/NAME.gds, top cell NAME) and fails where NPC
+encloses a licon on poly by less than 0.1 um, or does not hold it at all.
 """
 
 import argparse
@@ -13,36 +13,15 @@ import sys
 
 import klayout.db as db
 
+from layout_input import InputError, plural, read_layout
+
 PROG = "poly_contacts"
 RULE = "licon.15"
 ENCLOSURE_UM = 0.1
 POLY = (66, 20)
 LICON = (66, 44)
 NPC = (95, 20)
-GDS_HEADER = b"\x00\x06\x00\x02"
 SHOWN = 3
-
-
-class InputError(Exception):
-    pass
-
-
-def read_layout(path, name):
-    try:
-        with open(path, "rb") as handle:
-            header = handle.read(4)
-    except OSError as error:
-        raise InputError(f"cannot read GDS {path}: {error.strerror}")
-    if header != GDS_HEADER:
-        raise InputError(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError(f"cannot read GDS {path}: {error}")
-    if not layout.has_cell(name):
-        raise InputError(f"{path} has no cell {name}")
-    return layout, layout.cell(name)
 
 
 def flat(layout, top, spec):
@@ -59,10 +38,6 @@ def short_contacts(layout, top):
     near = npc.enclosing_check(contacts, distance, False, db.Metrics.Euclidian)
     short = contacts.interacting(near.second_edges()) + contacts.not_inside(npc)
     return contacts, short.merged()
-
-
-def plural(count, noun):
-    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
 
 
 def place(box, dbu):

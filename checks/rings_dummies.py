@@ -8,6 +8,8 @@ import sys
 
 import klayout.db as db
 
+from layout_input import InputError, plural, read_layout
+
 PROG = "rings_dummies"
 
 LAYERS = {
@@ -44,11 +46,6 @@ RING_KINDS = ("ptap", "ntap")
 ROW_GAP_UM = 3.0
 FRAME_MARGIN_UM = 1.0
 PROBE_STEP = 2
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class InputError(Exception):
-    pass
 
 
 class Place:
@@ -162,12 +159,6 @@ def inner_point(polygon):
     return part.bbox().center()
 
 
-def plural(count, word):
-    if count == 1:
-        return f"{count} {word}"
-    return f"{count} {word[:-1]}ies" if word.endswith("y") else f"{count} {word}s"
-
-
 # Inputs
 
 def read_intent(path):
@@ -240,24 +231,6 @@ def check_intent(intent, path):
             for label in row:
                 if label != "dummy" and label not in gates:
                     bad(f"group {name} places {label}, which is not one of its devices")
-
-
-def read_layout(path, name):
-    try:
-        with open(path, "rb") as handle:
-            header = handle.read(4)
-    except OSError as error:
-        raise InputError(f"cannot read GDS {path}: {error.strerror}")
-    if header != GDS_HEADER:
-        raise InputError(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError(f"cannot read GDS {path}: {error}")
-    if not layout.has_cell(name):
-        raise InputError(f"{path} has no cell {name}")
-    return layout, layout.cell(name)
 
 
 # Guard rings

@@ -1,15 +1,14 @@
 """Tests of checks/poly_contacts.py (licon.15) on small cells drawn by tests/cases/npc/boxes.py."""
 
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import klayout_runs
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "poly_contacts.py"
 BOXES = ROOT / "tests" / "cases" / "npc" / "boxes.py"
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 # A 0.19 x 2.0 um slot in a 0.35 um poly strip, as in a res_xhigh_po terminal
 POLY = (0.0, 0.0, 0.35, 6.0)
@@ -27,15 +26,11 @@ def around(inner, left, bottom, right, top):
 
 
 def draw(tmp_path, name, *boxes):
-    subprocess.run([PYTHON, str(BOXES), str(tmp_path), name, *boxes],
-                   check=True, capture_output=True, text=True, timeout=60)
-    return tmp_path / name
+    return klayout_runs.draw(BOXES, tmp_path, name, *boxes)
 
 
 def check(*arguments):
-    result = subprocess.run([PYTHON, str(CHECK), *map(str, arguments)],
-                            capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
+    return klayout_runs.run_check(CHECK, *arguments)
 
 
 def test_exactly_the_rule_passes(tmp_path):

@@ -1,30 +1,27 @@
 """Tests of checks/rings_dummies.py on small drawn cells and on the built ones."""
 
 import json
-import os
 import random
 import subprocess
 from pathlib import Path
 
 import pytest
 
+import klayout_runs
+from klayout_runs import PYTHON
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "rings_dummies.py"
 CASES = ROOT / "tests" / "cases" / "rings"
 BUILD = ROOT / "build"
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
 def draw(tmp_path, script, name, *options):
-    subprocess.run([PYTHON, str(CASES / script), str(tmp_path), name, *options],
-                   check=True, capture_output=True, text=True, timeout=60)
-    return tmp_path / name
+    return klayout_runs.draw(CASES / script, tmp_path, name, *options)
 
 
 def check(*arguments):
-    result = subprocess.run([PYTHON, str(CHECK), *map(str, arguments)],
-                            capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
+    return klayout_runs.run_check(CHECK, *arguments)
 
 
 def intent_of(cell):

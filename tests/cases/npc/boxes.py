@@ -5,10 +5,10 @@
 
 import argparse
 import os
+import sys
 
-import klayout.db as db
-
-LAYERS = {"poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "diff": (65, 20), "tap": (65, 44)}
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rings"))
+from drawing import Drawing  # noqa: E402
 
 
 def main():
@@ -18,16 +18,13 @@ def main():
     parser.add_argument("boxes", nargs="*", metavar="LAYER:X1,Y1,X2,Y2")
     args = parser.parse_args()
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(args.name)
+    drawing = Drawing(args.name)
     for text in args.boxes:
         layer, numbers = text.split(":")
-        x1, y1, x2, y2 = (round(float(value) / layout.dbu) for value in numbers.split(","))
-        top.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(x1, y1, x2, y2))
+        drawing.box(layer, *(float(value) for value in numbers.split(",")))
     folder = os.path.join(args.out, args.name)
     os.makedirs(folder, exist_ok=True)
-    layout.write(os.path.join(folder, args.name + ".gds"))
+    drawing.layout.write(os.path.join(folder, args.name + ".gds"))
 
 
 if __name__ == "__main__":
